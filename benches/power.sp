@@ -1,0 +1,148 @@
+Ondavo power sweep at 79 GHz into 100 ohm differential
+* ------------------------------------------------------------------------------
+* power.sp    Stepped-envelope compression, PAE and stress
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/ondavo.spice
+.include $ROOT/benches/host.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and host
+* ------------------------------------------------------------------------------
+
+vsupply  supply  0  {vdd}
+rsupply  supply  vcc  0.1
+vlogic   vddl  0  {vddl}
+xiref    iref  vcc  0  host_iref
+
+xsource  rfin_p rfin_n env 0  host_rfsource freq=79e9
+xload    rfout_p rfout_n 0    host_load
+
+* ------------------------------------------------------------------------------
+* Macro, woken, trim codes at zero
+* ------------------------------------------------------------------------------
+
+xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
++    0 0 0 0 0 0 0 0 0 0 vcc vddl 0 ondavo
+
+* ------------------------------------------------------------------------------
+* Drive levels
+* ------------------------------------------------------------------------------
+* v(env) is the open-circuit differential peak, so the available power is
+* v(env)^2 / 800 W. Each level is held 6 ns.
+* Available power (dBm): -40 -32 -28 -25 -23 -21 -19 -17 -15 -13 -11 -9 -6 -3
+
+.param venv0  = {sqrt(0.8*exp(0.230258509*(-40)))}
+.param venv1  = {sqrt(0.8*exp(0.230258509*(-32)))}
+.param venv2  = {sqrt(0.8*exp(0.230258509*(-28)))}
+.param venv3  = {sqrt(0.8*exp(0.230258509*(-25)))}
+.param venv4  = {sqrt(0.8*exp(0.230258509*(-23)))}
+.param venv5  = {sqrt(0.8*exp(0.230258509*(-21)))}
+.param venv6  = {sqrt(0.8*exp(0.230258509*(-19)))}
+.param venv7  = {sqrt(0.8*exp(0.230258509*(-17)))}
+.param venv8  = {sqrt(0.8*exp(0.230258509*(-15)))}
+.param venv9  = {sqrt(0.8*exp(0.230258509*(-13)))}
+.param venv10 = {sqrt(0.8*exp(0.230258509*(-11)))}
+.param venv11 = {sqrt(0.8*exp(0.230258509*(-9)))}
+.param venv12 = {sqrt(0.8*exp(0.230258509*(-6)))}
+.param venv13 = {sqrt(0.8*exp(0.230258509*(-3)))}
+
+venv  env  0  pwl(0 0 0.05n {venv0} 6n {venv0} 6.05n {venv1} 12n {venv1}
++ 12.05n {venv2} 18n {venv2} 18.05n {venv3} 24n {venv3} 24.05n {venv4} 30n {venv4}
++ 30.05n {venv5} 36n {venv5} 36.05n {venv6} 42n {venv6} 42.05n {venv7} 48n {venv7}
++ 48.05n {venv8} 54n {venv8} 54.05n {venv9} 60n {venv9} 60.05n {venv10} 66n {venv10}
++ 66.05n {venv11} 72n {venv11} 72.05n {venv12} 78n {venv12} 78.05n {venv13} 84n {venv13})
+
+* Gear integration, because trapezoidal integration of the PA rings at 79 GHz
+* until the step collapses
+.options method=gear
+
+.control
+set num_threads=1
+save v(env) v(rfout_p) v(rfout_n) i(vsupply)
+save v(xdut.drv_in_p) v(xdut.drv_in_n) v(xdut.drv_out_p) v(xdut.drv_out_n)
+save v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.xdriver.cb) v(xdut.vcas_drv)
+save v(xdut.pa_in_p) v(xdut.pa_in_n) v(xdut.pa_out_p) v(xdut.pa_out_n)
+save v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.xpa.cb) v(xdut.vcas_pa)
+tran 0.3p 84n 0 0.3p
+
+* ------------------------------------------------------------------------------
+* Waveforms for the measures
+* ------------------------------------------------------------------------------
+* Collector-base voltage of every chain HBT, and the net cascode base current
+* of each stage from the drop across its 18.4 ohm strap feed.
+
+let carrier = 2*pi*79e9
+let vout    = v(rfout_p) - v(rfout_n)
+let vcos    = vout*cos(carrier*time)
+let vsin    = vout*sin(carrier*time)
+let vcb1    = v(xdut.drv_out_p) - v(xdut.xdriver.cb)
+let vcb2    = v(xdut.drv_out_n) - v(xdut.xdriver.cb)
+let vcb3    = v(xdut.xdriver.mid_p) - v(xdut.drv_in_p)
+let vcb4    = v(xdut.xdriver.mid_n) - v(xdut.drv_in_n)
+let vcb5    = v(xdut.pa_out_p) - v(xdut.xpa.cb)
+let vcb6    = v(xdut.pa_out_n) - v(xdut.xpa.cb)
+let vcb7    = v(xdut.xpa.mid_p) - v(xdut.pa_in_p)
+let vcb8    = v(xdut.xpa.mid_n) - v(xdut.pa_in_n)
+let ibcb_drv = 1e6*(v(xdut.vcas_drv) - v(xdut.xdriver.cb))/18.4
+let ibcb_pa  = 1e6*(v(xdut.vcas_pa) - v(xdut.xpa.cb))/18.4
+let supply  = -i(vsupply)
+
+* ------------------------------------------------------------------------------
+* Each level over its last 80 periods
+* ------------------------------------------------------------------------------
+* The supply current is also averaged over the 80 periods before, and the
+* largest difference is echoed to show that the bias has settled. The supply
+* current holds the host reference mirror, so pdc counts the reference pin.
+
+let nlevel  = 14
+let hold    = 6n
+let window  = 80/79e9
+let pin_v   = vector(nlevel)
+let pout_v  = vector(nlevel)
+let pdc_v   = vector(nlevel)
+let vcb_v   = vector(nlevel)
+let ibcb_v  = vector(nlevel)
+let drift   = 0
+let level   = 0
+while level < nlevel
+  let tstop  = (level + 1)*hold
+  let tstart = tstop - window
+  let tprior = tstart - window
+  meas tran acos integ vcos from=$&tstart to=$&tstop
+  meas tran asin integ vsin from=$&tstart to=$&tstop
+  meas tran envelope avg v(env) from=$&tstart to=$&tstop
+  meas tran idc avg supply from=$&tstart to=$&tstop
+  meas tran idc_prior avg supply from=$&tprior to=$&tstart
+  let vcb_level = 0
+  foreach name vcb1 vcb2 vcb3 vcb4 vcb5 vcb6 vcb7 vcb8
+    meas tran vcb_peak max $name from=$&tstart to=$&tstop
+    let vcb_level = max(vcb_level, vcb_peak)
+  end
+  meas tran ib_drv avg ibcb_drv from=$&tstart to=$&tstop
+  meas tran ib_pa avg ibcb_pa from=$&tstart to=$&tstop
+  let amplitude = 2*sqrt(acos^2 + asin^2)/window
+  let pin_v[$&level]  = 10*log10(1e3*envelope^2/800)
+  let pout_v[$&level] = 10*log10(1e3*amplitude^2/200)
+  let pdc_v[$&level]  = 1e3*idc*@vsupply[dc]
+  let vcb_v[$&level]  = vcb_level
+  let ibcb_v[$&level] = min(ib_drv, ib_pa)
+  let drift = max(drift, 100*abs(idc - idc_prior)/idc)
+  let level = level + 1
+end
+echo largest supply current change between the last two windows of a level: $&drift %
+
+set sweep = $curplot
+setplot new
+let pin_dbm     = {$sweep}.pin_v
+let pout_dbm    = {$sweep}.pout_v
+let pdc_mw      = {$sweep}.pdc_v
+let vcb_max_v   = {$sweep}.vcb_v
+let ibcb_min_ua = {$sweep}.ibcb_v
+setscale pin_dbm
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat pout_dbm pdc_mw vcb_max_v ibcb_min_ua
+.endc
+
+.end

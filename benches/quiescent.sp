@@ -1,0 +1,72 @@
+Ondavo quiescent power and bias state after wake-up
+* ------------------------------------------------------------------------------
+* quiescent.sp    Idle power, reference pin and cascode base current
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/ondavo.spice
+.include $ROOT/benches/host.spice
+
+.param vdd=2.5 vddl=1.2
+.option method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* Host
+* ------------------------------------------------------------------------------
+* The rail ramps from 0 V so that the HBT self-heating starts from a defined
+* state. The enables follow once the rail has settled.
+
+vsupply   host_vcc   0         pwl(0 0 100n {vdd})
+rsupply   host_vcc   vcc       0.1
+vlogic    vddl       0         {vddl}
+
+xiref     iref_host  vcc  0    host_iref
+vsense_iref  iref_host  iref   0
+vsense_vcc   vcc        dut_vcc  0
+
+xsource   rfin_p  rfin_n  env  0  host_rfsource
+venv      env     0       0
+xload     rfout_p rfout_n 0       host_load
+
+ven_bias  en_bias_src  0  pwl(0 0 200n 0 200.1n {vddl})
+ven_cas   en_cas_src   0  pwl(0 0 220n 0 220.1n {vddl})
+xen_bias  en_bias  en_bias_src  vddl  0  host_drive
+xen_cas   en_cas   en_cas_src   vddl  0  host_drive
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+
+xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
++ 0 0 0 0 0 0 0 0 0 0 dut_vcc vddl 0 ondavo
+
+* ------------------------------------------------------------------------------
+* Measurement
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+save v(dut_vcc) v(iref) i(vsense_vcc) i(vsense_iref)
+save @q.xdut.xpa.xqcbp1.qnpn13g2[ib] @q.xdut.xpa.xqcbp2.qnpn13g2[ib]
+save @q.xdut.xpa.xqcbn1.qnpn13g2[ib] @q.xdut.xpa.xqcbn2.qnpn13g2[ib]
+save @q.xdut.xdriver.xqcbp1.qnpn13g2[ib] @q.xdut.xdriver.xqcbn1.qnpn13g2[ib]
+tran 0.1n 1u
+
+* macro power, the host reference mirror excluded
+let power = 1000*(v(dut_vcc)*i(vsense_vcc) + v(iref)*i(vsense_iref))
+meas tran power_mw avg power from=900n to=1u
+meas tran iref_pin_v avg v(iref) from=900n to=1u
+
+* net current into the strapped CB bases of each stage
+let icb_pa = 1e6*(@q.xdut.xpa.xqcbp1.qnpn13g2[ib] + @q.xdut.xpa.xqcbp2.qnpn13g2[ib] + @q.xdut.xpa.xqcbn1.qnpn13g2[ib] + @q.xdut.xpa.xqcbn2.qnpn13g2[ib])
+let icb_drv = 1e6*(@q.xdut.xdriver.xqcbp1.qnpn13g2[ib] + @q.xdut.xdriver.xqcbn1.qnpn13g2[ib])
+meas tran icb_pa_ua avg icb_pa from=900n to=1u
+meas tran icb_drv_ua avg icb_drv from=900n to=1u
+let icb_least = icb_pa_ua
+if icb_drv_ua < icb_pa_ua
+  let icb_least = icb_drv_ua
+end
+echo "icb_net_ua = $&icb_least"
+.endc
+
+.end

@@ -1,0 +1,60 @@
+Ondavo PA current under 1 MHz rail ripple
+* ------------------------------------------------------------------------------
+* ripple.sp    PA current and cascode line under rail ripple
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/ondavo.spice
+.include $ROOT/benches/host.spice
+
+.param vdd=2.5 vddl=1.2
+.option method=gear reltol=1e-5
+
+* ------------------------------------------------------------------------------
+* Host
+* ------------------------------------------------------------------------------
+* The ripple runs from the start, so the window of the last three periods sees
+* a settled bias. reltol is tightened because the figure is a few hundred ppm.
+
+vsupply   host_dc    0          pwl(0 0 100n {vdd})
+vripple   host_vcc   host_dc    sin(0 50m 1meg)
+rsupply   host_vcc   vcc        0.1
+vlogic    vddl       0          {vddl}
+
+xiref     iref  vcc  0  host_iref
+
+xsource   rfin_p  rfin_n  env  0  host_rfsource
+venv      env     0       0
+xload     rfout_p rfout_n 0       host_load
+
+ven_bias  en_bias_src  0  pwl(0 0 200n 0 200.1n {vddl})
+ven_cas   en_cas_src   0  pwl(0 0 220n 0 220.1n {vddl})
+xen_bias  en_bias  en_bias_src  vddl  0  host_drive
+xen_cas   en_cas   en_cas_src   vddl  0  host_drive
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+
+xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
++ 0 0 0 0 0 0 0 0 0 0 vcc vddl 0 ondavo
+
+* ------------------------------------------------------------------------------
+* Record
+* ------------------------------------------------------------------------------
+* The PA current is read in the two feed inductors of match_out, whose series
+* capacitors block DC, so the figure does not depend on device names in pa.
+
+.control
+set num_threads=1
+
+save v(xdut.vcas_pa) l.xdut.xmatch_out.xlfeedp.lcoil#branch l.xdut.xmatch_out.xlfeedn.lcoil#branch
+tran 2n 5.3u 0 2n
+
+let ipa = l.xdut.xmatch_out.xlfeedp.lcoil#branch + l.xdut.xmatch_out.xlfeedn.lcoil#branch
+let vcas = v(xdut.vcas_pa)
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.dat ipa vcas
+.endc
+
+.end

@@ -1,0 +1,68 @@
+* ------------------------------------------------------------------------------
+* ondavo.spice    Ondavo PA driver macro, top level
+* ------------------------------------------------------------------------------
+
+* CB decap plate inductance scale, 0 and 2 in the decap sensitivity runs
+.param ldec_scale=1
+
+.subckt ondavo rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
++ trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
++ trim_pa0 trim_pa1 trim_pa2 trim_pa3 trim_pa4
++ vcc vddl gnd
+
+* ------------------------------------------------------------------------------
+* Enable level shifters
+* ------------------------------------------------------------------------------
+
+xls_bias  en_bias  en_bias_hv  en_bias_hvb  vcc vddl gnd  level_shifter
+xls_cas   en_cas   en_cas_hv   en_cas_hvb   vcc vddl gnd  level_shifter
+
+* ------------------------------------------------------------------------------
+* Bias and clamps
+* ------------------------------------------------------------------------------
+xbias   iref pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n vcas_drv vcas_pa
++       follow_drv_p follow_drv_n follow_pa_p follow_pa_n mirror_gate ref_ground
++       vcc gnd                                                          bias
+xclamp  en_bias_hv en_cas_hv pd pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n
++       vcas_drv vcas_pa follow_drv_p follow_drv_n follow_pa_p follow_pa_n
++       mirror_gate ref_ground vcc gnd                                   clamp
+
+* ------------------------------------------------------------------------------
+* Amplifier chain
+* ------------------------------------------------------------------------------
+
+xmatch_in   rfin_p rfin_n drv_in_p drv_in_n gnd                            match_in
+xdriver     drv_in_p drv_in_n drv_out_p drv_out_n vb_drv_p vb_drv_n
++           vcas_drv pd pdcas gnd                                          driver
+xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n vcc gnd                    match_mid
+xpa         pa_in_p pa_in_n pa_out_p pa_out_n vb_pa_p vb_pa_n
++           vcas_pa pd pdcas gnd                                           pa
+xmatch_out  pa_out_p pa_out_n rfout_p rfout_n vcc gnd                      match_out
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* RF nets are short abutted routes between the networks and the stages. Bias
+* and enable nets run across the macro.
+
+xw_drv_in_p   drv_in_p   gnd  cparasitic c=4f
+xw_drv_in_n   drv_in_n   gnd  cparasitic c=4f
+xw_drv_out_p  drv_out_p  gnd  cparasitic c=4f
+xw_drv_out_n  drv_out_n  gnd  cparasitic c=4f
+xw_pa_in_p    pa_in_p    gnd  cparasitic c=4f
+xw_pa_in_n    pa_in_n    gnd  cparasitic c=4f
+xw_pa_out_p   pa_out_p   gnd  cparasitic c=6f
+xw_pa_out_n   pa_out_n   gnd  cparasitic c=6f
+xw_vb_drv_p   vb_drv_p   gnd  cparasitic c=15f
+xw_vb_drv_n   vb_drv_n   gnd  cparasitic c=15f
+xw_vb_pa_p    vb_pa_p    gnd  cparasitic c=15f
+xw_vb_pa_n    vb_pa_n    gnd  cparasitic c=15f
+xw_vcas_drv   vcas_drv   gnd  cparasitic c=20f
+xw_vcas_pa    vcas_pa    gnd  cparasitic c=20f
+xw_pd         pd         gnd  cparasitic c=20f
+xw_pdcas      pdcas      gnd  cparasitic c=20f
+xw_en_bias    en_bias_hv gnd  cparasitic c=10f
+xw_en_cas     en_cas_hv  gnd  cparasitic c=10f
+xw_iref       iref       gnd  cparasitic c=30f
+
+.ends ondavo

@@ -1,0 +1,374 @@
+# ------------------------------------------------------------------------------
+# measure.tcl    Figures from the bench data files
+# ------------------------------------------------------------------------------
+
+namespace eval measure {
+    variable pi 3.14159265358979323846
+}
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+# One header line of column names, then numeric rows of the same width.
+
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines [string trim $line]
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "$path holds no data rows"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "$path has no header line"
+        }
+    }
+    set width [llength $names]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path line $row has [llength $fields] fields, header has $width"
+        }
+        foreach name $names value $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name [expr {double($value)}]
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column '$name' (have: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# ------------------------------------------------------------------------------
+# Scalars and picks
+# ------------------------------------------------------------------------------
+
+proc measure::db10 {ratio} {
+    if {$ratio <= 0} { error "dB of a non-positive ratio $ratio" }
+    return [expr {10.0 * log10($ratio)}]
+}
+
+proc measure::db20 {magnitude} {
+    if {$magnitude <= 0} { error "dB of a non-positive magnitude $magnitude" }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+proc measure::lowest {values} {
+    if {[llength $values] == 0} { error "no values to pick from" }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc measure::highest {values} {
+    if {[llength $values] == 0} { error "no values to pick from" }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} { error "mean of no values" }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Values whose abscissa lies in [low, high]
+proc measure::in_band {abscissa values low high} {
+    set picked {}
+    foreach x $abscissa y $values {
+        if {$x >= $low && $x <= $high} {
+            lappend picked $y
+        }
+    }
+    if {[llength $picked] == 0} {
+        error "no point between $low and $high"
+    }
+    return $picked
+}
+
+# ------------------------------------------------------------------------------
+# Complex numbers as {re im}
+# ------------------------------------------------------------------------------
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]]
+}
+
+proc measure::csub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc measure::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# ------------------------------------------------------------------------------
+# Two-port figures
+# ------------------------------------------------------------------------------
+
+# Rollett stability factor. A two-port with no reverse or forward
+# transmission is stable for any termination, so it gets a large k.
+proc measure::rollett_k {s11 s21 s12 s22} {
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set loop [cabs [cmul $s12 $s21]]
+    if {$loop < 1e-15} {
+        return 1e9
+    }
+    set m11 [cabs $s11]
+    set m22 [cabs $s22]
+    set md [cabs $delta]
+    return [expr {(1.0 - $m11*$m11 - $m22*$m22 + $md*$md) / (2.0 * $loop)}]
+}
+
+# Parameter PREFIX of a mixed-mode table, point by point, as complex pairs
+proc measure::sparameter {table prefix} {
+    set result {}
+    foreach re [column $table ${prefix}_re] im [column $table ${prefix}_im] {
+        lappend result [list $re $im]
+    }
+    return $result
+}
+
+proc measure::k_curve {table mode} {
+    set k {}
+    foreach s11 [sparameter $table ${mode}11] s21 [sparameter $table ${mode}21] \
+            s12 [sparameter $table ${mode}12] s22 [sparameter $table ${mode}22] {
+        lappend k [rollett_k $s11 $s21 $s12 $s22]
+    }
+    return $k
+}
+
+proc measure::db_curve {table name} {
+    set curve {}
+    foreach value [sparameter $table $name] {
+        lappend curve [db20 [cabs $value]]
+    }
+    return $curve
+}
+
+# ------------------------------------------------------------------------------
+# Power sweep
+# ------------------------------------------------------------------------------
+
+proc measure::check_ascending {values what} {
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] <= [lindex $values [expr {$i - 1}]]} {
+            error "$what is not in ascending order"
+        }
+    }
+}
+
+# Output power where the gain has fallen 1 dB below the gain of the lowest
+# drive level, interpolated linearly in input power.
+proc measure::op1db {pin pout} {
+    if {[llength $pin] != [llength $pout] || [llength $pin] < 2} {
+        error "power sweep needs two or more levels"
+    }
+    check_ascending $pin "input power"
+    set gain0 [expr {[lindex $pout 0] - [lindex $pin 0]}]
+    set target [expr {$gain0 - 1.0}]
+    set previous_in [lindex $pin 0]
+    set previous_gain $gain0
+    foreach in [lrange $pin 1 end] out [lrange $pout 1 end] {
+        set gain [expr {$out - $in}]
+        if {$gain <= $target} {
+            set fraction [expr {($previous_gain - $target) / ($previous_gain - $gain)}]
+            set in_1db [expr {$previous_in + $fraction * ($in - $previous_in)}]
+            return [expr {$in_1db + $target}]
+        }
+        set previous_in $in
+        set previous_gain $gain
+    }
+    error "gain never fell 1 dB below [format %.2f $gain0] dB"
+}
+
+proc measure::dbm_to_mw {dbm} {
+    return [expr {pow(10.0, $dbm / 10.0)}]
+}
+
+proc measure::pae_peak {pin pout pdc} {
+    set best {}
+    foreach in $pin out $pout dc $pdc {
+        if {$dc <= 0} { error "non-positive DC power $dc mW" }
+        set pae [expr {100.0 * ([dbm_to_mw $out] - [dbm_to_mw $in]) / $dc}]
+        if {$best eq "" || $pae > $best} {
+            set best $pae
+        }
+    }
+    if {$best eq ""} { error "no power levels" }
+    return $best
+}
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+# First time y crosses level going up, interpolated
+proc measure::rise_time {time values level} {
+    set previous_t [lindex $time 0]
+    set previous_y [lindex $values 0]
+    foreach t [lrange $time 1 end] y [lrange $values 1 end] {
+        if {$previous_y < $level && $y >= $level} {
+            return [expr {$previous_t + ($level - $previous_y) / ($y - $previous_y) * ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_y $y
+    }
+    error "never rises through $level"
+}
+
+# Mean over the last fraction of the record
+proc measure::final_value {time values fraction} {
+    set start [expr {[lindex $time end] - $fraction * ([lindex $time end] - [lindex $time 0])}]
+    return [mean [in_band $time $values $start [lindex $time end]]]
+}
+
+proc measure::value_at {time values instant} {
+    set previous_t [lindex $time 0]
+    set previous_y [lindex $values 0]
+    if {$instant < $previous_t || $instant > [lindex $time end]} {
+        error "time $instant lies outside the record"
+    }
+    foreach t $time y $values {
+        if {$t >= $instant} {
+            if {$t == $previous_t} { return $y }
+            return [expr {$previous_y + ($instant - $previous_t) / ($t - $previous_t) * ($y - $previous_y)}]
+        }
+        set previous_t $t
+        set previous_y $y
+    }
+}
+
+# Last time after start at which y lies outside tolerance of final, counted
+# from start. Zero if it never leaves the band after start.
+proc measure::settle_time {time values start final tolerance} {
+    set band [expr {abs($final) * $tolerance}]
+    set last $start
+    foreach t $time y $values {
+        if {$t >= $start && abs($y - $final) > $band} {
+            set last $t
+        }
+    }
+    if {abs([lindex $values end] - $final) > $band} {
+        error "still outside the band at the end of the record"
+    }
+    return [expr {$last - $start}]
+}
+
+# Largest relative excursion from the mean over the last count periods
+proc measure::ripple_shift {time values period count} {
+    set stop [lindex $time end]
+    set start [expr {$stop - $count * $period}]
+    if {$start < [lindex $time 0]} {
+        error "record shorter than $count periods"
+    }
+    set window [in_band $time $values $start $stop]
+    set average [mean $window]
+    set worst 0.0
+    foreach y $window {
+        set excursion [expr {abs($y - $average)}]
+        if {$excursion > $worst} { set worst $excursion }
+    }
+    return [expr {$worst / abs($average)}]
+}
+
+proc measure::half_swing {time values period count} {
+    set stop [lindex $time end]
+    set window [in_band $time $values [expr {$stop - $count * $period}] $stop]
+    return [expr {([highest $window] - [lowest $window]) / 2.0}]
+}
+
+# Time from the step until the node has covered 63.2% of its change
+proc measure::tau63 {time values step} {
+    set initial [value_at $time $values $step]
+    set final [final_value $time $values 0.05]
+    set change [expr {$final - $initial}]
+    if {$change == 0} {
+        error "node does not move after the step"
+    }
+    set level [expr {$initial + (1.0 - exp(-1.0)) * $change}]
+    foreach t $time y $values {
+        if {$t > $step && ($y - $level) * ($change > 0 ? 1 : -1) >= 0} {
+            return [expr {$t - $step}]
+        }
+    }
+    error "node never reaches 63% of its change"
+}
+
+# Complex amplitude of the tone at freq over the last count whole periods.
+# The step must be uniform, as linearize leaves it.
+proc measure::tone {time values freq count} {
+    variable pi
+    set step [expr {[lindex $time 1] - [lindex $time 0]}]
+    if {$step <= 0} { error "time does not advance" }
+    set samples [expr {int(round($count / ($freq * $step)))}]
+    if {$samples < 8 || $samples > [llength $time]} {
+        error "record holds fewer than $count periods"
+    }
+    set first [expr {[llength $time] - $samples}]
+    for {set i [expr {$first + 1}]} {$i < [llength $time]} {incr i} {
+        set dt [expr {[lindex $time $i] - [lindex $time [expr {$i - 1}]]}]
+        if {abs($dt - $step) > 1e-3 * $step} {
+            error "time step is not uniform"
+        }
+    }
+    set re 0.0
+    set im 0.0
+    foreach t [lrange $time $first end] y [lrange $values $first end] {
+        set phase [expr {2.0 * $pi * $freq * $t}]
+        set re [expr {$re + $y * cos($phase)}]
+        set im [expr {$im - $y * sin($phase)}]
+    }
+    return [list [expr {2.0 * $re / $samples}] [expr {2.0 * $im / $samples}]]
+}
+
+# ------------------------------------------------------------------------------
+# Post-script support
+# ------------------------------------------------------------------------------
+
+proc measure::data_path {name} {
+    global argv env
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set and no data file was given"
+    }
+    return [file join $env(SIGNOFF_DIR) $name]
+}
+
+proc measure::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Run body; on any error say why and exit non-zero
+proc measure::guard {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

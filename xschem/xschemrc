@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------------------
+# xschemrc    Library path for the Ondavo leaf cells
+# ------------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
