@@ -39,10 +39,12 @@ build/sequencer.vvp: rtl/sequencer.sv
 
 characterise: netlist logic
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/ondavo.toml $$bench --corner tt | tee build/characterise.$$bench.log; \
+	  signoff sim signoff/ondavo.toml $$bench --corner tt > build/characterise.$$bench.log 2>&1; \
+	  head -1 build/characterise.$$bench.log; \
 	done
 	@echo
-	@cat build/signoff/ondavo.sim.system/spec/table.md 2>/dev/null || true
+	@head -2 build/signoff/ondavo.sim.sparam/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/ondavo.sim.$$bench/spec/table.md; done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -29,7 +29,7 @@ xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
 * Drive levels
 * ------------------------------------------------------------------------------
 * v(env) is the open-circuit differential peak, so the available power is
-* v(env)^2 / 800 W. Each level is held 6 ns.
+* v(env)^2 / 800 W. Each level is held 5 ns.
 * Available power (dBm): -40 -32 -28 -25 -23 -21 -19 -17 -15 -13 -11 -9 -6 -3
 
 .param venv0  = {sqrt(0.8*exp(0.230258509*(-40)))}
@@ -47,11 +47,12 @@ xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
 .param venv12 = {sqrt(0.8*exp(0.230258509*(-6)))}
 .param venv13 = {sqrt(0.8*exp(0.230258509*(-3)))}
 
-venv  env  0  pwl(0 0 0.05n {venv0} 6n {venv0} 6.05n {venv1} 12n {venv1}
-+ 12.05n {venv2} 18n {venv2} 18.05n {venv3} 24n {venv3} 24.05n {venv4} 30n {venv4}
-+ 30.05n {venv5} 36n {venv5} 36.05n {venv6} 42n {venv6} 42.05n {venv7} 48n {venv7}
-+ 48.05n {venv8} 54n {venv8} 54.05n {venv9} 60n {venv9} 60.05n {venv10} 66n {venv10}
-+ 66.05n {venv11} 72n {venv11} 72.05n {venv12} 78n {venv12} 78.05n {venv13} 84n {venv13})
+venv  env  0  pwl(0 0 0.05n {venv0} 5n {venv0} 5.05n {venv1} 10n {venv1}
++ 10.05n {venv2} 15n {venv2} 15.05n {venv3} 20n {venv3} 20.05n {venv4}
++ 25n {venv4} 25.05n {venv5} 30n {venv5} 30.05n {venv6} 35n {venv6}
++ 35.05n {venv7} 40n {venv7} 40.05n {venv8} 45n {venv8} 45.05n {venv9}
++ 50n {venv9} 50.05n {venv10} 55n {venv10} 55.05n {venv11} 60n {venv11}
++ 60.05n {venv12} 65n {venv12} 65.05n {venv13} 70n {venv13})
 
 * Gear integration, because trapezoidal integration of the PA rings at 79 GHz
 * until the step collapses
@@ -64,13 +65,17 @@ save v(xdut.drv_in_p) v(xdut.drv_in_n) v(xdut.drv_out_p) v(xdut.drv_out_n)
 save v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.xdriver.cb) v(xdut.vcas_drv)
 save v(xdut.pa_in_p) v(xdut.pa_in_n) v(xdut.pa_out_p) v(xdut.pa_out_n)
 save v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.xpa.cb) v(xdut.vcas_pa)
-tran 0.3p 84n 0 0.3p
+save v(vcc) v(xdut.follow_drv_p) v(xdut.follow_drv_n) v(xdut.follow_pa_p) v(xdut.follow_pa_n)
+save v(xdut.xbias.base_drv_p) v(xdut.xbias.base_drv_n) v(xdut.xbias.base_pa_p) v(xdut.xbias.base_pa_n)
+save v(xdut.xbias.cbase_drv) v(xdut.xbias.cbase_pa) v(iref) v(xdut.xbias.mirror_cascode) v(xdut.xbias.vsrc_gate)
+tran 0.3p 70n 0 0.3p
 
 * ------------------------------------------------------------------------------
 * Waveforms for the measures
 * ------------------------------------------------------------------------------
 * Collector-base voltage of every chain HBT, and the net cascode base current
-* of each stage from the drop across its 18.4 ohm strap feed.
+* of each stage from the drop across its 18.4 ohm strap feed. The bias HBTs
+* see only DC, so theirs are read once at the end of each level.
 
 let carrier = 2*pi*79e9
 let vout    = v(rfout_p) - v(rfout_n)
@@ -84,6 +89,18 @@ let vcb5    = v(xdut.pa_out_p) - v(xdut.xpa.cb)
 let vcb6    = v(xdut.pa_out_n) - v(xdut.xpa.cb)
 let vcb7    = v(xdut.xpa.mid_p) - v(xdut.pa_in_p)
 let vcb8    = v(xdut.xpa.mid_n) - v(xdut.pa_in_n)
+let vcb9    = v(xdut.follow_drv_p) - v(xdut.xbias.base_drv_p)
+let vcb10   = v(xdut.follow_drv_n) - v(xdut.xbias.base_drv_n)
+let vcb11   = v(xdut.follow_pa_p) - v(xdut.xbias.base_pa_p)
+let vcb12   = v(xdut.follow_pa_n) - v(xdut.xbias.base_pa_n)
+let vcb13   = v(vcc) - v(xdut.follow_drv_p)
+let vcb14   = v(vcc) - v(xdut.follow_drv_n)
+let vcb15   = v(vcc) - v(xdut.follow_pa_p)
+let vcb16   = v(vcc) - v(xdut.follow_pa_n)
+let vcb17   = v(xdut.vcas_drv) - v(xdut.xbias.cbase_drv)
+let vcb18   = v(xdut.vcas_pa) - v(xdut.xbias.cbase_pa)
+let vcb19   = v(xdut.xbias.mirror_cascode) - v(iref)
+let vcb20   = v(xdut.xbias.vsrc_gate) - v(iref)
 let ibcb_drv = 1e6*(v(xdut.vcas_drv) - v(xdut.xdriver.cb))/18.4
 let ibcb_pa  = 1e6*(v(xdut.vcas_pa) - v(xdut.xpa.cb))/18.4
 let supply  = -i(vsupply)
@@ -96,7 +113,7 @@ let supply  = -i(vsupply)
 * current holds the host reference mirror, so pdc counts the reference pin.
 
 let nlevel  = 14
-let hold    = 6n
+let hold    = 5n
 let window  = 80/79e9
 let pin_v   = vector(nlevel)
 let pout_v  = vector(nlevel)
@@ -118,6 +135,10 @@ while level < nlevel
   foreach name vcb1 vcb2 vcb3 vcb4 vcb5 vcb6 vcb7 vcb8
     meas tran vcb_peak max $name from=$&tstart to=$&tstop
     let vcb_level = max(vcb_level, vcb_peak)
+  end
+  foreach name vcb9 vcb10 vcb11 vcb12 vcb13 vcb14 vcb15 vcb16 vcb17 vcb18 vcb19 vcb20
+    meas tran vcb_bias find $name at=$&tstop
+    let vcb_level = max(vcb_level, vcb_bias)
   end
   meas tran ib_drv avg ibcb_drv from=$&tstart to=$&tstop
   meas tran ib_pa avg ibcb_pa from=$&tstart to=$&tstop

@@ -12,8 +12,9 @@ Ondavo HBT stress and current in the four enable states
 * ------------------------------------------------------------------------------
 * Host
 * ------------------------------------------------------------------------------
-* Each state starts from a rail ramp with the enables already at their levels,
-* so the clamps and the bias start together.
+* The rail ramps from 0 V with both enables low. The state is applied at
+* 300 ns through the kit buffers, once the rail and the clamps have settled,
+* because a bias that starts during the ramp can stall the HBT self-heating.
 
 vsupply   host_vcc   0         pwl(0 0 100n {vdd})
 rsupply   host_vcc   vcc       0.1
@@ -29,8 +30,8 @@ venv      env     0       0
 xload     rfout_p rfout_n 0       host_load
 
 .param bias_state=0 cas_state=0
-ben_bias  en_bias_src  0  v = v(vddl)*bias_state
-ben_cas   en_cas_src   0  v = v(vddl)*cas_state
+ven_bias  en_bias_src  0  pwl(0 0 300n 0 300.1n {vddl*bias_state})
+ven_cas   en_cas_src   0  pwl(0 0 320n 0 320.1n {vddl*cas_state})
 xen_bias  en_bias  en_bias_src  vddl  0  host_drive
 xen_cas   en_cas   en_cas_src   vddl  0  host_drive
 
@@ -44,8 +45,8 @@ xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 * ------------------------------------------------------------------------------
 * States
 * ------------------------------------------------------------------------------
-* Vce and base current of every HBT, then the total of vcc, the reference pin
-* and vddl. An HBT above 1.6 V Vce must show a base held by a low impedance.
+* Every figure carries its state (s00, s10, s01, s11 for en_bias en_cas). An
+* HBT above 1.6 V Vce must show a base held by a low impedance.
 
 .control
 set num_threads=1
@@ -69,110 +70,144 @@ foreach state 00 10 01 11
   end
   reset
   save v(iref) i(vsense_vcc) i(vsense_iref) i(vsense_vddl)
-  save v(xdut.follow_drv_p) v(xdut.xbias.emit_drv_p) @q.xdut.xbias.xqref_drv_p.qnpn13g2[ib] v(dut_vcc)
-  save v(xdut.xbias.sense_drv_p) @q.xdut.xbias.xqhelp_drv_p.qnpn13g2[ib] v(xdut.follow_drv_n) v(xdut.xbias.emit_drv_n)
-  save @q.xdut.xbias.xqref_drv_n.qnpn13g2[ib] v(xdut.xbias.sense_drv_n) @q.xdut.xbias.xqhelp_drv_n.qnpn13g2[ib] v(xdut.follow_pa_p)
-  save v(xdut.xbias.emit_pa_p) @q.xdut.xbias.xqref_pa_p.qnpn13g2[ib] v(xdut.xbias.sense_pa_p) @q.xdut.xbias.xqhelp_pa_p.qnpn13g2[ib]
-  save v(xdut.follow_pa_n) v(xdut.xbias.emit_pa_n) @q.xdut.xbias.xqref_pa_n.qnpn13g2[ib] v(xdut.xbias.sense_pa_n)
-  save @q.xdut.xbias.xqhelp_pa_n.qnpn13g2[ib] v(xdut.vcas_drv) @q.xdut.xbias.xqshunt_drv.qnpn13g2[ib] v(xdut.vcas_pa)
-  save @q.xdut.xbias.xqshunt_pa.qnpn13g2[ib] v(xdut.xdriver.mid_p) @q.xdut.xdriver.xqcep1.qnpn13g2[ib] v(xdut.drv_out_p)
-  save @q.xdut.xdriver.xqcbp1.qnpn13g2[ib] v(xdut.xdriver.mid_n) @q.xdut.xdriver.xqcen1.qnpn13g2[ib] v(xdut.drv_out_n)
-  save @q.xdut.xdriver.xqcbn1.qnpn13g2[ib] v(xdut.xpa.mid_p) @q.xdut.xpa.xqcep1.qnpn13g2[ib] v(xdut.pa_out_p)
-  save @q.xdut.xpa.xqcbp1.qnpn13g2[ib] @q.xdut.xpa.xqcep2.qnpn13g2[ib] @q.xdut.xpa.xqcbp2.qnpn13g2[ib] v(xdut.xpa.mid_n)
-  save @q.xdut.xpa.xqcen1.qnpn13g2[ib] v(xdut.pa_out_n) @q.xdut.xpa.xqcbn1.qnpn13g2[ib] @q.xdut.xpa.xqcen2.qnpn13g2[ib]
+  save v(xdut.follow_drv_p) v(xdut.xbias.emit_drv_p) v(dut_vcc) v(xdut.xbias.sense_drv_p)
+  save v(xdut.follow_drv_n) v(xdut.xbias.emit_drv_n) v(xdut.xbias.sense_drv_n) v(xdut.follow_pa_p)
+  save v(xdut.xbias.emit_pa_p) v(xdut.xbias.sense_pa_p) v(xdut.follow_pa_n) v(xdut.xbias.emit_pa_n)
+  save v(xdut.xbias.sense_pa_n) v(xdut.xbias.mirror_cascode) v(xdut.xbias.pfeed_mid) v(xdut.xbias.vsrc_gate)
+  save v(xdut.xbias.vfeed_mid) v(xdut.vcas_drv) v(xdut.vcas_pa) v(xdut.xdriver.mid_p) v(xdut.drv_out_p)
+  save v(xdut.xdriver.mid_n) v(xdut.drv_out_n) v(xdut.xpa.mid_p) v(xdut.pa_out_p) v(xdut.xpa.mid_n)
+  save v(xdut.pa_out_n) @q.xdut.xbias.xqref_drv_p.qnpn13g2[ib] @q.xdut.xbias.xqhelp_drv_p.qnpn13g2[ib]
+  save @q.xdut.xbias.xqref_drv_n.qnpn13g2[ib] @q.xdut.xbias.xqhelp_drv_n.qnpn13g2[ib] @q.xdut.xbias.xqref_pa_p.qnpn13g2[ib]
+  save @q.xdut.xbias.xqhelp_pa_p.qnpn13g2[ib] @q.xdut.xbias.xqref_pa_n.qnpn13g2[ib] @q.xdut.xbias.xqhelp_pa_n.qnpn13g2[ib]
+  save @q.xdut.xbias.xqfeedc.qnpn13g2[ib] @q.xdut.xbias.xqvfeedc.qnpn13g2[ib] @q.xdut.xbias.xqshunt_drv.qnpn13g2[ib]
+  save @q.xdut.xbias.xqshunt_pa.qnpn13g2[ib] @q.xdut.xdriver.xqcep1.qnpn13g2[ib] @q.xdut.xdriver.xqcbp1.qnpn13g2[ib]
+  save @q.xdut.xdriver.xqcen1.qnpn13g2[ib] @q.xdut.xdriver.xqcbn1.qnpn13g2[ib] @q.xdut.xpa.xqcep1.qnpn13g2[ib]
+  save @q.xdut.xpa.xqcbp1.qnpn13g2[ib] @q.xdut.xpa.xqcep2.qnpn13g2[ib] @q.xdut.xpa.xqcbp2.qnpn13g2[ib]
+  save @q.xdut.xpa.xqcen1.qnpn13g2[ib] @q.xdut.xpa.xqcbn1.qnpn13g2[ib] @q.xdut.xpa.xqcen2.qnpn13g2[ib]
   save @q.xdut.xpa.xqcbn2.qnpn13g2[ib]
-  tran 1n 1u
-  echo "state en_bias en_cas = $state"
-  let vce_qref_drv_p = v(xdut.follow_drv_p) - v(xdut.xbias.emit_drv_p)
-  let ib_qref_drv_p = 1e6*@q.xdut.xbias.xqref_drv_p.qnpn13g2[ib]
-  meas tran vce_qref_drv_p_v avg vce_qref_drv_p from=800n to=1u
-  meas tran ib_qref_drv_p_ua avg ib_qref_drv_p from=800n to=1u
-  let vce_qhelp_drv_p = v(dut_vcc) - v(xdut.xbias.sense_drv_p)
-  let ib_qhelp_drv_p = 1e6*@q.xdut.xbias.xqhelp_drv_p.qnpn13g2[ib]
-  meas tran vce_qhelp_drv_p_v avg vce_qhelp_drv_p from=800n to=1u
-  meas tran ib_qhelp_drv_p_ua avg ib_qhelp_drv_p from=800n to=1u
-  let vce_qref_drv_n = v(xdut.follow_drv_n) - v(xdut.xbias.emit_drv_n)
-  let ib_qref_drv_n = 1e6*@q.xdut.xbias.xqref_drv_n.qnpn13g2[ib]
-  meas tran vce_qref_drv_n_v avg vce_qref_drv_n from=800n to=1u
-  meas tran ib_qref_drv_n_ua avg ib_qref_drv_n from=800n to=1u
-  let vce_qhelp_drv_n = v(dut_vcc) - v(xdut.xbias.sense_drv_n)
-  let ib_qhelp_drv_n = 1e6*@q.xdut.xbias.xqhelp_drv_n.qnpn13g2[ib]
-  meas tran vce_qhelp_drv_n_v avg vce_qhelp_drv_n from=800n to=1u
-  meas tran ib_qhelp_drv_n_ua avg ib_qhelp_drv_n from=800n to=1u
-  let vce_qref_pa_p = v(xdut.follow_pa_p) - v(xdut.xbias.emit_pa_p)
-  let ib_qref_pa_p = 1e6*@q.xdut.xbias.xqref_pa_p.qnpn13g2[ib]
-  meas tran vce_qref_pa_p_v avg vce_qref_pa_p from=800n to=1u
-  meas tran ib_qref_pa_p_ua avg ib_qref_pa_p from=800n to=1u
-  let vce_qhelp_pa_p = v(dut_vcc) - v(xdut.xbias.sense_pa_p)
-  let ib_qhelp_pa_p = 1e6*@q.xdut.xbias.xqhelp_pa_p.qnpn13g2[ib]
-  meas tran vce_qhelp_pa_p_v avg vce_qhelp_pa_p from=800n to=1u
-  meas tran ib_qhelp_pa_p_ua avg ib_qhelp_pa_p from=800n to=1u
-  let vce_qref_pa_n = v(xdut.follow_pa_n) - v(xdut.xbias.emit_pa_n)
-  let ib_qref_pa_n = 1e6*@q.xdut.xbias.xqref_pa_n.qnpn13g2[ib]
-  meas tran vce_qref_pa_n_v avg vce_qref_pa_n from=800n to=1u
-  meas tran ib_qref_pa_n_ua avg ib_qref_pa_n from=800n to=1u
-  let vce_qhelp_pa_n = v(dut_vcc) - v(xdut.xbias.sense_pa_n)
-  let ib_qhelp_pa_n = 1e6*@q.xdut.xbias.xqhelp_pa_n.qnpn13g2[ib]
-  meas tran vce_qhelp_pa_n_v avg vce_qhelp_pa_n from=800n to=1u
-  meas tran ib_qhelp_pa_n_ua avg ib_qhelp_pa_n from=800n to=1u
-  let vce_qshunt_drv = v(xdut.vcas_drv)
-  let ib_qshunt_drv = 1e6*@q.xdut.xbias.xqshunt_drv.qnpn13g2[ib]
-  meas tran vce_qshunt_drv_v avg vce_qshunt_drv from=800n to=1u
-  meas tran ib_qshunt_drv_ua avg ib_qshunt_drv from=800n to=1u
-  let vce_qshunt_pa = v(xdut.vcas_pa)
-  let ib_qshunt_pa = 1e6*@q.xdut.xbias.xqshunt_pa.qnpn13g2[ib]
-  meas tran vce_qshunt_pa_v avg vce_qshunt_pa from=800n to=1u
-  meas tran ib_qshunt_pa_ua avg ib_qshunt_pa from=800n to=1u
-  let vce_drv_ce_p = v(xdut.xdriver.mid_p)
-  let ib_drv_ce_p = 1e6*@q.xdut.xdriver.xqcep1.qnpn13g2[ib]
-  meas tran vce_drv_ce_p_v avg vce_drv_ce_p from=800n to=1u
-  meas tran ib_drv_ce_p_ua avg ib_drv_ce_p from=800n to=1u
-  let vce_drv_cb_p = v(xdut.drv_out_p) - v(xdut.xdriver.mid_p)
-  let ib_drv_cb_p = 1e6*@q.xdut.xdriver.xqcbp1.qnpn13g2[ib]
-  meas tran vce_drv_cb_p_v avg vce_drv_cb_p from=800n to=1u
-  meas tran ib_drv_cb_p_ua avg ib_drv_cb_p from=800n to=1u
-  let vce_drv_ce_n = v(xdut.xdriver.mid_n)
-  let ib_drv_ce_n = 1e6*@q.xdut.xdriver.xqcen1.qnpn13g2[ib]
-  meas tran vce_drv_ce_n_v avg vce_drv_ce_n from=800n to=1u
-  meas tran ib_drv_ce_n_ua avg ib_drv_ce_n from=800n to=1u
-  let vce_drv_cb_n = v(xdut.drv_out_n) - v(xdut.xdriver.mid_n)
-  let ib_drv_cb_n = 1e6*@q.xdut.xdriver.xqcbn1.qnpn13g2[ib]
-  meas tran vce_drv_cb_n_v avg vce_drv_cb_n from=800n to=1u
-  meas tran ib_drv_cb_n_ua avg ib_drv_cb_n from=800n to=1u
-  let vce_pa_ce_p1 = v(xdut.xpa.mid_p)
-  let ib_pa_ce_p1 = 1e6*@q.xdut.xpa.xqcep1.qnpn13g2[ib]
-  meas tran vce_pa_ce_p1_v avg vce_pa_ce_p1 from=800n to=1u
-  meas tran ib_pa_ce_p1_ua avg ib_pa_ce_p1 from=800n to=1u
-  let vce_pa_cb_p1 = v(xdut.pa_out_p) - v(xdut.xpa.mid_p)
-  let ib_pa_cb_p1 = 1e6*@q.xdut.xpa.xqcbp1.qnpn13g2[ib]
-  meas tran vce_pa_cb_p1_v avg vce_pa_cb_p1 from=800n to=1u
-  meas tran ib_pa_cb_p1_ua avg ib_pa_cb_p1 from=800n to=1u
-  let vce_pa_ce_p2 = v(xdut.xpa.mid_p)
-  let ib_pa_ce_p2 = 1e6*@q.xdut.xpa.xqcep2.qnpn13g2[ib]
-  meas tran vce_pa_ce_p2_v avg vce_pa_ce_p2 from=800n to=1u
-  meas tran ib_pa_ce_p2_ua avg ib_pa_ce_p2 from=800n to=1u
-  let vce_pa_cb_p2 = v(xdut.pa_out_p) - v(xdut.xpa.mid_p)
-  let ib_pa_cb_p2 = 1e6*@q.xdut.xpa.xqcbp2.qnpn13g2[ib]
-  meas tran vce_pa_cb_p2_v avg vce_pa_cb_p2 from=800n to=1u
-  meas tran ib_pa_cb_p2_ua avg ib_pa_cb_p2 from=800n to=1u
-  let vce_pa_ce_n1 = v(xdut.xpa.mid_n)
-  let ib_pa_ce_n1 = 1e6*@q.xdut.xpa.xqcen1.qnpn13g2[ib]
-  meas tran vce_pa_ce_n1_v avg vce_pa_ce_n1 from=800n to=1u
-  meas tran ib_pa_ce_n1_ua avg ib_pa_ce_n1 from=800n to=1u
-  let vce_pa_cb_n1 = v(xdut.pa_out_n) - v(xdut.xpa.mid_n)
-  let ib_pa_cb_n1 = 1e6*@q.xdut.xpa.xqcbn1.qnpn13g2[ib]
-  meas tran vce_pa_cb_n1_v avg vce_pa_cb_n1 from=800n to=1u
-  meas tran ib_pa_cb_n1_ua avg ib_pa_cb_n1 from=800n to=1u
-  let vce_pa_ce_n2 = v(xdut.xpa.mid_n)
-  let ib_pa_ce_n2 = 1e6*@q.xdut.xpa.xqcen2.qnpn13g2[ib]
-  meas tran vce_pa_ce_n2_v avg vce_pa_ce_n2 from=800n to=1u
-  meas tran ib_pa_ce_n2_ua avg ib_pa_ce_n2 from=800n to=1u
-  let vce_pa_cb_n2 = v(xdut.pa_out_n) - v(xdut.xpa.mid_n)
-  let ib_pa_cb_n2 = 1e6*@q.xdut.xpa.xqcbn2.qnpn13g2[ib]
-  meas tran vce_pa_cb_n2_v avg vce_pa_cb_n2 from=800n to=1u
-  meas tran ib_pa_cb_n2_ua avg ib_pa_cb_n2 from=800n to=1u
+  tran 1n 1.5u
+
+  let vce = v(xdut.follow_drv_p) - v(xdut.xbias.emit_drv_p)
+  let ib = 1e6*@q.xdut.xbias.xqref_drv_p.qnpn13g2[ib]
+  meas tran vce_qref_drv_p_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qref_drv_p_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(dut_vcc) - v(xdut.xbias.sense_drv_p)
+  let ib = 1e6*@q.xdut.xbias.xqhelp_drv_p.qnpn13g2[ib]
+  meas tran vce_qhelp_drv_p_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qhelp_drv_p_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.follow_drv_n) - v(xdut.xbias.emit_drv_n)
+  let ib = 1e6*@q.xdut.xbias.xqref_drv_n.qnpn13g2[ib]
+  meas tran vce_qref_drv_n_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qref_drv_n_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(dut_vcc) - v(xdut.xbias.sense_drv_n)
+  let ib = 1e6*@q.xdut.xbias.xqhelp_drv_n.qnpn13g2[ib]
+  meas tran vce_qhelp_drv_n_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qhelp_drv_n_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.follow_pa_p) - v(xdut.xbias.emit_pa_p)
+  let ib = 1e6*@q.xdut.xbias.xqref_pa_p.qnpn13g2[ib]
+  meas tran vce_qref_pa_p_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qref_pa_p_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(dut_vcc) - v(xdut.xbias.sense_pa_p)
+  let ib = 1e6*@q.xdut.xbias.xqhelp_pa_p.qnpn13g2[ib]
+  meas tran vce_qhelp_pa_p_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qhelp_pa_p_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.follow_pa_n) - v(xdut.xbias.emit_pa_n)
+  let ib = 1e6*@q.xdut.xbias.xqref_pa_n.qnpn13g2[ib]
+  meas tran vce_qref_pa_n_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qref_pa_n_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(dut_vcc) - v(xdut.xbias.sense_pa_n)
+  let ib = 1e6*@q.xdut.xbias.xqhelp_pa_n.qnpn13g2[ib]
+  meas tran vce_qhelp_pa_n_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qhelp_pa_n_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xbias.mirror_cascode) - v(xdut.xbias.pfeed_mid)
+  let ib = 1e6*@q.xdut.xbias.xqfeedc.qnpn13g2[ib]
+  meas tran vce_qfeedc_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qfeedc_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xbias.vsrc_gate) - v(xdut.xbias.vfeed_mid)
+  let ib = 1e6*@q.xdut.xbias.xqvfeedc.qnpn13g2[ib]
+  meas tran vce_qvfeedc_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qvfeedc_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.vcas_drv)
+  let ib = 1e6*@q.xdut.xbias.xqshunt_drv.qnpn13g2[ib]
+  meas tran vce_qshunt_drv_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qshunt_drv_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.vcas_pa)
+  let ib = 1e6*@q.xdut.xbias.xqshunt_pa.qnpn13g2[ib]
+  meas tran vce_qshunt_pa_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qshunt_pa_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xdriver.mid_p)
+  let ib = 1e6*@q.xdut.xdriver.xqcep1.qnpn13g2[ib]
+  meas tran vce_drv_ce_p_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_drv_ce_p_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.drv_out_p) - v(xdut.xdriver.mid_p)
+  let ib = 1e6*@q.xdut.xdriver.xqcbp1.qnpn13g2[ib]
+  meas tran vce_drv_cb_p_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_drv_cb_p_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xdriver.mid_n)
+  let ib = 1e6*@q.xdut.xdriver.xqcen1.qnpn13g2[ib]
+  meas tran vce_drv_ce_n_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_drv_ce_n_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.drv_out_n) - v(xdut.xdriver.mid_n)
+  let ib = 1e6*@q.xdut.xdriver.xqcbn1.qnpn13g2[ib]
+  meas tran vce_drv_cb_n_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_drv_cb_n_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xpa.mid_p)
+  let ib = 1e6*@q.xdut.xpa.xqcep1.qnpn13g2[ib]
+  meas tran vce_pa_ce_p1_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_pa_ce_p1_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.pa_out_p) - v(xdut.xpa.mid_p)
+  let ib = 1e6*@q.xdut.xpa.xqcbp1.qnpn13g2[ib]
+  meas tran vce_pa_cb_p1_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_pa_cb_p1_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xpa.mid_p)
+  let ib = 1e6*@q.xdut.xpa.xqcep2.qnpn13g2[ib]
+  meas tran vce_pa_ce_p2_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_pa_ce_p2_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.pa_out_p) - v(xdut.xpa.mid_p)
+  let ib = 1e6*@q.xdut.xpa.xqcbp2.qnpn13g2[ib]
+  meas tran vce_pa_cb_p2_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_pa_cb_p2_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xpa.mid_n)
+  let ib = 1e6*@q.xdut.xpa.xqcen1.qnpn13g2[ib]
+  meas tran vce_pa_ce_n1_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_pa_ce_n1_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.pa_out_n) - v(xdut.xpa.mid_n)
+  let ib = 1e6*@q.xdut.xpa.xqcbn1.qnpn13g2[ib]
+  meas tran vce_pa_cb_n1_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_pa_cb_n1_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xpa.mid_n)
+  let ib = 1e6*@q.xdut.xpa.xqcen2.qnpn13g2[ib]
+  meas tran vce_pa_ce_n2_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_pa_ce_n2_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.pa_out_n) - v(xdut.xpa.mid_n)
+  let ib = 1e6*@q.xdut.xpa.xqcbn2.qnpn13g2[ib]
+  meas tran vce_pa_cb_n2_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_pa_cb_n2_ua_s$state avg ib from=1.3u to=1.5u
   let current = 1e6*(i(vsense_vcc) + i(vsense_iref) + i(vsense_vddl))
-  meas tran current_ua avg current from=800n to=1u
+  meas tran current_ua_s$state avg current from=1.3u to=1.5u
 end
 .endc
 

@@ -9,3 +9,160 @@ Ondavo design notes
 Each note records a failure met while designing, its cause and its fix. Figures
 come from schematic runs at the typical corner unless a note says otherwise.
 
+1 Amplifier chain
+=================
+
+1.1 Common-mode gain equal to differential gain
+-----------------------------------------------
+
+The first networks fed each arm through its own shunt inductor straight from
+vcc, so the common mode saw the same 37 dB of gain as the differential mode,
+and the CB decap was inductive there. Common-mode k fell to -1.5 near 74 GHz.
+The shunt and feed inductors now return through centre-tap rsil resistors
+(25, 13.9 and 2.4 ohm), which the differential mode does not see, and
+common-mode k rose above 90.
+
+1.2 CB decap inductance at twice its estimate
+---------------------------------------------
+
+With the plate inductance doubled (``ldec_scale`` of 2) common-mode k fell to
+-13 at 122 GHz, because the CB base turned inductive in common mode. The
+damping rsil of each plate was raised from 2.5 to 5 ohm, which gives k of 6.8
+to 12 at twice the estimate.
+
+1.3 Load pull stopped at low load resistance
+--------------------------------------------
+
+Trapezoidal integration rang at 15 + j0 ohm and ended in "timestep too
+small". The load-pull and power decks use Gear integration. The load-pull
+deck also failed at zero reactance, because ngspice evaluates both branches
+of a conditional expression. The reactance is limited to -1 mohm there.
+
+1.4 Power deck wrote every node
+-------------------------------
+
+``+`` continuation lines are not joined inside a control block, so the save
+list was lost and the deck wrote 690 MB. Each save is now a line of its own,
+and the per-level vectors are copied into a new plot before they are written.
+
+1.5 Strap feed current density
+------------------------------
+
+The 1 um wide rsil strap feed gave jmax warnings. It is 2 um wide now, and the
+centre-tap resistors are sized for about 0.8 mA/um. Warnings remain at RF
+current peaks in the decap damping resistors.
+
+1.6 The decap units fault is not caught
+---------------------------------------
+
+The PA CB decap with its plates entered in fF for pF (0.63 um squares in place
+of 20 um) was planted in a copy and simulated with sparam at tt, slow and
+fast. Differential k stayed at 14.9 (tt), because the strapped CB bases are a
+virtual ground for the differential mode, and common-mode k rose from 124 to
+440, because the 18 ohm strap feed then damps the common mode alone. No row
+moves, so the fault is not planted as a [[fault]] and stays in
+signoff/pending.
+
+1.7 Driver compressed too late
+------------------------------
+
+With Nx=4 per arm at 4.14 mA into a 42 ohm load, the driver's OP1dB sat
+7.0 dB above the PA's IP1dB, far past the 2 to 3 dB of staged compression.
+The driver is now one Nx=2 per arm at 2.09 mA with R_B of 8.0 kohm, and
+match_mid presents about 84 ohm per side. The margin is 3.1 dB, slightly over
+the target.
+
+1.8 Input match lost with the smaller driver
+--------------------------------------------
+
+Halving the driver halved its input capacitance, so the 35.6 pH series
+inductor of match_in no longer cancelled it and S11 rose to about -3 dB.
+match_in was swept again to 100 pH shunt and 110 pH series (S11 of -20.6 dB
+at tt).
+
+1.9 R_B kept with a smaller driver
+----------------------------------
+
+Keeping the 4.1 kohm base feed with Nx=2 gave 2.46 mA per arm instead of
+2.07 mA, because the smaller base drop raised Vbe. R_B scales inversely with
+the arm current, so the drop matches the reference's (8.0 kohm).
+
+1.10 Power levels still settling when hot
+-----------------------------------------
+
+With 4 ns levels the supply current of the two saturated levels still moved
+0.62 to 1.03% between the last two 80-period windows at 125 C. The levels are
+held 5 ns.
+
+2 Bias and clamps
+=================
+
+2.1 Arm current 43% low
+-----------------------
+
+The arm HBTs run at high injection, where Vbe rises about 2 Vt per e-fold of
+current, and the base feed with gm R_B / beta of 1 halves the slope again. The
+reference emitter resistor was raised from 144 to 304 ohm. The arm current now
+follows the rsil corner, -13% at slow and +12% at fast.
+
+2.2 Rail ripple through the PMOS cascode bias
+---------------------------------------------
+
+The PMOS cascode gate was first fed through a resistor, so its capacitive
+current moved the mirror diode current with the rail. It got its own leg,
+which halved the rail sensitivity. A shared ground switch for the cascode
+sinks moved with its gate (vcc) and was replaced by shared sources and a
+series switch.
+
+2.3 Host reference with no headroom
+-----------------------------------
+
+The first host mirror used 8/2 um sg13_hv PMOS devices, whose overdrive at
+100 uA is above 1 V. At the pin's 1.05 V the output sat in triode and showed
+0.13 Mohm. The mirror is now 80/2 um with a cascoded diode leg and a
+quarter-size cascode bias, which gives 100.0 uA and about 33 Mohm up to 1.7 V
+on the pin.
+
+3 Logic and level shifters
+==========================
+
+3.1 Double-clocked sequencer
+----------------------------
+
+The adc_bridge had a band from 0.5 to 0.7 V, so every clock edge passed through
+the unknown state. Icarus counts 0 to x and x to 1 as two rising edges, and
+ready came 3 clocks after en_cas instead of 6. The bridge now switches at one
+threshold, vddl / 2.
+
+3.2 Sequencer model file not found
+----------------------------------
+
+d_cosim with ``sim_args=["./sequencer"]`` reported that it could not open its
+input file and gave the logic no ports. The .vvp file is named in full.
+
+3.3 Ready at the row limit
+--------------------------
+
+A registered copy of en ahead of en_bias put ready 99.93 ns after a host
+launched en, against the 100 ns ready_time row. en_bias is registered straight
+from en, and ready now rises 89.93 ns after en.
+
+3.4 Slow level shifter
+----------------------
+
+The first cut (PMOS 0.3/0.8 um, NMOS 2 um) took 1.3 ns at the slow corner,
+because its rising node was pulled up by the weak PMOS. PMOS 0.6/0.45 um,
+NMOS 4 um and larger input inverters give 0.80 ns.
+
+3.5 Detector leakage
+--------------------
+
+A 2 um long vddl-absent detector stack drew 69 nA at ff, 125 C and vddl of
+1.08 V. At 5 um long it draws 26 nA.
+
+3.6 Netlist without its symbol
+------------------------------
+
+With PDK unset, the kit's xschemrc stopped before the project's folder was
+added to the library path, and inductor.sym was reported missing. The
+Makefile exports PDK=ihp-sg13g2.

@@ -107,3 +107,62 @@ collector). ``match_out`` realises it with a 77.5 pH collector feed inductor
 and a 67 fF series capacitor into each 50 ohm half of the load. Across 76 to
 81 GHz the load at the pins stays between 33 + j31 and 36 + j30 ohm. The feed
 inductor has a Q of 15, so the network loses about 0.5 dB.
+
+4 Staged compression
+====================
+
+The driver is sized so that its OP1dB lies 2 to 3 dB above the IP1dB of the
+PA (thesis, section 2.4.2). The PA then sets the compression of the chain,
+and the driver carries no more current than that margin needs. The output
+power of the driver is taken as the fundamental power delivered into the PA
+bases, after ``match_mid``, so both figures refer to the same node.
+
+The driver has one Nx=2 device per arm at 2.09 mA. The bias network sets the
+arm current by the emitter-density ratio against its reference, so the
+current follows Nx. The base resistor R_B is 8.0 kohm, which keeps the
+product R_B I_arm at 4.05 kohm x 4.14 mA and the base drop equal to that of
+the reference. ``match_mid`` presents 84 ohm per side to the driver
+collectors (42 ohm before) with a 39 pH feed inductor and a 0.22 pF series
+capacitor. The smaller current then still carries the PA past its IP1dB.
+``match_in`` uses a 100 pH shunt and a 110 pH series inductor for the smaller
+input capacitance.
+
+The staging was measured with ``benches/power.sp`` at tt, with the current
+into the PA bases read by zero-volt probes in a copy of the macro that is
+used for this measurement only. The table below compares the previous driver
+with the chosen one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nx=4, 4.14 mA
+     - Nx=2, 2.09 mA
+   * - Driver gain, source to PA bases (dB)
+     - 11.2
+     - 10.8
+   * - Driver OP1dB into the PA bases (dBm)
+     - -0.6
+     - -4.6
+   * - PA gain, bases to load (dB)
+     - 20.1
+     - 20.1
+   * - PA IP1dB (dBm)
+     - -7.6
+     - -7.7
+   * - Driver OP1dB above PA IP1dB (dB)
+     - 7.0
+     - 3.1
+   * - OP1dB of the chain (dBm)
+     - 11.4
+     - 10.4
+   * - Peak PAE (%)
+     - 21.5
+     - 22.6
+   * - DC power at the lowest level (mW)
+     - 110.2
+     - 100.0
+
+The driver now compresses 3.1 dB after the PA. The chain gives up 1 dB of
+OP1dB, which stays above the 9.5 dBm target, and saves 4.1 mA of supply
+current.

@@ -7,24 +7,24 @@ E {}
 T {------------------------------------------------------------
 match_mid.sch    Interstage match and driver collector feed
 ------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
-C {inductor.sym} 0 0 0 0 {name=Lfeedp l=27.4p spiceprefix=X}
+C {inductor.sym} 0 0 0 0 {name=Lfeedp l=39p spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ctap}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=in_p}
-T {27.4 pH: resonates the PA input, driver sees 42 ohm} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=Cserp model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+T {39 pH: resonates the driver output and the PA input} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=Cserp model=cap_cmim w=12u l=12u spiceprefix=X m=1}
 C {lab_pin.sym} 360 -30 0 0 {name=l3 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 360 30 0 0 {name=l4 sig_type=std_logic lab=out_p}
-T {1 pF DC block} 400 -70 0 0 0.2 0.2 {}
-C {inductor.sym} 0 260 0 0 {name=Lfeedn l=27.4p spiceprefix=X}
+T {0.22 pF DC block: sets the 84 ohm load with Lfeed} 400 -70 0 0 0.2 0.2 {}
+C {inductor.sym} 0 260 0 0 {name=Lfeedn l=39p spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l5 sig_type=std_logic lab=ctap}
 C {lab_pin.sym} 0 290 0 0 {name=l6 sig_type=std_logic lab=in_n}
-C {sg13g2_pr/cap_cmim.sym} 360 260 0 0 {name=Csern model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 360 260 0 0 {name=Csern model=cap_cmim w=12u l=12u spiceprefix=X m=1}
 C {lab_pin.sym} 360 230 0 0 {name=l7 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 360 290 0 0 {name=l8 sig_type=std_logic lab=out_n}
 C {sg13g2_pr/rsil.sym} 0 520 0 0 {name=Rcm w=12u l=22.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l9 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 0 550 0 0 {name=l10 sig_type=std_logic lab=ctap}
-T {13.9 ohm at the centre tap: common-mode damping, 0.11 V drop} 40 450 0 0 0.2 0.2 {}
+T {13.9 ohm at the centre tap: common-mode damping, 60 mV drop} 40 450 0 0 0.2 0.2 {}
 C {ind.sym} 360 520 0 0 {name=Lvdec1 value=\{ldec_scale*12p\} m=1}
 C {lab_pin.sym} 360 490 0 0 {name=l11 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 360 550 0 0 {name=l12 sig_type=std_logic lab=vl1}
