@@ -76,19 +76,25 @@ CROSSINGS := "--corner slow" "--corner fast --at vdd=2.375" "--corner slow --at 
 CROSSING_BENCHES := sparam quiescent powerdown wakeup ripple biasstep
 
 crossings: netlist logic
-	@for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	@{ echo "# make crossings: signoff sim of each bench at each crossing, schematic"; \
+	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/ondavo.toml $$bench $$crossing 2>&1 | head -1; \
-	done; done | tee runs/crossings.txt
+	done; done; } | tee runs/crossings.txt
 
 # CB decap plate inductance at zero and twice its estimate
 decap: netlist
-	@for corner in tt slow fast; do for scale in 0 2; do \
+	@{ echo "# make decap: signoff sim sparam with the CB plate inductance scaled, schematic"; \
+	for corner in tt slow fast; do for scale in 0 2; do \
 	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at ldec_scale=$$scale 2>&1 | head -1; \
-	done; done | tee runs/decap.txt
+	done; done; } | tee runs/decap.txt
 
 powerdown-states: netlist logic
-	signoff sim signoff/ondavo.toml powerdown_states --corner fast | tee runs/powerdown_states_fast.txt
-	signoff sim signoff/ondavo.toml powerdown_states --corner slow | tee runs/powerdown_states_slow.txt
+	@for corner in fast slow; do \
+	  signoff sim signoff/ondavo.toml powerdown_states --corner $$corner > /dev/null 2>&1; \
+	  tclsh tcl/powerdown_table.tcl build/signoff/ondavo.sim.powerdown_states/spec/powerdown_states/$$corner/run.log \
+	    "Ondavo enable states at corner $$corner, schematic, signoff sim powerdown_states" \
+	    > runs/powerdown_states_$$corner.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build

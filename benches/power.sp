@@ -68,7 +68,7 @@ save v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.xpa.cb) v(xdut.vcas_pa)
 save v(vcc) v(xdut.follow_drv_p) v(xdut.follow_drv_n) v(xdut.follow_pa_p) v(xdut.follow_pa_n)
 save v(xdut.xbias.base_drv_p) v(xdut.xbias.base_drv_n) v(xdut.xbias.base_pa_p) v(xdut.xbias.base_pa_n)
 save v(xdut.xbias.cbase_drv) v(xdut.xbias.cbase_pa) v(iref) v(xdut.xbias.mirror_cascode) v(xdut.xbias.vsrc_gate)
-tran 0.3p 70n 0 0.3p
+tran 0.3p 70.05n 0 0.3p
 
 * ------------------------------------------------------------------------------
 * Waveforms for the measures

@@ -51,7 +51,8 @@ save v(iref) i(vsense_vcc) i(vsense_iref) i(vsense_vddl)
 tran 1n 2u
 
 let current = 1e6*(i(vsense_vcc) + i(vsense_iref) + i(vsense_vddl))
-let pin_current = 1e6*i(vsense_iref)
+* magnitude, because the pin leakage may flow either way
+let pin_current = 1e6*abs(i(vsense_iref))
 meas tran current_ua avg current from=1.5u to=2u
 meas tran iref_pin_v avg v(iref) from=1.5u to=2u
 meas tran iref_pin_ua avg pin_current from=1.5u to=2u

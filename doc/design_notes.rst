@@ -57,9 +57,9 @@ current peaks in the decap damping resistors.
 
 The PA CB decap with its plates entered in fF for pF (0.63 um squares in place
 of 20 um) was planted in a copy and simulated with sparam at tt, slow and
-fast. Differential k stayed at 14.9 (tt), because the strapped CB bases are a
-virtual ground for the differential mode, and common-mode k rose from 124 to
-440, because the 18 ohm strap feed then damps the common mode alone. No row
+fast. Differential k stayed at 21.7 (tt), because the strapped CB bases are a
+virtual ground for the differential mode, and common-mode k rose from 456 to
+1228, because the 18 ohm strap feed then damps the common mode alone. No row
 moves, so the fault is not planted as a [[fault]] and stays in
 signoff/pending.
 
@@ -114,7 +114,64 @@ which halved the rail sensitivity. A shared ground switch for the cascode
 sinks moved with its gate (vcc) and was replaced by shared sources and a
 series switch.
 
-2.3 Host reference with no headroom
+2.3 Arm sources in triode
+-------------------------
+
+With ripple at 0.54% against the 0.2% limit, the reference HBT collector
+current rippled by 0.18%. The 8/2 um cascode-bias diode put the cascode gate
+1.62 V under vcc, which left the arm sources 0.38 V of Vsd against a 0.55 V
+overdrive, so their current followed the cascode gate. The arm sources and
+cascodes are now 100/0.5 um units with both gate lines taken from one 250 uA
+diode leg, the cascode gate 0.3 V under the mirror gate (first attempt, 0.49%).
+
+2.4 Rail ripple into the reference through the feed cascodes
+------------------------------------------------------------
+
+The 400 um MOS feed cascodes had drains that follow vcc and gates on the
+reference pin. Their capacitance put 0.1 to 0.17 uA at 1 MHz into the
+reference, about 0.07% on every line. The feed cascodes are npn13G2 with
+their bases on the pin, and the cascode-line sources have a diode of their own
+(second attempt, 0.34%).
+
+2.5 Rail ripple through the match_mid DC block
+----------------------------------------------
+
+With ideal sources on every bias line the chain still moved 0.32%, 87 degrees
+from vcc. The match_mid DC block injects the driver collector's rail ripple
+into the PA CE base. A 0.22 pF block (after the driver resize) and a 3.2 fF
+cmim from vcc to each PA reference base, sized as the DC block times R_B over
+the reference base resistor, cancel it (third attempt: 0.076% at tt, 0.174% at
+slow, 0.193% at fast). The cancellation cap must be resized whenever the DC
+block, R_B or the reference base resistor changes. A first 20 fF version went
+stale when the DC block changed from 1 pF to 0.22 pF and read 0.298%.
+
+2.6 Wake-up overshoot
+---------------------
+
+At first the PA current overshot its final value by 28% and settled with a
+20 ns tail, so wake-up took 116 ns. The 50 uA cascode-bias leg lagged, so the
+mirror gate sagged to 1.07 V. At en_cas the switched-off cascode-line sources
+and the 160 um sink cascodes on the pin kicked it up 88 mV. One 250 uA diode
+leg, a discharge device for the cascode-line sources while pdcas is high, their
+own diode, and the removal of the sink cascodes give 44 ns.
+
+2.7 Cascode line low when hot
+-----------------------------
+
+vcas_pa fell to 1.62 V at fast and 125 C, because the rsil and rppd split of
+its stack had too little positive temperature coefficient. The stack is all
+rsil now, and vcas_pa is 1.71 to 1.72 V at every corner.
+
+2.8 Slow bias lines
+-------------------
+
+The first bias lines took 16 to 19 ns to a 1% reference step, from the gate
+capacitance over the gm of the weak cascode-bias diode. With the changes of
+2.3 and 2.6 and shorter NMOS mirror devices the lines take 1.7 to 3.2 ns. The
+largest time constant, 6.5 ns at tt, is the driver's own CE base, fed through
+its 8 kohm R_B.
+
+2.9 Host reference with no headroom
 -----------------------------------
 
 The first host mirror used 8/2 um sg13_hv PMOS devices, whose overdrive at

@@ -65,15 +65,16 @@ in ``runs/``.
      - CB bases strapped across the arms, decap split into plates, each with
        its estimated plate inductance in every bench.
      - ``sparam`` rows ``stability`` and ``stability_common_mode`` at every
-       corner. The runs with the inductance at zero and twice its value are a
-       make target (``make decap``), not yet recorded.
+       corner. ``make decap`` repeats sparam with the inductance at zero and
+       twice its value at tt, slow and fast (``runs/decap.txt``).
    * - 6
      - Open-base HBTs in power-down (beta helpers and followers) break down
        above 1.6 V.
      - high
      - Clamps ground the reference node and every follower base as well as
        every bias line.
-     - ``make powerdown-states`` at fast and slow, all four enable states.
+     - ``make powerdown-states`` at fast and slow, all four enable states
+       (``runs/powerdown_states_fast.txt``, ``runs/powerdown_states_slow.txt``).
    * - 7
      - ready rose at E11, 110 ns after enable, past the 100 ns wake-up limit.
      - low
@@ -107,8 +108,10 @@ table with what the project did about it.
        instability and the planted decap fault pass unseen.
      - high
      - Gating row on common-mode k from 1 to 200 GHz. The planted decap fault
-       is aimed at it.
-     - ``stability_common_mode`` row at every corner.
+       (fF for pF) moves neither k in this design, because the 18 ohm strap
+       feed damps the common mode once the decap is gone, so it stays listed.
+     - ``stability_common_mode`` row at every corner. Pending
+       (``fault_cb_decap_units``).
    * - 2.3
      - No row holds the specification with the extracted PA in the amplifier.
      - high
@@ -121,7 +124,9 @@ table with what the project did about it.
      - medium
      - Crossing of sparam, power and system at slow process, 125 C and 2.375 V,
        kept with the same limits.
-     - Pending (``crossing_slow_hot``), first figure in ``runs/``.
+     - Rows ``gain_slow_hot``, ``op1db_slow_hot``, ``pae_slow_hot`` and
+       ``function_slow_hot``. ``make crossings`` records the shortest benches
+       there (``runs/crossings.txt``).
    * - 2.5
      - The driver's trim range covers 1.5 sigma, so 20 samples rarely all pass.
      - medium
