@@ -68,9 +68,9 @@ signoff/pending.
 
 With Nx=4 per arm at 4.14 mA into a 42 ohm load, the driver's OP1dB sat
 7.0 dB above the PA's IP1dB, far past the 2 to 3 dB of staged compression.
-The driver is now one Nx=2 per arm at 2.09 mA with R_B of 8.0 kohm, and
-match_mid presents about 84 ohm per side. The margin is 3.1 dB, slightly over
-the target.
+A first resize to one Nx=2 per arm at 2.09 mA with R_B of 8.0 kohm, with
+match_mid presenting about 84 ohm per side, gave a margin of 3.1 dB at tt
+(see 1.11 for the final size).
 
 1.8 Input match lost with the smaller driver
 --------------------------------------------
@@ -93,6 +93,21 @@ the arm current, so the drop matches the reference's (8.0 kohm).
 With 4 ns levels the supply current of the two saturated levels still moved
 0.62 to 1.03% between the last two 80-period windows at 125 C. The levels are
 held 5 ns.
+
+1.11 Driver compressed first at slow process and 125 C
+------------------------------------------------------
+
+The crossing of slow process with 125 C and 2.375 V gave an OP1dB of
+5.97 dBm against the 7 dBm limit, while every sign-off corner passed. With
+probes at the PA bases the driver's OP1dB there was -6.7 dBm against a PA
+IP1dB of -5.6 dBm, so the 3.1 dB staging margin measured at tt had turned to
+-1.0 dB and the driver compressed first. The driver is one Nx=3 per arm at
+3.12 mA with R_B of 5.35 kohm, and match_in is tuned again for its larger
+input capacitance (90 pH shunt, 62 pH series). The margin at the crossing is
+2.5 dB and OP1dB there is 7.30 dBm. The PA itself compresses at 8.5 dBm at
+that corner, so a larger driver can add about 1 dB at most. The reference
+base resistor of the driver lines stays at 68 kohm, because the reference
+current ratio grows with Nx as R_B falls.
 
 2 Bias and clamps
 =================

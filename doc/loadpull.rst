@@ -111,58 +111,76 @@ inductor has a Q of 15, so the network loses about 0.5 dB.
 4 Staged compression
 ====================
 
-The driver is sized so that its OP1dB lies 2 to 3 dB above the IP1dB of the
-PA (thesis, section 2.4.2). The PA then sets the compression of the chain,
-and the driver carries no more current than that margin needs. The output
-power of the driver is taken as the fundamental power delivered into the PA
-bases, after ``match_mid``, so both figures refer to the same node.
+The driver is sized so that its OP1dB lies above the IP1dB of the PA at every
+corner (thesis, section 2.4.2). The PA then sets the compression of the
+chain. The margin is smallest at slow process, 125 C and 2.375 V, because the
+PA gain falls there and its IP1dB rises, so the driver is sized at that
+corner. The output power of the driver is taken as the fundamental power
+delivered into the PA bases, after ``match_mid``, so both figures refer to the
+same node.
 
-The driver has one Nx=2 device per arm at 2.09 mA. The bias network sets the
+The driver has one Nx=3 device per arm at 3.12 mA. The bias network sets the
 arm current by the emitter-density ratio against its reference, so the
-current follows Nx. The base resistor R_B is 8.0 kohm, which keeps the
-product R_B I_arm at 4.05 kohm x 4.14 mA and the base drop equal to that of
-the reference. ``match_mid`` presents 84 ohm per side to the driver
-collectors (42 ohm before) with a 39 pH feed inductor and a 0.22 pF series
-capacitor. The smaller current then still carries the PA past its IP1dB.
-``match_in`` uses a 100 pH shunt and a 110 pH series inductor for the smaller
-input capacitance.
+current follows Nx. The base resistor R_B is 5.35 kohm, which holds the
+product R_B I_arm at 16.7 kohm mA and keeps the base drop equal to that of the
+reference. For the same reason the 68 kohm reference base resistor of the
+bias network is unchanged. ``match_mid`` keeps the 39 pH feed inductor and the
+0.22 pF series capacitor. ``match_in`` uses a 90 pH shunt and a 62 pH series
+inductor for the larger input capacitance.
 
-The staging was measured with ``benches/power.sp`` at tt, with the current
-into the PA bases read by zero-volt probes in a copy of the macro that is
-used for this measurement only. The table below compares the previous driver
-with the chosen one.
+The staging was measured with ``benches/power.sp`` at slow process, 125 C and
+2.375 V, with the current into the PA bases read by zero-volt probes in a
+copy of the macro that is used for this measurement only. The table below
+compares the previous driver with the chosen one.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Nx=4, 4.14 mA
      - Nx=2, 2.09 mA
+     - Nx=3, 3.12 mA
    * - Driver gain, source to PA bases (dB)
-     - 11.2
-     - 10.8
+     - 5.5
+     - 7.2
    * - Driver OP1dB into the PA bases (dBm)
-     - -0.6
-     - -4.6
+     - -6.7
+     - -3.2
    * - PA gain, bases to load (dB)
-     - 20.1
-     - 20.1
+     - 15.2
+     - 15.2
    * - PA IP1dB (dBm)
-     - -7.6
-     - -7.7
+     - -5.6
+     - -5.7
    * - Driver OP1dB above PA IP1dB (dB)
-     - 7.0
-     - 3.1
+     - -1.0
+     - 2.5
    * - OP1dB of the chain (dBm)
-     - 11.4
-     - 10.4
+     - 6.0
+     - 7.3
    * - Peak PAE (%)
-     - 21.5
-     - 22.6
-   * - DC power at the lowest level (mW)
-     - 110.2
-     - 100.0
+     - 11.2
+     - 12.3
 
-The driver now compresses 3.1 dB after the PA. The chain gives up 1 dB of
-OP1dB, which stays above the 9.5 dBm target, and saves 4.1 mA of supply
-current.
+Note that the PA alone reaches an OP1dB of only 8.5 dBm at this corner, and
+its gain falls gradually from well below that level. A larger driver can
+therefore add at most about 1 dB to the chain.
+
+The table below gives the chain with the Nx=3 driver at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Small-signal gain (dB)
+     - 32.7
+   * - OP1dB (dBm)
+     - 11.2
+   * - Psat (dBm)
+     - 15.9
+   * - Peak PAE (%)
+     - 22.5
+   * - Largest HBT collector-base voltage (V)
+     - 2.35
+   * - DC power at the lowest level (mW)
+     - 105.5

@@ -5,41 +5,41 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-driver.sch    Driver cascode, one Nx=2 device per arm
+driver.sch    Driver cascode, one Nx=3 device per arm
 ------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qcep1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qcep1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {Nx=2 per arm at 2.1 mA: OP1dB 2 to 3 dB above PA IP1dB} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=Qcbp1 model=npn13G2 spiceprefix=X Nx=2}
+T {Nx=3 per arm at 3.1 mA: keeps OP1dB above PA IP1dB at slow, 125 C} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=Qcbp1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {as CE} 400 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Rbp w=0.5u l=15.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Rbp w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=vb_p}
 C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=in_p}
-T {8.0 kohm: R_B I_arm held at 4.05 kohm x 4.14 mA, same Ib R_B drop as the bias reference} 760 -70 0 0 0.2 0.2 {}
+T {5.35 kohm: R_B I_arm held at 16.7 kohm mA, same Ib R_B drop as the bias reference} 760 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=Mclampp w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l11 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1100 30 0 1 {name=l13 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1100 0 0 1 {name=l14 sig_type=std_logic lab=gnd}
 T {base clamp, holds a few mV} 1120 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=Qcen1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=Qcen1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} -20 260 0 0 {name=l16 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 20 290 0 1 {name=l17 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 260 0 1 {name=l18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 360 260 0 0 {name=Qcbn1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 360 260 0 0 {name=Qcbn1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 380 230 0 1 {name=l19 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 340 260 0 0 {name=l20 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 380 290 0 1 {name=l21 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 380 260 0 1 {name=l22 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=Rbn w=0.5u l=15.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=Rbn w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 230 0 0 {name=l23 sig_type=std_logic lab=vb_n}
 C {lab_pin.sym} 720 290 0 0 {name=l24 sig_type=std_logic lab=in_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=Mclampn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
