@@ -57,9 +57,9 @@ current peaks in the decap damping resistors.
 
 The PA CB decap with its plates entered in fF for pF (0.63 um squares in place
 of 20 um) was planted in a copy and simulated with sparam at tt, slow and
-fast. Differential k stayed at 21.7 (tt), because the strapped CB bases are a
-virtual ground for the differential mode, and common-mode k rose from 456 to
-1228, because the 18 ohm strap feed then damps the common mode alone. No row
+fast. Differential k stayed at 14.8 (tt), because the strapped CB bases are a
+virtual ground for the differential mode, and common-mode k rose from 220 to
+682, because the 18 ohm strap feed then damps the common mode alone. No row
 moves, so the fault is not planted as a [[fault]] and stays in
 signoff/pending.
 

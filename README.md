@@ -45,36 +45,36 @@ Every figure below comes from the schematic netlists (xschem leaves with the est
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain | at least 14 | dB | 30.41 | 27.41 | slow | schematic | met |
-| stability | at least 1 |  | 21.69 | 18.52 | fast | schematic | met |
-| s11 | at most -10 | dB | -20.52 | -19.47 | fast | schematic | met (stretch) |
-| op1db | at least 7 | dBm | 10.43 | 8.878 | slow | schematic | met |
-| pae | at least 8 | % | 22.64 | 21.38 | slow | schematic | met |
-| vcb | at most 4.0 | V | 2.244 | 2.671 | fast | schematic | met |
-| psat | at least 12 | dBm | 15.66 | 14.5 | slow | schematic | met (stretch) |
-| quiescent_power | at most 200 | mW | 99.52 | 99.52 | tt | schematic | met |
-| powerdown_current | at most 20 | uA | 0.2357 | 0.3315 | fast temp=125 | schematic | met |
-| wakeup | at most 100 | ns | 44.12 | 44.66 | fast | schematic | met |
-| ripple | at most 0.2 | % | 0.07629 | 0.1927 | fast | schematic | met |
-| bias_time_constant | at most 25 | ns | 6.548 | 8.148 | slow | schematic | met |
-| arm_balance | at most 3 | % | 24.97 | 24.97 | tt sample 8 | schematic | missed (pending) |
-| function_tt | at least 14 | dB | 30.29 | 30.29 | tt | schematic | met |
-| function | at least 14 | dB | 30.29 | 27.7 | slow | schematic | met |
+| gain | at least 14 | dB | 32.04 | 28.99 | slow | schematic | met |
+| stability | at least 1 |  | 14.79 | 12.76 | fast | schematic | met |
+| s11 | at most -10 | dB | -19.95 | -17.34 | fast | schematic | met (stretch) |
+| op1db | at least 7 | dBm | 11.23 | 9.85 | slow | schematic | met |
+| pae | at least 8 | % | 22.46 | 21.37 | slow | schematic | met |
+| vcb | at most 4.0 | V | 2.355 | 2.801 | fast | schematic | met |
+| psat | at least 12 | dBm | 15.93 | 14.92 | slow | schematic | met (stretch) |
+| quiescent_power | at most 200 | mW | 104.7 | 104.7 | tt | schematic | met |
+| powerdown_current | at most 20 | uA | 0.2358 | 0.3316 | fast temp=125 | schematic | met |
+| wakeup | at most 100 | ns | 43.4 | 44.18 | fast | schematic | met |
+| ripple | at most 0.2 | % | 0.07632 | 0.1925 | fast | schematic | met |
+| bias_time_constant | at most 25 | ns | 5.148 | 6.148 | slow | schematic | met |
+| arm_balance | at most 3 | % | 24.92 | 24.92 | tt sample 8 | schematic | missed (pending) |
+| function_tt | at least 14 | dB | 31.79 | 31.79 | tt | schematic | met |
+| function | at least 14 | dB | 31.79 | 29.23 | slow | schematic | met |
 | model_agreement | at most 1.0 | dB | | | | | not built (pending) |
 | sequencer_bench | at most 0 |  | | | | | not built (pending) |
 | sequencer_reset | at most 0 |  | | | | | not built (pending) |
 | sequencer_route | at most 0 |  | | | | | not built (pending) |
 | sequencer_setup | at least 0 | ns | | | | | not built (pending) |
 | sequencer_hold | at least 0 | ns | | | | | not built (pending) |
-| stability_common_mode | at least 1 |  | 455.8 | 425.7 | slow | schematic | met |
+| stability_common_mode | at least 1 |  | 220.4 | 218.4 | slow | schematic | met |
 | iref_pin | at most 1.3 | V | 1.117 | 1.22 | slow | schematic | met |
 | powerdown_iref_current | at most 1 | uA | 0.0007109 | 0.001082 | slow temp=125 | schematic | met |
 | ready_time | at most 100 | ns | 89.93 | 89.95 | slow | schematic | met |
-| ready_settled | at most 2 | % | 0.007763 | 0.007763 | tt | schematic | met |
-| gain_slow_hot | at least 14 | dB |  | 19.94 | slow temp=125 | schematic | met |
-| op1db_slow_hot | at least 7 | dBm |  | 5.975 | slow temp=125 | schematic | missed |
-| pae_slow_hot | at least 8 | % |  | 11.22 | slow temp=125 | schematic | met |
-| function_slow_hot | at least 14 | dB |  | 20.7 | slow temp=125 | schematic | met |
+| ready_settled | at most 2 | % | 0.007588 | 0.008185 | slow | schematic | met |
+| gain_slow_hot | at least 14 | dB |  | 21.61 | slow temp=125 | schematic | met |
+| op1db_slow_hot | at least 7 | dBm |  | 7.295 | slow temp=125 | schematic | met |
+| pae_slow_hot | at least 8 | % |  | 12.35 | slow temp=125 | schematic | met |
+| function_slow_hot | at least 14 | dB |  | 22.35 | slow temp=125 | schematic | met |
 
 The arm balance is untrimmed, because the arm trim is not built yet. The slow and cold crossing, the fast and hot crossing at 2.375 V and slow process at 125 C were also run for the shortest benches (runs/crossings.txt). The crossing of the passives against the transistors was not run.
 
