@@ -6,8 +6,11 @@
 Ondavo design notes
 ===================
 
-Each note records a failure met while designing, its cause and its fix. Figures
-come from schematic runs at the typical corner unless a note says otherwise.
+Each note records a failure met while designing, its cause and its fix. Every
+figure comes from the schematic, from ``signoff sim signoff/ondavo.toml`` of the
+bench that the note names (or a hand run of that bench's deck), at the typical
+corner unless the note names another, and at the revision where the failure
+was met. None comes from a layout or the model.
 
 1 Amplifier chain
 =================

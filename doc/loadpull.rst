@@ -45,7 +45,8 @@ base resistor sets 16 mA per arm, as the mirror of the macro does.
 collector pins over a grid of 15 to 70 ohm and 0 to +60 ohm per side. For each
 load it finds the 1 dB compression point against the gain of the lowest
 level and interpolates PAE there. The full grid is recorded in
-``runs/loadpull_tt.txt``. The contours are shown below, with the chosen load
+``runs/loadpull_tt.txt``. Every load-pull figure comes from that run on the
+schematic of the pa cell. The contours are shown below, with the chosen load
 marked.
 
 .. image:: plots/loadpull.png
@@ -128,8 +129,8 @@ bias network is unchanged. ``match_mid`` keeps the 39 pH feed inductor and the
 0.22 pF series capacitor. ``match_in`` uses a 90 pH shunt and a 62 pH series
 inductor for the larger input capacitance.
 
-The staging was measured with ``benches/power.sp`` at slow process, 125 C and
-2.375 V, with the current into the PA bases read by zero-volt probes in a
+The staging was measured on the schematic with ``benches/power.sp`` at slow
+process, 125 C and 2.375 V, with the current into the PA bases read by zero-volt probes in a
 copy of the macro that is used for this measurement only. The table below
 compares the previous driver with the chosen one.
 
@@ -165,7 +166,8 @@ Note that the PA alone reaches an OP1dB of only 8.5 dBm at this corner, and
 its gain falls gradually from well below that level. A larger driver can
 therefore add at most about 1 dB to the chain.
 
-The table below gives the chain with the Nx=3 driver at tt.
+The table below gives the chain with the Nx=3 driver at tt, from
+``signoff sim signoff/ondavo.toml power --corner tt`` on the schematic.
 
 .. list-table::
    :header-rows: 1
