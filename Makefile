@@ -5,13 +5,13 @@
 SHELL   := /bin/bash
 LEAVES  := driver pa bias clamp level_shifter match_in match_mid match_out
 NETLIST := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := sparam power quiescent powerdown wakeup ripple biasstep mismatch system
+BENCHES := sparam power quiescent powerdown wakeup ripple biasstep mismatch loopgain system
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 export PDK := ihp-sg13g2
 
 .PHONY: all netlist logic characterise test unit signoff pending loadpull crossings \
-        powerdown-states decap clean
+        powerdown-states decap iref-line clean
 
 all: netlist logic characterise
 
@@ -39,12 +39,15 @@ build/sequencer.vvp: rtl/sequencer.sv
 
 characterise: netlist logic
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/ondavo.toml $$bench --corner tt > build/characterise.$$bench.log 2>&1; \
-	  head -1 build/characterise.$$bench.log; \
+	  signoff sim signoff/ondavo.toml $$bench --corner tt > build/characterise.$$bench.log 2>&1 \
+	    && echo "$$bench: run at tt" || echo "$$bench: failed, see build/characterise.$$bench.log"; \
 	done
 	@echo
+	@echo "Rows at the typical corner, schematic (rows of other corners and crossings are left out)"
 	@head -2 build/signoff/ondavo.sim.sparam/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/ondavo.sim.$$bench/spec/table.md; done
+	@for bench in $(BENCHES); do \
+	  awk -F'|' 'NR > 2 && $$6 ~ /^ *tt *$$/' build/signoff/ondavo.sim.$$bench/spec/table.md; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -71,14 +74,20 @@ pending:
 loadpull: netlist
 	tclsh tcl/loadpull.tcl | tee runs/loadpull_tt.txt
 
-# Shortest benches at the crossings the ranges allow
-CROSSINGS := "--corner slow" "--corner fast --at vdd=2.375" "--corner slow --at temp=125"
-CROSSING_BENCHES := sparam quiescent powerdown wakeup ripple biasstep
+# Shortest benches at the crossings the ranges allow. The passive crossings are
+# corners of crossings/passives.toml, which CI does not run.
+CROSSINGS := "signoff/ondavo.toml --corner slow" \
+             "signoff/ondavo.toml --corner fast --at vdd=2.375" \
+             "signoff/ondavo.toml --corner slow --at temp=125" \
+             "crossings/passives.toml --corner slow_mos_fast_passives" \
+             "crossings/passives.toml --corner fast_mos_slow_passives"
+CROSSING_BENCHES := sparam quiescent powerdown wakeup ripple biasstep loopgain
 
 crossings: netlist logic
 	@{ echo "# make crossings: signoff sim of each bench at each crossing, schematic"; \
 	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/ondavo.toml $$bench $$crossing 2>&1 | head -1; \
+	  set -- $$crossing; config=$$1; shift; \
+	  signoff sim $$config $$bench "$$@" 2>&1 | grep "^$$bench "; \
 	done; done; } | tee runs/crossings.txt
 
 # CB decap plate inductance at zero and twice its estimate
@@ -87,6 +96,15 @@ decap: netlist
 	for corner in tt slow fast; do for scale in 0 2; do \
 	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at ldec_scale=$$scale 2>&1 | head -1; \
 	done; done; } | tee runs/decap.txt
+
+# Largest host line capacitance on iref that still meets wake-up
+IREF_LINES := 1p 2p 3p 4p 5p
+
+iref-line: netlist logic
+	@{ echo "# make iref-line: signoff sim wakeup with the host's iref line capacitance swept, schematic"; \
+	for corner in tt slow fast; do for cline in $(IREF_LINES); do \
+	  signoff sim signoff/ondavo.toml wakeup --corner $$corner --at iref_cline=$$cline 2>&1 | head -1; \
+	done; done; } | tee runs/iref_line.txt
 
 powerdown-states: netlist logic
 	@for corner in fast slow; do \

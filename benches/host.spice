@@ -14,6 +14,10 @@
 * overdrives before the current drops. When the macro opens its
 * reference gate the pin rises towards vcc and the mirror leaves saturation, so
 * the current collapses instead of driving the pin into drain breakdown.
+* The host's line to the pin carries 1 pF. In power-down it charges to the pin's
+* resting voltage near vcc and is dumped into the mirror at wake-up.
+
+.param iref_cline=1p
 
 .subckt host_iref iref vcc gnd iset=100u
 xmp_diode   mid_d gate  vcc   vcc  sg13_hv_pmos w=80u l=2u ng=8
@@ -23,6 +27,7 @@ xmp_casd    casg  casg  vcc   vcc  sg13_hv_pmos w=20u l=2u ng=2
 icas        casg  gnd   {iset}
 xmp_out     mid   gate  vcc   vcc  sg13_hv_pmos w=80u l=2u ng=8
 xmp_cas     iref  casg  mid   vcc  sg13_hv_pmos w=80u l=2u ng=8
+cline       iref  gnd   {iref_cline}
 .ends host_iref
 
 * ------------------------------------------------------------------------------

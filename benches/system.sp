@@ -14,11 +14,13 @@ Ondavo woken by the power sequencer, then a 79 GHz tone
 * Timing
 * ------------------------------------------------------------------------------
 * The tone starts 55 ns after ready and is recorded from tone_start to
-* tone_stop, which leaves 2 ns to settle before the last 80 periods.
+* tone_stop, which leaves 2 ns to settle before the last 80 periods. The
+* tone is -35 dBm, about 25 dB under the input compression point, so the
+* figure is small-signal gain at every corner.
 
 .param tone_start = 300n
 .param tone_stop  = 303.1n
-.param pin_dbm    = -20
+.param pin_dbm    = -35
 .param venv       = {sqrt(0.8*exp(0.230258509*pin_dbm))}
 .csparam tone_start = {tone_start}
 .csparam tone_stop  = {tone_stop}

@@ -347,6 +347,59 @@ proc measure::tone {time values freq count} {
 }
 
 # ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+# The loop gain is the return ratio, positive at low frequency for negative
+# feedback. Its phase is unwrapped from the lowest frequency, and the margin
+# at each unity crossing is 180 degrees plus that phase, interpolated in log
+# frequency. A loop whose gain never reaches unity has nothing to lose, so it
+# reports 180 degrees.
+
+proc measure::phase_margin {frequency re im} {
+    variable pi
+    if {[llength $frequency] < 2 || [llength $frequency] != [llength $re]
+        || [llength $re] != [llength $im]} {
+        error "loop gain needs two or more points of equal length"
+    }
+    check_ascending $frequency frequency
+    if {[lindex $re 0] <= 0} {
+        error "loop gain is not negative feedback at the lowest frequency"
+    }
+
+    set magnitude {}
+    set phase {}
+    set previous 0.0
+    foreach x $re y $im {
+        set angle [expr {atan2($y, $x) * 180.0 / $pi}]
+        while {$angle - $previous > 180.0} { set angle [expr {$angle - 360.0}] }
+        while {$angle - $previous < -180.0} { set angle [expr {$angle + 360.0}] }
+        lappend magnitude [expr {hypot($x, $y)}]
+        lappend phase $angle
+        set previous $angle
+    }
+
+    set margins {}
+    for {set i 1} {$i < [llength $frequency]} {incr i} {
+        set m0 [lindex $magnitude [expr {$i - 1}]]
+        set m1 [lindex $magnitude $i]
+        if {($m0 - 1.0) * ($m1 - 1.0) > 0 || $m0 == $m1} {
+            continue
+        }
+        set weight [expr {log($m0) / (log($m0) - log($m1))}]
+        set p0 [lindex $phase [expr {$i - 1}]]
+        set p1 [lindex $phase $i]
+        lappend margins [expr {180.0 + $p0 + $weight * ($p1 - $p0)}]
+    }
+    if {[llength $margins] == 0} {
+        if {[lindex $magnitude end] > 1.0} {
+            error "loop gain is still above unity at the highest frequency"
+        }
+        return 180.0
+    }
+    return [lowest $margins]
+}
+
+# ------------------------------------------------------------------------------
 # Post-script support
 # ------------------------------------------------------------------------------
 

@@ -359,6 +359,84 @@ test system-3 {missing ready column fails} -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+# Loop gain A0 / product(1 + j f / pole), 50 points a decade from 1 Hz to 1 GHz
+proc loop_record {gain poles} {
+    set frequency {}
+    set re {}
+    set im {}
+    for {set i 0} {$i <= 450} {incr i} {
+        set f [expr {10 ** ($i / 50.0)}]
+        set value [list $gain 0.0]
+        foreach pole $poles {
+            # divide by (1 + j f / pole)
+            set b [expr {$f / $pole}]
+            lassign $value x y
+            set value [list [expr {($x + $y * $b) / (1 + $b * $b)}] [expr {($y - $x * $b) / (1 + $b * $b)}]]
+        }
+        lappend frequency $f
+        lappend re [lindex $value 0]
+        lappend im [lindex $value 1]
+    }
+    return [list $frequency $re $im]
+}
+
+# Loop gain given as magnitude and phase in degrees at frequencies 1, 2, 3, ...
+proc polar_record {magnitudes phases} {
+    set frequency {}
+    set re {}
+    set im {}
+    set f 1.0
+    foreach m $magnitudes p $phases {
+        lappend frequency $f
+        lappend re [expr {$m * cos($p * 3.14159265358979 / 180.0)}]
+        lappend im [expr {$m * sin($p * 3.14159265358979 / 180.0)}]
+        set f [expr {$f + 1.0}]
+    }
+    return [list $frequency $re $im]
+}
+
+test loop-1 {one pole: 90.57 degrees at 100 kHz} -body {
+    near [measure::phase_margin {*}[loop_record 100 {1e3}]] 90.573 0.1
+} -result 1
+
+test loop-2 {two poles: 51.90 degrees} -body {
+    near [measure::phase_margin {*}[loop_record 1000 {1e3 1e6}]] 51.900 0.5
+} -result 1
+
+test loop-3 {three poles: phase unwrapped past -180, margin -72.78} -body {
+    near [measure::phase_margin {*}[loop_record 1000 {1e3 1e3 1e3}]] -72.782 0.5
+} -result 1
+
+test loop-4 {least of several crossings, in both orders} -body {
+    set first [measure::phase_margin {*}[polar_record {10 0.5 2 0.5} {-10 -150 -20 -40}]]
+    set last [measure::phase_margin {*}[polar_record {10 0.5 2 0.5} {-10 -40 -20 -150}]]
+    # crossings at -117.6, -85 and -30 degrees, then at -33.1, -30 and -85
+    list [near $first 62.40 0.05] [near $last 95.00 0.05]
+} -result {1 1}
+
+test loop-5 {loop below unity everywhere reports 180} -body {
+    measure::phase_margin {*}[loop_record 0.5 {1e3}]
+} -result 180.0
+
+test loop-6 {positive feedback at the lowest frequency fails} -body {
+    lassign [loop_record 100 {1e3}] frequency re im
+    set flipped {}
+    foreach x $re { lappend flipped [expr {-$x}] }
+    catch {measure::phase_margin $frequency $flipped $im}
+} -result 1
+
+test loop-7 {gain above unity at the highest frequency fails} -body {
+    catch {measure::phase_margin {*}[loop_record 1e12 {1e3}]}
+} -result 1
+
+test loop-8 {unequal lengths fail} -body {
+    catch {measure::phase_margin {1 2 3} {1 1} {0 0 0}}
+} -result 1
+
+# ------------------------------------------------------------------------------
 # Summary
 # ------------------------------------------------------------------------------
 
