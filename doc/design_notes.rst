@@ -163,6 +163,10 @@ slow, 0.193% at fast). The cancellation cap must be resized whenever the DC
 block, R_B or the reference base resistor changes. A first 20 fF version went
 stale when the DC block changed from 1 pF to 0.22 pF and read 0.298%.
 
+Note that the ripple figures rest on the kit's one-pole thermal model (5.4 ns,
+no coupling between devices), so the self-heating of the arms follows a 1 MHz
+ripple in full and the reference devices see none of the arms' heat.
+
 2.6 Wake-up overshoot
 ---------------------
 
@@ -172,6 +176,14 @@ mirror gate sagged to 1.07 V. At en_cas the switched-off cascode-line sources
 and the 160 um sink cascodes on the pin kicked it up 88 mV. One 250 uA diode
 leg, a discharge device for the cascode-line sources while pdcas is high, their
 own diode, and the removal of the sink cascodes give 44 ns.
+
+Note that the settling after en_cas rests on the kit's thermal model, which
+gives each npn13G2 one thermal pole (1747 K/W and 3.09 pJ/K for Nx=8, 5.4 ns)
+and no coupling between devices. Self-heating raises the PA current by about
+8% at tt and 11% at fast, and its tail is -3.6% at 10 ns and -0.6% at 20 ns
+after en_cas. A slower thermal path in the silicon that carried more than a
+sixth of that rise would break the 2% figure at the ready edge, which no
+simulation here can show.
 
 2.7 Cascode line low when hot
 -----------------------------
