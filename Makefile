@@ -11,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' 
 export PDK := ihp-sg13g2
 
 .PHONY: all netlist logic characterise test unit signoff pending loadpull crossings \
-        powerdown-states decap iref-line clean
+        powerdown-states decap iref-line plot-tools clean
 
 all: netlist logic characterise
 
@@ -71,7 +71,11 @@ pending:
 # Runs outside CI, recorded in runs/
 # ------------------------------------------------------------------------------
 
-loadpull: netlist
+# gnuplot draws the plots of doc/plots
+plot-tools:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
+loadpull: netlist plot-tools
 	tclsh tcl/loadpull.tcl | tee runs/loadpull_tt.txt
 
 # Shortest benches at the crossings the ranges allow. The passive crossings are
