@@ -62,11 +62,11 @@ venv  env  0  pwl(0 0 0.05n {venv0} 5n {venv0} 5.05n {venv1} 10n {venv1}
 set num_threads=1
 save v(env) v(rfout_p) v(rfout_n) i(vsupply)
 save v(xdut.drv_in_p) v(xdut.drv_in_n) v(xdut.drv_out_p) v(xdut.drv_out_n)
-save v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.xdriver.cb) v(xdut.vcas_drv)
+save v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.cb_drv_p) v(xdut.cb_drv_n) v(xdut.vcas_drv)
 save v(xdut.pa_in_p) v(xdut.pa_in_n) v(xdut.pa_out_p) v(xdut.pa_out_n)
-save v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.xpa.cb) v(xdut.vcas_pa)
+save v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.cb_pa_p) v(xdut.cb_pa_n) v(xdut.vcas_pa)
 save v(vcc) v(xdut.follow_drv_p) v(xdut.follow_drv_n) v(xdut.follow_pa_p) v(xdut.follow_pa_n)
-save v(xdut.xbias.base_drv_p) v(xdut.xbias.base_drv_n) v(xdut.xbias.base_pa_p) v(xdut.xbias.base_pa_n)
+save v(xdut.xbias.base_drv_p) v(xdut.xbias.base_drv_n) v(xdut.xpa.base_ref_p) v(xdut.xpa.base_ref_n)
 save v(xdut.xbias.cbase_drv) v(xdut.xbias.cbase_pa) v(iref) v(xdut.xbias.mirror_cascode) v(xdut.xbias.vsrc_gate)
 tran 0.3p 70.05n 0 0.3p
 
@@ -74,25 +74,25 @@ tran 0.3p 70.05n 0 0.3p
 * Waveforms for the measures
 * ------------------------------------------------------------------------------
 * Collector-base voltage of every chain HBT, and the net cascode base current
-* of each stage from the drop across its 18.4 ohm strap feed. The bias HBTs
+* of each stage from the drops across the 18.4 ohm feeds of its arms. The bias HBTs
 * see only DC, so theirs are read once at the end of each level.
 
 let carrier = 2*pi*79e9
 let vout    = v(rfout_p) - v(rfout_n)
 let vcos    = vout*cos(carrier*time)
 let vsin    = vout*sin(carrier*time)
-let vcb1    = v(xdut.drv_out_p) - v(xdut.xdriver.cb)
-let vcb2    = v(xdut.drv_out_n) - v(xdut.xdriver.cb)
+let vcb1    = v(xdut.drv_out_p) - v(xdut.cb_drv_p)
+let vcb2    = v(xdut.drv_out_n) - v(xdut.cb_drv_n)
 let vcb3    = v(xdut.xdriver.mid_p) - v(xdut.drv_in_p)
 let vcb4    = v(xdut.xdriver.mid_n) - v(xdut.drv_in_n)
-let vcb5    = v(xdut.pa_out_p) - v(xdut.xpa.cb)
-let vcb6    = v(xdut.pa_out_n) - v(xdut.xpa.cb)
+let vcb5    = v(xdut.pa_out_p) - v(xdut.cb_pa_p)
+let vcb6    = v(xdut.pa_out_n) - v(xdut.cb_pa_n)
 let vcb7    = v(xdut.xpa.mid_p) - v(xdut.pa_in_p)
 let vcb8    = v(xdut.xpa.mid_n) - v(xdut.pa_in_n)
 let vcb9    = v(xdut.follow_drv_p) - v(xdut.xbias.base_drv_p)
 let vcb10   = v(xdut.follow_drv_n) - v(xdut.xbias.base_drv_n)
-let vcb11   = v(xdut.follow_pa_p) - v(xdut.xbias.base_pa_p)
-let vcb12   = v(xdut.follow_pa_n) - v(xdut.xbias.base_pa_n)
+let vcb11   = v(xdut.follow_pa_p) - v(xdut.xpa.base_ref_p)
+let vcb12   = v(xdut.follow_pa_n) - v(xdut.xpa.base_ref_n)
 let vcb13   = v(vcc) - v(xdut.follow_drv_p)
 let vcb14   = v(vcc) - v(xdut.follow_drv_n)
 let vcb15   = v(vcc) - v(xdut.follow_pa_p)
@@ -101,8 +101,8 @@ let vcb17   = v(xdut.vcas_drv) - v(xdut.xbias.cbase_drv)
 let vcb18   = v(xdut.vcas_pa) - v(xdut.xbias.cbase_pa)
 let vcb19   = v(xdut.xbias.mirror_cascode) - v(iref)
 let vcb20   = v(xdut.xbias.vsrc_gate) - v(iref)
-let ibcb_drv = 1e6*(v(xdut.vcas_drv) - v(xdut.xdriver.cb))/18.4
-let ibcb_pa  = 1e6*(v(xdut.vcas_pa) - v(xdut.xpa.cb))/18.4
+let ibcb_drv = 1e6*(2*v(xdut.vcas_drv) - v(xdut.cb_drv_p) - v(xdut.cb_drv_n))/18.4
+let ibcb_pa  = 1e6*(2*v(xdut.vcas_pa) - v(xdut.cb_pa_p) - v(xdut.cb_pa_n))/18.4
 let supply  = -i(vsupply)
 
 * ------------------------------------------------------------------------------

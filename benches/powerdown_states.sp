@@ -72,13 +72,13 @@ foreach state 00 10 01 11
   save v(iref) i(vsense_vcc) i(vsense_iref) i(vsense_vddl)
   save v(xdut.follow_drv_p) v(xdut.xbias.emit_drv_p) v(dut_vcc) v(xdut.xbias.sense_drv_p)
   save v(xdut.follow_drv_n) v(xdut.xbias.emit_drv_n) v(xdut.xbias.sense_drv_n) v(xdut.follow_pa_p)
-  save v(xdut.xbias.emit_pa_p) v(xdut.xbias.sense_pa_p) v(xdut.follow_pa_n) v(xdut.xbias.emit_pa_n)
-  save v(xdut.xbias.sense_pa_n) v(xdut.xbias.mirror_cascode) v(xdut.xbias.pfeed_mid) v(xdut.xbias.vsrc_gate)
+  save v(xdut.xpa.emit_p) v(xdut.xpa.sense_p) v(xdut.follow_pa_n) v(xdut.xpa.emit_n)
+  save v(xdut.xpa.sense_n) v(xdut.xbias.mirror_cascode) v(xdut.xbias.pfeed_mid) v(xdut.xbias.vsrc_gate)
   save v(xdut.xbias.vfeed_mid) v(xdut.vcas_drv) v(xdut.vcas_pa) v(xdut.xdriver.mid_p) v(xdut.drv_out_p)
   save v(xdut.xdriver.mid_n) v(xdut.drv_out_n) v(xdut.xpa.mid_p) v(xdut.pa_out_p) v(xdut.xpa.mid_n)
   save v(xdut.pa_out_n) @q.xdut.xbias.xqref_drv_p.qnpn13g2[ib] @q.xdut.xbias.xqhelp_drv_p.qnpn13g2[ib]
-  save @q.xdut.xbias.xqref_drv_n.qnpn13g2[ib] @q.xdut.xbias.xqhelp_drv_n.qnpn13g2[ib] @q.xdut.xbias.xqref_pa_p.qnpn13g2[ib]
-  save @q.xdut.xbias.xqhelp_pa_p.qnpn13g2[ib] @q.xdut.xbias.xqref_pa_n.qnpn13g2[ib] @q.xdut.xbias.xqhelp_pa_n.qnpn13g2[ib]
+  save @q.xdut.xbias.xqref_drv_n.qnpn13g2[ib] @q.xdut.xbias.xqhelp_drv_n.qnpn13g2[ib] @q.xdut.xpa.xqref_pa_p.qnpn13g2[ib]
+  save @q.xdut.xpa.xqhelp_pa_p.qnpn13g2[ib] @q.xdut.xpa.xqref_pa_n.qnpn13g2[ib] @q.xdut.xpa.xqhelp_pa_n.qnpn13g2[ib]
   save @q.xdut.xbias.xqfeedc.qnpn13g2[ib] @q.xdut.xbias.xqvfeedc.qnpn13g2[ib] @q.xdut.xbias.xqshunt_drv.qnpn13g2[ib]
   save @q.xdut.xbias.xqshunt_pa.qnpn13g2[ib] @q.xdut.xdriver.xqcep1.qnpn13g2[ib] @q.xdut.xdriver.xqcbp1.qnpn13g2[ib]
   save @q.xdut.xdriver.xqcen1.qnpn13g2[ib] @q.xdut.xdriver.xqcbn1.qnpn13g2[ib] @q.xdut.xpa.xqcep1.qnpn13g2[ib]
@@ -107,23 +107,23 @@ foreach state 00 10 01 11
   meas tran vce_qhelp_drv_n_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qhelp_drv_n_ua_s$state avg ib from=1.3u to=1.5u
 
-  let vce = v(xdut.follow_pa_p) - v(xdut.xbias.emit_pa_p)
-  let ib = 1e6*@q.xdut.xbias.xqref_pa_p.qnpn13g2[ib]
+  let vce = v(xdut.follow_pa_p) - v(xdut.xpa.emit_p)
+  let ib = 1e6*@q.xdut.xpa.xqref_pa_p.qnpn13g2[ib]
   meas tran vce_qref_pa_p_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qref_pa_p_ua_s$state avg ib from=1.3u to=1.5u
 
-  let vce = v(dut_vcc) - v(xdut.xbias.sense_pa_p)
-  let ib = 1e6*@q.xdut.xbias.xqhelp_pa_p.qnpn13g2[ib]
+  let vce = v(dut_vcc) - v(xdut.xpa.sense_p)
+  let ib = 1e6*@q.xdut.xpa.xqhelp_pa_p.qnpn13g2[ib]
   meas tran vce_qhelp_pa_p_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qhelp_pa_p_ua_s$state avg ib from=1.3u to=1.5u
 
-  let vce = v(xdut.follow_pa_n) - v(xdut.xbias.emit_pa_n)
-  let ib = 1e6*@q.xdut.xbias.xqref_pa_n.qnpn13g2[ib]
+  let vce = v(xdut.follow_pa_n) - v(xdut.xpa.emit_n)
+  let ib = 1e6*@q.xdut.xpa.xqref_pa_n.qnpn13g2[ib]
   meas tran vce_qref_pa_n_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qref_pa_n_ua_s$state avg ib from=1.3u to=1.5u
 
-  let vce = v(dut_vcc) - v(xdut.xbias.sense_pa_n)
-  let ib = 1e6*@q.xdut.xbias.xqhelp_pa_n.qnpn13g2[ib]
+  let vce = v(dut_vcc) - v(xdut.xpa.sense_n)
+  let ib = 1e6*@q.xdut.xpa.xqhelp_pa_n.qnpn13g2[ib]
   meas tran vce_qhelp_pa_n_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qhelp_pa_n_ua_s$state avg ib from=1.3u to=1.5u
 

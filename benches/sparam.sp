@@ -14,8 +14,10 @@ vsupply  supply  0  {vdd}
 rsupply  supply  vcc  0.1
 vlogic   vddl  0  {vddl}
 
-* Plate inductance scale, set to 0 and 2 by the decap runs
-.param decap_scale_used = {ldec_scale}
+* Scale of the inductance estimates and the DC loss estimate of the matching
+* inductors, both set by the decap runs through --at
+.param est_scale_used = {est_scale}
+.param ind_rdc_used   = {ind_rdc}
 xiref    iref  vcc  0  host_iref
 
 * ------------------------------------------------------------------------------

@@ -2,8 +2,10 @@
 * ondavo.spice    Ondavo PA driver macro, top level
 * ------------------------------------------------------------------------------
 
-* CB decap plate inductance scale, 0 and 2 in the decap sensitivity runs
-.param ldec_scale=1
+* Scale of every inductance estimate, 0 and 2 in the decap runs. The matching
+* cells read ldec_scale for their supply decap estimates.
+.param est_scale=1
+.param ldec_scale={est_scale}
 
 .subckt ondavo rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 + trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
@@ -32,11 +34,11 @@ xclamp  en_bias_hv en_cas_hv pd pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n
 * ------------------------------------------------------------------------------
 
 xmatch_in   rfin_p rfin_n drv_in_p drv_in_n gnd                            match_in
-xdriver     drv_in_p drv_in_n drv_out_p drv_out_n vb_drv_p vb_drv_n
-+           vcas_drv pd pdcas gnd                                          driver
+xdriver     drv_in_p drv_in_n drv_out_p drv_out_n cb_drv_p cb_drv_n
++           plate_gnd_drv vb_drv_p vb_drv_n vcas_drv pd pdcas gnd         driver
 xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n vcc gnd                    match_mid
-xpa         pa_in_p pa_in_n pa_out_p pa_out_n vb_pa_p vb_pa_n
-+           vcas_pa pd pdcas gnd                                           pa
+xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n plate_gnd_pa
++           vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd pdcas vcc gnd pa
 xmatch_out  pa_out_p pa_out_n rfout_p rfout_n vcc gnd                      match_out
 
 * ------------------------------------------------------------------------------
@@ -64,5 +66,22 @@ xw_pdcas      pdcas      gnd  cparasitic c=20f
 xw_en_bias    en_bias_hv gnd  cparasitic c=10f
 xw_en_cas     en_cas_hv  gnd  cparasitic c=10f
 xw_iref       iref       gnd  cparasitic c=30f
+xw_follow_pa_p follow_pa_p gnd  cparasitic c=15f
+xw_follow_pa_n follow_pa_n gnd  cparasitic c=15f
+
+* ------------------------------------------------------------------------------
+* Inductance estimates
+* ------------------------------------------------------------------------------
+* Straps and via fields that no extraction returns, from their planned
+* geometry by 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm.
+
+* CB base strap between the arms, 35 um by 5 um on TopMetal1
+lstrap_pa   cb_pa_p   cb_pa_n   {est_scale*22p}
+lstrap_drv  cb_drv_p  cb_drv_n  {est_scale*22p}
+
+* Plate return of each stage, a 10 um by 20 um Metal5 run from the plate
+* row to a via field at each arm, 0.95 pH each and two in parallel
+lvia_pa     plate_gnd_pa   gnd  {est_scale*0.5p}
+lvia_drv    plate_gnd_drv  gnd  {est_scale*0.5p}
 
 .ends ondavo

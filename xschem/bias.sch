@@ -169,7 +169,7 @@ C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=Cfilt_drv_n w=36u l=36u model=cap_
 C {lab_pin.sym} 2800 870 0 0 {name=l87 sig_type=std_logic lab=vb_drv_n}
 C {lab_pin.sym} 2800 930 0 0 {name=l88 sig_type=std_logic lab=gnd}
 T {------------------------------------------------------------
-Arm line pa_p
+Arm source pa_p, reference devices in pa
 ------------------------------------------------------------} -400 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=Msrc_pa_p w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l89 sig_type=std_logic lab=vcc}
@@ -181,44 +181,11 @@ C {lab_pin.sym} 420 1170 0 1 {name=l93 sig_type=std_logic lab=src_pa_p}
 C {lab_pin.sym} 380 1200 0 0 {name=l94 sig_type=std_logic lab=mirror_cascode}
 C {lab_pin.sym} 420 1230 0 1 {name=l95 sig_type=std_logic lab=follow_pa_p}
 C {lab_pin.sym} 420 1200 0 1 {name=l96 sig_type=std_logic lab=src_pa_p}
-C {sg13g2_pr/npn13G2.sym} 800 1200 0 0 {name=Qref_pa_p Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l97 sig_type=std_logic lab=follow_pa_p}
-C {lab_pin.sym} 780 1200 0 0 {name=l98 sig_type=std_logic lab=base_pa_p}
-C {lab_pin.sym} 820 1230 0 1 {name=l99 sig_type=std_logic lab=emit_pa_p}
-C {lab_pin.sym} 820 1200 0 1 {name=l100 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1200 1200 0 0 {name=Remit_pa_p w=2u l=86u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1170 0 0 {name=l101 sig_type=std_logic lab=emit_pa_p}
-C {lab_pin.sym} 1200 1230 0 0 {name=l102 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=Rbase_pa_p w=0.5u l=123u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1170 0 0 {name=l103 sig_type=std_logic lab=sense_pa_p}
-C {lab_pin.sym} 1600 1230 0 0 {name=l104 sig_type=std_logic lab=base_pa_p}
-T {(R_B 890 + 100) x 64, follows the
-PA R_B} 1640 1108 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 1200 0 0 {name=Qhelp_pa_p Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=l105 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1980 1200 0 0 {name=l106 sig_type=std_logic lab=follow_pa_p}
-C {lab_pin.sym} 2020 1230 0 1 {name=l107 sig_type=std_logic lab=sense_pa_p}
-C {lab_pin.sym} 2020 1200 0 1 {name=l108 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 2400 1200 0 0 {name=Rfilt_pa_p w=2u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 1170 0 0 {name=l109 sig_type=std_logic lab=sense_pa_p}
-C {lab_pin.sym} 2400 1230 0 0 {name=l110 sig_type=std_logic lab=vb_pa_p}
 C {sg13g2_pr/cap_cmim.sym} 2800 1200 0 0 {name=Cfilt_pa_p w=36u l=36u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2800 1170 0 0 {name=l111 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 2800 1230 0 0 {name=l112 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 3200 1200 0 0 {name=Ccanc_pa_p w=1.4u l=1.4u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 3200 1170 0 0 {name=l113 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 3200 1230 0 0 {name=l114 sig_type=std_logic lab=base_pa_p}
-T {3.2 fF = 0.22 pF x R_B / Rbase.
-The match_mid DC block couples the
-driver collector, which sits at
-vcc, into the CE base. The loop
-returns this current through
-Rbase, so vb_pa moves by the
-opposite amount and the CE base
-stays quiet. Resize it whenever
-that cap, R_B or Rbase changes} 3240 954 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
-Arm line pa_n
+Arm source pa_n
 ------------------------------------------------------------} -400 1350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=Msrc_pa_n w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l115 sig_type=std_logic lab=vcc}
@@ -230,31 +197,9 @@ C {lab_pin.sym} 420 1470 0 1 {name=l119 sig_type=std_logic lab=src_pa_n}
 C {lab_pin.sym} 380 1500 0 0 {name=l120 sig_type=std_logic lab=mirror_cascode}
 C {lab_pin.sym} 420 1530 0 1 {name=l121 sig_type=std_logic lab=follow_pa_n}
 C {lab_pin.sym} 420 1500 0 1 {name=l122 sig_type=std_logic lab=src_pa_n}
-C {sg13g2_pr/npn13G2.sym} 800 1500 0 0 {name=Qref_pa_n Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 1 {name=l123 sig_type=std_logic lab=follow_pa_n}
-C {lab_pin.sym} 780 1500 0 0 {name=l124 sig_type=std_logic lab=base_pa_n}
-C {lab_pin.sym} 820 1530 0 1 {name=l125 sig_type=std_logic lab=emit_pa_n}
-C {lab_pin.sym} 820 1500 0 1 {name=l126 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1200 1500 0 0 {name=Remit_pa_n w=2u l=86u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1470 0 0 {name=l127 sig_type=std_logic lab=emit_pa_n}
-C {lab_pin.sym} 1200 1530 0 0 {name=l128 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=Rbase_pa_n w=0.5u l=123u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1470 0 0 {name=l129 sig_type=std_logic lab=sense_pa_n}
-C {lab_pin.sym} 1600 1530 0 0 {name=l130 sig_type=std_logic lab=base_pa_n}
-C {sg13g2_pr/npn13G2.sym} 2000 1500 0 0 {name=Qhelp_pa_n Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 2020 1470 0 1 {name=l131 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1980 1500 0 0 {name=l132 sig_type=std_logic lab=follow_pa_n}
-C {lab_pin.sym} 2020 1530 0 1 {name=l133 sig_type=std_logic lab=sense_pa_n}
-C {lab_pin.sym} 2020 1500 0 1 {name=l134 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 2400 1500 0 0 {name=Rfilt_pa_n w=2u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 1470 0 0 {name=l135 sig_type=std_logic lab=sense_pa_n}
-C {lab_pin.sym} 2400 1530 0 0 {name=l136 sig_type=std_logic lab=vb_pa_n}
 C {sg13g2_pr/cap_cmim.sym} 2800 1500 0 0 {name=Cfilt_pa_n w=36u l=36u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2800 1470 0 0 {name=l137 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 2800 1530 0 0 {name=l138 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 3200 1500 0 0 {name=Ccanc_pa_n w=1.4u l=1.4u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 3200 1470 0 0 {name=l139 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 3200 1530 0 0 {name=l140 sig_type=std_logic lab=base_pa_n}
 T {------------------------------------------------------------
 Cascode line vcas_drv
 ------------------------------------------------------------} -400 1650 0 0 0.3 0.3 {}

@@ -7,84 +7,139 @@ E {}
 T {------------------------------------------------------------
 driver.sch    Driver cascode, one Nx=3 device per arm
 ------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qcep1 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {Nx=3 per arm at 3.1 mA: keeps OP1dB above PA IP1dB at slow, 125 C} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=Qcbp1 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {as CE} 400 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Rbp w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=vb_p}
-C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=in_p}
-T {5.35 kohm: R_B I_arm held at 16.7 kohm mA, same Ib R_B drop as the bias reference} 760 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=Mclampp w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l11 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1100 30 0 1 {name=l13 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1100 0 0 1 {name=l14 sig_type=std_logic lab=gnd}
-T {base clamp, holds a few mV} 1120 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=Qcen1 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} -20 260 0 0 {name=l16 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 20 290 0 1 {name=l17 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 260 0 1 {name=l18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 360 260 0 0 {name=Qcbn1 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 380 230 0 1 {name=l19 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 340 260 0 0 {name=l20 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 380 290 0 1 {name=l21 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 380 260 0 1 {name=l22 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=Rbn w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 230 0 0 {name=l23 sig_type=std_logic lab=vb_n}
-C {lab_pin.sym} 720 290 0 0 {name=l24 sig_type=std_logic lab=in_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=Mclampn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 230 0 1 {name=l25 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 1060 260 0 0 {name=l26 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1100 290 0 1 {name=l27 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1100 260 0 1 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 0 520 0 0 {name=Rcas w=2u l=4u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 490 0 0 {name=l29 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 0 550 0 0 {name=l30 sig_type=std_logic lab=cb}
-T {18 ohm: isolates the vcas line from the decap} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 520 0 0 {name=Mcas w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 490 0 1 {name=l31 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 340 520 0 0 {name=l32 sig_type=std_logic lab=pdcas}
-C {lab_pin.sym} 380 550 0 1 {name=l33 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 380 520 0 1 {name=l34 sig_type=std_logic lab=gnd}
-T {cascode clamp} 400 450 0 0 0.2 0.2 {}
-C {ind.sym} 0 780 0 0 {name=Ldec1 value=\{ldec_scale*11p\} m=1}
-C {lab_pin.sym} 0 750 0 0 {name=l35 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 0 810 0 0 {name=l36 sig_type=std_logic lab=dl1}
-T {11 pH: cap_rfcmim formulas, 20 um plate, 10 um feed} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 360 780 0 0 {name=Rdec1 w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 750 0 0 {name=l37 sig_type=std_logic lab=dl1}
-C {lab_pin.sym} 360 810 0 0 {name=l38 sig_type=std_logic lab=dr1}
-T {5 ohm damping: common-mode k above 1 at twice the ESL} 400 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 780 0 0 {name=Cdec1 model=cap_cmim w=20u l=20u spiceprefix=X m=1}
-C {lab_pin.sym} 720 750 0 0 {name=l39 sig_type=std_logic lab=dr1}
-C {lab_pin.sym} 720 810 0 0 {name=l40 sig_type=std_logic lab=gnd}
-T {2 x 0.6 pF: split so each plate has its own via} 760 710 0 0 0.2 0.2 {}
-C {ind.sym} 1080 780 0 0 {name=Ldec2 value=\{ldec_scale*11p\} m=1}
-C {lab_pin.sym} 1080 750 0 0 {name=l41 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 1080 810 0 0 {name=l42 sig_type=std_logic lab=dl2}
-C {sg13g2_pr/rsil.sym} 1440 780 0 0 {name=Rdec2 w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1440 750 0 0 {name=l43 sig_type=std_logic lab=dl2}
-C {lab_pin.sym} 1440 810 0 0 {name=l44 sig_type=std_logic lab=dr2}
-C {sg13g2_pr/cap_cmim.sym} 1800 780 0 0 {name=Cdec2 model=cap_cmim w=20u l=20u spiceprefix=X m=1}
-C {lab_pin.sym} 1800 750 0 0 {name=l45 sig_type=std_logic lab=dr2}
-C {lab_pin.sym} 1800 810 0 0 {name=l46 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Qcbp1 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 400 160 0 0 {name=Qcep1 model=npn13G2 spiceprefix=X Nx=3}
+N 420 -30 420 -60 {}
+N 420 -60 500 -60 {}
+C {lab_pin.sym} 500 -60 0 1 {name=l1 sig_type=std_logic lab=out_p}
+N 420 30 420 80 {}
+N 420 80 420 130 {}
+C {lab_wire.sym} 420 80 0 0 {name=l2 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 420 0 0 1 {name=l3 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 160 0 1 {name=l4 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=cb_p}
+N 420 190 420 220 {}
+C {lab_pin.sym} 420 220 0 1 {name=l6 sig_type=std_logic lab=gnd}
+N 380 160 320 160 {}
+N 320 160 320 260 {}
+N 320 160 200 160 {}
+C {lab_pin.sym} 200 160 0 0 {name=l7 sig_type=std_logic lab=in_p}
+T {Nx=3 per arm at 3.1 mA: keeps OP1dB above the
+PA IP1dB at slow process and 125 C} 460 -130 0 0 0.2 0.2 {}
+T {CB as CE} 460 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 320 0 0 {name=Rbp w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 320 260 320 290 {}
+N 320 350 320 380 {}
+N 320 380 200 380 {}
+C {lab_pin.sym} 200 380 0 0 {name=l8 sig_type=std_logic lab=vb_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 290 0 0 {name=Mclampp w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 320 260 400 260 {}
+C {lab_pin.sym} 360 290 0 0 {name=l9 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 400 320 0 1 {name=l10 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 400 290 0 1 {name=l11 sig_type=std_logic lab=gnd}
+T {5.35 kohm: R_B I_arm held at 16.7 kohm mA, same
+Ib R_B drop as the bias reference} 40 420 0 0 0.2 0.2 {}
+T {base clamp} 440 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 660 10 0 0 {name=Rcasp w=2u l=4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -20 0 0 {name=l12 sig_type=std_logic lab=vcas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 70 0 0 {name=Mcasp w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 0 {name=l13 sig_type=std_logic lab=pdcas}
+C {lab_pin.sym} 760 100 0 1 {name=l14 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 760 70 0 1 {name=l15 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 880 100 0 0 {name=Cdecp1 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+N 880 70 880 40 {}
+N 880 130 880 160 {}
+C {lab_pin.sym} 850 100 0 0 {name=l16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 960 100 0 0 {name=Cdecp2 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+N 960 70 960 40 {}
+N 960 130 960 160 {}
+C {lab_pin.sym} 930 100 0 0 {name=l17 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 1060 70 0 0 {name=Rdampp w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 1060 130 0 0 {name=Cdampp model=cap_rfcmim w=20u l=20u wfeed=5u spiceprefix=X}
+N 1060 160 1060 160 {}
+C {lab_pin.sym} 1030 130 0 0 {name=l18 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 1060 100 0 0 {name=l19 sig_type=std_logic lab=damp_p}
+N 660 40 760 40 {}
+N 760 40 880 40 {}
+N 880 40 960 40 {}
+N 960 40 1060 40 {}
+N 1060 40 1120 40 {}
+C {lab_pin.sym} 1120 40 0 1 {name=l20 sig_type=std_logic lab=cb_p}
+N 880 160 960 160 {}
+N 960 160 1060 160 {}
+N 1060 160 1120 160 {}
+C {lab_pin.sym} 1120 160 0 1 {name=l21 sig_type=std_logic lab=plate_gnd}
+T {18 ohm: keeps the vcas line off the plates} 700 -80 0 0 0.2 0.2 {}
+T {cascode
+clamp} 800 100 0 0 0.2 0.2 {}
+T {0.15 pF plates, self-resonant near 145 GHz} 880 190 0 0 0.2 0.2 {}
+T {damping branch} 1080 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Qcbn1 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 400 760 0 0 {name=Qcen1 model=npn13G2 spiceprefix=X Nx=3}
+N 420 570 420 540 {}
+N 420 540 500 540 {}
+C {lab_pin.sym} 500 540 0 1 {name=l22 sig_type=std_logic lab=out_n}
+N 420 630 420 680 {}
+N 420 680 420 730 {}
+C {lab_wire.sym} 420 680 0 0 {name=l23 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 420 600 0 1 {name=l24 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 760 0 1 {name=l25 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 380 600 0 0 {name=l26 sig_type=std_logic lab=cb_n}
+N 420 790 420 820 {}
+C {lab_pin.sym} 420 820 0 1 {name=l27 sig_type=std_logic lab=gnd}
+N 380 760 320 760 {}
+N 320 760 320 860 {}
+N 320 760 200 760 {}
+C {lab_pin.sym} 200 760 0 0 {name=l28 sig_type=std_logic lab=in_n}
+C {sg13g2_pr/rppd.sym} 320 920 0 0 {name=Rbn w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 320 860 320 890 {}
+N 320 950 320 980 {}
+N 320 980 200 980 {}
+C {lab_pin.sym} 200 980 0 0 {name=l29 sig_type=std_logic lab=vb_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 890 0 0 {name=Mclampn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 320 860 400 860 {}
+C {lab_pin.sym} 360 890 0 0 {name=l30 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 400 920 0 1 {name=l31 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 400 890 0 1 {name=l32 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 660 610 0 0 {name=Rcasn w=2u l=4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 580 0 0 {name=l33 sig_type=std_logic lab=vcas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 670 0 0 {name=Mcasn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 670 0 0 {name=l34 sig_type=std_logic lab=pdcas}
+C {lab_pin.sym} 760 700 0 1 {name=l35 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 760 670 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 880 700 0 0 {name=Cdecn1 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+N 880 670 880 640 {}
+N 880 730 880 760 {}
+C {lab_pin.sym} 850 700 0 0 {name=l37 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 960 700 0 0 {name=Cdecn2 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+N 960 670 960 640 {}
+N 960 730 960 760 {}
+C {lab_pin.sym} 930 700 0 0 {name=l38 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 1060 670 0 0 {name=Rdampn w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 1060 730 0 0 {name=Cdampn model=cap_rfcmim w=20u l=20u wfeed=5u spiceprefix=X}
+N 1060 760 1060 760 {}
+C {lab_pin.sym} 1030 730 0 0 {name=l39 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 1060 700 0 0 {name=l40 sig_type=std_logic lab=damp_n}
+N 660 640 760 640 {}
+N 760 640 880 640 {}
+N 880 640 960 640 {}
+N 960 640 1060 640 {}
+N 1060 640 1120 640 {}
+C {lab_pin.sym} 1120 640 0 1 {name=l41 sig_type=std_logic lab=cb_n}
+N 880 760 960 760 {}
+N 960 760 1060 760 {}
+N 1060 760 1120 760 {}
+C {lab_pin.sym} 1120 760 0 1 {name=l42 sig_type=std_logic lab=plate_gnd}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=out_p}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=out_n}
-C {ipin.sym} -400 -180 0 0 {name=p5 lab=vb_p}
-C {ipin.sym} -400 -150 0 0 {name=p6 lab=vb_n}
-C {ipin.sym} -400 -120 0 0 {name=p7 lab=vcas}
-C {ipin.sym} -400 -90 0 0 {name=p8 lab=pd}
-C {ipin.sym} -400 -60 0 0 {name=p9 lab=pdcas}
-C {iopin.sym} -400 -30 0 0 {name=p10 lab=gnd}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=cb_p}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=cb_n}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=plate_gnd}
+C {ipin.sym} -400 -90 0 0 {name=p8 lab=vb_p}
+C {ipin.sym} -400 -60 0 0 {name=p9 lab=vb_n}
+C {ipin.sym} -400 -30 0 0 {name=p10 lab=vcas}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=pd}
+C {ipin.sym} -400 30 0 0 {name=p12 lab=pdcas}
+C {iopin.sym} -400 60 0 0 {name=p13 lab=gnd}
