@@ -98,3 +98,22 @@ powerdown-states: netlist logic
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Drawn PA core
+# ------------------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-plot
+
+# Magic ends a batch script without an exit code, so the log is checked
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) layout/pa.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep -q '^pa written' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+signoff: layout
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds_file=build/layout/pa.gds -rd png_file=doc/plots/pa_layout.png

@@ -3,51 +3,61 @@
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
-# Devices
+# Devices of one arm
 # ------------------------------------------------------------------------------
-# One row per device of xschem/pa.sch, arm suffix p or n. The kit's KLayout
-# PCells draw every device, because Magic's own npn generator gives GDS that
-# the kit's DRC deck refuses.
+# Each row is one device of xschem/pa.sch (count of them in one arm, kit PCell
+# and its parameters). The kit's KLayout PCells draw every device, because
+# Magic's own npn generator gives GDS that the kit's DRC deck refuses.
 
 set devices {
-    Qce1    npn13G2  {Nx=8}
-    Qce2    npn13G2  {Nx=8}
-    Qcb1    npn13G2  {Nx=8}
-    Qcb2    npn13G2  {Nx=8}
-    Rb      rppd     {w=0.5u l=1.46u}
-    Mclamp  nmosHV   {w=1u l=0.45u}
-    Rcas    rsil     {w=2u l=4u}
-    Mcas    nmosHV   {w=2u l=0.45u}
-    Rdec1   rsil     {w=2.5u l=0.5u}
-    Rdec2   rsil     {w=2.5u l=0.5u}
-    Cdec1   rfcmim   {w=20u l=20u wfeed=10u}
-    Cdec2   rfcmim   {w=20u l=20u wfeed=10u}
+    Qce     2  npn13G2  {Nx=8}
+    Qcb     2  npn13G2  {Nx=8}
+    Rb      8  rppd     {w=0.5u l=12.29u}
+    Rbase   9  rppd     {w=0.5u l=12.29u}
+    Rfilt   1  rppd     {w=2u l=0.5u}
+    Qref    1  npn13G2  {Nx=1}
+    Qhelp   1  npn13G2  {Nx=1}
+    Ccanc   1  cmim     {w=1.4u l=1.4u}
+    Remit   1  rsil     {w=2u l=86u}
+    Mclamp  1  nmosHV   {w=1u l=0.45u}
+    Rcas    1  rsil     {w=2u l=4u}
+    Mcas    1  nmosHV   {w=1u l=0.45u}
+    Cdec    8  rfcmim   {w=10u l=10u wfeed=5u}
+    Rdamp   1  rsil     {w=2.5u l=0.5u}
+    Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
 }
 
 # ------------------------------------------------------------------------------
-# Floorplan, in um from the centre line and the CE device origin
+# Floorplan
 # ------------------------------------------------------------------------------
+# In um. x runs from the centre line out through the n arm, y from the CE
+# device origin. Pitches follow the PCell outlines.
 
-set ce1_x     10.35
-set ce2_x     31.35
-set cb_y      9.0
-set decap1_x  27.5
-set decap2_x  61.0
-set decap_y   26.63
-set mid_x     {0.8 4.9 9.0 13.1}
+set ce_x        {10.35 31.35}
+set cb_y        9.0
+set finger_x    {0.8 4.9 9.0 13.1}
+set ref_x       52.5
+set help_x      60.5
+set unit_x0     30.0
+set unit_pitch  2.0
+set unit_y      -27.0
+set remit_y     {n -33.0 p -36.0}
+set decap_x0    17.5
+set decap_pitch 22.0
+set decap_y     {26.63 54.63}
+set damp_x      136.63
 
-set build     build/layout
+set build build/layout
 file mkdir $build
 
 # ------------------------------------------------------------------------------
 # Kit PCells
 # ------------------------------------------------------------------------------
+# One cell per row, run by KLayout one PCell after another.
 
 set list [open $build/pcells.txt w]
-foreach {name pcell parameters} $devices {
-    foreach arm {p n} {
-        puts $list "[string tolower $name$arm] $pcell [join $parameters]"
-    }
+foreach {name count pcell parameters} $devices {
+    puts $list "[string tolower $name] $pcell [join $parameters]"
 }
 close $list
 exec klayout -b -r layout/pcells.py -rd list_file=$build/pcells.txt \
@@ -63,8 +73,8 @@ box values 0 0 0 0
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-# The n arm is drawn right of the centre line. The p arm is the same drawing
-# mirrored, so side is 1 or -1 and every x goes through it.
+# The n arm is drawn right of the centre line and the p arm is its mirror
+# image, so every x goes through side (1 or -1).
 
 set side 1
 set arm  n
@@ -83,29 +93,30 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Vias from metal level low up to level high, each metal over the whole box.
-# Magic fills a via box with cuts to 5 nm of its edge, so the cuts are kept
-# inside the metals by an inset (0.06 um, and 0.45 um for TopVia1).
+# Magic fills a via box with cuts to 5 nm of its edge (0.5 um for TopVia2),
+# so the cuts are kept inside the metals by an inset (0.06 um, 0.45 um for
+# TopVia1).
 proc stack {low high x1 y1 x2 y2} {
     for {set level $low} {$level <= $high} {incr level} {
         rect metal$level $x1 $y1 $x2 $y2
     }
     for {set level $low} {$level < $high} {incr level} {
-        set inset [expr {$level == 5 ? 0.45 : 0.06}]
-        set a [expr {min($x1, $x2) + $inset}]
-        set b [expr {max($x1, $x2) - $inset}]
-        rect via$level $a [expr {min($y1, $y2) + $inset}] $b [expr {max($y1, $y2) - $inset}]
+        set inset [dict get {1 0.06 2 0.06 3 0.06 4 0.06 5 0.45 6 0.1} $level]
+        lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] left right
+        rect via$level [expr {$left + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {$right - $inset}] [expr {max($y1, $y2) - $inset}]
     }
 }
 
+# Orientations of the n arm and their mirror images for the p arm
 proc place {name x y {orient 0}} {
-    global side arm
-    set cell [string tolower $name$arm]
+    global side
     if {$side < 0} {
         set orient [dict get {0 h 270 90v} $orient]
     }
     set px [expr {$side * $x}]
     box values $px $y $px $y
-    getcell $cell $orient child 0 0 parent $px $y
+    getcell [string tolower $name] $orient child 0 0 parent $px $y
 }
 
 proc pin {net layer x y} {
@@ -115,28 +126,43 @@ proc pin {net layer x y} {
     label $net c $layer
 }
 
+proc count {name} {
+    global devices
+    foreach {row number pcell parameters} $devices {
+        if {$row eq $name} {
+            return $number
+        }
+    }
+    error "no device row $name"
+}
+
 # ------------------------------------------------------------------------------
-# One arm
+# Cascode devices
 # ------------------------------------------------------------------------------
+# The two CE devices of an arm sit side by side with their CB devices above.
+# Base, emitter and collector rails of the Nx=8 cell run along it, so each
+# net joins the next device on the same rail.
 
-proc draw_arm {} {
-    global arm ce1_x ce2_x cb_y decap1_x decap2_x decap_y mid_x
+proc draw_cascode {} {
+    global arm ce_x cb_y finger_x
+    lassign $ce_x x1 x2
 
-    # CE and CB devices side by side
-    place Qce1 $ce1_x 0
-    place Qce2 $ce2_x 0
-    place Qcb1 $ce1_x $cb_y
-    place Qcb2 $ce2_x $cb_y
+    foreach x0 $ce_x {
+        place Qce $x0 0
+        place Qcb $x0 $cb_y
+    }
 
-    # CE bases, joined and brought in to the centre column
-    rect metal1 [expr {$ce1_x + 13.8}] -1.26 [expr {$ce2_x - 0.85}] -1.02
-    rect metal1 5.5 -1.26 [expr {$ce1_x - 0.85}] -1.02
-    rect metal1 5.5 -7.6 6.0 -1.02
+    # in, CE bases joined and taken to the clamp and to R_B
+    rect metal1 [expr {$x1 + 13.8}] -1.26 [expr {$x2 - 0.85}] -1.02
+    rect metal1 5.5 -1.26 [expr {$x1 - 0.85}] -1.02
+    rect metal1 [expr {$x2 + 13.8}] -1.26 48.74 -1.02
+    stack 1 2 48.0 -1.5 48.74 -0.76
+    pin in_$arm metal1 5.75 -2.0
 
     # mid, CE collectors joined and taken up to the CB emitters
-    rect metal1 [expr {$ce1_x + 13.8}] 1.02 [expr {$ce2_x - 0.85}] 1.46
-    foreach x0 [list $ce1_x $ce2_x] {
-        foreach dx $mid_x {
+    rect metal1 [expr {$x1 + 13.8}] 1.02 [expr {$x2 - 0.85}] 1.46
+    foreach x0 $ce_x {
+        foreach dx $finger_x {
             set x [expr {$x0 + $dx}]
             stack 1 2 [expr {$x - 0.6}] 1.02 [expr {$x + 0.6}] 1.74
             rect metal2 [expr {$x - 0.6}] 1.02 [expr {$x + 0.6}] [expr {$cb_y + 0.3}]
@@ -144,8 +170,8 @@ proc draw_arm {} {
     }
 
     # gnd, CE emitters down to the bus
-    foreach x0 [list $ce1_x $ce2_x] {
-        foreach dx $mid_x {
+    foreach x0 $ce_x {
+        foreach dx $finger_x {
             set x [expr {$x0 + $dx}]
             stack 2 3 [expr {$x - 0.6}] -0.7 [expr {$x + 0.6}] 0.7
             rect metal3 [expr {$x - 0.6}] -10.0 [expr {$x + 0.6}] 0.7
@@ -153,37 +179,142 @@ proc draw_arm {} {
     }
 
     # out, CB collectors on a Metal3 bar to the outer edge
-    foreach x0 [list $ce1_x $ce2_x] {
-        foreach dx $mid_x {
+    foreach x0 $ce_x {
+        foreach dx $finger_x {
             set x [expr {$x0 + $dx}]
             stack 1 3 [expr {$x - 0.6}] [expr {$cb_y + 1.02}] [expr {$x + 0.6}] [expr {$cb_y + 1.74}]
         }
     }
-    rect metal3 [expr {$ce1_x - 0.925}] [expr {$cb_y + 1.02}] 68.0 [expr {$cb_y + 3.5}]
+    rect metal3 [expr {$x1 - 0.925}] [expr {$cb_y + 1.02}] 68.0 [expr {$cb_y + 3.5}]
     pin out_$arm metal3 66.0 [expr {$cb_y + 2.5}]
 
-    # CB bases, joined, and the cb spine to the decaps and the centre column
+    # cb, CB bases joined and taken up to the spine
     set base_y [expr {$cb_y - 1.26}]
-    rect metal1 [expr {$ce1_x + 13.8}] $base_y [expr {$ce2_x - 0.85}] [expr {$base_y + 0.24}]
+    rect metal1 [expr {$x1 + 13.8}] $base_y [expr {$x2 - 0.85}] [expr {$base_y + 0.24}]
     stack 1 2 25.5 [expr {$base_y - 0.3}] 29.5 [expr {$base_y + 0.45}]
     rect metal2 25.5 [expr {$base_y - 0.3}] 29.5 14.4
-    rect metal2 2.7 13.2 [expr {$decap2_x - 8.77}] 14.4
-    pin cb_$arm metal2 10.0 13.8
 
-    # CB decaps, each with its damping resistor under the feed
-    foreach {decap resistor x0} [list Cdec1 Rdec1 $decap1_x Cdec2 Rdec2 $decap2_x] {
-        place $decap $x0 $decap_y 270
-        place $resistor [expr {$x0 - 11.25}] 15.3
-        rect metal1 [expr {$x0 - 11.23}] 14.0 [expr {$x0 - 8.77}] 15.23
-        stack 1 2 [expr {$x0 - 11.23}] 14.0 [expr {$x0 - 8.77}] 14.79
-        rect metal1 [expr {$x0 - 11.23}] 15.87 [expr {$x0 - 8.77}] 17.6
-        stack 1 6 [expr {$x0 - 12.5}] 17.5 [expr {$x0 - 7.5}] 20.0
-        rect metal6 [expr {$x0 - 12.5}] 17.5 [expr {$x0 - 7.5}] 21.5
-        rect metal5 [expr {$x0 - 15.0}] [expr {$decap_y + 25.0}] [expr {$x0 - 5.0}] 55.0
+    # Substrate ties and the gnd bus under the CE devices
+    rect psd 1.0 -11.0 47.0 -10.2
+    rect psc 1.2 -10.9 46.8 -10.3
+    rect metal1 1.0 -11.0 47.0 -8.5
+    stack 1 3 1.2 -9.8 46.8 -8.7
+    rect metal3 0 -10.0 48.0 -8.2
+}
+
+# ------------------------------------------------------------------------------
+# Reference devices
+# ------------------------------------------------------------------------------
+# The reference HBT and the beta helper sit in the CE row beside the arm, so
+# they share its temperature. R_B (parallel units) and the reference base
+# resistor (series units) are one array of the same rppd unit, interleaved.
+
+proc draw_reference {} {
+    global arm ref_x help_x unit_x0 unit_pitch unit_y remit_y
+
+    place Qref $ref_x 0
+    place Qhelp $help_x 0
+
+    # follow, reference collector to helper base
+    rect metal1 [expr {$ref_x + 0.9}] 1.01 56.4 1.25
+    rect metal1 55.8 -1.26 56.4 1.25
+    rect metal1 55.8 -1.26 [expr {$help_x - 0.9}] -1.02
+    pin follow_$arm metal1 56.1 0.0
+
+    # Unit array, Rbase units on even places and R_B units on odd ones
+    set units [expr {[count Rb] + [count Rbase]}]
+    set top [expr {$unit_y + 12.42}]
+    set bottom [expr {$unit_y - 0.13}]
+    for {set i 0} {$i < $units} {incr i} {
+        set x [expr {$unit_x0 + $i * $unit_pitch}]
+        place [expr {$i % 2 ? "Rb" : "Rbase"}] $x $unit_y
+        if {$i % 2} {
+            rect metal1 [expr {$x + 0.02}] $top [expr {$x + 0.48}] [expr {$top + 1.5}]
+            rect metal1 [expr {$x + 0.02}] [expr {$bottom - 1.4}] [expr {$x + 0.48}] $bottom
+        } else {
+            stack 1 2 [expr {$x - 0.12}] $top [expr {$x + 0.62}] [expr {$top + 0.74}]
+            stack 1 2 [expr {$x - 0.12}] [expr {$bottom - 0.74}] [expr {$x + 0.62}] $bottom
+        }
+    }
+    set last [expr {$unit_x0 + ($units - 1) * $unit_pitch}]
+
+    # Rbase in series, from sense at the last unit's foot to base_ref at the
+    # first unit's head, joined on Metal2 over the R_B units between them
+    for {set i [expr {$units - 1}]} {$i >= 2} {incr i -2} {
+        set x [expr {$unit_x0 + $i * $unit_pitch}]
+        set next [expr {$x - 2 * $unit_pitch}]
+        if {(($units - 1 - $i) / 2) % 2 == 0} {
+            rect metal2 [expr {$next - 0.12}] $top [expr {$x + 0.62}] [expr {$top + 0.74}]
+        } else {
+            rect metal2 [expr {$next - 0.12}] [expr {$bottom - 0.74}] [expr {$x + 0.62}] $bottom
+        }
     }
 
-    # plate_gnd, the decap return, kept apart from gnd
-    rect metal5 0 52.5 [expr {$decap2_x + 6.0}] 55.0
+    # R_B in parallel, in above the array and vb below it
+    set in_y [expr {$top + 1.5}]
+    rect metal1 [expr {$unit_x0 - 0.2}] $in_y [expr {$last + 0.7}] [expr {$in_y + 0.74}]
+    stack 1 2 48.0 $in_y 48.74 [expr {$in_y + 0.74}]
+    rect metal2 48.0 $in_y 48.74 -0.76
+    set vb_y [expr {$bottom - 1.4}]
+    rect metal1 [expr {$unit_x0 - 0.2}] [expr {$vb_y - 0.6}] [expr {$last + 5.0}] $vb_y
+    pin vb_$arm metal1 [expr {$unit_x0 + 1.0}] [expr {$vb_y - 0.3}]
+
+    # Rfilt, sense to vb, at the sense end of the array
+    set filt_x [expr {$last + 3.0}]
+    set filt_y [expr {$bottom - 0.93}]
+    place Rfilt $filt_x $filt_y
+    rect metal1 [expr {$filt_x + 0.02}] [expr {$vb_y - 0.6}] [expr {$filt_x + 1.98}] [expr {$filt_y - 0.13}]
+    stack 1 2 [expr {$filt_x + 0.02}] [expr {$filt_y + 0.63}] [expr {$filt_x + 1.98}] [expr {$filt_y + 1.37}]
+
+    # sense, series end and Rfilt up to the helper emitter
+    rect metal2 [expr {$last - 0.12}] [expr {$bottom - 0.74}] [expr {$filt_x + 1.98}] [expr {$filt_y + 1.37}]
+    stack 2 3 63.3 [expr {$bottom - 0.74}] 64.5 [expr {$filt_y + 1.37}]
+    rect metal3 63.3 [expr {$bottom - 0.74}] 64.5 0.7
+    stack 2 3 [expr {$help_x - 0.6}] -0.7 [expr {$help_x + 0.6}] 0.7
+    rect metal3 [expr {$help_x - 0.6}] -0.7 64.5 0.7
+
+    # base_ref, series head to the reference base on Metal4
+    stack 2 4 [expr {$unit_x0 - 0.12}] $top [expr {$unit_x0 + 0.62}] [expr {$top + 0.74}]
+    rect metal4 [expr {$unit_x0 - 0.12}] $top 50.24 [expr {$top + 0.74}]
+    rect metal4 49.5 $top 50.24 -0.76
+    stack 1 4 49.5 -1.5 50.24 -0.76
+    rect metal1 49.5 -1.26 [expr {$ref_x - 0.9}] -1.02
+
+    # Ccanc, vcc to base_ref, top plate on vcc
+    place Ccanc 50.0 -7.0
+    stack 4 5 49.5 -8.4 50.24 -7.66
+    rect metal5 49.4 -8.5 50.34 -7.0
+    rect metal6 50.07 -6.93 [expr {$help_x + 0.82}] -5.29
+
+    # vcc, helper collector up to TopMetal1 and over to Ccanc
+    rect metal1 [expr {$help_x - 0.9}] 1.01 [expr {$help_x + 0.9}] 3.1
+    stack 1 6 [expr {$help_x - 0.9}] 1.3 [expr {$help_x + 0.9}] 3.1
+    rect metal6 [expr {$help_x - 0.82}] -6.93 [expr {$help_x + 0.82}] 3.1
+    pin vcc metal6 $help_x 2.2
+
+    # Remit, emit to gnd, rows of both arms centred on the centre line
+    set y0 [dict get $remit_y $arm]
+    place Remit 43.0 $y0 270
+    rect metal1 43.07 [expr {$y0 + 0.02}] 44.6 [expr {$y0 + 1.98}]
+    stack 1 3 43.8 [expr {$y0 + 0.2}] 44.6 [expr {$y0 + 1.8}]
+    rect metal3 43.8 [expr {$y0 + 0.4}] [expr {$ref_x + 0.6}] [expr {$y0 + 1.6}]
+    rect metal3 [expr {$ref_x - 0.6}] [expr {$y0 + 0.4}] [expr {$ref_x + 0.6}] 0.7
+    stack 2 3 [expr {$ref_x - 0.6}] -0.7 [expr {$ref_x + 0.6}] 0.7
+
+    # The gnd end lies under the other arm's emit end, so it turns back
+    # inside the row before it rises to the bus
+    rect metal1 -44.6 [expr {$y0 + 0.02}] -43.07 [expr {$y0 + 1.98}]
+    stack 1 2 -44.6 [expr {$y0 + 0.2}] -43.8 [expr {$y0 + 1.8}]
+    rect metal2 -44.6 [expr {$y0 + 0.2}] -40.6 [expr {$y0 + 1.8}]
+    stack 2 3 -41.8 [expr {$y0 + 0.2}] -40.6 [expr {$y0 + 1.8}]
+    rect metal3 -41.8 [expr {$y0 + 0.2}] -40.6 -8.2
+}
+
+# ------------------------------------------------------------------------------
+# Centre column
+# ------------------------------------------------------------------------------
+
+proc draw_centre {} {
 
     # Base clamp, in to gnd, gate on pd
     place Mclamp 2.0 -6.5
@@ -195,22 +326,17 @@ proc draw_arm {} {
     rect metal2 0 -4.1 2.93 -3.5
     rect metal1 2.9 -7.6 3.06 -5.5
     rect metal1 2.9 -7.6 6.0 -7.2
+    rect metal1 5.5 -7.6 6.0 -1.02
     rect metal1 2.07 -8.6 2.23 -5.5
-    pin in_$arm metal1 5.75 -2.0
-
-    # Base feed resistor R_B, vb to in
-    place Rb 4.6 -5.6
-    rect metal1 4.62 -4.01 6.0 -3.71
-    pin vb_$arm metal1 4.85 -5.88
 
     # Cascode clamp, cb to gnd, gate on pdcas
     place Mcas 2.0 15.0
-    rect metal1 2.6 13.5 3.35 15.0
-    rect metal1 2.9 13.6 3.06 17.0
+    rect metal1 2.6 13.5 3.35 14.6
+    rect metal1 2.9 13.5 3.06 16.0
     stack 1 2 2.6 13.5 3.35 14.25
-    rect metal1 2.07 12.3 2.23 15.0
+    rect metal1 2.07 12.3 2.23 16.0
     rect metal1 0 12.3 2.23 13.05
-    rect poly 2.34 17.1 2.79 18.3
+    rect poly 2.34 16.1 2.79 18.3
     rect poly 2.2 17.6 2.93 18.3
     rect pc 2.2 17.6 2.93 18.3
     rect metal1 2.2 17.6 2.93 19.05
@@ -223,13 +349,57 @@ proc draw_arm {} {
     stack 1 2 4.52 13.5 6.48 14.25
     rect metal1 4.52 19.07 6.48 19.9
     rect metal1 0 19.4 6.48 19.9
+}
 
-    # Substrate ties under the gnd bus
-    rect psd 1.0 -11.0 47.0 -10.2
-    rect psc 1.2 -10.9 46.8 -10.3
-    rect metal1 1.0 -11.0 47.0 -8.5
-    stack 1 3 1.2 -9.8 46.8 -8.7
-    rect metal3 0 -10.0 48.0 -8.2
+# ------------------------------------------------------------------------------
+# CB base network
+# ------------------------------------------------------------------------------
+# Two rows of plates above the CB devices, top plates (cb) fed from below on
+# TopMetal2 and bottom plates (plate_gnd) taken up on Metal5. The damping
+# plate sits beside them. cb and plate_gnd leave the cell as pins.
+
+proc draw_decaps {} {
+    global arm decap_x0 decap_pitch decap_y damp_x
+    set columns [expr {[count Cdec] / 2}]
+    set right [expr {$decap_x0 + ($columns - 1) * $decap_pitch + 5.63}]
+    lassign $decap_y row1 row2
+
+    # cb spine on Metal2 under the plates
+    rect metal2 2.6 13.2 [expr {$damp_x - 19.2}] 14.4
+    pin cb_$arm metal2 10.0 13.8
+
+    for {set j 0} {$j < $columns} {incr j} {
+        set x [expr {$decap_x0 + $j * $decap_pitch}]
+        place Cdec $x $row1 270
+        place Cdec $x $row2 270
+
+        # top plates, row 1 from the spine and row 2 over row 1 on TopMetal2
+        stack 2 7 [expr {$x - 7.5}] 13.2 [expr {$x - 2.5}] 20.0
+        rect metal6 [expr {$x - 7.5}] 17.0 [expr {$x - 2.5}] [expr {$row1 - 4.0}]
+        rect metal7 [expr {$x - 7.5}] 17.0 [expr {$x - 2.5}] [expr {$row2 - 6.63}]
+        stack 6 7 [expr {$x - 7.5}] [expr {$row2 - 11.13}] [expr {$x - 2.5}] [expr {$row2 - 6.63}]
+        rect metal6 [expr {$x - 7.5}] [expr {$row2 - 11.13}] [expr {$x - 2.5}] [expr {$row2 - 4.0}]
+
+        # bottom plates up to the Metal5 buses
+        rect metal5 [expr {$x - 7.5}] [expr {$row1 + 13.6}] [expr {$x - 2.5}] [expr {$row1 + 17.87}]
+        rect metal5 [expr {$x - 7.5}] [expr {$row2 + 13.6}] [expr {$x - 2.5}] [expr {$row2 + 19.87}]
+    }
+    rect metal7 1.87 17.0 $right 20.0
+    rect metal7 1.87 [expr {$row2 - 11.13}] $right [expr {$row2 - 6.63}]
+    rect metal5 1.87 [expr {$row1 + 15.87}] 90.6 [expr {$row1 + 17.87}]
+    rect metal5 89.5 [expr {$row1 + 15.87}] 90.6 [expr {$row2 + 19.87}]
+    rect metal5 0 [expr {$row2 + 17.87}] [expr {$damp_x + 5.63}] [expr {$row2 + 19.87}]
+
+    # Damping branch, Rdamp from the spine to the plate's feed
+    set feed [expr {$damp_x - 20.0}]
+    place Cdamp $damp_x $row1 270
+    place Rdamp [expr {$feed - 1.25}] 15.3
+    rect metal1 [expr {$feed - 1.23}] 14.0 [expr {$feed + 1.23}] 15.23
+    stack 1 2 [expr {$feed - 1.23}] 14.0 [expr {$feed + 1.23}] 14.79
+    rect metal1 [expr {$feed - 1.23}] 15.87 [expr {$feed + 1.23}] 17.6
+    stack 1 6 [expr {$feed - 2.5}] 17.5 [expr {$feed + 2.5}] 20.0
+    rect metal6 [expr {$feed - 2.5}] 17.5 [expr {$feed + 2.5}] [expr {$row1 - 4.0}]
+    rect metal5 [expr {$feed - 2.5}] [expr {$row1 + 43.6}] [expr {$feed + 2.5}] [expr {$row2 + 19.87}]
 }
 
 # ------------------------------------------------------------------------------
@@ -237,9 +407,15 @@ proc draw_arm {} {
 # ------------------------------------------------------------------------------
 
 foreach {side arm} {1 n -1 p} {
-    draw_arm
+    draw_cascode
+    draw_reference
+    draw_centre
+    draw_decaps
 }
 set side 1
+
+# vcc across the centre line on TopMetal1
+rect metal6 [expr {-$help_x - 0.82}] 1.46 [expr {$help_x + 0.82}] 3.1
 
 # gnd spine up the centre line to the cascode clamps
 rect metal3 -1.0 -10.0 1.0 13.0
@@ -249,7 +425,7 @@ pin gnd       metal3  0.0 -9.1
 pin pd        metal2  0.0 -3.8
 pin pdcas     metal2  0.0 18.7
 pin vcas      metal1  0.0 19.65
-pin plate_gnd metal5  0.0 53.7
+pin plate_gnd metal5  0.0 [expr {[lindex $decap_y 1] + 18.87}]
 
 # ------------------------------------------------------------------------------
 # Output
