@@ -51,7 +51,7 @@ xmatch_out  pa_out_p pa_out_n rfout_p rfout_n vcc 0                     match_ou
 * ------------------------------------------------------------------------------
 
 lstrap_pa   cb_pa_p       cb_pa_n  {est_scale*22p}
-lvia_pa     plate_gnd_pa  0        {est_scale*2p}
+lvia_pa     plate_gnd_pa  0        {est_scale*0.5p}
 
 xw_pa_in_p    pa_in_p      0  cparasitic c=4f
 xw_pa_in_n    pa_in_n      0  cparasitic c=4f

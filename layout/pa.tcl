@@ -178,21 +178,24 @@ proc draw_cascode {} {
         }
     }
 
-    # out, CB collectors on a Metal3 bar to the outer edge
+    # out, CB collectors on a Metal3 bar to the outer edge. The vias stand
+    # 1.5 um above the collector rail because mid-to-out coupling next to the
+    # CB emitter rail took differential k of the stage below 1.
     foreach x0 $ce_x {
         foreach dx $finger_x {
             set x [expr {$x0 + $dx}]
-            stack 1 3 [expr {$x - 0.6}] [expr {$cb_y + 1.02}] [expr {$x + 0.6}] [expr {$cb_y + 1.74}]
+            rect metal1 [expr {$x - 0.6}] [expr {$cb_y + 1.02}] [expr {$x + 0.6}] [expr {$cb_y + 3.0}]
+            stack 1 3 [expr {$x - 0.6}] [expr {$cb_y + 2.26}] [expr {$x + 0.6}] [expr {$cb_y + 3.0}]
         }
     }
-    rect metal3 [expr {$x1 - 0.925}] [expr {$cb_y + 1.02}] 68.0 [expr {$cb_y + 3.5}]
+    rect metal3 [expr {$x1 - 0.925}] [expr {$cb_y + 2.26}] 68.0 [expr {$cb_y + 3.5}]
     pin out_$arm metal3 66.0 [expr {$cb_y + 2.5}]
 
     # cb, CB bases joined and taken up to the spine
     set base_y [expr {$cb_y - 1.26}]
     rect metal1 [expr {$x1 + 13.8}] $base_y [expr {$x2 - 0.85}] [expr {$base_y + 0.24}]
-    stack 1 2 25.5 [expr {$base_y - 0.3}] 29.5 [expr {$base_y + 0.45}]
-    rect metal2 25.5 [expr {$base_y - 0.3}] 29.5 14.4
+    stack 1 2 26.75 [expr {$base_y - 0.3}] 28.25 [expr {$base_y + 0.45}]
+    rect metal2 26.75 [expr {$base_y - 0.3}] 28.25 14.4
 
     # Substrate ties and the gnd bus under the CE devices
     rect psd 1.0 -11.0 47.0 -10.2
