@@ -105,7 +105,7 @@ clean:
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot pa-stability
 
 # Magic ends a batch script without an exit code, so the log is checked
 layout:
@@ -117,3 +117,13 @@ signoff: layout
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds_file=build/layout/pa.gds -rd png_file=doc/plots/pa_layout.png
+
+# k of the stage at each corner, extracted layout against schematic
+pa-stability: netlist layout
+	@{ echo "# make pa-stability: signoff sim signoff/pa.toml pa_sparam at each corner, extracted layout and schematic"; \
+	for corner in tt slow fast; do \
+	  signoff sim signoff/pa.toml pa_sparam --corner $$corner 2>&1 | head -1 | sed 's/$$/  extracted/'; \
+	done; \
+	for corner in tt slow fast; do \
+	  signoff sim signoff/pa.toml pa_sparam --corner $$corner --schematic 2>&1 | head -1 | sed 's/$$/  schematic/'; \
+	done; } | tee runs/pa_stability.txt

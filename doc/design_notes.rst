@@ -241,3 +241,94 @@ A 2 um long vddl-absent detector stack drew 69 nA at ff, 125 C and vddl of
 With PDK unset, the kit's xschemrc stopped before the project's folder was
 added to the library path, and inductor.sym was reported missing. The
 Makefile exports PDK=ihp-sg13g2.
+
+6 Drawn PA core
+===============
+
+The PA core is drawn by ``make layout`` (layout/pa.tcl in Magic, with every
+device a kit KLayout PCell read after ``gds readonly true``). It measures
+284.5 by 110.7 um. The n arm is drawn right of the centre line and the p arm
+is its mirror image. Each arm holds, from the bottom up, the two emitter
+resistor rows of both arms (centred on the centre line, so both share one
+centroid), the rppd unit array, the gnd bus with its substrate ties, the two
+Nx=8 CE devices side by side with the reference HBT and the beta helper in the
+same row, the two CB devices above them, the cb spine and two rows of four CB
+plates, with the damping plate at the outer edge. The base clamps, cascode
+clamps and cascode feed resistors of both arms sit in a centre column. The 8
+R_B units and the 9 reference base resistor units of an arm are one array of
+the same rppd unit, interleaved with a reference unit at each end. cb_p and
+cb_n are not strapped, and plate_gnd (a Metal5 bus over the plates) is not
+joined to gnd inside the cell.
+
+The sign-off figures of the drawn core are listed below. The k figures are
+printed by ``make pa-stability`` (runs/pa_stability.txt), which runs
+``signoff sim signoff/pa.toml pa_sparam --corner CORNER`` on the extracted
+layout and again with ``--schematic``.
+
+=================================  ==========  ==========  ==========
+Figure                             tt          slow        fast
+=================================  ==========  ==========  ==========
+DRC errors (kit deck)              0
+LVS                                match
+pa.wiring_fF (extracted, "c")      540.6
+k_min, extracted layout            0.568       0.853       0.240
+k_min, schematic                   1.358       1.557       1.200
+=================================  ==========  ==========  ==========
+
+6.1 Vias at the edge of their metal
+-----------------------------------
+
+The first via stacks failed V1.c, V1.c1 and TV1.d. Magic's GDS rule fills a
+via box with cuts to 5 nm of its edge (0.5 um for TopVia2), so a via box as
+large as its metals leaves no enclosure. Every via is now painted inside its
+metals with an inset of 0.06 um (0.45 um for TopVia1).
+
+6.2 Labels left on empty space
+------------------------------
+
+Labels placed over shapes of the read-only kit cells were moved to space by
+Magic, and LVS found no port. Each label now sits on a small piece of metal
+drawn in the top cell.
+
+6.3 CE collectors of an arm apart
+---------------------------------
+
+LVS found 8 npn13G2 where the schematic has 4 parallel pairs, because the
+two CE collectors of an arm met only through their own CB emitters. The
+collector rails are joined across the gap between the devices.
+
+6.4 Row 2 plates without their feed
+-----------------------------------
+
+The upper plate row came out with every top plate on a net of its own. The
+TopVia2 box of its feed was 1.8 um high, and after Magic's 0.5 um border and
+the first 0.6 um inset no cut fitted. TopVia2 takes no extra inset now, and
+its box is 4.5 um high.
+
+6.5 vcc and emit shorted or open
+--------------------------------
+
+The vcc labels of the two beta helpers were not connected, so a TopMetal1
+bar joins them across the centre line. The gnd end of each emitter resistor
+lies under the emit end of the other arm's resistor, and its first riser
+shorted emit to gnd. The gnd end now turns back inside the row on Metal2
+before it rises to the bus.
+
+6.6 Stage unstable after extraction
+-----------------------------------
+
+With the extracted core, differential k fell to 0.11 at tt (schematic 1.36),
+with k below 1 from 85 to 200 GHz. Hand runs of the deck that signoff sim
+wrote (run.sp), with groups of extracted capacitors removed from its
+cells.spice, showed that the coupling between mid and out (5.4 fF per arm)
+sets it. 2.34 fF of that lies inside the two Nx=8 kit cells of an arm,
+between the collector rail and the emitter rail, and the schematic does not
+carry it. The out vias were moved 1.5 um above the
+collector rail, away from the emitter rail, which cut the coupling to 3.07 fF
+and raised k to 0.568 at tt. The cells' own 2.34 fF alone gives k of 0.73 in
+the extracted core, and 1.17 fF between collector and emitter of each CB
+device added to the schematic gives 0.80, so no wiring change restores k
+above 1. The damping resistor (a quarter to five times its value) and the
+strap estimate (two and four times) do not move it, and a shorter strap makes
+it worse. The row pa_stability stays unmet until the stage is sized with this
+capacitance.
