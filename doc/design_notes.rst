@@ -258,7 +258,12 @@ clamps and cascode feed resistors of both arms sit in a centre column. The 8
 R_B units and the 9 reference base resistor units of an arm are one array of
 the same rppd unit, interleaved with a reference unit at each end. cb_p and
 cb_n are not strapped, and plate_gnd (a Metal5 bus over the plates) is not
-joined to gnd inside the cell.
+joined to gnd inside the cell. The picture below is drawn from
+build/layout/pa.gds by ``make layout-plot``.
+
+.. figure:: plots/pa_layout.png
+
+   Drawn PA core, n arm on the right (layout/pa.tcl, ``make layout``)
 
 The sign-off figures of the drawn core are listed below. The k figures are
 printed by ``make pa-stability`` (runs/pa_stability.txt), which runs
