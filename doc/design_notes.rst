@@ -292,8 +292,8 @@ metals with an inset of 0.06 um (0.45 um for TopVia1).
 ------------------------------
 
 Labels placed over shapes of the read-only kit cells were moved to space by
-Magic, and LVS found no port. Each label now sits on a small piece of metal
-drawn in the top cell.
+Magic, and LVS found no port. Each label now sits on a wire drawn in the top
+cell.
 
 6.3 CE collectors of an arm apart
 ---------------------------------

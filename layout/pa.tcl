@@ -95,7 +95,7 @@ proc rect {layer x1 y1 x2 y2} {
 # Vias from metal level low up to level high, each metal over the whole box.
 # Magic fills a via box with cuts to 5 nm of its edge (0.5 um for TopVia2),
 # so the cuts are kept inside the metals by an inset (0.06 um, 0.45 um for
-# TopVia1).
+# TopVia1 and 0.1 um for TopVia2).
 proc stack {low high x1 y1 x2 y2} {
     for {set level $low} {$level <= $high} {incr level} {
         rect metal$level $x1 $y1 $x2 $y2
