@@ -275,8 +275,8 @@ Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      540.6
-k_min, extracted layout            0.568       0.853       0.240
+pa.wiring_fF (extracted, "c")      539.7
+k_min, extracted layout            0.585       0.868       0.261
 k_min, schematic                   1.358       1.557       1.200
 =================================  ==========  ==========  ==========
 
@@ -328,12 +328,12 @@ wrote (run.sp), with groups of extracted capacitors removed from its
 cells.spice, showed that the coupling between mid and out (5.4 fF per arm)
 sets it. 2.34 fF of that lies inside the two Nx=8 kit cells of an arm,
 between the collector rail and the emitter rail, and the schematic does not
-carry it. The out vias were moved 1.5 um above the
-collector rail, away from the emitter rail, which cut the coupling to 3.07 fF
-and raised k to 0.568 at tt. The cells' own 2.34 fF alone gives k of 0.73 in
-the extracted core, and 1.17 fF between collector and emitter of each CB
-device added to the schematic gives 0.80, so no wiring change restores k
-above 1. The damping resistor (a quarter to five times its value) and the
+carry it. The out vias were moved 1.5 um above the collector rail, away from
+the emitter rail, and placed between the mid risers. That cut the coupling to
+2.99 fF and raised k to 0.585 at tt (0.46 with the vias 0.8 um up). The
+cells' own 2.34 fF alone gives k of 0.73 in the extracted core, and 1.17 fF
+between collector and emitter of each CB device added to the schematic gives
+0.80, so no wiring change restores k above 1. The damping resistor (a quarter to five times its value) and the
 strap estimate (two and four times) do not move it, and a shorter strap makes
 it worse. The row pa_stability stays unmet until the stage is sized with this
 capacitance.

@@ -36,6 +36,7 @@ set devices {
 set ce_x        {10.35 31.35}
 set cb_y        9.0
 set finger_x    {0.8 4.9 9.0 13.1}
+set out_x       {2.85 6.95 11.05}
 set ref_x       52.5
 set help_x      60.5
 set unit_x0     30.0
@@ -144,7 +145,7 @@ proc count {name} {
 # net joins the next device on the same rail.
 
 proc draw_cascode {} {
-    global arm ce_x cb_y finger_x
+    global arm ce_x cb_y finger_x out_x
     lassign $ce_x x1 x2
 
     foreach x0 $ce_x {
@@ -182,7 +183,7 @@ proc draw_cascode {} {
     # 1.5 um above the collector rail because mid-to-out coupling next to the
     # CB emitter rail took differential k of the stage below 1.
     foreach x0 $ce_x {
-        foreach dx $finger_x {
+        foreach dx $out_x {
             set x [expr {$x0 + $dx}]
             rect metal1 [expr {$x - 0.6}] [expr {$cb_y + 1.02}] [expr {$x + 0.6}] [expr {$cb_y + 3.0}]
             stack 1 3 [expr {$x - 0.6}] [expr {$cb_y + 2.26}] [expr {$x + 0.6}] [expr {$cb_y + 3.0}]
