@@ -337,3 +337,15 @@ between collector and emitter of each CB device added to the schematic gives
 strap estimate (two and four times) do not move it, and a shorter strap makes
 it worse. The row pa_stability stays unmet until the stage is sized with this
 capacitance.
+
+6.7 DC current density of the arm wiring
+----------------------------------------
+
+The arm wiring does not meet the DC current densities of the kit's technology
+LEF (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA for each Via1 to Via4
+cut, TopMetal2 16 mA/um). With 16 mA in each Nx=8 device, a mid riser (three
+Via1 cuts) carries about 4 mA against 1.2 mA, an out riser (six Via1 cuts)
+5.3 mA against 2.4 mA, a gnd riser (nine Via2 cuts) 4 mA against 3.6 mA, and
+the 1.24 um Metal3 out bar 32 mA against 2.5 mA. The fix (cut rows along the
+whole collector and emitter rails, and out and gnd on TopMetal2) is not made,
+because it moves the mid and out coupling that sets k (6.6).
