@@ -35,8 +35,6 @@ set devices {
 
 set ce_x        {10.35 31.35}
 set cb_y        9.0
-set finger_x    {0.8 4.9 9.0 13.1}
-set out_x       {2.85 6.95 11.05}
 set ref_x       52.5
 set help_x      60.5
 set unit_x0     30.0
@@ -145,7 +143,7 @@ proc count {name} {
 # net joins the next device on the same rail.
 
 proc draw_cascode {} {
-    global arm ce_x cb_y finger_x out_x
+    global arm ce_x cb_y
     lassign $ce_x x1 x2
 
     foreach x0 $ce_x {
@@ -163,27 +161,27 @@ proc draw_cascode {} {
     # mid, CE collectors joined and taken up to the CB emitters
     rect metal1 [expr {$x1 + 13.8}] 1.02 [expr {$x2 - 0.85}] 1.46
     foreach x0 $ce_x {
-        foreach dx $finger_x {
+        foreach dx {0.8 4.9 9.0 13.1} {
             set x [expr {$x0 + $dx}]
             stack 1 2 [expr {$x - 0.6}] 1.02 [expr {$x + 0.6}] 1.74
             rect metal2 [expr {$x - 0.6}] 1.02 [expr {$x + 0.6}] [expr {$cb_y + 0.3}]
         }
     }
 
-    # gnd, CE emitters down to the bus
+    # gnd, CE emitter rails down to the bus on Metal3 sheets
     foreach x0 $ce_x {
-        foreach dx $finger_x {
-            set x [expr {$x0 + $dx}]
-            stack 2 3 [expr {$x - 0.6}] -0.7 [expr {$x + 0.6}] 0.7
-            rect metal3 [expr {$x - 0.6}] -10.0 [expr {$x + 0.6}] 0.7
-        }
+        set left [expr {$x0 - 0.925}]
+        set right [expr {$x0 + 13.875}]
+        stack 2 3 $left -0.7 $right 0.7
+        rect metal3 $left -12.3 $right 0.7
     }
 
-    # out, CB collectors on a Metal3 bar to the outer edge. The vias stand
-    # 1.5 um above the collector rail because mid-to-out coupling next to the
-    # CB emitter rail took differential k of the stage below 1.
+    # out, CB collectors on a Metal3 bar. The risers stand 1.5 um above the
+    # collector rail and between the mid positions, because mid-to-out
+    # coupling next to the CB emitter rail took differential k of the stage
+    # below 1.
     foreach x0 $ce_x {
-        foreach dx $out_x {
+        foreach dx {2.85 6.95 11.05} {
             set x [expr {$x0 + $dx}]
             rect metal1 [expr {$x - 0.6}] [expr {$cb_y + 1.02}] [expr {$x + 0.6}] [expr {$cb_y + 3.0}]
             stack 1 3 [expr {$x - 0.6}] [expr {$cb_y + 2.26}] [expr {$x + 0.6}] [expr {$cb_y + 3.0}]
@@ -198,12 +196,15 @@ proc draw_cascode {} {
     stack 1 2 26.75 [expr {$base_y - 0.3}] 28.25 [expr {$base_y + 0.45}]
     rect metal2 26.75 [expr {$base_y - 0.3}] 28.25 14.4
 
-    # Substrate ties and the gnd bus under the CE devices
+    # Substrate ties and the gnd bus under the CE devices, Metal3 to
+    # TopMetal2 for the 32 mA of each arm
     rect psd 1.0 -11.0 47.0 -10.2
     rect psc 1.2 -10.9 46.8 -10.3
     rect metal1 1.0 -11.0 47.0 -8.5
     stack 1 3 1.2 -9.8 46.8 -8.7
-    rect metal3 0 -10.0 48.0 -8.2
+    rect metal3 0 -12.3 48.0 -8.2
+    stack 3 7 1.2 -12.3 46.8 -8.2
+    rect metal7 0 -12.3 48.0 -8.2
 }
 
 # ------------------------------------------------------------------------------
