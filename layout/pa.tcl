@@ -158,13 +158,15 @@ proc draw_cascode {} {
     stack 1 2 48.0 -1.5 48.74 -0.76
     pin in_$arm metal1 5.75 -2.0
 
-    # mid, CE collectors joined and taken up to the CB emitters
+    # mid, CE collectors joined and taken up to the CB emitters on four
+    # Metal2 risers a device, each with two rows of Via1
     rect metal1 [expr {$x1 + 13.8}] 1.02 [expr {$x2 - 0.85}] 1.46
     foreach x0 $ce_x {
-        foreach dx {0.8 4.9 9.0 13.1} {
+        foreach dx {1.5 5.2 8.9 12.6} {
             set x [expr {$x0 + $dx}]
-            stack 1 2 [expr {$x - 0.6}] 1.02 [expr {$x + 0.6}] 1.74
-            rect metal2 [expr {$x - 0.6}] 1.02 [expr {$x + 0.6}] [expr {$cb_y + 0.3}]
+            rect metal1 [expr {$x - 1.2}] 1.02 [expr {$x + 1.2}] 2.3
+            stack 1 2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] 2.3
+            rect metal2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] [expr {$cb_y + 0.3}]
         }
     }
 
