@@ -275,8 +275,8 @@ Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      539.7
-k_min, extracted layout            0.585       0.868       0.261
+pa.wiring_fF (extracted, "c")      549.2
+k_min, extracted layout            0.292       0.617       -0.120
 k_min, schematic                   1.358       1.557       1.200
 =================================  ==========  ==========  ==========
 
@@ -322,30 +322,41 @@ before it rises to the bus.
 6.6 Stage unstable after extraction
 -----------------------------------
 
-With the extracted core, differential k fell to 0.11 at tt (schematic 1.36),
-with k below 1 from 85 to 200 GHz. Hand runs of the deck that signoff sim
-wrote (run.sp), with groups of extracted capacitors removed from its
+With the first extracted core, differential k fell to 0.11 at tt (schematic
+1.36), with k below 1 from 85 to 200 GHz. Hand runs of the deck that signoff
+sim wrote (run.sp), with groups of extracted capacitors removed from its
 cells.spice, showed that the coupling between mid and out (5.4 fF per arm)
 sets it. 2.34 fF of that lies inside the two Nx=8 kit cells of an arm,
 between the collector rail and the emitter rail, and the schematic does not
-carry it. The out vias were moved 1.5 um above the collector rail, away from
-the emitter rail, and placed between the mid risers. That cut the coupling to
-2.99 fF and raised k to 0.585 at tt (0.46 with the vias 0.8 um up). The
-cells' own 2.34 fF alone gives k of 0.73 in the extracted core, and 1.17 fF
-between collector and emitter of each CB device added to the schematic gives
-0.80, so no wiring change restores k above 1. The damping resistor (a quarter to five times its value) and the
-strap estimate (two and four times) do not move it, and a shorter strap makes
-it worse. The row pa_stability stays unmet until the stage is sized with this
-capacitance.
+carry it. The cells' own 2.34 fF alone gives k of 0.73 in the extracted core,
+and 1.17 fF between collector and emitter of each CB device added to the
+schematic gives 0.80, so no wiring change restores k above 1. The damping
+resistor (a quarter to five times its value) and the strap estimate (two and
+four times) do not move it, and a shorter strap makes it worse. The row
+pa_stability stays unmet until the stage is sized with this capacitance.
+
+The out wiring was tried three ways. The table below gives the coupling and
+k at tt for each.
+
+=================================================  ==========  ==========
+Out wiring                                         mid-out fF  k_min tt
+=================================================  ==========  ==========
+Risers on the collector rail, Metal3 bar           5.36        0.113
+Risers 1.5 um up, between the mid risers           2.99        0.585
+Rows along the whole rail 2.2 um up, TopMetal1 bar 4.41        0.292
+=================================================  ==========  ==========
+
+Only the last meets the current densities of 6.7, so it is the one drawn.
 
 6.7 DC current density of the arm wiring
 ----------------------------------------
 
-The arm wiring does not meet the DC current densities of the kit's technology
-LEF (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA for each Via1 to Via4
-cut, TopMetal2 16 mA/um). With 16 mA in each Nx=8 device, a mid riser (three
-Via1 cuts) carries about 4 mA against 1.2 mA, an out riser (six Via1 cuts)
-5.3 mA against 2.4 mA, a gnd riser (nine Via2 cuts) 4 mA against 3.6 mA, and
-the 1.24 um Metal3 out bar 32 mA against 2.5 mA. The fix (cut rows along the
-whole collector and emitter rails, and out and gnd on TopMetal2) is not made,
-because it moves the mid and out coupling that sets k (6.6).
+The first arm wiring did not meet the DC current densities of the kit's
+technology LEF (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA for each
+Via1 to Via4 cut, 1.4 mA for each TopVia1 cut, TopMetal1 15 mA/um). With
+16 mA in each Nx=8 device, a mid riser with three Via1 cuts carried about
+4 mA against 1.2 mA, and the 1.24 um Metal3 out bar 32 mA against 2.5 mA. The
+drawn core now has, for each device, four mid risers 2.4 um wide with 12 Via1
+cuts each, a Metal3 sheet under the whole emitter rail with 108 Via2 cuts,
+72 Via1 and 17 TopVia1 cuts on the collector, a 3.3 um TopMetal1 out bar, and
+a gnd bus stacked up to TopMetal2.

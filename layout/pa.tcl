@@ -178,25 +178,27 @@ proc draw_cascode {} {
         rect metal3 $left -12.3 $right 0.7
     }
 
-    # out, CB collectors on a Metal3 bar. The risers stand 1.5 um above the
-    # collector rail and between the mid positions, because mid-to-out
-    # coupling next to the CB emitter rail took differential k of the stage
-    # below 1.
+    # out, CB collector rails up to a TopMetal1 bar. The Via1 rows stand
+    # 2.2 um above the collector rail, because mid-to-out coupling next to
+    # the CB emitter rail took differential k of the stage below 1. Metal2
+    # stops short of the cb spine, and TopVia1 gets one row of cuts above it.
     foreach x0 $ce_x {
-        foreach dx {2.85 6.95 11.05} {
-            set x [expr {$x0 + $dx}]
-            rect metal1 [expr {$x - 0.6}] [expr {$cb_y + 1.02}] [expr {$x + 0.6}] [expr {$cb_y + 3.0}]
-            stack 1 3 [expr {$x - 0.6}] [expr {$cb_y + 2.26}] [expr {$x + 0.6}] [expr {$cb_y + 3.0}]
-        }
+        set left [expr {$x0 - 0.925}]
+        set right [expr {$x0 + 13.875}]
+        rect metal1 $left [expr {$cb_y + 1.02}] $right [expr {$cb_y + 3.99}]
+        stack 1 2 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 3.99}]
+        stack 3 5 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 4.3}]
+        rect via2 [expr {$left + 0.06}] [expr {$cb_y + 3.26}] [expr {$right - 0.06}] [expr {$cb_y + 3.93}]
+        rect via5 [expr {$left + 0.1}] [expr {$cb_y + 3.5}] [expr {$right - 0.1}] [expr {$cb_y + 4.2}]
     }
-    rect metal3 [expr {$x1 - 0.925}] [expr {$cb_y + 2.26}] 68.0 [expr {$cb_y + 3.5}]
-    pin out_$arm metal3 66.0 [expr {$cb_y + 2.5}]
+    rect metal6 [expr {$x1 - 0.925}] [expr {$cb_y + 3.0}] [expr {$x2 + 13.875}] [expr {$cb_y + 6.3}]
+    pin out_$arm metal6 40.0 [expr {$cb_y + 4.6}]
 
     # cb, CB bases joined and taken up to the spine
     set base_y [expr {$cb_y - 1.26}]
     rect metal1 [expr {$x1 + 13.8}] $base_y [expr {$x2 - 0.85}] [expr {$base_y + 0.24}]
     stack 1 2 26.75 [expr {$base_y - 0.3}] 28.25 [expr {$base_y + 0.45}]
-    rect metal2 26.75 [expr {$base_y - 0.3}] 28.25 14.4
+    rect metal2 26.75 [expr {$base_y - 0.3}] 28.25 14.7
 
     # Substrate ties and the gnd bus under the CE devices, Metal3 to
     # TopMetal2 for the 32 mA of each arm
@@ -372,16 +374,22 @@ proc draw_decaps {} {
     lassign $decap_y row1 row2
 
     # cb spine on Metal2 under the plates
-    rect metal2 2.6 13.2 [expr {$damp_x - 19.2}] 14.4
-    pin cb_$arm metal2 10.0 13.8
+    rect metal2 2.6 13.5 [expr {$damp_x - 19.2}] 14.7
+    pin cb_$arm metal2 10.0 14.1
 
     for {set j 0} {$j < $columns} {incr j} {
         set x [expr {$decap_x0 + $j * $decap_pitch}]
         place Cdec $x $row1 270
         place Cdec $x $row2 270
 
-        # top plates, row 1 from the spine and row 2 over row 1 on TopMetal2
-        stack 2 7 [expr {$x - 7.5}] 13.2 [expr {$x - 2.5}] 20.0
+        # top plates, row 1 from the spine and row 2 over row 1 on TopMetal2.
+        # The out bar takes TopMetal1 over the CB devices, so the spine rises
+        # only beside them.
+        if {$x - 7.5 > 50.0} {
+            stack 2 7 [expr {$x - 7.5}] 13.5 [expr {$x - 2.5}] 20.0
+        } else {
+            stack 6 7 [expr {$x - 7.5}] 17.0 [expr {$x - 2.5}] 20.0
+        }
         rect metal6 [expr {$x - 7.5}] 17.0 [expr {$x - 2.5}] [expr {$row1 - 4.0}]
         rect metal7 [expr {$x - 7.5}] 17.0 [expr {$x - 2.5}] [expr {$row2 - 6.63}]
         stack 6 7 [expr {$x - 7.5}] [expr {$row2 - 11.13}] [expr {$x - 2.5}] [expr {$row2 - 6.63}]
