@@ -275,8 +275,8 @@ Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      549.2
-k_min, extracted layout            0.292       0.617       -0.120
+pa.wiring_fF (extracted, "c")      550.8
+k_min, extracted layout            0.288       0.615       -0.127
 k_min, schematic                   1.358       1.557       1.200
 =================================  ==========  ==========  ==========
 
@@ -343,7 +343,7 @@ Out wiring                                         mid-out fF  k_min tt
 =================================================  ==========  ==========
 Risers on the collector rail, Metal3 bar           5.36        0.113
 Risers 1.5 um up, between the mid risers           2.99        0.585
-Rows along the whole rail 2.2 um up, TopMetal1 bar 4.41        0.292
+Rows along the whole rail 2.2 um up, TopMetal1 bar 4.42        0.288
 =================================================  ==========  ==========
 
 Only the last meets the current densities of 6.7, so it is the one drawn.
@@ -356,7 +356,8 @@ technology LEF (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA for each
 Via1 to Via4 cut, 1.4 mA for each TopVia1 cut, TopMetal1 15 mA/um). With
 16 mA in each Nx=8 device, a mid riser with three Via1 cuts carried about
 4 mA against 1.2 mA, and the 1.24 um Metal3 out bar 32 mA against 2.5 mA. The
-drawn core now has, for each device, four mid risers 2.4 um wide with 12 Via1
-cuts each, a Metal3 sheet under the whole emitter rail with 108 Via2 cuts,
-72 Via1 and 17 TopVia1 cuts on the collector, a 3.3 um TopMetal1 out bar, and
-a gnd bus stacked up to TopMetal2.
+drawn core now has, for each device, a 16 um Metal1 sheet on each collector
+rail, four mid risers 2.4 um wide with 12 Via1 cuts each, a Metal3 sheet
+under the whole emitter rail with 108 Via2 cuts, 72 Via1 and 17 TopVia1 cuts
+on the CB collector, a 3.3 um TopMetal1 out bar, and a gnd bus stacked up to
+TopMetal2. The kit cells' own rails are left as drawn.

@@ -162,9 +162,9 @@ proc draw_cascode {} {
     # Metal2 risers a device, each with two rows of Via1
     rect metal1 [expr {$x1 + 13.8}] 1.02 [expr {$x2 - 0.85}] 1.46
     foreach x0 $ce_x {
+        rect metal1 [expr {$x0 - 1.6}] 1.02 [expr {$x0 + 14.55}] 2.3
         foreach dx {1.5 5.2 8.9 12.6} {
             set x [expr {$x0 + $dx}]
-            rect metal1 [expr {$x - 1.2}] 1.02 [expr {$x + 1.2}] 2.3
             stack 1 2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] 2.3
             rect metal2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] [expr {$cb_y + 0.3}]
         }
@@ -185,7 +185,7 @@ proc draw_cascode {} {
     foreach x0 $ce_x {
         set left [expr {$x0 - 0.925}]
         set right [expr {$x0 + 13.875}]
-        rect metal1 $left [expr {$cb_y + 1.02}] $right [expr {$cb_y + 3.99}]
+        rect metal1 [expr {$x0 - 1.6}] [expr {$cb_y + 1.02}] [expr {$x0 + 14.55}] [expr {$cb_y + 3.99}]
         stack 1 2 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 3.99}]
         stack 3 5 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 4.3}]
         rect via2 [expr {$left + 0.06}] [expr {$cb_y + 3.26}] [expr {$right - 0.06}] [expr {$cb_y + 3.93}]
