@@ -332,8 +332,14 @@ carry it. The cells' own 2.34 fF alone gives k of 0.73 in the extracted core,
 and 1.17 fF between collector and emitter of each CB device added to the
 schematic gives 0.80, so no wiring change restores k above 1. The damping
 resistor (a quarter to five times its value) and the strap estimate (two and
-four times) do not move it, and a shorter strap makes it worse. The row
-pa_stability stays unmet until the stage is sized with this capacitance.
+four times) do not move it, and a shorter strap makes it worse. Cross-coupled
+capacitors that cancel the coupling do restore it. In the same hand runs,
+6 fF from out_p to mid_n and from out_n to mid_p, added to the extracted
+core, give differential k of 1.85 (tt), 2.05 (slow) and 1.73 (fast), and
+4.4 fF gives 1.35 (tt) and 1.12 (fast). Common-mode k stays below zero with
+them (-1.77 at tt), and it is already 0.998 (tt) and 0.558 (fast) on the
+schematic in this bench. The row pa_stability stays unmet until the stage is
+sized with this capacitance.
 
 The out wiring was tried three ways. The table below gives the coupling and
 k at tt for each.
