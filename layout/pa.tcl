@@ -179,9 +179,9 @@ proc draw_cascode {} {
     }
 
     # out, CB collector rails up to a TopMetal1 bar. The Via1 rows stand
-    # 2.2 um above the collector rail, because mid-to-out coupling next to
-    # the CB emitter rail took differential k of the stage below 1. Metal2
-    # stops short of the cb spine, and TopVia1 gets one row of cuts above it.
+    # 2.2 um above the collector rail, because coupling between out and the
+    # CB emitter rail lowers the stage's differential k. Metal2 stops short
+    # of the cb spine, and TopVia1 gets one row of cuts above it.
     foreach x0 $ce_x {
         set left [expr {$x0 - 0.925}]
         set right [expr {$x0 + 13.875}]
