@@ -41,10 +41,7 @@ set unit_x0     30.0
 set unit_pitch  2.0
 set unit_y      -27.0
 set remit_y     {n -33.0 p -36.0}
-set decap_x0    17.5
-set decap_pitch 22.0
-set decap_y     {26.63 54.63}
-set damp_x      136.63
+set decap_y     26.63
 
 set build build/layout
 file mkdir $build
@@ -133,6 +130,17 @@ proc count {name} {
         }
     }
     error "no device row $name"
+}
+
+# One parameter of a device row, in um
+proc size {name key} {
+    global devices
+    foreach {row number pcell parameters} $devices {
+        if {$row eq $name && [regexp "(^| )$key=(\\S+)u" $parameters -> _ value]} {
+            return $value
+        }
+    }
+    error "no $key in device row $name"
 }
 
 # ------------------------------------------------------------------------------
@@ -365,56 +373,69 @@ proc draw_centre {} {
 # ------------------------------------------------------------------------------
 # Two rows of plates above the CB devices, top plates (cb) fed from below on
 # TopMetal2 and bottom plates (plate_gnd) taken up on Metal5. The damping
-# plate sits beside them. cb and plate_gnd leave the cell as pins.
+# plate sits beside them. cb and plate_gnd leave the cell as pins. A plate
+# turned by 270 has its origin at the plate's lower right corner, and its
+# ring reaches 5.63 um past the plate.
 
 proc draw_decaps {} {
-    global arm decap_x0 decap_pitch decap_y damp_x
+    global arm decap_y
+    set plate [size Cdec w]
+    set feed [size Cdec wfeed]
+    set damp [size Cdamp w]
+    set damp_feed [size Cdamp wfeed]
     set columns [expr {[count Cdec] / 2}]
-    set right [expr {$decap_x0 + ($columns - 1) * $decap_pitch + 5.63}]
-    lassign $decap_y row1 row2
+    set pitch [expr {$plate + 12.0}]
+    set x0 [expr {1.87 + $plate + 5.63}]
+    set right [expr {$x0 + ($columns - 1) * $pitch + 5.63}]
+    set row1 $decap_y
+    set row2 [expr {$row1 + $plate + 18.0}]
+    set bus1 [expr {$row1 + $plate + 5.87}]
+    set bus2 [expr {max($row2 + $plate + 7.87, $row1 + $damp + 5.87)}]
+    set strap [expr {$right + 0.4}]
 
-    # cb spine on Metal2 under the plates
-    rect metal2 2.6 13.5 [expr {$damp_x - 19.2}] 14.7
+    # cb spine on Metal2 under the plates, rising to TopMetal2 beside the
+    # CB devices, because the out bar takes TopMetal1 over them
+    set damp_x [expr {$strap + 3.0 + $damp + 5.63}]
+    set damp_in [expr {$damp_x - $damp / 2.0}]
+    rect metal2 2.6 13.5 [expr {$damp_in + 0.8}] 14.7
     pin cb_$arm metal2 10.0 14.1
+    stack 2 7 50.0 13.5 55.0 20.0
+    rect metal7 1.87 17.0 [expr {max($right, 55.0)}] 20.0
 
     for {set j 0} {$j < $columns} {incr j} {
-        set x [expr {$decap_x0 + $j * $decap_pitch}]
+        set x [expr {$x0 + $j * $pitch}]
+        set left [expr {$x - $plate / 2.0 - $feed / 2.0}]
+        set edge [expr {$left + $feed}]
         place Cdec $x $row1 270
         place Cdec $x $row2 270
 
-        # top plates, row 1 from the spine and row 2 over row 1 on TopMetal2.
-        # The out bar takes TopMetal1 over the CB devices, so the spine rises
-        # only beside them.
-        if {$x - 7.5 > 50.0} {
-            stack 2 7 [expr {$x - 7.5}] 13.5 [expr {$x - 2.5}] 20.0
-        } else {
-            stack 6 7 [expr {$x - 7.5}] 17.0 [expr {$x - 2.5}] 20.0
-        }
-        rect metal6 [expr {$x - 7.5}] 17.0 [expr {$x - 2.5}] [expr {$row1 - 4.0}]
-        rect metal7 [expr {$x - 7.5}] 17.0 [expr {$x - 2.5}] [expr {$row2 - 6.63}]
-        stack 6 7 [expr {$x - 7.5}] [expr {$row2 - 11.13}] [expr {$x - 2.5}] [expr {$row2 - 6.63}]
-        rect metal6 [expr {$x - 7.5}] [expr {$row2 - 11.13}] [expr {$x - 2.5}] [expr {$row2 - 4.0}]
+        # top plates, row 1 from the TopMetal2 bus and row 2 over row 1
+        stack 6 7 $left 17.0 $edge 20.0
+        rect metal6 $left 17.0 $edge [expr {$row1 - 4.0}]
+        rect metal7 $left 17.0 $edge [expr {$row2 - 6.63}]
+        stack 6 7 $left [expr {$row2 - 11.13}] $edge [expr {$row2 - 6.63}]
+        rect metal6 $left [expr {$row2 - 11.13}] $edge [expr {$row2 - 4.0}]
 
         # bottom plates up to the Metal5 buses
-        rect metal5 [expr {$x - 7.5}] [expr {$row1 + 13.6}] [expr {$x - 2.5}] [expr {$row1 + 17.87}]
-        rect metal5 [expr {$x - 7.5}] [expr {$row2 + 13.6}] [expr {$x - 2.5}] [expr {$row2 + 19.87}]
+        rect metal5 $left [expr {$row1 + $plate + 3.6}] $edge [expr {$bus1 + 2.0}]
+        rect metal5 $left [expr {$row2 + $plate + 3.6}] $edge [expr {$bus2 + 2.0}]
     }
-    rect metal7 1.87 17.0 $right 20.0
     rect metal7 1.87 [expr {$row2 - 11.13}] $right [expr {$row2 - 6.63}]
-    rect metal5 1.87 [expr {$row1 + 15.87}] 90.6 [expr {$row1 + 17.87}]
-    rect metal5 89.5 [expr {$row1 + 15.87}] 90.6 [expr {$row2 + 19.87}]
-    rect metal5 0 [expr {$row2 + 17.87}] [expr {$damp_x + 5.63}] [expr {$row2 + 19.87}]
+    rect metal5 1.87 $bus1 [expr {$strap + 1.1}] [expr {$bus1 + 2.0}]
+    rect metal5 $strap $bus1 [expr {$strap + 1.1}] [expr {$bus2 + 2.0}]
+    rect metal5 0 $bus2 [expr {$damp_x + 5.63}] [expr {$bus2 + 2.0}]
+    pin plate_gnd metal5 0.0 [expr {$bus2 + 1.0}]
 
     # Damping branch, Rdamp from the spine to the plate's feed
-    set feed [expr {$damp_x - 20.0}]
+    set half [expr {$damp_feed / 2.0}]
     place Cdamp $damp_x $row1 270
-    place Rdamp [expr {$feed - 1.25}] 15.3
-    rect metal1 [expr {$feed - 1.23}] 14.0 [expr {$feed + 1.23}] 15.23
-    stack 1 2 [expr {$feed - 1.23}] 14.0 [expr {$feed + 1.23}] 14.79
-    rect metal1 [expr {$feed - 1.23}] 15.87 [expr {$feed + 1.23}] 17.6
-    stack 1 6 [expr {$feed - 2.5}] 17.5 [expr {$feed + 2.5}] 20.0
-    rect metal6 [expr {$feed - 2.5}] 17.5 [expr {$feed + 2.5}] [expr {$row1 - 4.0}]
-    rect metal5 [expr {$feed - 2.5}] [expr {$row1 + 43.6}] [expr {$feed + 2.5}] [expr {$row2 + 19.87}]
+    place Rdamp [expr {$damp_in - 1.25}] 15.3
+    rect metal1 [expr {$damp_in - 1.23}] 14.0 [expr {$damp_in + 1.23}] 15.23
+    stack 1 2 [expr {$damp_in - 1.23}] 14.0 [expr {$damp_in + 1.23}] 14.79
+    rect metal1 [expr {$damp_in - 1.23}] 15.87 [expr {$damp_in + 1.23}] 17.6
+    stack 1 6 [expr {$damp_in - $half}] 17.5 [expr {$damp_in + $half}] 20.0
+    rect metal6 [expr {$damp_in - $half}] 17.5 [expr {$damp_in + $half}] [expr {$row1 - 4.0}]
+    rect metal5 [expr {$damp_in - $half}] [expr {$row1 + $damp + 3.6}] [expr {$damp_in + $half}] [expr {$bus2 + 2.0}]
 }
 
 # ------------------------------------------------------------------------------
@@ -440,7 +461,6 @@ pin gnd       metal3  0.0 -9.1
 pin pd        metal2  0.0 -3.8
 pin pdcas     metal2  0.0 18.7
 pin vcas      metal1  0.0 19.65
-pin plate_gnd metal5  0.0 [expr {[lindex $decap_y 1] + 18.87}]
 
 # ------------------------------------------------------------------------------
 # Output
