@@ -248,17 +248,18 @@ Makefile exports PDK=ihp-sg13g2.
 The PA core is drawn by ``make layout`` (layout/pa.tcl in Magic, with every
 device a kit KLayout PCell read after ``gds readonly true``). It measures
 284.5 by 110.7 um. The n arm is drawn right of the centre line and the p arm
-is its mirror image. Each arm holds, from the bottom up, the two emitter
-resistor rows of both arms (centred on the centre line, so both share one
-centroid), the rppd unit array, the gnd bus with its substrate ties, the two
-Nx=8 CE devices side by side with the reference HBT and the beta helper in the
-same row, the two CB devices above them, the cb spine and two rows of four CB
-plates, with the damping plate at the outer edge. The base clamps, cascode
-clamps and cascode feed resistors of both arms sit in a centre column. The 8
-R_B units and the 9 reference base resistor units of an arm are one array of
-the same rppd unit, interleaved with a reference unit at each end. cb_p and
-cb_n are not strapped, and plate_gnd (a Metal5 bus over the plates) is not
-joined to gnd inside the cell. The picture below is drawn from
+is its mirror image. At the bottom lie the emitter resistor rows of both
+arms, centred on the centre line so that both share one centroid. Above them
+each arm holds its rppd unit array, the gnd bus with its substrate ties, the
+two Nx=8 CE devices side by side with the reference HBT and the beta helper
+in the same row, the two CB devices above them, the cb spine and two rows of
+CB plates, with the damping plate at the outer edge. The base clamps,
+cascode clamps and cascode feed resistors of both arms sit in a centre
+column. The 8 R_B units and the 9 reference base resistor units of an arm are
+one array of the same rppd unit, interleaved with a reference unit at each
+end. The kit's rules ask for no dummy devices here, and none are drawn. cb_p
+and cb_n are not strapped, and plate_gnd (a Metal5 bus over the plates) is
+not joined to gnd inside the cell. The picture below is drawn from
 build/layout/pa.gds by ``make layout-plot``.
 
 .. figure:: plots/pa_layout.png
