@@ -311,20 +311,22 @@ proc draw_reference {} {
 
     # Remit, emit to gnd, rows of both arms centred on the centre line
     set y0 [dict get $remit_y $arm]
-    place Remit 43.0 $y0 270
-    rect metal1 43.07 [expr {$y0 + 0.02}] 44.6 [expr {$y0 + 1.98}]
-    stack 1 3 43.8 [expr {$y0 + 0.2}] 44.6 [expr {$y0 + 1.8}]
-    rect metal3 43.8 [expr {$y0 + 0.4}] [expr {$ref_x + 0.6}] [expr {$y0 + 1.6}]
+    set half [expr {[size Remit l] / 2.0}]
+    place Remit $half $y0 270
+    rect metal1 [expr {$half + 0.07}] [expr {$y0 + 0.02}] [expr {$half + 1.6}] [expr {$y0 + 1.98}]
+    stack 1 3 [expr {$half + 0.8}] [expr {$y0 + 0.2}] [expr {$half + 1.6}] [expr {$y0 + 1.8}]
+    rect metal3 [expr {$half + 0.8}] [expr {$y0 + 0.4}] [expr {$ref_x + 0.6}] [expr {$y0 + 1.6}]
     rect metal3 [expr {$ref_x - 0.6}] [expr {$y0 + 0.4}] [expr {$ref_x + 0.6}] 0.7
     stack 2 3 [expr {$ref_x - 0.6}] -0.7 [expr {$ref_x + 0.6}] 0.7
 
     # The gnd end lies under the other arm's emit end, so it turns back
     # inside the row before it rises to the bus
-    rect metal1 -44.6 [expr {$y0 + 0.02}] -43.07 [expr {$y0 + 1.98}]
-    stack 1 2 -44.6 [expr {$y0 + 0.2}] -43.8 [expr {$y0 + 1.8}]
-    rect metal2 -44.6 [expr {$y0 + 0.2}] -40.6 [expr {$y0 + 1.8}]
-    stack 2 3 -41.8 [expr {$y0 + 0.2}] -40.6 [expr {$y0 + 1.8}]
-    rect metal3 -41.8 [expr {$y0 + 0.2}] -40.6 -8.2
+    set end [expr {-$half}]
+    rect metal1 [expr {$end - 1.6}] [expr {$y0 + 0.02}] [expr {$end - 0.07}] [expr {$y0 + 1.98}]
+    stack 1 2 [expr {$end - 1.6}] [expr {$y0 + 0.2}] [expr {$end - 0.8}] [expr {$y0 + 1.8}]
+    rect metal2 [expr {$end - 1.6}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$y0 + 1.8}]
+    stack 2 3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$y0 + 1.8}]
+    rect metal3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] -8.2
 }
 
 # ------------------------------------------------------------------------------
