@@ -389,7 +389,10 @@ proc draw_decaps {} {
     set pitch [expr {$plate + 12.0}]
     set x0 [expr {1.87 + $plate + 5.63}]
     set right [expr {$x0 + ($columns - 1) * $pitch + 5.63}]
-    set row1 $decap_y
+    set damp_w [size Rdamp w]
+    set damp_l [size Rdamp l]
+    set damp_top [expr {14.9 + $damp_l + 0.33}]
+    set row1 [expr {max($decap_y, $damp_top + 8.73)}]
     set row2 [expr {$row1 + $plate + 18.0}]
     set bus1 [expr {$row1 + $plate + 5.87}]
     set bus2 [expr {max($row2 + $plate + 7.87, $row1 + $damp + 5.87)}]
@@ -428,15 +431,18 @@ proc draw_decaps {} {
     rect metal5 0 $bus2 [expr {$damp_x + 5.63}] [expr {$bus2 + 2.0}]
     pin plate_gnd metal5 0.0 [expr {$bus2 + 1.0}]
 
-    # Damping branch, Rdamp from the spine to the plate's feed
+    # Damping branch, Rdamp from the spine up to the plate's feed. The plates
+    # stand higher when Rdamp is too long to fit under them.
     set half [expr {$damp_feed / 2.0}]
+    set left [expr {$damp_in - $damp_w / 2.0 + 0.02}]
+    set edge [expr {$damp_in + $damp_w / 2.0 - 0.02}]
     place Cdamp $damp_x $row1 270
-    place Rdamp [expr {$damp_in - 1.25}] 15.3
-    rect metal1 [expr {$damp_in - 1.23}] 14.0 [expr {$damp_in + 1.23}] 15.23
-    stack 1 2 [expr {$damp_in - 1.23}] 14.0 [expr {$damp_in + 1.23}] 14.79
-    rect metal1 [expr {$damp_in - 1.23}] 15.87 [expr {$damp_in + 1.23}] 17.6
-    stack 1 6 [expr {$damp_in - $half}] 17.5 [expr {$damp_in + $half}] 20.0
-    rect metal6 [expr {$damp_in - $half}] 17.5 [expr {$damp_in + $half}] [expr {$row1 - 4.0}]
+    place Rdamp [expr {$damp_in - $damp_w / 2.0}] 14.9
+    rect metal1 $left 14.0 $edge 14.83
+    stack 1 2 $left 14.0 $edge 14.79
+    rect metal1 $left [expr {$damp_top - 0.26}] $edge [expr {$damp_top + 2.6}]
+    stack 1 6 [expr {$damp_in - $half}] [expr {$damp_top + 0.1}] [expr {$damp_in + $half}] [expr {$damp_top + 2.6}]
+    rect metal6 [expr {$damp_in - $half}] [expr {$damp_top + 0.1}] [expr {$damp_in + $half}] [expr {$row1 - 4.0}]
     rect metal5 [expr {$damp_in - $half}] [expr {$row1 + $damp + 3.6}] [expr {$damp_in + $half}] [expr {$bus2 + 2.0}]
 }
 
