@@ -11,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' 
 export PDK := ihp-sg13g2
 
 .PHONY: all netlist logic characterise test unit signoff pending loadpull crossings \
-        powerdown-states decap clean
+        powerdown-states decap clean ripple-sweep op1db-band
 
 all: netlist logic characterise
 
@@ -81,12 +81,14 @@ crossings: netlist logic
 	  signoff sim signoff/ondavo.toml $$bench $$crossing 2>&1 | head -1; \
 	done; done; } | tee runs/crossings.txt
 
-# CB decap plate inductance at zero and twice its estimate
+# Inductance estimates at zero, as drawn and doubled, each with the matching
+# inductors' loss at 79 GHz and at its DC estimate
 decap: netlist
-	@{ echo "# make decap: signoff sim sparam with the CB plate inductance scaled, schematic"; \
-	for corner in tt slow fast; do for scale in 0 2; do \
-	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at ldec_scale=$$scale 2>&1 | head -1; \
-	done; done; } | tee runs/decap.txt
+	@{ echo "# make decap: signoff sim sparam with every inductance estimate scaled and the"; \
+	echo "# matching inductors' resistance at its DC estimate (ind_rdc=1), schematic"; \
+	for corner in tt slow fast; do for scale in 0 1 2; do for rdc in 0 1; do \
+	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at est_scale=$$scale --at ind_rdc=$$rdc 2>&1 | head -1; \
+	done; done; done; } | tee runs/decap.txt
 
 powerdown-states: netlist logic
 	@for corner in fast slow; do \
@@ -98,3 +100,22 @@ powerdown-states: netlist logic
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Ripple and band sweeps, recorded in runs/
+# ------------------------------------------------------------------------------
+
+RIPPLE_FREQS := 1e4 3e4 1e5 3e5 1e6 3e6 1e7
+
+ripple-sweep: netlist
+	@{ echo "# make ripple-sweep: signoff sim ripple at each rail ripple frequency, schematic"; \
+	for corner in tt fast; do for freq in $(RIPPLE_FREQS); do \
+	  signoff sim signoff/ondavo.toml ripple --corner $$corner --at ripple_freq=$$freq 2>&1 | head -1; \
+	done; done; } | tee runs/ripple_sweep.txt
+
+# OP1dB across the band at slow process, 125 C and 2.375 V
+op1db-band: netlist
+	@{ echo "# make op1db-band: signoff sim power --corner slow --at temp=125 at each carrier, schematic"; \
+	for freq in 76e9 79e9 81e9; do \
+	  signoff sim signoff/ondavo.toml power --corner slow --at temp=125 --at rf_freq=$$freq 2>&1 | head -1; \
+	done; } | tee runs/op1db_band.txt

@@ -15,7 +15,11 @@ rsupply  supply  vcc  0.1
 vlogic   vddl  0  {vddl}
 xiref    iref  vcc  0  host_iref
 
-xsource  rfin_p rfin_n env 0  host_rfsource freq=79e9
+* Carrier, 79 GHz for the rows, swept by make op1db-band
+.param rf_freq = 79e9
+.csparam rf_freq = {rf_freq}
+
+xsource  rfin_p rfin_n env 0  host_rfsource freq={rf_freq}
 xload    rfout_p rfout_n 0    host_load
 
 * ------------------------------------------------------------------------------
@@ -65,6 +69,8 @@ save v(xdut.drv_in_p) v(xdut.drv_in_n) v(xdut.drv_out_p) v(xdut.drv_out_n)
 save v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.cb_drv_p) v(xdut.cb_drv_n) v(xdut.vcas_drv)
 save v(xdut.pa_in_p) v(xdut.pa_in_n) v(xdut.pa_out_p) v(xdut.pa_out_n)
 save v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.cb_pa_p) v(xdut.cb_pa_n) v(xdut.vcas_pa)
+save v(xdut.xpa.damp_p) v(xdut.xdriver.damp_p)
+save l.xdut.xpa.xcdecp1.lmim#branch l.xdut.xdriver.xcdecp1.lmim#branch
 save v(vcc) v(xdut.follow_drv_p) v(xdut.follow_drv_n) v(xdut.follow_pa_p) v(xdut.follow_pa_n)
 save v(xdut.xbias.base_drv_p) v(xdut.xbias.base_drv_n) v(xdut.xpa.base_ref_p) v(xdut.xpa.base_ref_n)
 save v(xdut.xbias.cbase_drv) v(xdut.xbias.cbase_pa) v(iref) v(xdut.xbias.mirror_cascode) v(xdut.xbias.vsrc_gate)
@@ -74,10 +80,10 @@ tran 0.3p 70.05n 0 0.3p
 * Waveforms for the measures
 * ------------------------------------------------------------------------------
 * Collector-base voltage of every chain HBT, and the net cascode base current
-* of each stage from the drops across the 18.4 ohm feeds of its arms. The bias HBTs
-* see only DC, so theirs are read once at the end of each level.
+* of each stage from the drops across the 18.4 ohm feeds of its arms. The
+* bias HBTs see only DC, so theirs are read once at the end of each level.
 
-let carrier = 2*pi*79e9
+let carrier = 2*pi*rf_freq
 let vout    = v(rfout_p) - v(rfout_n)
 let vcos    = vout*cos(carrier*time)
 let vsin    = vout*sin(carrier*time)
@@ -114,7 +120,7 @@ let supply  = -i(vsupply)
 
 let nlevel  = 14
 let hold    = 5n
-let window  = 80/79e9
+let window  = 80/rf_freq
 let pin_v   = vector(nlevel)
 let pout_v  = vector(nlevel)
 let pdc_v   = vector(nlevel)
@@ -152,6 +158,31 @@ while level < nlevel
   let level = level + 1
 end
 echo largest supply current change between the last two windows of a level: $&drift %
+
+* RF current of one CB plate and of the damping branch of each stage at the
+* top level, for the rsil contact rating (0.11 mA a contact)
+let tstop  = nlevel*hold
+let tstart = tstop - window
+let idamp_pa  = (v(xdut.cb_pa_p) - v(xdut.xpa.damp_p))/5.0
+let idamp_drv = (v(xdut.cb_drv_p) - v(xdut.xdriver.damp_p))/5.0
+let iplate_pa  = l.xdut.xpa.xcdecp1.lmim#branch
+let iplate_drv = l.xdut.xdriver.xcdecp1.lmim#branch
+let ifeed_pa  = (v(xdut.vcas_pa) - v(xdut.cb_pa_p))/18.4
+meas tran idamp_pa_rms rms idamp_pa from=$&tstart to=$&tstop
+let idamp_pa_ma = 1e3*idamp_pa_rms
+echo idamp_pa_rms_ma = $&idamp_pa_ma
+meas tran idamp_drv_rms rms idamp_drv from=$&tstart to=$&tstop
+let idamp_drv_ma = 1e3*idamp_drv_rms
+echo idamp_drv_rms_ma = $&idamp_drv_ma
+meas tran iplate_pa_rms rms iplate_pa from=$&tstart to=$&tstop
+let iplate_pa_ma = 1e3*iplate_pa_rms
+echo iplate_pa_rms_ma = $&iplate_pa_ma
+meas tran iplate_drv_rms rms iplate_drv from=$&tstart to=$&tstop
+let iplate_drv_ma = 1e3*iplate_drv_rms
+echo iplate_drv_rms_ma = $&iplate_drv_ma
+meas tran ifeed_pa_rms rms ifeed_pa from=$&tstart to=$&tstop
+let ifeed_pa_ma = 1e3*ifeed_pa_rms
+echo ifeed_pa_rms_ma = $&ifeed_pa_ma
 
 set sweep = $curplot
 setplot new

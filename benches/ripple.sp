@@ -9,6 +9,14 @@ Ondavo PA current under 1 MHz rail ripple
 .param vdd=2.5 vddl=1.2
 .option method=gear reltol=1e-5
 
+* Ripple frequency, swept by make ripple-sweep, with 500 steps a period.
+* Below 1 MHz the run holds 5.3 periods, above it 2.3 us of settling and 3
+* periods.
+.param ripple_freq = 1meg
+.csparam ripple_freq = {ripple_freq}
+.csparam ripple_stop = {max(5.3/ripple_freq, 2.3e-6 + 3/ripple_freq)}
+.csparam ripple_step = {0.002/ripple_freq}
+
 * ------------------------------------------------------------------------------
 * Host
 * ------------------------------------------------------------------------------
@@ -16,7 +24,7 @@ Ondavo PA current under 1 MHz rail ripple
 * a settled bias. reltol is tightened because the figure is a few hundred ppm.
 
 vsupply   host_dc    0          pwl(0 0 100n {vdd})
-vripple   host_vcc   host_dc    sin(0 50m 1meg)
+vripple   host_vcc   host_dc    sin(0 50m {ripple_freq})
 rsupply   host_vcc   vcc        0.1
 vlogic    vddl       0          {vddl}
 
@@ -48,13 +56,17 @@ xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 set num_threads=1
 
 save v(xdut.vcas_pa) l.xdut.xmatch_out.xlfeedp.lcoil#branch l.xdut.xmatch_out.xlfeedn.lcoil#branch
-tran 2n 5.3u 0 2n
+tran $&ripple_step $&ripple_stop 0 $&ripple_step
 
 let ipa = l.xdut.xmatch_out.xlfeedp.lcoil#branch + l.xdut.xmatch_out.xlfeedn.lcoil#branch
 let vcas = v(xdut.vcas_pa)
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat ipa vcas
+
+* uniform steps for the split into in-phase and quadrature parts
+linearize ipa
+wrdata ripple_tone.dat ipa
 .endc
 
 .end

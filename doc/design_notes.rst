@@ -241,3 +241,125 @@ A 2 um long vddl-absent detector stack drew 69 nA at ff, 125 C and vddl of
 With PDK unset, the kit's xschemrc stopped before the project's folder was
 added to the library path, and inductor.sym was reported missing. The
 Makefile exports PDK=ihp-sg13g2.
+
+4 CB base network, ripple and compression (second pass)
+=======================================================
+
+Every figure in this section comes from the schematic, from ``signoff sim
+signoff/ondavo.toml`` of the bench named, at the revision of this section
+unless a step of the design is named.
+
+4.1 CB base network
+-------------------
+
+Each arm of pa brings its CB base (``cb_p``, ``cb_n``) and the plates' ground
+return (``plate_gnd``) out as pins. The base is held capacitive through the
+band by four cap_rfcmim plates of 14 by 14 um (0.29 pF, 8.7 pH from the kit's
+formulas, self-resonant near 100 GHz). The strap resonance below the band is
+damped by a separate branch of 5 ohm rsil in series with a 40 by 40 um
+cap_rfcmim (2.4 pF), in parallel with the plates. No resistor is in series
+with the base. The driver has one such plate and a 20 by 20 um damping branch
+per arm. The strap between the arms and the plate returns are L elements at
+the ondavo level, all scaled by ``est_scale``.
+
+The estimates below are placed in spice/ondavo.spice, from 0.2 l (ln(2 l /
+(w + t)) + 0.5) nH with l in mm.
+
+=============================  ===========================================  ========
+Estimate                       Planned geometry                             Value
+=============================  ===========================================  ========
+``lstrap_pa``, ``lstrap_drv``  35 um by 5 um strap between the arms         22 pH
+``lvia_pa``, ``lvia_drv``      10 um by 20 um Metal5 return to a via field  0.5 pH
+                               at each arm, two in parallel
+=============================  ===========================================  ========
+
+The plate return must be drawn so, because common-mode k follows it
+closely. With 2 pH (4 pH doubled) on ``lvia_pa`` common-mode k fell to -85 at
+120 GHz at tt, as all four PA CB devices share that inductance.
+
+``ind_rdc=1`` in spice/inductor.spice replaces the fixed 79 GHz loss of every
+matching inductor by a DC estimate of 4 ohm per nH. The table gives k from
+``make decap`` (runs/decap.txt) for each corner, estimate scale and inductor
+loss.
+
+======  =====  =============  ==============  =============  ==============
+Corner  Scale  k, 79 GHz R    k_cm, 79 GHz R  k, DC R        k_cm, DC R
+======  =====  =============  ==============  =============  ==============
+tt      0      56.2           663             2.62           529
+tt      1      45.7           294             3.87           234
+tt      2      49.4           104             4.38           72.6
+slow    0      54.7           688             2.03           539
+slow    1      47.4           354             3.53           282
+slow    2      50.1           161             3.86           123
+fast    0      61.8           662             5.03           542
+fast    1      46.4           232             5.28           183
+fast    2      51.5           37.5            6.15           14.6
+======  =====  =============  ==============  =============  ==============
+
+The rows ``stability_doubled`` and ``stability_common_mode_doubled`` hold both
+k figures at every corner with ``est_scale`` of 2.
+
+4.2 Negative PA output conductance with low-loss inductors
+----------------------------------------------------------
+
+With ``ind_rdc=1`` differential k fell to -12 at 69 GHz at tt, and the first
+cut of the chain gave -21.8 at 73 GHz in the same case. |Sdd22| rose to 1.19
+from 62 to 77 GHz, so the PA's own output conductance is negative there and
+only the 79 GHz loss of match_out hid it. It stayed with an ideal 100 pF on
+each CB base, grew with a series resistor in the base (3 ohm, -22.3) and did
+not move with a shunt resistor across the PA inputs or the mid nodes. A 1
+kohm rppd (``Rstab``) across the PA outputs gives k of 2.0 or more in every
+case of 4.1. It takes about 13% of the output current at the load line, so
+the arm current was raised about 23% to pay for it (4.5).
+
+4.3 Operating point at fast in the sparam bench
+-----------------------------------------------
+
+After the reference devices moved into pa, gmin and source stepping of the
+operating point failed at fast and 125 C, and the transient operating point
+stopped with "timestep too small" in the feed cascode of bias. The sparam deck
+now sets abstol to 1e-11 and vntol to 1e-5, and the operating point converges
+by dynamic gmin stepping.
+
+4.4 Driver CB fault not caught
+------------------------------
+
+The driver's damping branches were removed in a copy
+(tests/faults/driver_cb_damping.patch) and sparam was run at tt, slow and
+fast with the estimates as drawn and doubled (runs/fault_driver_cb_damping.txt,
+on the schematic before the PA output resistor). Differential k fell from 15.5
+to 7.5 at fast and never below 1, and common-mode k did not move, because k at
+the ports is set by the PA. Plates a thousand times too small raised k. No
+slip of the driver's base network moves a stability row, so it is not a
+[[fault]].
+
+4.5 Ripple
+----------
+
+The cancellation capacitor was sized from the measured null at fast. The
+quadrature part of the 1 MHz PA current was 0.0883% without it and 0.0393%
+with 3.2 fF, so the null lies at 5.7 fF (1.9 um square, 1.8 times the old
+rule of DC block times R_B over the reference base resistor). The quadrature
+part is now 0.001% at fast.
+
+The in-phase part at fast is 0.180%, of which the reference HBT's collector
+current carries 0.095%. The PMOS feed of the mirror diode leg (Qfeedc, its
+collector swinging with the rail) moves 0.059% in phase, which shows an output
+resistance near 340 kohm. With an ideal current in its place, in a copy, the
+in-phase part fell to 0.092%. An sg13_hv NMOS cascode (200/0.45 um) in its
+place moved it no less, and a reference gate ten times wider did not change
+it, although it cut the ripple of ``ref_ground`` tenfold. The helper's base
+current reverses at 125 C (-0.21 uA) and moves 51 nA in phase, the rest of the
+reference's share. The source is found, but it is not yet removed, and the 0.1%
+target is met only at tt (tt 0.063%, slow 0.173%, fast 0.190% with
+``signoff sim signoff/ondavo.toml ripple``).
+
+4.6 Current density
+-------------------
+
+Note 1.5 is wrong. The kit's rsil and rppd cards carry no electromigration
+rating, and their jmax warnings appear only in the gmin steps of the operating
+point, not at RF peaks. The kit's rsil PCell rates 0.11 mA a contact and 2 mA
+per um of width (rsilG2 ikspec and ipspec), so a 2.5 um wide rsil (7 contacts)
+carries 0.77 mA. The PA damping resistor is now 10 um wide (29 contacts, 3.2
+mA) and the driver's 5 um (14 contacts, 1.5 mA), both still 5 ohm.

@@ -46,90 +46,76 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 740 70 0 0 {name=Mcasp w=1u l=0.45u ng=1 m=1 mode
 C {lab_pin.sym} 720 70 0 0 {name=l13 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 760 100 0 1 {name=l14 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 760 70 0 1 {name=l15 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 880 100 0 0 {name=Cdecp1 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 880 100 0 0 {name=Cdecp1 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 880 70 880 40 {}
 N 880 130 880 160 {}
 C {lab_pin.sym} 850 100 0 0 {name=l16 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 960 100 0 0 {name=Cdecp2 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 960 70 960 40 {}
-N 960 130 960 160 {}
-C {lab_pin.sym} 930 100 0 0 {name=l17 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1060 70 0 0 {name=Rdampp w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_rfcmim.sym} 1060 130 0 0 {name=Cdampp model=cap_rfcmim w=20u l=20u wfeed=5u spiceprefix=X}
-N 1060 160 1060 160 {}
-C {lab_pin.sym} 1030 130 0 0 {name=l18 sig_type=std_logic lab=gnd}
-C {lab_wire.sym} 1060 100 0 0 {name=l19 sig_type=std_logic lab=damp_p}
+C {sg13g2_pr/rsil.sym} 980 70 0 0 {name=Rdampp w=5u l=2.3u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 980 130 0 0 {name=Cdampp model=cap_rfcmim w=20u l=20u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 950 130 0 0 {name=l17 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 980 100 0 0 {name=l18 sig_type=std_logic lab=damp_p}
 N 660 40 760 40 {}
 N 760 40 880 40 {}
-N 880 40 960 40 {}
-N 960 40 1060 40 {}
-N 1060 40 1120 40 {}
-C {lab_pin.sym} 1120 40 0 1 {name=l20 sig_type=std_logic lab=cb_p}
-N 880 160 960 160 {}
-N 960 160 1060 160 {}
-N 1060 160 1120 160 {}
-C {lab_pin.sym} 1120 160 0 1 {name=l21 sig_type=std_logic lab=plate_gnd}
+N 880 40 980 40 {}
+N 980 40 1040 40 {}
+C {lab_pin.sym} 1040 40 0 1 {name=l19 sig_type=std_logic lab=cb_p}
+N 880 160 980 160 {}
+N 980 160 1040 160 {}
+C {lab_pin.sym} 1040 160 0 1 {name=l20 sig_type=std_logic lab=plate_gnd}
 T {18 ohm: keeps the vcas line off the plates} 700 -80 0 0 0.2 0.2 {}
 T {cascode
 clamp} 800 100 0 0 0.2 0.2 {}
-T {0.15 pF plates, self-resonant near 145 GHz} 880 190 0 0 0.2 0.2 {}
-T {damping branch} 1080 50 0 0 0.2 0.2 {}
+T {0.29 pF plate, self-resonant near 100 GHz} 880 190 0 0 0.2 0.2 {}
+T {damping branch} 1000 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Qcbn1 model=npn13G2 spiceprefix=X Nx=3}
 C {sg13g2_pr/npn13G2.sym} 400 760 0 0 {name=Qcen1 model=npn13G2 spiceprefix=X Nx=3}
 N 420 570 420 540 {}
 N 420 540 500 540 {}
-C {lab_pin.sym} 500 540 0 1 {name=l22 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 500 540 0 1 {name=l21 sig_type=std_logic lab=out_n}
 N 420 630 420 680 {}
 N 420 680 420 730 {}
-C {lab_wire.sym} 420 680 0 0 {name=l23 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 420 600 0 1 {name=l24 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 420 760 0 1 {name=l25 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 380 600 0 0 {name=l26 sig_type=std_logic lab=cb_n}
+C {lab_wire.sym} 420 680 0 0 {name=l22 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 420 600 0 1 {name=l23 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 760 0 1 {name=l24 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 380 600 0 0 {name=l25 sig_type=std_logic lab=cb_n}
 N 420 790 420 820 {}
-C {lab_pin.sym} 420 820 0 1 {name=l27 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 820 0 1 {name=l26 sig_type=std_logic lab=gnd}
 N 380 760 320 760 {}
 N 320 760 320 860 {}
 N 320 760 200 760 {}
-C {lab_pin.sym} 200 760 0 0 {name=l28 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 200 760 0 0 {name=l27 sig_type=std_logic lab=in_n}
 C {sg13g2_pr/rppd.sym} 320 920 0 0 {name=Rbn w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 320 860 320 890 {}
 N 320 950 320 980 {}
 N 320 980 200 980 {}
-C {lab_pin.sym} 200 980 0 0 {name=l29 sig_type=std_logic lab=vb_n}
+C {lab_pin.sym} 200 980 0 0 {name=l28 sig_type=std_logic lab=vb_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 890 0 0 {name=Mclampn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 320 860 400 860 {}
-C {lab_pin.sym} 360 890 0 0 {name=l30 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 400 920 0 1 {name=l31 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 400 890 0 1 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 360 890 0 0 {name=l29 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 400 920 0 1 {name=l30 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 400 890 0 1 {name=l31 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 660 610 0 0 {name=Rcasn w=2u l=4u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 580 0 0 {name=l33 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 660 580 0 0 {name=l32 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 670 0 0 {name=Mcasn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 670 0 0 {name=l34 sig_type=std_logic lab=pdcas}
-C {lab_pin.sym} 760 700 0 1 {name=l35 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 760 670 0 1 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 880 700 0 0 {name=Cdecn1 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 720 670 0 0 {name=l33 sig_type=std_logic lab=pdcas}
+C {lab_pin.sym} 760 700 0 1 {name=l34 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 760 670 0 1 {name=l35 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 880 700 0 0 {name=Cdecn1 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 880 670 880 640 {}
 N 880 730 880 760 {}
-C {lab_pin.sym} 850 700 0 0 {name=l37 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 960 700 0 0 {name=Cdecn2 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 960 670 960 640 {}
-N 960 730 960 760 {}
-C {lab_pin.sym} 930 700 0 0 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1060 670 0 0 {name=Rdampn w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_rfcmim.sym} 1060 730 0 0 {name=Cdampn model=cap_rfcmim w=20u l=20u wfeed=5u spiceprefix=X}
-N 1060 760 1060 760 {}
-C {lab_pin.sym} 1030 730 0 0 {name=l39 sig_type=std_logic lab=gnd}
-C {lab_wire.sym} 1060 700 0 0 {name=l40 sig_type=std_logic lab=damp_n}
+C {lab_pin.sym} 850 700 0 0 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 980 670 0 0 {name=Rdampn w=5u l=2.3u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 980 730 0 0 {name=Cdampn model=cap_rfcmim w=20u l=20u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 950 730 0 0 {name=l37 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 980 700 0 0 {name=l38 sig_type=std_logic lab=damp_n}
 N 660 640 760 640 {}
 N 760 640 880 640 {}
-N 880 640 960 640 {}
-N 960 640 1060 640 {}
-N 1060 640 1120 640 {}
-C {lab_pin.sym} 1120 640 0 1 {name=l41 sig_type=std_logic lab=cb_n}
-N 880 760 960 760 {}
-N 960 760 1060 760 {}
-N 1060 760 1120 760 {}
-C {lab_pin.sym} 1120 760 0 1 {name=l42 sig_type=std_logic lab=plate_gnd}
+N 880 640 980 640 {}
+N 980 640 1040 640 {}
+C {lab_pin.sym} 1040 640 0 1 {name=l39 sig_type=std_logic lab=cb_n}
+N 880 760 980 760 {}
+N 980 760 1040 760 {}
+C {lab_pin.sym} 1040 760 0 1 {name=l40 sig_type=std_logic lab=plate_gnd}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=out_p}

@@ -39,7 +39,7 @@ N 1780 160 1720 160 {}
 N 1720 160 1720 260 {}
 N 1720 160 1600 160 {}
 C {lab_pin.sym} 1600 160 0 0 {name=l11 sig_type=std_logic lab=in_p}
-T {2 x Nx=8 side by side, 1 mA an emitter at 16 mA,
+T {2 x Nx=8 side by side, 1.2 mA an emitter at 20 mA,
 near peak fT} 2020 -130 0 0 0.2 0.2 {}
 T {CB as CE: vcas of 1.7 V holds the internal Vcb
 at 0.85 V or less} 2020 120 0 0 0.2 0.2 {}
@@ -77,7 +77,7 @@ N 1460 460 1520 460 {}
 N 1520 460 1720 460 {}
 N 1720 260 1720 460 {}
 T {R_B: 8 rppd units in parallel, 800 ohm,
-gm R_B / beta near 0.9 at 16 mA} 1100 480 0 0 0.2 0.2 {}
+gm R_B / beta near 1.1 at 20 mA} 1100 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 520 0 0 {name=Mclampp w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1720 460 1720 490 {}
 C {lab_pin.sym} 1680 520 0 0 {name=l12 sig_type=std_logic lab=pd}
@@ -129,10 +129,10 @@ T {reference base resistor: 9 units of R_B in series,
 72 x R_B = 64 x (R_B + Rfilt), so the Ib drops match} 180 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 130 180 0 1 {name=Qref_pa_p Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 110 180 0 0 {name=l20 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 190 110 0 0 {name=Ccanc_pa_p w=1.4u l=1.4u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 190 110 0 0 {name=Ccanc_pa_p w=1.9u l=1.9u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 190 80 0 0 {name=l21 sig_type=std_logic lab=vcc}
 N 190 140 190 180 {}
-C {sg13g2_pr/rsil.sym} 110 270 0 0 {name=Remit_pa_p w=2u l=86u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 110 270 0 0 {name=Remit_pa_p w=2u l=91.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 110 210 110 240 {}
 C {lab_pin.sym} 110 300 0 0 {name=l22 sig_type=std_logic lab=gnd}
 C {lab_wire.sym} 110 240 0 0 {name=l23 sig_type=std_logic lab=emit_p}
@@ -144,7 +144,7 @@ N 110 40 930 40 {}
 C {lab_pin.sym} 50 40 0 0 {name=l24 sig_type=std_logic lab=follow_p}
 T {Nx=1 at 250 uA beside the arms,
 so it shares their temperature} -130 310 0 0 0.2 0.2 {}
-T {300 ohm: sets the arm to
+T {320 ohm: sets the arm to
 reference ratio, rsil tracks Vt} 150 300 0 0 0.2 0.2 {}
 T {cancels the match_mid
 DC block's rail feed} 210 60 0 0 0.2 0.2 {}
@@ -154,72 +154,47 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2300 70 0 0 {name=Mcasp w=1u l=0.45u ng=1 m=1 mod
 C {lab_pin.sym} 2280 70 0 0 {name=l26 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 2320 100 0 1 {name=l27 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2320 70 0 1 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2440 100 0 0 {name=Cdecp1 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2440 100 0 0 {name=Cdecp1 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 2440 70 2440 40 {}
 N 2440 130 2440 160 {}
 C {lab_pin.sym} 2410 100 0 0 {name=l29 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2520 100 0 0 {name=Cdecp2 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2520 100 0 0 {name=Cdecp2 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 2520 70 2520 40 {}
 N 2520 130 2520 160 {}
 C {lab_pin.sym} 2490 100 0 0 {name=l30 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2600 100 0 0 {name=Cdecp3 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2600 100 0 0 {name=Cdecp3 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 2600 70 2600 40 {}
 N 2600 130 2600 160 {}
 C {lab_pin.sym} 2570 100 0 0 {name=l31 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2680 100 0 0 {name=Cdecp4 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2680 100 0 0 {name=Cdecp4 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 2680 70 2680 40 {}
 N 2680 130 2680 160 {}
 C {lab_pin.sym} 2650 100 0 0 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2760 100 0 0 {name=Cdecp5 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 2760 70 2760 40 {}
-N 2760 130 2760 160 {}
-C {lab_pin.sym} 2730 100 0 0 {name=l33 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2840 100 0 0 {name=Cdecp6 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 2840 70 2840 40 {}
-N 2840 130 2840 160 {}
-C {lab_pin.sym} 2810 100 0 0 {name=l34 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2920 100 0 0 {name=Cdecp7 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 2920 70 2920 40 {}
-N 2920 130 2920 160 {}
-C {lab_pin.sym} 2890 100 0 0 {name=l35 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 3000 100 0 0 {name=Cdecp8 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 3000 70 3000 40 {}
-N 3000 130 3000 160 {}
-C {lab_pin.sym} 2970 100 0 0 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 3100 70 0 0 {name=Rdampp w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_rfcmim.sym} 3100 130 0 0 {name=Cdampp model=cap_rfcmim w=40u l=40u wfeed=5u spiceprefix=X}
-N 3100 160 3100 160 {}
-C {lab_pin.sym} 3070 130 0 0 {name=l37 sig_type=std_logic lab=gnd}
-C {lab_wire.sym} 3100 100 0 0 {name=l38 sig_type=std_logic lab=damp_p}
+C {sg13g2_pr/rsil.sym} 2780 70 0 0 {name=Rdampp w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 2780 130 0 0 {name=Cdampp model=cap_rfcmim w=40u l=40u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2750 130 0 0 {name=l33 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 2780 100 0 0 {name=l34 sig_type=std_logic lab=damp_p}
 N 2220 40 2320 40 {}
 N 2320 40 2440 40 {}
 N 2440 40 2520 40 {}
 N 2520 40 2600 40 {}
 N 2600 40 2680 40 {}
-N 2680 40 2760 40 {}
-N 2760 40 2840 40 {}
-N 2840 40 2920 40 {}
-N 2920 40 3000 40 {}
-N 3000 40 3100 40 {}
-N 3100 40 3160 40 {}
-C {lab_pin.sym} 3160 40 0 1 {name=l39 sig_type=std_logic lab=cb_p}
+N 2680 40 2780 40 {}
+N 2780 40 2840 40 {}
+C {lab_pin.sym} 2840 40 0 1 {name=l35 sig_type=std_logic lab=cb_p}
 N 2440 160 2520 160 {}
 N 2520 160 2600 160 {}
 N 2600 160 2680 160 {}
-N 2680 160 2760 160 {}
-N 2760 160 2840 160 {}
-N 2840 160 2920 160 {}
-N 2920 160 3000 160 {}
-N 3000 160 3100 160 {}
-N 3100 160 3160 160 {}
-C {lab_pin.sym} 3160 160 0 1 {name=l40 sig_type=std_logic lab=plate_gnd}
+N 2680 160 2780 160 {}
+N 2780 160 2840 160 {}
+C {lab_pin.sym} 2840 160 0 1 {name=l36 sig_type=std_logic lab=plate_gnd}
 T {18 ohm: keeps the vcas line off the plates} 2260 -80 0 0 0.2 0.2 {}
 T {cascode
 clamp} 2360 100 0 0 0.2 0.2 {}
-T {0.15 pF plates with their own feed, self-resonant
-near 145 GHz, so the base stays capacitive in band} 2440 190 0 0 0.2 0.2 {}
-T {5 ohm with 2.4 pF: damps the
-strap and plate resonance} 3120 50 0 0 0.2 0.2 {}
+T {0.29 pF plates with their own feed, self-resonant
+near 100 GHz, so the base stays capacitive in band} 2440 190 0 0 0.2 0.2 {}
+T {5 ohm with 2.4 pF: damps the strap and plate
+resonance, 10 um wide for the RF current} 2800 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 800 0 0 {name=Qcbn1 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} 1960 800 0 0 {name=Qcbn2 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} 1800 960 0 0 {name=Qcen1 model=npn13G2 spiceprefix=X Nx=8}
@@ -228,30 +203,30 @@ N 1820 770 1820 740 {}
 N 1980 770 1980 740 {}
 N 1820 740 1980 740 {}
 N 1980 740 2060 740 {}
-C {lab_pin.sym} 2060 740 0 1 {name=l41 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2060 740 0 1 {name=l37 sig_type=std_logic lab=out_n}
 N 1820 830 1820 880 {}
 N 1820 880 1820 930 {}
 N 1980 830 1980 880 {}
 N 1980 880 1980 930 {}
 N 1820 880 1980 880 {}
-C {lab_wire.sym} 1900 880 0 0 {name=l42 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 1820 800 0 1 {name=l43 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1980 800 0 1 {name=l44 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1820 960 0 1 {name=l45 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1980 960 0 1 {name=l46 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1780 800 0 0 {name=l47 sig_type=std_logic lab=cb_n}
-C {lab_pin.sym} 1940 800 0 0 {name=l48 sig_type=std_logic lab=cb_n}
+C {lab_wire.sym} 1900 880 0 0 {name=l38 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 1820 800 0 1 {name=l39 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1980 800 0 1 {name=l40 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 960 0 1 {name=l41 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1980 960 0 1 {name=l42 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1780 800 0 0 {name=l43 sig_type=std_logic lab=cb_n}
+C {lab_pin.sym} 1940 800 0 0 {name=l44 sig_type=std_logic lab=cb_n}
 N 1820 990 1820 1020 {}
-C {lab_pin.sym} 1820 1020 0 1 {name=l49 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 1020 0 1 {name=l45 sig_type=std_logic lab=gnd}
 N 1980 990 1980 1020 {}
-C {lab_pin.sym} 1980 1020 0 1 {name=l50 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1980 1020 0 1 {name=l46 sig_type=std_logic lab=gnd}
 N 1940 960 1900 960 {}
 N 1900 960 1900 1060 {}
 N 1900 1060 1720 1060 {}
 N 1780 960 1720 960 {}
 N 1720 960 1720 1060 {}
 N 1720 960 1600 960 {}
-C {lab_pin.sym} 1600 960 0 0 {name=l51 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 1600 960 0 0 {name=l47 sig_type=std_logic lab=in_n}
 C {sg13g2_pr/rppd.sym} 1100 1200 0 0 {name=Rbn1 w=0.5u l=12.29u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1100 1170 1100 1140 {}
 N 1100 1230 1100 1260 {}
@@ -287,9 +262,9 @@ N 1520 1260 1720 1260 {}
 N 1720 1060 1720 1260 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1320 0 0 {name=Mclampn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1720 1260 1720 1290 {}
-C {lab_pin.sym} 1680 1320 0 0 {name=l52 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1720 1350 0 1 {name=l53 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1720 1320 0 1 {name=l54 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1680 1320 0 0 {name=l48 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1720 1350 0 1 {name=l49 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1720 1320 0 1 {name=l50 sig_type=std_logic lab=gnd}
 N 1000 1140 1100 1140 {}
 N 1100 1140 1160 1140 {}
 N 1160 1140 1220 1140 {}
@@ -299,15 +274,15 @@ N 1340 1140 1400 1140 {}
 N 1400 1140 1460 1140 {}
 N 1460 1140 1520 1140 {}
 N 1000 1140 940 1140 {}
-C {lab_pin.sym} 940 1140 0 0 {name=l55 sig_type=std_logic lab=vb_n}
+C {lab_pin.sym} 940 1140 0 0 {name=l51 sig_type=std_logic lab=vb_n}
 C {sg13g2_pr/rppd.sym} 1000 1050 0 0 {name=Rfilt_pa_n w=2u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1000 1080 1000 1140 {}
 C {sg13g2_pr/npn13G2.sym} 980 900 0 0 {name=Qhelp_pa_n Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 1 {name=l56 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1000 900 0 1 {name=l57 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1000 870 0 1 {name=l52 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1000 900 0 1 {name=l53 sig_type=std_logic lab=gnd}
 N 1000 930 1000 980 {}
 N 1000 980 1000 1020 {}
-C {lab_wire.sym} 1000 980 0 0 {name=l58 sig_type=std_logic lab=sense_n}
+C {lab_wire.sym} 1000 980 0 0 {name=l54 sig_type=std_logic lab=sense_n}
 C {sg13g2_pr/rppd.sym} 900 980 1 0 {name=Rbase_pa_n1 w=0.5u l=12.29u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1000 980 930 980 {}
 C {sg13g2_pr/rppd.sym} 820 980 1 0 {name=Rbase_pa_n2 w=0.5u l=12.29u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -328,87 +303,67 @@ C {sg13g2_pr/rppd.sym} 260 980 1 0 {name=Rbase_pa_n9 w=0.5u l=12.29u model=rppd 
 N 310 980 290 980 {}
 N 230 980 190 980 {}
 N 190 980 150 980 {}
-C {lab_wire.sym} 190 980 0 0 {name=l59 sig_type=std_logic lab=base_ref_n}
+C {lab_wire.sym} 190 980 0 0 {name=l55 sig_type=std_logic lab=base_ref_n}
 C {sg13g2_pr/npn13G2.sym} 130 980 0 1 {name=Qref_pa_n Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 110 980 0 0 {name=l60 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 190 910 0 0 {name=Ccanc_pa_n w=1.4u l=1.4u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 190 880 0 0 {name=l61 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 110 980 0 0 {name=l56 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 190 910 0 0 {name=Ccanc_pa_n w=1.9u l=1.9u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 190 880 0 0 {name=l57 sig_type=std_logic lab=vcc}
 N 190 940 190 980 {}
-C {sg13g2_pr/rsil.sym} 110 1070 0 0 {name=Remit_pa_n w=2u l=86u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 110 1070 0 0 {name=Remit_pa_n w=2u l=91.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 N 110 1010 110 1040 {}
-C {lab_pin.sym} 110 1100 0 0 {name=l62 sig_type=std_logic lab=gnd}
-C {lab_wire.sym} 110 1040 0 0 {name=l63 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 110 1100 0 0 {name=l58 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 110 1040 0 0 {name=l59 sig_type=std_logic lab=emit_n}
 N 110 950 110 840 {}
 N 960 900 930 900 {}
 N 930 900 930 840 {}
 N 50 840 110 840 {}
 N 110 840 930 840 {}
-C {lab_pin.sym} 50 840 0 0 {name=l64 sig_type=std_logic lab=follow_n}
+C {lab_pin.sym} 50 840 0 0 {name=l60 sig_type=std_logic lab=follow_n}
 C {sg13g2_pr/rsil.sym} 2220 810 0 0 {name=Rcasn w=2u l=4u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2220 780 0 0 {name=l65 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2220 780 0 0 {name=l61 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 870 0 0 {name=Mcasn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 870 0 0 {name=l66 sig_type=std_logic lab=pdcas}
-C {lab_pin.sym} 2320 900 0 1 {name=l67 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2320 870 0 1 {name=l68 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2440 900 0 0 {name=Cdecn1 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2280 870 0 0 {name=l62 sig_type=std_logic lab=pdcas}
+C {lab_pin.sym} 2320 900 0 1 {name=l63 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2320 870 0 1 {name=l64 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 2440 900 0 0 {name=Cdecn1 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 2440 870 2440 840 {}
 N 2440 930 2440 960 {}
-C {lab_pin.sym} 2410 900 0 0 {name=l69 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2520 900 0 0 {name=Cdecn2 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2410 900 0 0 {name=l65 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 2520 900 0 0 {name=Cdecn2 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 2520 870 2520 840 {}
 N 2520 930 2520 960 {}
-C {lab_pin.sym} 2490 900 0 0 {name=l70 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2600 900 0 0 {name=Cdecn3 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2490 900 0 0 {name=l66 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 2600 900 0 0 {name=Cdecn3 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 2600 870 2600 840 {}
 N 2600 930 2600 960 {}
-C {lab_pin.sym} 2570 900 0 0 {name=l71 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2680 900 0 0 {name=Cdecn4 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2570 900 0 0 {name=l67 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 2680 900 0 0 {name=Cdecn4 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
 N 2680 870 2680 840 {}
 N 2680 930 2680 960 {}
-C {lab_pin.sym} 2650 900 0 0 {name=l72 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2760 900 0 0 {name=Cdecn5 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 2760 870 2760 840 {}
-N 2760 930 2760 960 {}
-C {lab_pin.sym} 2730 900 0 0 {name=l73 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2840 900 0 0 {name=Cdecn6 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 2840 870 2840 840 {}
-N 2840 930 2840 960 {}
-C {lab_pin.sym} 2810 900 0 0 {name=l74 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2920 900 0 0 {name=Cdecn7 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 2920 870 2920 840 {}
-N 2920 930 2920 960 {}
-C {lab_pin.sym} 2890 900 0 0 {name=l75 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 3000 900 0 0 {name=Cdecn8 model=cap_rfcmim w=10u l=10u wfeed=5u spiceprefix=X}
-N 3000 870 3000 840 {}
-N 3000 930 3000 960 {}
-C {lab_pin.sym} 2970 900 0 0 {name=l76 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 3100 870 0 0 {name=Rdampn w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_rfcmim.sym} 3100 930 0 0 {name=Cdampn model=cap_rfcmim w=40u l=40u wfeed=5u spiceprefix=X}
-N 3100 960 3100 960 {}
-C {lab_pin.sym} 3070 930 0 0 {name=l77 sig_type=std_logic lab=gnd}
-C {lab_wire.sym} 3100 900 0 0 {name=l78 sig_type=std_logic lab=damp_n}
+C {lab_pin.sym} 2650 900 0 0 {name=l68 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 2780 870 0 0 {name=Rdampn w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 2780 930 0 0 {name=Cdampn model=cap_rfcmim w=40u l=40u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2750 930 0 0 {name=l69 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 2780 900 0 0 {name=l70 sig_type=std_logic lab=damp_n}
 N 2220 840 2320 840 {}
 N 2320 840 2440 840 {}
 N 2440 840 2520 840 {}
 N 2520 840 2600 840 {}
 N 2600 840 2680 840 {}
-N 2680 840 2760 840 {}
-N 2760 840 2840 840 {}
-N 2840 840 2920 840 {}
-N 2920 840 3000 840 {}
-N 3000 840 3100 840 {}
-N 3100 840 3160 840 {}
-C {lab_pin.sym} 3160 840 0 1 {name=l79 sig_type=std_logic lab=cb_n}
+N 2680 840 2780 840 {}
+N 2780 840 2840 840 {}
+C {lab_pin.sym} 2840 840 0 1 {name=l71 sig_type=std_logic lab=cb_n}
 N 2440 960 2520 960 {}
 N 2520 960 2600 960 {}
 N 2600 960 2680 960 {}
-N 2680 960 2760 960 {}
-N 2760 960 2840 960 {}
-N 2840 960 2920 960 {}
-N 2920 960 3000 960 {}
-N 3000 960 3100 960 {}
-N 3100 960 3160 960 {}
-C {lab_pin.sym} 3160 960 0 1 {name=l80 sig_type=std_logic lab=plate_gnd}
+N 2680 960 2780 960 {}
+N 2780 960 2840 960 {}
+C {lab_pin.sym} 2840 960 0 1 {name=l72 sig_type=std_logic lab=plate_gnd}
+C {sg13g2_pr/rppd.sym} 2120 300 0 0 {name=Rstab w=2u l=7.53u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 270 0 0 {name=l73 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2120 330 0 0 {name=l74 sig_type=std_logic lab=out_n}
+T {1 kohm across the outputs: keeps the output conductance
+positive when the matching inductors lose little} 2160 280 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=out_p}
