@@ -369,15 +369,15 @@ mA) and the driver's 5 um (14 contacts, 1.5 mA), both still 5 ohm.
 
 The PA core is drawn by ``make layout`` (layout/pa.tcl in Magic, with every
 device a kit KLayout PCell read after ``gds readonly true``). It measures
-284.5 by 110.7 um. The n arm is drawn right of the centre line and the p arm
+215.6 by 121.9 um. The n arm is drawn right of the centre line and the p arm
 is its mirror image. At the bottom lie the emitter resistor rows of both
 arms, centred on the centre line so that both share one centroid. Above them
 each arm holds its rppd unit array, the gnd bus with its substrate ties, the
 two Nx=8 CE devices side by side with the reference HBT and the beta helper
 in the same row, the two CB devices above them, the cb spine and two rows of
 CB plates, with the damping plate at the outer edge. The base clamps,
-cascode clamps and cascode feed resistors of both arms sit in a centre
-column. The 8 R_B units and the 9 reference base resistor units of an arm are
+cascode clamps and cascode feed resistors of both arms, and the output
+resistor between them, sit in a centre column. The 8 R_B units and the 9 reference base resistor units of an arm are
 one array of the same rppd unit, interleaved with a reference unit at each
 end. The kit's rules ask for no dummy devices here, and none are drawn. cb_p
 and cb_n are not strapped, and plate_gnd (a Metal5 bus over the plates) is
@@ -398,9 +398,9 @@ Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      550.8
-k_min, extracted layout            0.288       0.615       -0.127
-k_min, schematic                   1.358       1.557       1.200
+pa.wiring_fF (extracted, "c")      515.9
+k_min, extracted layout            -0.168      0.328       -0.630
+k_min, schematic                   1.493       1.753       1.241
 =================================  ==========  ==========  ==========
 
 6.1 Vias at the edge of their metal
@@ -445,8 +445,8 @@ before it rises to the bus.
 6.6 Stage unstable after extraction
 -----------------------------------
 
-With the first extracted core, differential k fell to 0.11 at tt (schematic
-1.36), with k below 1 from 85 to 200 GHz. Hand runs of the deck that signoff
+With the first extracted core (eight 10 um plates an arm), differential k
+fell to 0.11 at tt (schematic 1.36), with k below 1 from 85 to 200 GHz. Hand runs of the deck that signoff
 sim wrote (run.sp), with groups of extracted capacitors removed from its
 cells.spice, showed that the coupling between mid and out (5.4 fF per arm)
 sets it. 2.34 fF of that lies inside the two Nx=8 kit cells of an arm,
@@ -464,8 +464,14 @@ them (-1.77 at tt), and it is already 0.998 (tt) and 0.558 (fast) on the
 schematic in this bench. The row pa_stability stays unmet until the stage is
 sized with this capacitance.
 
-The out wiring was tried three ways. The table below gives the coupling and
-k at tt for each.
+With the present CB network (four 14 um plates an arm, a 10 um damping
+resistor and the output resistor), extracted k is -0.168 at tt against
+1.493 on the schematic. Removing every extracted capacitor on out gives
+1.007, removing those on mid gives 0.912, and 6 fF of cross-coupling gives
+only 0.66, with k now least near 200 GHz.
+
+The out wiring was tried three ways with the first CB network. The table
+below gives the coupling and k at tt for each.
 
 =================================================  ==========  ==========
 Out wiring                                         mid-out fF  k_min tt

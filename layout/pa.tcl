@@ -17,14 +17,15 @@ set devices {
     Rfilt   1  rppd     {w=2u l=0.5u}
     Qref    1  npn13G2  {Nx=1}
     Qhelp   1  npn13G2  {Nx=1}
-    Ccanc   1  cmim     {w=1.4u l=1.4u}
-    Remit   1  rsil     {w=2u l=86u}
+    Ccanc   1  cmim     {w=1.9u l=1.9u}
+    Remit   1  rsil     {w=2u l=91.5u}
     Mclamp  1  nmosHV   {w=1u l=0.45u}
     Rcas    1  rsil     {w=2u l=4u}
     Mcas    1  nmosHV   {w=1u l=0.45u}
-    Cdec    8  rfcmim   {w=10u l=10u wfeed=5u}
-    Rdamp   1  rsil     {w=2.5u l=0.5u}
+    Cdec    4  rfcmim   {w=14u l=14u wfeed=8u}
+    Rdamp   1  rsil     {w=10u l=5.9u}
     Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
+    Rstab   1  rppd     {w=2u l=7.53u}
 }
 
 # ------------------------------------------------------------------------------
@@ -460,6 +461,17 @@ set side 1
 
 # vcc across the centre line on TopMetal1
 rect metal6 [expr {-$help_x - 0.82}] 1.46 [expr {$help_x + 0.82}] 3.1
+
+# Output resistor across the centre line, out_p to out_n, each end up to the
+# out bar on TopMetal1
+set half [expr {[size Rstab l] / 2.0}]
+place Rstab $half 10.0 270
+foreach side {1 -1} {
+    rect metal1 [expr {$half + 0.13}] 10.02 7.0 11.98
+    stack 1 6 5.2 10.02 7.0 11.98
+    rect metal6 5.2 10.02 11.2 13.0
+}
+set side 1
 
 # gnd spine up the centre line to the cascode clamps
 rect metal3 -1.0 -10.0 1.0 13.0
