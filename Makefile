@@ -11,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' 
 export PDK := ihp-sg13g2
 
 .PHONY: all netlist logic characterise test unit signoff pending loadpull crossings \
-        powerdown-states decap iref-line plot-tools clean
+        powerdown-states decap iref-line plot-tools ripple-sweep op1db-band clean
 
 all: netlist logic characterise
 
@@ -94,12 +94,14 @@ crossings: netlist logic
 	  signoff sim $$config $$bench "$$@" 2>&1 | grep "^$$bench "; \
 	done; done; } | tee runs/crossings.txt
 
-# CB decap plate inductance at zero and twice its estimate
+# Inductance estimates at zero, as drawn and doubled, each with the matching
+# inductors' loss at 79 GHz and at its DC estimate
 decap: netlist
-	@{ echo "# make decap: signoff sim sparam with the CB plate inductance scaled, schematic"; \
-	for corner in tt slow fast; do for scale in 0 2; do \
-	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at ldec_scale=$$scale 2>&1 | head -1; \
-	done; done; } | tee runs/decap.txt
+	@{ echo "# make decap: signoff sim sparam with every inductance estimate scaled and the"; \
+	echo "# matching inductors' resistance at its DC estimate (ind_rdc=1), schematic"; \
+	for corner in tt slow fast; do for scale in 0 1 2; do for rdc in 0 1; do \
+	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at est_scale=$$scale --at ind_rdc=$$rdc 2>&1 | head -1; \
+	done; done; done; } | tee runs/decap.txt
 
 # Largest host line capacitance on iref that still meets wake-up
 IREF_LINES := 1p 2p 3p 4p 5p
@@ -120,3 +122,51 @@ powerdown-states: netlist logic
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Ripple and band sweeps, recorded in runs/
+# ------------------------------------------------------------------------------
+
+RIPPLE_FREQS := 1e4 3e4 1e5 3e5 1e6 3e6 1e7
+
+ripple-sweep: netlist
+	@{ echo "# make ripple-sweep: signoff sim ripple at each rail ripple frequency, schematic"; \
+	for corner in tt fast; do for freq in $(RIPPLE_FREQS); do \
+	  signoff sim signoff/ondavo.toml ripple --corner $$corner --at ripple_freq=$$freq 2>&1 | head -1; \
+	done; done; } | tee runs/ripple_sweep.txt
+
+# OP1dB across the band at slow process, 125 C and 2.375 V
+op1db-band: netlist
+	@{ echo "# make op1db-band: signoff sim power --corner slow --at temp=125 at each carrier, schematic"; \
+	for freq in 76e9 79e9 81e9; do \
+	  signoff sim signoff/ondavo.toml power --corner slow --at temp=125 --at rf_freq=$$freq 2>&1 | head -1; \
+	done; } | tee runs/op1db_band.txt
+
+# ------------------------------------------------------------------------------
+# Drawn PA core
+# ------------------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-plot pa-stability
+
+# Magic ends a batch script without an exit code, so the log is checked
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) layout/pa.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep -q '^pa written' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+signoff: layout
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds_file=build/layout/pa.gds -rd png_file=doc/plots/pa_layout.png
+
+# k of the stage at each corner, extracted layout against schematic
+pa-stability: netlist layout
+	@{ echo "# make pa-stability: signoff sim signoff/pa.toml pa_sparam at each corner, extracted layout and schematic"; \
+	for corner in tt slow fast; do \
+	  signoff sim signoff/pa.toml pa_sparam --corner $$corner 2>&1 | head -1 | sed 's/$$/  extracted/'; \
+	done; \
+	for corner in tt slow fast; do \
+	  signoff sim signoff/pa.toml pa_sparam --corner $$corner --schematic 2>&1 | head -1 | sed 's/$$/  schematic/'; \
+	done; } | tee runs/pa_stability.txt

@@ -253,3 +253,258 @@ A 2 um long vddl-absent detector stack drew 69 nA at ff, 125 C and vddl of
 With PDK unset, the kit's xschemrc stopped before the project's folder was
 added to the library path, and inductor.sym was reported missing. The
 Makefile exports PDK=ihp-sg13g2.
+
+4 CB base network, ripple and compression (second pass)
+=======================================================
+
+Every figure in this section comes from the schematic, from ``signoff sim
+signoff/ondavo.toml`` of the bench named, at the revision of this section
+unless a step of the design is named.
+
+4.1 CB base network
+-------------------
+
+Each arm of pa brings its CB base (``cb_p``, ``cb_n``) and the plates' ground
+return (``plate_gnd``) out as pins. The base is held capacitive through the
+band by four cap_rfcmim plates of 14 by 14 um (0.29 pF, 8.7 pH from the kit's
+formulas, self-resonant near 100 GHz). The strap resonance below the band is
+damped by a separate branch of 5 ohm rsil in series with a 40 by 40 um
+cap_rfcmim (2.4 pF), in parallel with the plates. No resistor is in series
+with the base. The driver has one such plate and a 20 by 20 um damping branch
+per arm. The strap between the arms and the plate returns are L elements at
+the ondavo level, all scaled by ``est_scale``.
+
+The estimates below are placed in spice/ondavo.spice, from 0.2 l (ln(2 l /
+(w + t)) + 0.5) nH with l in mm.
+
+=============================  ===========================================  ========
+Estimate                       Planned geometry                             Value
+=============================  ===========================================  ========
+``lstrap_pa``, ``lstrap_drv``  35 um by 5 um strap between the arms         22 pH
+``lvia_pa``, ``lvia_drv``      10 um by 20 um Metal5 return to a via field  0.5 pH
+                               at each arm, two in parallel
+=============================  ===========================================  ========
+
+The plate return must be drawn so, because common-mode k follows it
+closely. With 2 pH (4 pH doubled) on ``lvia_pa`` common-mode k fell to -85 at
+120 GHz at tt, as all four PA CB devices share that inductance.
+
+``ind_rdc=1`` in spice/inductor.spice replaces the fixed 79 GHz loss of every
+matching inductor by a DC estimate of 4 ohm per nH. The table gives k from
+``make decap`` (runs/decap.txt) for each corner, estimate scale and inductor
+loss.
+
+======  =====  =============  ==============  =============  ==============
+Corner  Scale  k, 79 GHz R    k_cm, 79 GHz R  k, DC R        k_cm, DC R
+======  =====  =============  ==============  =============  ==============
+tt      0      56.2           663             2.62           529
+tt      1      45.7           294             3.87           234
+tt      2      49.4           104             4.38           72.6
+slow    0      54.7           688             2.03           539
+slow    1      47.4           354             3.53           282
+slow    2      50.1           161             3.86           123
+fast    0      61.8           662             5.03           542
+fast    1      46.4           232             5.28           183
+fast    2      51.5           37.5            6.15           14.6
+======  =====  =============  ==============  =============  ==============
+
+The rows ``stability_doubled`` and ``stability_common_mode_doubled`` hold both
+k figures at every corner with ``est_scale`` of 2.
+
+4.2 Negative PA output conductance with low-loss inductors
+----------------------------------------------------------
+
+With ``ind_rdc=1`` differential k fell to -12 at 69 GHz at tt, and the first
+cut of the chain gave -21.8 at 73 GHz in the same case. |Sdd22| rose to 1.19
+from 62 to 77 GHz, so the PA's own output conductance is negative there and
+only the 79 GHz loss of match_out hid it. It stayed with an ideal 100 pF on
+each CB base, grew with a series resistor in the base (3 ohm, -22.3) and did
+not move with a shunt resistor across the PA inputs or the mid nodes. A 1
+kohm rppd (``Rstab``) across the PA outputs gives k of 2.0 or more in every
+case of 4.1. It takes about 13% of the output current at the load line, so
+the arm current was raised about 23% to pay for it (4.5).
+
+4.3 Operating point at fast in the sparam bench
+-----------------------------------------------
+
+After the reference devices moved into pa, gmin and source stepping of the
+operating point failed at fast and 125 C, and the transient operating point
+stopped with "timestep too small" in the feed cascode of bias. The sparam deck
+now sets abstol to 1e-11 and vntol to 1e-5, and the operating point converges
+by dynamic gmin stepping.
+
+4.4 Driver CB fault not caught
+------------------------------
+
+The driver's damping branches were removed in a copy
+(tests/faults/driver_cb_damping.patch) and sparam was run at tt, slow and
+fast with the estimates as drawn and doubled (runs/fault_driver_cb_damping.txt,
+on the schematic before the PA output resistor). Differential k fell from 15.5
+to 7.5 at fast and never below 1, and common-mode k did not move, because k at
+the ports is set by the PA. Plates a thousand times too small raised k. No
+slip of the driver's base network moves a stability row, so it is not a
+[[fault]].
+
+4.5 Ripple
+----------
+
+The cancellation capacitor was sized from the measured null at fast. The
+quadrature part of the 1 MHz PA current was 0.0883% without it and 0.0393%
+with 3.2 fF, so the null lies at 5.7 fF (1.9 um square, 1.8 times the old
+rule of DC block times R_B over the reference base resistor). The quadrature
+part is now 0.001% at fast.
+
+The in-phase part at fast is 0.180%, of which the reference HBT's collector
+current carries 0.095%. The PMOS feed of the mirror diode leg (Qfeedc, its
+collector swinging with the rail) moves 0.059% in phase, which shows an output
+resistance near 340 kohm. With an ideal current in its place, in a copy, the
+in-phase part fell to 0.092%. An sg13_hv NMOS cascode (200/0.45 um) in its
+place moved it no less, and a reference gate ten times wider did not change
+it, although it cut the ripple of ``ref_ground`` tenfold. The helper's base
+current reverses at 125 C (-0.21 uA) and moves 51 nA in phase, the rest of the
+reference's share. The source is found, but it is not yet removed, and the 0.1%
+target is met only at tt (tt 0.063%, slow 0.173%, fast 0.190% with
+``signoff sim signoff/ondavo.toml ripple``).
+
+4.6 Current density
+-------------------
+
+Note 1.5 is wrong. The kit's rsil and rppd cards carry no electromigration
+rating, and their jmax warnings appear only in the gmin steps of the operating
+point, not at RF peaks. The kit's rsil PCell rates 0.11 mA a contact and 2 mA
+per um of width (rsilG2 ikspec and ipspec), so a 2.5 um wide rsil (7 contacts)
+carries 0.77 mA. The PA damping resistor is now 10 um wide (29 contacts, 3.2
+mA) and the driver's 5 um (14 contacts, 1.5 mA), both still 5 ohm.
+
+6 Drawn PA core
+===============
+
+The PA core is drawn by ``make layout`` (layout/pa.tcl in Magic, with every
+device a kit KLayout PCell read after ``gds readonly true``). It measures
+215.6 by 121.9 um. The n arm is drawn right of the centre line and the p arm
+is its mirror image. At the bottom lie the emitter resistor rows of both
+arms, centred on the centre line so that both share one centroid. Above them
+each arm holds its rppd unit array, the gnd bus with its substrate ties, the
+two Nx=8 CE devices side by side with the reference HBT and the beta helper
+in the same row, the two CB devices above them, the cb spine and two rows of
+CB plates, with the damping plate at the outer edge. The base clamps,
+cascode clamps and cascode feed resistors of both arms, and the output
+resistor between them, sit in a centre column. The 8 R_B units and the 9 reference base resistor units of an arm are
+one array of the same rppd unit, interleaved with a reference unit at each
+end. The kit's rules ask for no dummy devices here, and none are drawn. cb_p
+and cb_n are not strapped, and plate_gnd (a Metal5 bus over the plates) is
+not joined to gnd inside the cell. The picture below is drawn from
+build/layout/pa.gds by ``make layout-plot``.
+
+.. figure:: plots/pa_layout.png
+
+   Drawn PA core, n arm on the right (layout/pa.tcl, ``make layout``)
+
+The sign-off figures of the drawn core are listed below. The k figures are
+printed by ``make pa-stability`` (runs/pa_stability.txt), which runs
+``signoff sim signoff/pa.toml pa_sparam --corner CORNER`` on the extracted
+layout and again with ``--schematic``.
+
+=================================  ==========  ==========  ==========
+Figure                             tt          slow        fast
+=================================  ==========  ==========  ==========
+DRC errors (kit deck)              0
+LVS                                match
+pa.wiring_fF (extracted, "c")      515.9
+k_min, extracted layout            -0.168      0.328       -0.630
+k_min, schematic                   1.493       1.753       1.241
+=================================  ==========  ==========  ==========
+
+6.1 Vias at the edge of their metal
+-----------------------------------
+
+The first via stacks failed V1.c, V1.c1 and TV1.d. Magic's GDS rule fills a
+via box with cuts to 5 nm of its edge (0.5 um for TopVia2), so a via box as
+large as its metals leaves no enclosure. Every via is now painted inside its
+metals with an inset of 0.06 um (0.45 um for TopVia1).
+
+6.2 Labels left on empty space
+------------------------------
+
+Labels placed over shapes of the read-only kit cells were moved to space by
+Magic, and LVS found no port. Each label now sits on a wire drawn in the top
+cell.
+
+6.3 CE collectors of an arm apart
+---------------------------------
+
+LVS found 8 npn13G2 where the schematic has 4 parallel pairs, because the
+two CE collectors of an arm met only through their own CB emitters. The
+collector rails are joined across the gap between the devices.
+
+6.4 Row 2 plates without their feed
+-----------------------------------
+
+The upper plate row came out with every top plate on a net of its own. The
+TopVia2 box of its feed was 1.8 um high, and after Magic's 0.5 um border and
+the first 0.6 um inset no cut fitted. TopVia2 takes no extra inset now, and
+its box is 4.5 um high.
+
+6.5 vcc and emit shorted or open
+--------------------------------
+
+The vcc labels of the two beta helpers were not connected, so a TopMetal1
+bar joins them across the centre line. The gnd end of each emitter resistor
+lies under the emit end of the other arm's resistor, and its first riser
+shorted emit to gnd. The gnd end now turns back inside the row on Metal2
+before it rises to the bus.
+
+6.6 Stage unstable after extraction
+-----------------------------------
+
+With the first extracted core (eight 10 um plates an arm), differential k
+fell to 0.11 at tt (schematic 1.36), with k below 1 from 85 to 200 GHz. Hand runs of the deck that signoff
+sim wrote (run.sp), with groups of extracted capacitors removed from its
+cells.spice, showed that the coupling between mid and out (5.4 fF per arm)
+sets it. 2.34 fF of that lies inside the two Nx=8 kit cells of an arm,
+between the collector rail and the emitter rail, and the schematic does not
+carry it. The cells' own 2.34 fF alone gives k of 0.73 in the extracted core,
+and 1.17 fF between collector and emitter of each CB device added to the
+schematic gives 0.80, so no wiring change restores k above 1. The damping
+resistor (a quarter to five times its value) and the strap estimate (two and
+four times) do not move it, and a shorter strap makes it worse. Cross-coupled
+capacitors that cancel the coupling do restore it. In the same hand runs,
+6 fF from out_p to mid_n and from out_n to mid_p, added to the extracted
+core, give differential k of 1.85 (tt), 2.05 (slow) and 1.73 (fast), and
+4.4 fF gives 1.35 (tt) and 1.12 (fast). Common-mode k stays below zero with
+them (-1.77 at tt), and it is already 0.998 (tt) and 0.558 (fast) on the
+schematic in this bench. The row pa_stability stays unmet until the stage is
+sized with this capacitance.
+
+With the present CB network (four 14 um plates an arm, a 10 um damping
+resistor and the output resistor), extracted k is -0.168 at tt against
+1.493 on the schematic. Removing every extracted capacitor on out gives
+1.007, removing those on mid gives 0.912, and 6 fF of cross-coupling gives
+only 0.66, with k now least near 200 GHz.
+
+The out wiring was tried three ways with the first CB network. The table
+below gives the coupling and k at tt for each.
+
+=================================================  ==========  ==========
+Out wiring                                         mid-out fF  k_min tt
+=================================================  ==========  ==========
+Risers on the collector rail, Metal3 bar           5.36        0.113
+Risers 1.5 um up, between the mid risers           2.99        0.585
+Rows along the whole rail 2.2 um up, TopMetal1 bar 4.42        0.288
+=================================================  ==========  ==========
+
+Only the last meets the current densities of 6.7, so it is the one drawn.
+
+6.7 DC current density of the arm wiring
+----------------------------------------
+
+The first arm wiring did not meet the DC current densities of the kit's
+technology LEF (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA for each
+Via1 to Via4 cut, 1.4 mA for each TopVia1 cut, TopMetal1 15 mA/um). With
+16 mA in each Nx=8 device, a mid riser with three Via1 cuts carried about
+4 mA against 1.2 mA, and the 1.24 um Metal3 out bar 32 mA against 2.5 mA. The
+drawn core now has, for each device, a 16 um Metal1 sheet on each collector
+rail, four mid risers 2.4 um wide with 12 Via1 cuts each, a Metal3 sheet
+under the whole emitter rail with 108 Via2 cuts, 72 Via1 and 17 TopVia1 cuts
+on the CB collector, a 3.3 um TopMetal1 out bar, and a gnd bus stacked up to
+TopMetal2. The kit cells' own rails are left as drawn.

@@ -1,0 +1,492 @@
+# ------------------------------------------------------------------------------
+# pa.tcl    Drawn PA cascode core, Magic batch script
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Devices of one arm
+# ------------------------------------------------------------------------------
+# Each row is one device of xschem/pa.sch (count of them in one arm, kit PCell
+# and its parameters). The kit's KLayout PCells draw every device, because
+# Magic's own npn generator gives GDS that the kit's DRC deck refuses.
+
+set devices {
+    Qce     2  npn13G2  {Nx=8}
+    Qcb     2  npn13G2  {Nx=8}
+    Rb      8  rppd     {w=0.5u l=12.29u}
+    Rbase   9  rppd     {w=0.5u l=12.29u}
+    Rfilt   1  rppd     {w=2u l=0.5u}
+    Qref    1  npn13G2  {Nx=1}
+    Qhelp   1  npn13G2  {Nx=1}
+    Ccanc   1  cmim     {w=1.9u l=1.9u}
+    Remit   1  rsil     {w=2u l=91.5u}
+    Mclamp  1  nmosHV   {w=1u l=0.45u}
+    Rcas    1  rsil     {w=2u l=4u}
+    Mcas    1  nmosHV   {w=1u l=0.45u}
+    Cdec    4  rfcmim   {w=14u l=14u wfeed=8u}
+    Rdamp   1  rsil     {w=10u l=5.9u}
+    Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
+    Rstab   1  rppd     {w=2u l=7.53u}
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# In um. x runs from the centre line out through the n arm, y from the CE
+# device origin. Pitches follow the PCell outlines.
+
+set ce_x        {10.35 31.35}
+set cb_y        9.0
+set ref_x       52.5
+set help_x      60.5
+set unit_x0     30.0
+set unit_pitch  2.0
+set unit_y      -27.0
+set remit_y     {n -33.0 p -36.0}
+set decap_y     26.63
+
+set build build/layout
+file mkdir $build
+
+# ------------------------------------------------------------------------------
+# Kit PCells
+# ------------------------------------------------------------------------------
+# One cell per row, run by KLayout one PCell after another.
+
+set list [open $build/pcells.txt w]
+foreach {name count pcell parameters} $devices {
+    puts $list "[string tolower $name] $pcell [join $parameters]"
+}
+close $list
+exec klayout -b -r layout/pcells.py -rd list_file=$build/pcells.txt \
+    -rd gds_file=$build/pcells.gds >@ stdout 2>@ stderr
+
+drc off
+gds readonly true
+gds rescale false
+gds read $build/pcells.gds
+load pa
+box values 0 0 0 0
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+# The n arm is drawn right of the centre line and the p arm is its mirror
+# image, so every x goes through side (1 or -1).
+
+set side 1
+set arm  n
+
+proc span {x1 x2} {
+    global side
+    set a [expr {$side * $x1}]
+    set b [expr {$side * $x2}]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    lassign [span $x1 $x2] left right
+    box values $left [expr {min($y1, $y2)}] $right [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Vias from metal level low up to level high, each metal over the whole box.
+# Magic fills a via box with cuts to 5 nm of its edge (0.5 um for TopVia2),
+# so the cuts are kept inside the metals by an inset (0.06 um, 0.45 um for
+# TopVia1 and 0.1 um for TopVia2).
+proc stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [dict get {1 0.06 2 0.06 3 0.06 4 0.06 5 0.45 6 0.1} $level]
+        lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] left right
+        rect via$level [expr {$left + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {$right - $inset}] [expr {max($y1, $y2) - $inset}]
+    }
+}
+
+# Orientations of the n arm and their mirror images for the p arm
+proc place {name x y {orient 0}} {
+    global side
+    if {$side < 0} {
+        set orient [dict get {0 h 270 90v} $orient]
+    }
+    set px [expr {$side * $x}]
+    box values $px $y $px $y
+    getcell [string tolower $name] $orient child 0 0 parent $px $y
+}
+
+proc pin {net layer x y} {
+    global side
+    set px [expr {$side * $x}]
+    box values [expr {$px - 0.1}] [expr {$y - 0.1}] [expr {$px + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
+}
+
+proc count {name} {
+    global devices
+    foreach {row number pcell parameters} $devices {
+        if {$row eq $name} {
+            return $number
+        }
+    }
+    error "no device row $name"
+}
+
+# One parameter of a device row, in um
+proc size {name key} {
+    global devices
+    foreach {row number pcell parameters} $devices {
+        if {$row eq $name && [regexp "(^| )$key=(\\S+)u" $parameters -> _ value]} {
+            return $value
+        }
+    }
+    error "no $key in device row $name"
+}
+
+# ------------------------------------------------------------------------------
+# Cascode devices
+# ------------------------------------------------------------------------------
+# The two CE devices of an arm sit side by side with their CB devices above.
+# Base, emitter and collector rails of the Nx=8 cell run along it, so each
+# net joins the next device on the same rail.
+
+proc draw_cascode {} {
+    global arm ce_x cb_y
+    lassign $ce_x x1 x2
+
+    foreach x0 $ce_x {
+        place Qce $x0 0
+        place Qcb $x0 $cb_y
+    }
+
+    # in, CE bases joined and taken to the clamp and to R_B
+    rect metal1 [expr {$x1 + 13.8}] -1.26 [expr {$x2 - 0.85}] -1.02
+    rect metal1 5.5 -1.26 [expr {$x1 - 0.85}] -1.02
+    rect metal1 [expr {$x2 + 13.8}] -1.26 48.74 -1.02
+    stack 1 2 48.0 -1.5 48.74 -0.76
+    pin in_$arm metal1 5.75 -2.0
+
+    # mid, CE collectors joined and taken up to the CB emitters on four
+    # Metal2 risers a device, each with two rows of Via1
+    rect metal1 [expr {$x1 + 13.8}] 1.02 [expr {$x2 - 0.85}] 1.46
+    foreach x0 $ce_x {
+        rect metal1 [expr {$x0 - 1.6}] 1.02 [expr {$x0 + 14.55}] 2.3
+        foreach dx {1.5 5.2 8.9 12.6} {
+            set x [expr {$x0 + $dx}]
+            stack 1 2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] 2.3
+            rect metal2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] [expr {$cb_y + 0.3}]
+        }
+    }
+
+    # gnd, CE emitter rails down to the bus on Metal3 sheets
+    foreach x0 $ce_x {
+        set left [expr {$x0 - 0.925}]
+        set right [expr {$x0 + 13.875}]
+        stack 2 3 $left -0.7 $right 0.7
+        rect metal3 $left -12.3 $right 0.7
+    }
+
+    # out, CB collector rails up to a TopMetal1 bar. The Via1 rows stand
+    # 2.2 um above the collector rail, because coupling between out and the
+    # CB emitter rail lowers the stage's differential k. Metal2 stops short
+    # of the cb spine, and TopVia1 gets one row of cuts above it.
+    foreach x0 $ce_x {
+        set left [expr {$x0 - 0.925}]
+        set right [expr {$x0 + 13.875}]
+        rect metal1 [expr {$x0 - 1.6}] [expr {$cb_y + 1.02}] [expr {$x0 + 14.55}] [expr {$cb_y + 3.99}]
+        stack 1 2 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 3.99}]
+        stack 3 5 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 4.3}]
+        rect via2 [expr {$left + 0.06}] [expr {$cb_y + 3.26}] [expr {$right - 0.06}] [expr {$cb_y + 3.93}]
+        rect via5 [expr {$left + 0.1}] [expr {$cb_y + 3.5}] [expr {$right - 0.1}] [expr {$cb_y + 4.2}]
+    }
+    rect metal6 [expr {$x1 - 0.925}] [expr {$cb_y + 3.0}] [expr {$x2 + 13.875}] [expr {$cb_y + 6.3}]
+    pin out_$arm metal6 40.0 [expr {$cb_y + 4.6}]
+
+    # cb, CB bases joined and taken up to the spine
+    set base_y [expr {$cb_y - 1.26}]
+    rect metal1 [expr {$x1 + 13.8}] $base_y [expr {$x2 - 0.85}] [expr {$base_y + 0.24}]
+    stack 1 2 26.75 [expr {$base_y - 0.3}] 28.25 [expr {$base_y + 0.45}]
+    rect metal2 26.75 [expr {$base_y - 0.3}] 28.25 14.7
+
+    # Substrate ties and the gnd bus under the CE devices, Metal3 to
+    # TopMetal2 for the 32 mA of each arm
+    rect psd 1.0 -11.0 47.0 -10.2
+    rect psc 1.2 -10.9 46.8 -10.3
+    rect metal1 1.0 -11.0 47.0 -8.5
+    stack 1 3 1.2 -9.8 46.8 -8.7
+    rect metal3 0 -12.3 48.0 -8.2
+    stack 3 7 1.2 -12.3 46.8 -8.2
+    rect metal7 0 -12.3 48.0 -8.2
+}
+
+# ------------------------------------------------------------------------------
+# Reference devices
+# ------------------------------------------------------------------------------
+# The reference HBT and the beta helper sit in the CE row beside the arm, so
+# they share its temperature. R_B (parallel units) and the reference base
+# resistor (series units) are one array of the same rppd unit, interleaved.
+
+proc draw_reference {} {
+    global arm ref_x help_x unit_x0 unit_pitch unit_y remit_y
+
+    place Qref $ref_x 0
+    place Qhelp $help_x 0
+
+    # follow, reference collector to helper base
+    rect metal1 [expr {$ref_x + 0.9}] 1.01 56.4 1.25
+    rect metal1 55.8 -1.26 56.4 1.25
+    rect metal1 55.8 -1.26 [expr {$help_x - 0.9}] -1.02
+    pin follow_$arm metal1 56.1 0.0
+
+    # Unit array, Rbase units on even places and R_B units on odd ones
+    set units [expr {[count Rb] + [count Rbase]}]
+    set top [expr {$unit_y + 12.42}]
+    set bottom [expr {$unit_y - 0.13}]
+    for {set i 0} {$i < $units} {incr i} {
+        set x [expr {$unit_x0 + $i * $unit_pitch}]
+        place [expr {$i % 2 ? "Rb" : "Rbase"}] $x $unit_y
+        if {$i % 2} {
+            rect metal1 [expr {$x + 0.02}] $top [expr {$x + 0.48}] [expr {$top + 1.5}]
+            rect metal1 [expr {$x + 0.02}] [expr {$bottom - 1.4}] [expr {$x + 0.48}] $bottom
+        } else {
+            stack 1 2 [expr {$x - 0.12}] $top [expr {$x + 0.62}] [expr {$top + 0.74}]
+            stack 1 2 [expr {$x - 0.12}] [expr {$bottom - 0.74}] [expr {$x + 0.62}] $bottom
+        }
+    }
+    set last [expr {$unit_x0 + ($units - 1) * $unit_pitch}]
+
+    # Rbase in series, from sense at the last unit's foot to base_ref at the
+    # first unit's head, joined on Metal2 over the R_B units between them
+    for {set i [expr {$units - 1}]} {$i >= 2} {incr i -2} {
+        set x [expr {$unit_x0 + $i * $unit_pitch}]
+        set next [expr {$x - 2 * $unit_pitch}]
+        if {(($units - 1 - $i) / 2) % 2 == 0} {
+            rect metal2 [expr {$next - 0.12}] $top [expr {$x + 0.62}] [expr {$top + 0.74}]
+        } else {
+            rect metal2 [expr {$next - 0.12}] [expr {$bottom - 0.74}] [expr {$x + 0.62}] $bottom
+        }
+    }
+
+    # R_B in parallel, in above the array and vb below it
+    set in_y [expr {$top + 1.5}]
+    rect metal1 [expr {$unit_x0 - 0.2}] $in_y [expr {$last + 0.7}] [expr {$in_y + 0.74}]
+    stack 1 2 48.0 $in_y 48.74 [expr {$in_y + 0.74}]
+    rect metal2 48.0 $in_y 48.74 -0.76
+    set vb_y [expr {$bottom - 1.4}]
+    rect metal1 [expr {$unit_x0 - 0.2}] [expr {$vb_y - 0.6}] [expr {$last + 5.0}] $vb_y
+    pin vb_$arm metal1 [expr {$unit_x0 + 1.0}] [expr {$vb_y - 0.3}]
+
+    # Rfilt, sense to vb, at the sense end of the array
+    set filt_x [expr {$last + 3.0}]
+    set filt_y [expr {$bottom - 0.93}]
+    place Rfilt $filt_x $filt_y
+    rect metal1 [expr {$filt_x + 0.02}] [expr {$vb_y - 0.6}] [expr {$filt_x + 1.98}] [expr {$filt_y - 0.13}]
+    stack 1 2 [expr {$filt_x + 0.02}] [expr {$filt_y + 0.63}] [expr {$filt_x + 1.98}] [expr {$filt_y + 1.37}]
+
+    # sense, series end and Rfilt up to the helper emitter
+    rect metal2 [expr {$last - 0.12}] [expr {$bottom - 0.74}] [expr {$filt_x + 1.98}] [expr {$filt_y + 1.37}]
+    stack 2 3 63.3 [expr {$bottom - 0.74}] 64.5 [expr {$filt_y + 1.37}]
+    rect metal3 63.3 [expr {$bottom - 0.74}] 64.5 0.7
+    stack 2 3 [expr {$help_x - 0.6}] -0.7 [expr {$help_x + 0.6}] 0.7
+    rect metal3 [expr {$help_x - 0.6}] -0.7 64.5 0.7
+
+    # base_ref, series head to the reference base on Metal4
+    stack 2 4 [expr {$unit_x0 - 0.12}] $top [expr {$unit_x0 + 0.62}] [expr {$top + 0.74}]
+    rect metal4 [expr {$unit_x0 - 0.12}] $top 50.24 [expr {$top + 0.74}]
+    rect metal4 49.5 $top 50.24 -0.76
+    stack 1 4 49.5 -1.5 50.24 -0.76
+    rect metal1 49.5 -1.26 [expr {$ref_x - 0.9}] -1.02
+
+    # Ccanc, vcc to base_ref, top plate on vcc
+    place Ccanc 50.0 -7.0
+    stack 4 5 49.5 -8.4 50.24 -7.66
+    rect metal5 49.4 -8.5 50.34 -7.0
+    rect metal6 50.07 -6.93 [expr {$help_x + 0.82}] -5.29
+
+    # vcc, helper collector up to TopMetal1 and over to Ccanc
+    rect metal1 [expr {$help_x - 0.9}] 1.01 [expr {$help_x + 0.9}] 3.1
+    stack 1 6 [expr {$help_x - 0.9}] 1.3 [expr {$help_x + 0.9}] 3.1
+    rect metal6 [expr {$help_x - 0.82}] -6.93 [expr {$help_x + 0.82}] 3.1
+    pin vcc metal6 $help_x 2.2
+
+    # Remit, emit to gnd, rows of both arms centred on the centre line
+    set y0 [dict get $remit_y $arm]
+    set half [expr {[size Remit l] / 2.0}]
+    place Remit $half $y0 270
+    rect metal1 [expr {$half + 0.07}] [expr {$y0 + 0.02}] [expr {$half + 1.6}] [expr {$y0 + 1.98}]
+    stack 1 3 [expr {$half + 0.8}] [expr {$y0 + 0.2}] [expr {$half + 1.6}] [expr {$y0 + 1.8}]
+    rect metal3 [expr {$half + 0.8}] [expr {$y0 + 0.4}] [expr {$ref_x + 0.6}] [expr {$y0 + 1.6}]
+    rect metal3 [expr {$ref_x - 0.6}] [expr {$y0 + 0.4}] [expr {$ref_x + 0.6}] 0.7
+    stack 2 3 [expr {$ref_x - 0.6}] -0.7 [expr {$ref_x + 0.6}] 0.7
+
+    # The gnd end lies under the other arm's emit end, so it turns back
+    # inside the row before it rises to the bus
+    set end [expr {-$half}]
+    rect metal1 [expr {$end - 1.6}] [expr {$y0 + 0.02}] [expr {$end - 0.07}] [expr {$y0 + 1.98}]
+    stack 1 2 [expr {$end - 1.6}] [expr {$y0 + 0.2}] [expr {$end - 0.8}] [expr {$y0 + 1.8}]
+    rect metal2 [expr {$end - 1.6}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$y0 + 1.8}]
+    stack 2 3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$y0 + 1.8}]
+    rect metal3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] -8.2
+}
+
+# ------------------------------------------------------------------------------
+# Centre column
+# ------------------------------------------------------------------------------
+
+proc draw_centre {} {
+
+    # Base clamp, in to gnd, gate on pd
+    place Mclamp 2.0 -6.5
+    rect poly 2.34 -5.4 2.79 -4.2
+    rect poly 2.2 -4.9 2.93 -4.2
+    rect pc 2.2 -4.9 2.93 -4.2
+    rect metal1 2.2 -4.9 2.93 -3.45
+    stack 1 2 2.2 -4.2 2.93 -3.45
+    rect metal2 0 -4.1 2.93 -3.5
+    rect metal1 2.9 -7.6 3.06 -5.5
+    rect metal1 2.9 -7.6 6.0 -7.2
+    rect metal1 5.5 -7.6 6.0 -1.02
+    rect metal1 2.07 -8.6 2.23 -5.5
+
+    # Cascode clamp, cb to gnd, gate on pdcas
+    place Mcas 2.0 15.0
+    rect metal1 2.6 13.5 3.35 14.6
+    rect metal1 2.9 13.5 3.06 16.0
+    stack 1 2 2.6 13.5 3.35 14.25
+    rect metal1 2.07 12.3 2.23 16.0
+    rect metal1 0 12.3 2.23 13.05
+    rect poly 2.34 16.1 2.79 18.3
+    rect poly 2.2 17.6 2.93 18.3
+    rect pc 2.2 17.6 2.93 18.3
+    rect metal1 2.2 17.6 2.93 19.05
+    stack 1 2 2.2 18.3 2.93 19.05
+    rect metal2 0 18.4 2.93 19.0
+
+    # Cascode feed resistor, vcas to cb
+    place Rcas 4.5 15.0
+    rect metal1 4.52 13.5 6.48 14.93
+    stack 1 2 4.52 13.5 6.48 14.25
+    rect metal1 4.52 19.07 6.48 19.9
+    rect metal1 0 19.4 6.48 19.9
+}
+
+# ------------------------------------------------------------------------------
+# CB base network
+# ------------------------------------------------------------------------------
+# Two rows of plates above the CB devices, top plates (cb) fed from below on
+# TopMetal2 and bottom plates (plate_gnd) taken up on Metal5. The damping
+# plate sits beside them. cb and plate_gnd leave the cell as pins. A plate
+# turned by 270 has its origin at the plate's lower right corner, and its
+# ring reaches 5.63 um past the plate.
+
+proc draw_decaps {} {
+    global arm decap_y
+    set plate [size Cdec w]
+    set feed [size Cdec wfeed]
+    set damp [size Cdamp w]
+    set damp_feed [size Cdamp wfeed]
+    set columns [expr {[count Cdec] / 2}]
+    set pitch [expr {$plate + 12.0}]
+    set x0 [expr {1.87 + $plate + 5.63}]
+    set right [expr {$x0 + ($columns - 1) * $pitch + 5.63}]
+    set damp_w [size Rdamp w]
+    set damp_l [size Rdamp l]
+    set damp_top [expr {14.9 + $damp_l + 0.33}]
+    set row1 [expr {max($decap_y, $damp_top + 8.73)}]
+    set row2 [expr {$row1 + $plate + 18.0}]
+    set bus1 [expr {$row1 + $plate + 5.87}]
+    set bus2 [expr {max($row2 + $plate + 7.87, $row1 + $damp + 5.87)}]
+    set strap [expr {$right + 0.4}]
+
+    # cb spine on Metal2 under the plates, rising to TopMetal2 beside the
+    # CB devices, because the out bar takes TopMetal1 over them
+    set damp_x [expr {$strap + 3.0 + $damp + 5.63}]
+    set damp_in [expr {$damp_x - $damp / 2.0}]
+    rect metal2 2.6 13.5 [expr {$damp_in + 0.8}] 14.7
+    pin cb_$arm metal2 10.0 14.1
+    stack 2 7 50.0 13.5 55.0 20.0
+    rect metal7 1.87 17.0 [expr {max($right, 55.0)}] 20.0
+
+    for {set j 0} {$j < $columns} {incr j} {
+        set x [expr {$x0 + $j * $pitch}]
+        set left [expr {$x - $plate / 2.0 - $feed / 2.0}]
+        set edge [expr {$left + $feed}]
+        place Cdec $x $row1 270
+        place Cdec $x $row2 270
+
+        # top plates, row 1 from the TopMetal2 bus and row 2 over row 1
+        stack 6 7 $left 17.0 $edge 20.0
+        rect metal6 $left 17.0 $edge [expr {$row1 - 4.0}]
+        rect metal7 $left 17.0 $edge [expr {$row2 - 6.63}]
+        stack 6 7 $left [expr {$row2 - 11.13}] $edge [expr {$row2 - 6.63}]
+        rect metal6 $left [expr {$row2 - 11.13}] $edge [expr {$row2 - 4.0}]
+
+        # bottom plates up to the Metal5 buses
+        rect metal5 $left [expr {$row1 + $plate + 3.6}] $edge [expr {$bus1 + 2.0}]
+        rect metal5 $left [expr {$row2 + $plate + 3.6}] $edge [expr {$bus2 + 2.0}]
+    }
+    rect metal7 1.87 [expr {$row2 - 11.13}] $right [expr {$row2 - 6.63}]
+    rect metal5 1.87 $bus1 [expr {$strap + 1.1}] [expr {$bus1 + 2.0}]
+    rect metal5 $strap $bus1 [expr {$strap + 1.1}] [expr {$bus2 + 2.0}]
+    rect metal5 0 $bus2 [expr {$damp_x + 5.63}] [expr {$bus2 + 2.0}]
+    pin plate_gnd metal5 0.0 [expr {$bus2 + 1.0}]
+
+    # Damping branch, Rdamp from the spine up to the plate's feed. The plates
+    # stand higher when Rdamp is too long to fit under them.
+    set half [expr {$damp_feed / 2.0}]
+    set left [expr {$damp_in - $damp_w / 2.0 + 0.02}]
+    set edge [expr {$damp_in + $damp_w / 2.0 - 0.02}]
+    place Cdamp $damp_x $row1 270
+    place Rdamp [expr {$damp_in - $damp_w / 2.0}] 14.9
+    rect metal1 $left 14.0 $edge 14.83
+    stack 1 2 $left 14.0 $edge 14.79
+    rect metal1 $left [expr {$damp_top - 0.26}] $edge [expr {$damp_top + 2.6}]
+    stack 1 6 [expr {$damp_in - $half}] [expr {$damp_top + 0.1}] [expr {$damp_in + $half}] [expr {$damp_top + 2.6}]
+    rect metal6 [expr {$damp_in - $half}] [expr {$damp_top + 0.1}] [expr {$damp_in + $half}] [expr {$row1 - 4.0}]
+    rect metal5 [expr {$damp_in - $half}] [expr {$row1 + $damp + 3.6}] [expr {$damp_in + $half}] [expr {$bus2 + 2.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Both arms and the shared centre
+# ------------------------------------------------------------------------------
+
+foreach {side arm} {1 n -1 p} {
+    draw_cascode
+    draw_reference
+    draw_centre
+    draw_decaps
+}
+set side 1
+
+# vcc across the centre line on TopMetal1
+rect metal6 [expr {-$help_x - 0.82}] 1.46 [expr {$help_x + 0.82}] 3.1
+
+# Output resistor across the centre line, out_p to out_n, each end up to the
+# out bar on TopMetal1
+set half [expr {[size Rstab l] / 2.0}]
+place Rstab $half 10.0 270
+foreach side {1 -1} {
+    rect metal1 [expr {$half + 0.13}] 10.02 7.0 11.98
+    stack 1 6 5.2 10.02 7.0 11.98
+    rect metal6 5.2 10.02 11.2 13.0
+}
+set side 1
+
+# gnd spine up the centre line to the cascode clamps
+rect metal3 -1.0 -10.0 1.0 13.0
+stack 1 3 -0.5 12.3 0.5 13.05
+
+pin gnd       metal3  0.0 -9.1
+pin pd        metal2  0.0 -3.8
+pin pdcas     metal2  0.0 18.7
+pin vcas      metal1  0.0 19.65
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+gds write $build/pa.gds
+puts "pa written to $build/pa.gds"
+quit -noprompt
