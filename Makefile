@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 SHELL   := /bin/bash
-LEAVES  := driver pa bias clamp level_shifter match_in match_mid match_out
+LEAVES  := driver pa bias clamp level_shifter match_in match_mid match_out trim
 NETLIST := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := sparam power quiescent powerdown wakeup ripple biasstep mismatch system
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -36,7 +36,7 @@ xen_cas   en_cas   en_cas_src   vddl  0  host_drive
 * ------------------------------------------------------------------------------
 
 xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
-+ 0 0 0 0 0 0 0 0 0 0 vcc vddl 0 ondavo
++ 0 0 0 0 0 0 0 0 0 0 sense_drv_p sense_drv_n sense_pa_p sense_pa_n vcc vddl 0 ondavo
 
 * ------------------------------------------------------------------------------
 * Record

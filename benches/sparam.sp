@@ -23,7 +23,7 @@ xiref    iref  vcc  0  host_iref
 * ------------------------------------------------------------------------------
 
 xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
-+    0 0 0 0 0 0 0 0 0 0 vcc vddl 0 ondavo
++    0 0 0 0 0 0 0 0 0 0 sense_drv_p sense_drv_n sense_pa_p sense_pa_n vcc vddl 0 ondavo
 
 * ------------------------------------------------------------------------------
 * Ports

@@ -63,6 +63,7 @@ xseq  clk rst_n en  0 0 0 0 0  0 0 0 0 0
 xdut  rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 +     trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
 +     trim_pa0 trim_pa1 trim_pa2 trim_pa3 trim_pa4
++     sense_drv_p sense_drv_n sense_pa_p sense_pa_n
 +     vcc vddl 0  ondavo
 
 * ------------------------------------------------------------------------------

@@ -8,6 +8,7 @@
 .subckt ondavo rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 + trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
 + trim_pa0 trim_pa1 trim_pa2 trim_pa3 trim_pa4
++ sense_drv_p sense_drv_n sense_pa_p sense_pa_n
 + vcc vddl gnd
 
 * ------------------------------------------------------------------------------
@@ -28,16 +29,28 @@ xclamp  en_bias_hv en_cas_hv pd pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n
 +       mirror_gate ref_ground vcc gnd                                   clamp
 
 * ------------------------------------------------------------------------------
+* Arm trim
+* ------------------------------------------------------------------------------
+* The legs sink from the filtered arm lines outside the bias loops. Sign 0 trims
+* the p arm down, sign 1 the n arm.
+
+xtrim   trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
++       trim_pa0 trim_pa1 trim_pa2 trim_pa3 trim_pa4
++       vb_drv_p vb_drv_n vb_pa_p vb_pa_n mirror_gate vcc vddl gnd         trim
+
+* ------------------------------------------------------------------------------
 * Amplifier chain
 * ------------------------------------------------------------------------------
 
 xmatch_in   rfin_p rfin_n drv_in_p drv_in_n gnd                            match_in
 xdriver     drv_in_p drv_in_n drv_out_p drv_out_n vb_drv_p vb_drv_n
 +           vcas_drv pd pdcas gnd                                          driver
-xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n vcc gnd                    match_mid
+xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
++           vcc gnd                                                        match_mid
 xpa         pa_in_p pa_in_n pa_out_p pa_out_n vb_pa_p vb_pa_n
 +           vcas_pa pd pdcas gnd                                           pa
-xmatch_out  pa_out_p pa_out_n rfout_p rfout_n vcc gnd                      match_out
+xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
++           vcc gnd                                                        match_out
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

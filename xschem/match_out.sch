@@ -8,7 +8,7 @@ T {------------------------------------------------------------
 match_out.sch    Output match and PA collector feed
 ------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
 C {inductor.sym} 0 0 0 0 {name=Lfeedp l=77.5p spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ctap}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=feed_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=in_p}
 T {77.5 pH: with Cser, 35 + j30 ohm at the PA pins} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=Cserp model=cap_cmim w=6.7u l=6.7u spiceprefix=X m=1}
@@ -16,15 +16,15 @@ C {lab_pin.sym} 360 -30 0 0 {name=l3 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 360 30 0 0 {name=l4 sig_type=std_logic lab=rf_p}
 T {67 fF: sets the load resistance from 50 ohm} 400 -70 0 0 0.2 0.2 {}
 C {inductor.sym} 0 260 0 0 {name=Lfeedn l=77.5p spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l5 sig_type=std_logic lab=ctap}
+C {lab_pin.sym} 0 230 0 0 {name=l5 sig_type=std_logic lab=feed_n}
 C {lab_pin.sym} 0 290 0 0 {name=l6 sig_type=std_logic lab=in_n}
 C {sg13g2_pr/cap_cmim.sym} 360 260 0 0 {name=Csern model=cap_cmim w=6.7u l=6.7u spiceprefix=X m=1}
 C {lab_pin.sym} 360 230 0 0 {name=l7 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 360 290 0 0 {name=l8 sig_type=std_logic lab=rf_n}
-C {sg13g2_pr/rsil.sym} 0 520 0 0 {name=Rcm w=40u l=12.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 520 0 0 {name=Rfeedp w=20u l=12.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l9 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 0 550 0 0 {name=l10 sig_type=std_logic lab=ctap}
-T {2.4 ohm at the centre tap: common-mode damping, 80 mV drop, 40 um for 33 mA} 40 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 550 0 0 {name=l10 sig_type=std_logic lab=feed_p}
+T {4.8 ohm per arm: 80 mV at 16.5 mA is the sense drop, and the pair damps the common mode as the 2.4 ohm centre tap did} 40 450 0 0 0.2 0.2 {}
 C {ind.sym} 360 520 0 0 {name=Lvdec1 value=\{ldec_scale*12p\} m=1}
 C {lab_pin.sym} 360 490 0 0 {name=l11 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 360 550 0 0 {name=l12 sig_type=std_logic lab=vl1}
@@ -43,5 +43,21 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=in_p}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=rf_p}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=rf_n}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=vcc}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=gnd}
+C {sg13g2_pr/rsil.sym} 0 780 0 0 {name=Rfeedn w=20u l=12.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 750 0 0 {name=l19 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 0 810 0 0 {name=l20 sig_type=std_logic lab=feed_n}
+C {sg13g2_pr/cap_cmim.sym} 360 780 0 0 {name=Cfeed model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+C {lab_pin.sym} 360 750 0 0 {name=l21 sig_type=std_logic lab=feed_p}
+C {lab_pin.sym} 360 810 0 0 {name=l22 sig_type=std_logic lab=feed_n}
+T {1 pF across the feeds: the shunt inductors' RF current closes here and stays out of Rfeed} 400 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 780 0 0 {name=Rsensep w=1u l=3.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 750 0 0 {name=l23 sig_type=std_logic lab=feed_p}
+C {lab_pin.sym} 720 810 0 0 {name=l24 sig_type=std_logic lab=sense_p}
+T {1 kohm isolates the pin. A 10 Mohm meter reads 0.25 mV low on both pins} 760 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=Rsensen w=1u l=3.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 750 0 0 {name=l25 sig_type=std_logic lab=feed_n}
+C {lab_pin.sym} 1080 810 0 0 {name=l26 sig_type=std_logic lab=sense_n}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=sense_p}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=sense_n}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=vcc}
+C {iopin.sym} -400 -90 0 0 {name=p8 lab=gnd}

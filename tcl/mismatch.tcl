@@ -1,0 +1,217 @@
+# ------------------------------------------------------------------------------
+# mismatch.tcl    Trim search and arm balance of one sample
+# ------------------------------------------------------------------------------
+# Command bench. One ngspice session in pipe mode keeps the sample's mismatch
+# draw through every alterparam and reset, so the search and the balance runs
+# see the same part.
+
+source [file join [file dirname [info script]] trim.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Reading change of one code step at tt, from the schematic (nominal sample)
+set step [dict create drv 2.0 pa 1.5]
+
+set stages {drv pa}
+set temperatures {-40 27 125}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+proc host_models {} {
+    global root
+    set handle [open [file join $root benches host.spice] r]
+    set text [read $handle]
+    close $handle
+    set kept {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
+proc write_deck {path} {
+    global root env
+    set trims {}
+    set params {}
+    foreach stage {drv pa} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend trims "vtrim_${stage}$bit  trim_${stage}$bit  0  \{vddl*trim_${stage}$bit\}"
+            lappend params "trim_${stage}$bit=0"
+        }
+    }
+    set handle [open $path w]
+    puts $handle "Ondavo trim search and arm balance of one mismatch sample
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/spice/ondavo.spice
+[host_models]
+
+.param vddl=1.2 [join $params { }]
+.option method=gear
+
+vsupply   host_vcc   0     pwl(0 0 20n {vdd})
+rsupply   host_vcc   vcc   0.1
+vlogic    vddl       0     {vddl}
+
+xiref     iref  vcc  0  host_iref
+xsource   rfin_p  rfin_n  env  0  host_rfsource
+venv      env     0       0
+xload     rfout_p rfout_n 0       host_load
+
+ven_bias  en_bias_src  0  pwl(0 0 30n 0 30.1n {vddl})
+ven_cas   en_cas_src   0  pwl(0 0 50n 0 50.1n {vddl})
+xen_bias  en_bias  en_bias_src  vddl  0  host_drive
+xen_cas   en_cas   en_cas_src   vddl  0  host_drive
+
+[join $trims \n]
+
+rmeter_drv_p  sense_drv_p  0  10meg
+rmeter_drv_n  sense_drv_n  0  10meg
+rmeter_pa_p   sense_pa_p   0  10meg
+rmeter_pa_n   sense_pa_n   0  10meg
+
+xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
++ trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
++ trim_pa0 trim_pa1 trim_pa2 trim_pa3 trim_pa4
++ sense_drv_p sense_drv_n sense_pa_p sense_pa_n vcc vddl 0 ondavo
+
+.control
+set num_threads=1
+.endc
+.end"
+    close $handle
+}
+
+# ------------------------------------------------------------------------------
+# Session
+# ------------------------------------------------------------------------------
+
+proc ask {command} {
+    global session log
+    puts $session $command
+    puts $session "echo @@done"
+    set lines {}
+    while {1} {
+        if {[gets $session line] < 0} {
+            error "ngspice ended during '$command'"
+        }
+        puts $log $line
+        if {[string trim $line] eq "@@done"} {
+            break
+        }
+        lappend lines $line
+    }
+    set text [join $lines \n]
+    if {[regexp -nocase -line {^(error.*|.*aborted.*|.*timestep too small.*|.*no such vector.*|.*measure.*failed.*)$} $text problem]} {
+        error "ngspice during '$command': [string trim $problem]"
+    }
+    return $text
+}
+
+# One short no-RF wake-up at a temperature with the given signed codes
+proc run_at {temperature codes} {
+    foreach stage {drv pa} {
+        foreach bit [trim::bits [dict get $codes $stage]] index {0 1 2 3 4} {
+            ask "alterparam trim_${stage}$index=$bit"
+        }
+    }
+    ask reset
+    ask "option temp=$temperature"
+    ask "tran 0.2n 250n uic"
+}
+
+proc average {vector} {
+    set name avg_[regsub -all {\W} $vector _]
+    ask "meas tran $name avg $vector from=200n to=250n"
+    return [trim::reading [ask "print $name"] $name]
+}
+
+# The tester's view: the supply pin and the four sense pins
+proc sense_readings {} {
+    set supply [average v(vcc)]
+    set readings {}
+    foreach stage {drv pa} {
+        dict set readings $stage [trim::sense_imbalance_pct $supply \
+            [average v(sense_${stage}_p)] [average v(sense_${stage}_n)]]
+    }
+    return $readings
+}
+
+# The true arm currents, in each arm's feed inductor
+proc arm_imbalance {} {
+    set cell [dict create drv xmatch_mid pa xmatch_out]
+    set result {}
+    foreach stage {drv pa} {
+        set prefix l.xdut.[dict get $cell $stage]
+        dict set result $stage [trim::imbalance_pct \
+            [average $prefix.xlfeedp.lcoil#branch] [average $prefix.xlfeedn.lcoil#branch]]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Search and balance
+# ------------------------------------------------------------------------------
+
+set folder $env(SIGNOFF_DIR)
+set deck [file join $folder mismatch.sp]
+write_deck $deck
+set log [open [file join $folder session.log] w]
+
+if {[catch {
+    set session [open "|ngspice -p [list $deck] 2>@1" r+]
+    fconfigure $session -buffering line
+    ask "set num_threads=1"
+    ask "save v(vcc) v(sense_drv_p) v(sense_drv_n) v(sense_pa_p) v(sense_pa_n) l.xdut.xmatch_mid.xlfeedp.lcoil#branch l.xdut.xmatch_mid.xlfeedn.lcoil#branch l.xdut.xmatch_out.xlfeedp.lcoil#branch l.xdut.xmatch_out.xlfeedn.lcoil#branch"
+
+    # zero code at 27 C, read at the pins
+    run_at 27 {drv 0 pa 0}
+    set zero [sense_readings]
+    set untrimmed [trim::worst [dict values [arm_imbalance]]]
+
+    # codes from the known step, confirmed once
+    set codes {}
+    foreach stage $stages {
+        dict set codes $stage [trim::code_for [dict get $zero $stage] [dict get $step $stage]]
+    }
+    run_at 27 $codes
+    set check [sense_readings]
+    foreach stage $stages {
+        dict set codes $stage [trim::confirm [dict get $codes $stage] [dict get $check $stage] [dict get $step $stage]]
+    }
+
+    # held codes over temperature
+    set trimmed {}
+    foreach temperature $temperatures {
+        run_at $temperature $codes
+        set balance [arm_imbalance]
+        foreach stage $stages {
+            puts [format "imbalance_%s_%s_pct = %.4f" $stage [string map {- m} $temperature] [dict get $balance $stage]]
+            lappend trimmed [dict get $balance $stage]
+        }
+    }
+
+    foreach stage $stages {
+        puts [format "sense_%s_zero_pct = %.4f" $stage [dict get $zero $stage]]
+        puts [format "sense_%s_confirm_pct = %.4f" $stage [dict get $check $stage]]
+        puts [format "code_%s = %d" $stage [dict get $codes $stage]]
+    }
+    puts [format "untrimmed_pct = %.4f" $untrimmed]
+    puts [format "arm_imbalance_pct = %.4f" [trim::worst $trimmed]]
+
+    # drain the session so ngspice never writes into a closed pipe
+    puts $session quit
+    while {[gets $session line] >= 0} {
+        puts $log $line
+    }
+    close $session
+} message]} {
+    puts stderr "error: $message"
+    close $log
+    exit 1
+}
+close $log
