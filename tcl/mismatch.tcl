@@ -9,8 +9,12 @@ source [file join [file dirname [info script]] trim.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Reading change of one code step at tt, from the schematic (nominal sample)
-set step [dict create drv 2.0 pa 1.5]
+# Known reading change against code at tt and 27 C, from the schematic
+# (nominal part): tclsh tcl/mismatch.tcl run with codes forced, see
+# doc/design_notes.rst section 5
+set curve [dict create \
+    drv {0 0.0 1 2.98 4 9.18 15 28.12} \
+    pa  {0 0.0 1 1.56 4 6.17 15 21.97}]
 
 set stages {drv pa}
 set temperatures {-40 27 125}
@@ -173,15 +177,16 @@ if {[catch {
     set zero [sense_readings]
     set untrimmed [trim::worst [dict values [arm_imbalance]]]
 
-    # codes from the known step, confirmed once
+    # codes from the known curve, confirmed once
     set codes {}
     foreach stage $stages {
-        dict set codes $stage [trim::code_for [dict get $zero $stage] [dict get $step $stage]]
+        dict set codes $stage [trim::code_for [dict get $zero $stage] [dict get $curve $stage]]
     }
     run_at 27 $codes
     set check [sense_readings]
     foreach stage $stages {
-        dict set codes $stage [trim::confirm [dict get $codes $stage] [dict get $check $stage] [dict get $step $stage]]
+        dict set codes $stage [trim::confirm [dict get $codes $stage] [dict get $zero $stage] \
+            [dict get $check $stage] [dict get $curve $stage]]
     }
 
     # held codes over temperature

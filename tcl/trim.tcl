@@ -64,32 +64,94 @@ proc trim::sense_imbalance_pct {supply sense_p sense_n} {
 # ------------------------------------------------------------------------------
 # A signed code counts steps taken off the p arm when positive and off the n
 # arm when negative. The pins carry the magnitude in bits 0 to 3 and the sign
-# in bit 4.
+# in bit 4. The known curve lists code and reading change pairs from code 0 to
+# 15 and is interpolated between them, because the arm line's source
+# resistance falls as the legs draw more, so later steps are smaller.
 
 proc trim::clamp {code} {
     variable largest
     return [expr {max(-$largest, min($largest, $code))}]
 }
 
-proc trim::code_for {imbalance step} {
-    number $imbalance imbalance
-    positive $step "trim step"
-    return [clamp [expr {int(round($imbalance / $step))}]]
+proc trim::check_curve {curve} {
+    variable largest
+    if {[llength $curve] < 4 || [llength $curve] % 2} {
+        error "trim curve '$curve' is not code and change pairs"
+    }
+    set last_code -1
+    set last_change -1.0
+    foreach {code change} $curve {
+        if {![string is integer -strict $code]} {
+            error "trim curve code '$code' is not an integer"
+        }
+        number $change "trim curve change"
+        if {$code <= $last_code || $change <= $last_change} {
+            error "trim curve '$curve' does not rise"
+        }
+        set last_code $code
+        set last_change $change
+    }
+    if {[lindex $curve 0] != 0 || [lindex $curve 1] != 0 || $last_code != $largest} {
+        error "trim curve '$curve' does not run from code 0 to $largest"
+    }
 }
 
-# One step more or less when the confirming reading is off by over half a step
-proc trim::confirm {code residual step} {
+# Reading change of a signed code, positive codes lowering the reading
+proc trim::effect {curve code} {
+    set magnitude [expr {abs($code)}]
+    set sign [expr {$code < 0 ? -1.0 : 1.0}]
+    foreach {low low_change} [lrange $curve 0 end-2] {high high_change} [lrange $curve 2 end] {
+        if {$high eq ""} {
+            break
+        }
+        if {$magnitude >= $low && $magnitude <= $high} {
+            return [expr {$sign * ($low_change + ($high_change - $low_change) * ($magnitude - $low) / double($high - $low))}]
+        }
+    }
+    error "code $code is outside the trim curve"
+}
+
+# The code whose known change brings the reading nearest zero
+proc trim::code_for {imbalance curve} {
+    variable largest
+    number $imbalance imbalance
+    check_curve $curve
+    set best 0
+    for {set code -$largest} {$code <= $largest} {incr code} {
+        if {abs($imbalance - [effect $curve $code]) < abs($imbalance - [effect $curve $best])} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# One step either way when the confirming reading says it lands nearer zero.
+# The curve is scaled by the change that the code really made, because unit
+# legs carry their own mismatch.
+proc trim::confirm {code zero residual curve} {
     if {![string is integer -strict $code]} {
         error "code '$code' is not an integer"
     }
+    number $zero "zero reading"
     number $residual residual
-    positive $step "trim step"
-    if {$residual > $step / 2.0} {
-        incr code
-    } elseif {$residual < -$step / 2.0} {
-        incr code -1
+    check_curve $curve
+    set scale 1.0
+    if {$code != 0} {
+        set seen [expr {($zero - $residual) / [effect $curve $code]}]
+        if {$seen >= 0.5 && $seen <= 2.0} {
+            set scale $seen
+        }
     }
-    return [clamp $code]
+    set best $code
+    set best_residual [expr {abs($residual)}]
+    foreach next [list [clamp [expr {$code - 1}]] [clamp [expr {$code + 1}]]] {
+        set predicted [expr {abs($zero - $scale * [effect $curve $next])}]
+        if {$predicted < $best_residual} {
+            set best $next
+            set best_residual $predicted
+        }
+    }
+    return $best
 }
 
 proc trim::bits {code} {

@@ -82,25 +82,44 @@ test worst-2 {empty or garbled list fails} -body {
 # Codes
 # ------------------------------------------------------------------------------
 
+set curve {0 0.0 1 2.0 4 7.0 15 21.0}
+
+test effect-1 {curve read at its points and between them, both signs} -body {
+    list [trim::effect $curve 4] [trim::effect $curve -1] [near [trim::effect $curve 2] 3.6667 1e-4] [near [trim::effect $curve 8] 12.0909 1e-4]
+} -result {7.0 -2.0 1 1}
+
 test code-1 {code from the zero reading, both signs} -body {
-    list [trim::code_for 10.3 2.0] [trim::code_for -10.3 2.0] [trim::code_for 0.9 2.0]
-} -result {5 -5 0}
+    list [trim::code_for 7.2 $curve] [trim::code_for -7.2 $curve] [trim::code_for 0.9 $curve] [trim::code_for 1.1 $curve]
+} -result {4 -4 0 1}
 
 test code-2 {code clamps at full range} -body {
-    list [trim::code_for 40.0 2.0] [trim::code_for -40.0 2.0]
+    list [trim::code_for 40.0 $curve] [trim::code_for -40.0 $curve]
 } -result {15 -15}
 
-test code-3 {zero or garbled step fails} -body {
-    list [catch {trim::code_for 10.0 0}] [catch {trim::code_for 10.0 abc}] [catch {trim::code_for {} 2.0}]
-} -result {1 1 1}
+test code-3 {garbled reading or curve fails} -body {
+    list [catch {trim::code_for {} $curve}] [catch {trim::code_for nan $curve}] \
+         [catch {trim::code_for 5.0 {0 0.0 1 2.0 4 1.0 15 21.0}}] \
+         [catch {trim::code_for 5.0 {0 0.0 1 2.0 4 7.0}}] \
+         [catch {trim::code_for 5.0 {0 0.0 1 2.0 4 x 15 21.0}}] \
+         [catch {trim::code_for 5.0 {0 0.0 1 2.0 4}}]
+} -result {1 1 1 1 1 1}
 
-test confirm-1 {residual over half a step moves one step} -body {
-    list [trim::confirm 5 1.2 2.0] [trim::confirm 5 -1.2 2.0] [trim::confirm 5 0.8 2.0] [trim::confirm -15 -3.0 2.0]
-} -result {6 4 5 -15}
+test confirm-1 {confirming reading moves one step when that lands nearer zero} -body {
+    # zero reading 7.2 at code 4: a residual of 1.4 means the legs fell short,
+    # so code 5 lands nearer; 0.2 stays; -1.4 means they overshot
+    list [trim::confirm 4 7.2 1.4 $curve] [trim::confirm 4 7.2 0.2 $curve] [trim::confirm 4 7.2 -1.4 $curve] \
+         [trim::confirm -4 -7.2 -1.4 $curve]
+} -result {5 4 3 -5}
 
-test confirm-2 {garbled confirm input fails} -body {
-    list [catch {trim::confirm 5.5 1.0 2.0}] [catch {trim::confirm 5 nan 2.0}] [catch {trim::confirm 5 1.0 -2.0}]
-} -result {1 1 1}
+test confirm-2 {unit leg stronger than the curve keeps its code} -body {
+    # code 1 moved the reading by 3.4, not 2.0, so -1.0 is nearer than 2.4
+    list [trim::confirm 1 2.4 -1.0 $curve] [trim::confirm 0 0.9 0.9 $curve] [trim::confirm 15 40.0 19.0 $curve]
+} -result {1 0 15}
+
+test confirm-3 {garbled confirm input fails} -body {
+    list [catch {trim::confirm 5.5 7.0 1.0 $curve}] [catch {trim::confirm 5 7.0 nan $curve}] \
+         [catch {trim::confirm 5 {} 1.0 $curve}] [catch {trim::confirm 5 7.0 1.0 {0 0.0 15}}]
+} -result {1 1 1 1}
 
 test bits-1 {pins of signed codes, bit 0 first, sign last} -body {
     list [trim::bits 5] [trim::bits -12] [trim::bits 0] [trim::bits 15]

@@ -35,161 +35,337 @@ The leg current follows rsil / rhigh,
 is how the line sensitivity of an arm
 moves against its area mismatch} 840 -158 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
-Legs of the driver
+Legs of the driver, p arm
 ------------------------------------------------------------} -400 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mdrv0 w=3u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l11 sig_type=std_logic lab=drv_leg0}
-C {lab_pin.sym} 20 330 0 0 {name=l12 sig_type=std_logic lab=drv_source0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mdrv_p0 w=3u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l11 sig_type=std_logic lab=vb_drv_p}
+C {lab_pin.sym} 20 330 0 0 {name=l12 sig_type=std_logic lab=source_drv_p0}
 C {lab_pin.sym} -20 300 0 0 {name=l13 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 300 0 0 {name=l14 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=Rdrv0 w=1u l=14u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 270 0 0 {name=l15 sig_type=std_logic lab=drv_source0}
-C {lab_pin.sym} 400 330 0 0 {name=l16 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=Mbit_drv0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l17 sig_type=std_logic lab=drv_sum}
-C {lab_pin.sym} 820 330 0 0 {name=l18 sig_type=std_logic lab=drv_leg0}
+C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=Rdrv_p0 w=1u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 270 0 0 {name=l15 sig_type=std_logic lab=source_drv_p0}
+C {lab_pin.sym} 400 330 0 0 {name=l16 sig_type=std_logic lab=bit_drv_p0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=Mbit_drv_p0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l17 sig_type=std_logic lab=bit_drv_p0}
+C {lab_pin.sym} 820 330 0 0 {name=l18 sig_type=std_logic lab=sign_drv_p0}
 C {lab_pin.sym} 780 300 0 0 {name=l19 sig_type=std_logic lab=trim_drv0}
 C {lab_pin.sym} 820 300 0 0 {name=l20 sig_type=std_logic lab=gnd}
-T {unit 19 kohm, 2% of a driver arm} 440 230 0 0 0.2 0.2 {}
-T {bit switch} 840 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Mdrv1 w=6u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l21 sig_type=std_logic lab=drv_leg1}
-C {lab_pin.sym} 1220 330 0 0 {name=l22 sig_type=std_logic lab=drv_source1}
-C {lab_pin.sym} 1180 300 0 0 {name=l23 sig_type=std_logic lab=ref_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Msign_drv_p0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l21 sig_type=std_logic lab=sign_drv_p0}
+C {lab_pin.sym} 1220 330 0 0 {name=l22 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1180 300 0 0 {name=l23 sig_type=std_logic lab=drv_sign_b}
 C {lab_pin.sym} 1220 300 0 0 {name=l24 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=Rdrv1 w=2u l=14u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 270 0 0 {name=l25 sig_type=std_logic lab=drv_source1}
-C {lab_pin.sym} 1600 330 0 0 {name=l26 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=Mbit_drv1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 0 {name=l27 sig_type=std_logic lab=drv_sum}
-C {lab_pin.sym} 2020 330 0 0 {name=l28 sig_type=std_logic lab=drv_leg1}
-C {lab_pin.sym} 1980 300 0 0 {name=l29 sig_type=std_logic lab=trim_drv1}
-C {lab_pin.sym} 2020 300 0 0 {name=l30 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=Mdrv2 w=12u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 0 {name=l31 sig_type=std_logic lab=drv_leg2}
-C {lab_pin.sym} 2420 330 0 0 {name=l32 sig_type=std_logic lab=drv_source2}
-C {lab_pin.sym} 2380 300 0 0 {name=l33 sig_type=std_logic lab=ref_gate}
+T {unit 21 kohm, 3.3% first step of a driver arm} 440 230 0 0 0.2 0.2 {}
+T {switches at the foot, where 1.2 V
+gates drive them hard. Width
+follows the weight, so each leg
+keeps the same small share of Ron} 840 164 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=Mdrv_p1 w=6u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l25 sig_type=std_logic lab=vb_drv_p}
+C {lab_pin.sym} 1620 330 0 0 {name=l26 sig_type=std_logic lab=source_drv_p1}
+C {lab_pin.sym} 1580 300 0 0 {name=l27 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 1620 300 0 0 {name=l28 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 2000 300 0 0 {name=Rdrv_p1 w=2u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 270 0 0 {name=l29 sig_type=std_logic lab=source_drv_p1}
+C {lab_pin.sym} 2000 330 0 0 {name=l30 sig_type=std_logic lab=bit_drv_p1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=Mbit_drv_p1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l31 sig_type=std_logic lab=bit_drv_p1}
+C {lab_pin.sym} 2420 330 0 0 {name=l32 sig_type=std_logic lab=sign_drv_p1}
+C {lab_pin.sym} 2380 300 0 0 {name=l33 sig_type=std_logic lab=trim_drv1}
 C {lab_pin.sym} 2420 300 0 0 {name=l34 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 2800 300 0 0 {name=Rdrv2 w=4u l=14u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 270 0 0 {name=l35 sig_type=std_logic lab=drv_source2}
-C {lab_pin.sym} 2800 330 0 0 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=Mbit_drv2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 270 0 0 {name=l37 sig_type=std_logic lab=drv_sum}
-C {lab_pin.sym} 3220 330 0 0 {name=l38 sig_type=std_logic lab=drv_leg2}
-C {lab_pin.sym} 3180 300 0 0 {name=l39 sig_type=std_logic lab=trim_drv2}
-C {lab_pin.sym} 3220 300 0 0 {name=l40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=Mdrv3 w=24u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 270 0 0 {name=l41 sig_type=std_logic lab=drv_leg3}
-C {lab_pin.sym} 3620 330 0 0 {name=l42 sig_type=std_logic lab=drv_source3}
-C {lab_pin.sym} 3580 300 0 0 {name=l43 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 3620 300 0 0 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 4000 300 0 0 {name=Rdrv3 w=8u l=14u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4000 270 0 0 {name=l45 sig_type=std_logic lab=drv_source3}
-C {lab_pin.sym} 4000 330 0 0 {name=l46 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 300 0 0 {name=Mbit_drv3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 270 0 0 {name=l47 sig_type=std_logic lab=drv_sum}
-C {lab_pin.sym} 4420 330 0 0 {name=l48 sig_type=std_logic lab=drv_leg3}
-C {lab_pin.sym} 4380 300 0 0 {name=l49 sig_type=std_logic lab=trim_drv3}
-C {lab_pin.sym} 4420 300 0 0 {name=l50 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Msign_drv_p w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l51 sig_type=std_logic lab=vb_drv_p}
-C {lab_pin.sym} 20 630 0 0 {name=l52 sig_type=std_logic lab=drv_sum}
-C {lab_pin.sym} -20 600 0 0 {name=l53 sig_type=std_logic lab=drv_sign_b}
-C {lab_pin.sym} 20 600 0 0 {name=l54 sig_type=std_logic lab=gnd}
-T {sign 0 sinks from the p line} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=Msign_drv_n w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l55 sig_type=std_logic lab=vb_drv_n}
-C {lab_pin.sym} 420 630 0 0 {name=l56 sig_type=std_logic lab=drv_sum}
-C {lab_pin.sym} 380 600 0 0 {name=l57 sig_type=std_logic lab=trim_drv4}
-C {lab_pin.sym} 420 600 0 0 {name=l58 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=Minv_drv_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 630 0 0 {name=l59 sig_type=std_logic lab=drv_sign_b}
-C {lab_pin.sym} 820 570 0 0 {name=l60 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 780 600 0 0 {name=l61 sig_type=std_logic lab=trim_drv4}
-C {lab_pin.sym} 820 600 0 0 {name=l62 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Minv_drv_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l63 sig_type=std_logic lab=drv_sign_b}
-C {lab_pin.sym} 1220 630 0 0 {name=l64 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1180 600 0 0 {name=l65 sig_type=std_logic lab=trim_drv4}
-C {lab_pin.sym} 1220 600 0 0 {name=l66 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=Msign_drv_p1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 0 {name=l35 sig_type=std_logic lab=sign_drv_p1}
+C {lab_pin.sym} 2820 330 0 0 {name=l36 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2780 300 0 0 {name=l37 sig_type=std_logic lab=drv_sign_b}
+C {lab_pin.sym} 2820 300 0 0 {name=l38 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=Mdrv_p2 w=12u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 0 {name=l39 sig_type=std_logic lab=vb_drv_p}
+C {lab_pin.sym} 3220 330 0 0 {name=l40 sig_type=std_logic lab=source_drv_p2}
+C {lab_pin.sym} 3180 300 0 0 {name=l41 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 3220 300 0 0 {name=l42 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 3600 300 0 0 {name=Rdrv_p2 w=4u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 270 0 0 {name=l43 sig_type=std_logic lab=source_drv_p2}
+C {lab_pin.sym} 3600 330 0 0 {name=l44 sig_type=std_logic lab=bit_drv_p2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 300 0 0 {name=Mbit_drv_p2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 270 0 0 {name=l45 sig_type=std_logic lab=bit_drv_p2}
+C {lab_pin.sym} 4020 330 0 0 {name=l46 sig_type=std_logic lab=sign_drv_p2}
+C {lab_pin.sym} 3980 300 0 0 {name=l47 sig_type=std_logic lab=trim_drv2}
+C {lab_pin.sym} 4020 300 0 0 {name=l48 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 300 0 0 {name=Msign_drv_p2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 270 0 0 {name=l49 sig_type=std_logic lab=sign_drv_p2}
+C {lab_pin.sym} 4420 330 0 0 {name=l50 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4380 300 0 0 {name=l51 sig_type=std_logic lab=drv_sign_b}
+C {lab_pin.sym} 4420 300 0 0 {name=l52 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 300 0 0 {name=Mdrv_p3 w=24u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 270 0 0 {name=l53 sig_type=std_logic lab=vb_drv_p}
+C {lab_pin.sym} 4820 330 0 0 {name=l54 sig_type=std_logic lab=source_drv_p3}
+C {lab_pin.sym} 4780 300 0 0 {name=l55 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 4820 300 0 0 {name=l56 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 5200 300 0 0 {name=Rdrv_p3 w=8u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 270 0 0 {name=l57 sig_type=std_logic lab=source_drv_p3}
+C {lab_pin.sym} 5200 330 0 0 {name=l58 sig_type=std_logic lab=bit_drv_p3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 300 0 0 {name=Mbit_drv_p3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 270 0 0 {name=l59 sig_type=std_logic lab=bit_drv_p3}
+C {lab_pin.sym} 5620 330 0 0 {name=l60 sig_type=std_logic lab=sign_drv_p3}
+C {lab_pin.sym} 5580 300 0 0 {name=l61 sig_type=std_logic lab=trim_drv3}
+C {lab_pin.sym} 5620 300 0 0 {name=l62 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 300 0 0 {name=Msign_drv_p3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 270 0 0 {name=l63 sig_type=std_logic lab=sign_drv_p3}
+C {lab_pin.sym} 6020 330 0 0 {name=l64 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5980 300 0 0 {name=l65 sig_type=std_logic lab=drv_sign_b}
+C {lab_pin.sym} 6020 300 0 0 {name=l66 sig_type=std_logic lab=gnd}
 T {------------------------------------------------------------
-Legs of the PA
-------------------------------------------------------------} -400 750 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=Mpa0 w=3u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l67 sig_type=std_logic lab=pa_leg0}
-C {lab_pin.sym} 20 930 0 0 {name=l68 sig_type=std_logic lab=pa_source0}
-C {lab_pin.sym} -20 900 0 0 {name=l69 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 20 900 0 0 {name=l70 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 900 0 0 {name=Rpa0 w=1u l=17.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 870 0 0 {name=l71 sig_type=std_logic lab=pa_source0}
-C {lab_pin.sym} 400 930 0 0 {name=l72 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=Mbit_pa0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 0 {name=l73 sig_type=std_logic lab=pa_sum}
-C {lab_pin.sym} 820 930 0 0 {name=l74 sig_type=std_logic lab=pa_leg0}
-C {lab_pin.sym} 780 900 0 0 {name=l75 sig_type=std_logic lab=trim_pa0}
-C {lab_pin.sym} 820 900 0 0 {name=l76 sig_type=std_logic lab=gnd}
-T {unit 24 kohm, 1.5% of a PA arm} 440 830 0 0 0.2 0.2 {}
-T {bit switch} 840 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=Mpa1 w=6u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l77 sig_type=std_logic lab=pa_leg1}
-C {lab_pin.sym} 1220 930 0 0 {name=l78 sig_type=std_logic lab=pa_source1}
-C {lab_pin.sym} 1180 900 0 0 {name=l79 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 1220 900 0 0 {name=l80 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 1600 900 0 0 {name=Rpa1 w=2u l=17.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 870 0 0 {name=l81 sig_type=std_logic lab=pa_source1}
-C {lab_pin.sym} 1600 930 0 0 {name=l82 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=Mbit_pa1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 0 {name=l83 sig_type=std_logic lab=pa_sum}
-C {lab_pin.sym} 2020 930 0 0 {name=l84 sig_type=std_logic lab=pa_leg1}
-C {lab_pin.sym} 1980 900 0 0 {name=l85 sig_type=std_logic lab=trim_pa1}
-C {lab_pin.sym} 2020 900 0 0 {name=l86 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=Mpa2 w=12u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 0 {name=l87 sig_type=std_logic lab=pa_leg2}
-C {lab_pin.sym} 2420 930 0 0 {name=l88 sig_type=std_logic lab=pa_source2}
-C {lab_pin.sym} 2380 900 0 0 {name=l89 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 2420 900 0 0 {name=l90 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 2800 900 0 0 {name=Rpa2 w=4u l=17.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 870 0 0 {name=l91 sig_type=std_logic lab=pa_source2}
-C {lab_pin.sym} 2800 930 0 0 {name=l92 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 900 0 0 {name=Mbit_pa2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 870 0 0 {name=l93 sig_type=std_logic lab=pa_sum}
-C {lab_pin.sym} 3220 930 0 0 {name=l94 sig_type=std_logic lab=pa_leg2}
-C {lab_pin.sym} 3180 900 0 0 {name=l95 sig_type=std_logic lab=trim_pa2}
-C {lab_pin.sym} 3220 900 0 0 {name=l96 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 900 0 0 {name=Mpa3 w=24u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 870 0 0 {name=l97 sig_type=std_logic lab=pa_leg3}
-C {lab_pin.sym} 3620 930 0 0 {name=l98 sig_type=std_logic lab=pa_source3}
-C {lab_pin.sym} 3580 900 0 0 {name=l99 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 3620 900 0 0 {name=l100 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 4000 900 0 0 {name=Rpa3 w=8u l=17.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4000 870 0 0 {name=l101 sig_type=std_logic lab=pa_source3}
-C {lab_pin.sym} 4000 930 0 0 {name=l102 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 900 0 0 {name=Mbit_pa3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 870 0 0 {name=l103 sig_type=std_logic lab=pa_sum}
-C {lab_pin.sym} 4420 930 0 0 {name=l104 sig_type=std_logic lab=pa_leg3}
-C {lab_pin.sym} 4380 900 0 0 {name=l105 sig_type=std_logic lab=trim_pa3}
-C {lab_pin.sym} 4420 900 0 0 {name=l106 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Msign_pa_p w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l107 sig_type=std_logic lab=vb_pa_p}
-C {lab_pin.sym} 20 1230 0 0 {name=l108 sig_type=std_logic lab=pa_sum}
-C {lab_pin.sym} -20 1200 0 0 {name=l109 sig_type=std_logic lab=pa_sign_b}
-C {lab_pin.sym} 20 1200 0 0 {name=l110 sig_type=std_logic lab=gnd}
-T {sign 0 sinks from the p line} 40 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Msign_pa_n w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l111 sig_type=std_logic lab=vb_pa_n}
-C {lab_pin.sym} 420 1230 0 0 {name=l112 sig_type=std_logic lab=pa_sum}
-C {lab_pin.sym} 380 1200 0 0 {name=l113 sig_type=std_logic lab=trim_pa4}
-C {lab_pin.sym} 420 1200 0 0 {name=l114 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=Minv_pa_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=l115 sig_type=std_logic lab=pa_sign_b}
-C {lab_pin.sym} 820 1170 0 0 {name=l116 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 780 1200 0 0 {name=l117 sig_type=std_logic lab=trim_pa4}
-C {lab_pin.sym} 820 1200 0 0 {name=l118 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Minv_pa_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l119 sig_type=std_logic lab=pa_sign_b}
-C {lab_pin.sym} 1220 1230 0 0 {name=l120 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1180 1200 0 0 {name=l121 sig_type=std_logic lab=trim_pa4}
-C {lab_pin.sym} 1220 1200 0 0 {name=l122 sig_type=std_logic lab=gnd}
+Legs of the driver, n arm
+------------------------------------------------------------} -400 450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mdrv_n0 w=3u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l67 sig_type=std_logic lab=vb_drv_n}
+C {lab_pin.sym} 20 630 0 0 {name=l68 sig_type=std_logic lab=source_drv_n0}
+C {lab_pin.sym} -20 600 0 0 {name=l69 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 20 600 0 0 {name=l70 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=Rdrv_n0 w=1u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 570 0 0 {name=l71 sig_type=std_logic lab=source_drv_n0}
+C {lab_pin.sym} 400 630 0 0 {name=l72 sig_type=std_logic lab=bit_drv_n0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mbit_drv_n0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l73 sig_type=std_logic lab=bit_drv_n0}
+C {lab_pin.sym} 820 630 0 0 {name=l74 sig_type=std_logic lab=sign_drv_n0}
+C {lab_pin.sym} 780 600 0 0 {name=l75 sig_type=std_logic lab=trim_drv0}
+C {lab_pin.sym} 820 600 0 0 {name=l76 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Msign_drv_n0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l77 sig_type=std_logic lab=sign_drv_n0}
+C {lab_pin.sym} 1220 630 0 0 {name=l78 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1180 600 0 0 {name=l79 sig_type=std_logic lab=trim_drv4}
+C {lab_pin.sym} 1220 600 0 0 {name=l80 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=Mdrv_n1 w=6u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 0 {name=l81 sig_type=std_logic lab=vb_drv_n}
+C {lab_pin.sym} 1620 630 0 0 {name=l82 sig_type=std_logic lab=source_drv_n1}
+C {lab_pin.sym} 1580 600 0 0 {name=l83 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 1620 600 0 0 {name=l84 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 2000 600 0 0 {name=Rdrv_n1 w=2u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 570 0 0 {name=l85 sig_type=std_logic lab=source_drv_n1}
+C {lab_pin.sym} 2000 630 0 0 {name=l86 sig_type=std_logic lab=bit_drv_n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=Mbit_drv_n1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=l87 sig_type=std_logic lab=bit_drv_n1}
+C {lab_pin.sym} 2420 630 0 0 {name=l88 sig_type=std_logic lab=sign_drv_n1}
+C {lab_pin.sym} 2380 600 0 0 {name=l89 sig_type=std_logic lab=trim_drv1}
+C {lab_pin.sym} 2420 600 0 0 {name=l90 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=Msign_drv_n1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 0 {name=l91 sig_type=std_logic lab=sign_drv_n1}
+C {lab_pin.sym} 2820 630 0 0 {name=l92 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2780 600 0 0 {name=l93 sig_type=std_logic lab=trim_drv4}
+C {lab_pin.sym} 2820 600 0 0 {name=l94 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=Mdrv_n2 w=12u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 570 0 0 {name=l95 sig_type=std_logic lab=vb_drv_n}
+C {lab_pin.sym} 3220 630 0 0 {name=l96 sig_type=std_logic lab=source_drv_n2}
+C {lab_pin.sym} 3180 600 0 0 {name=l97 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 3220 600 0 0 {name=l98 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 3600 600 0 0 {name=Rdrv_n2 w=4u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 570 0 0 {name=l99 sig_type=std_logic lab=source_drv_n2}
+C {lab_pin.sym} 3600 630 0 0 {name=l100 sig_type=std_logic lab=bit_drv_n2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 600 0 0 {name=Mbit_drv_n2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 570 0 0 {name=l101 sig_type=std_logic lab=bit_drv_n2}
+C {lab_pin.sym} 4020 630 0 0 {name=l102 sig_type=std_logic lab=sign_drv_n2}
+C {lab_pin.sym} 3980 600 0 0 {name=l103 sig_type=std_logic lab=trim_drv2}
+C {lab_pin.sym} 4020 600 0 0 {name=l104 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 600 0 0 {name=Msign_drv_n2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 570 0 0 {name=l105 sig_type=std_logic lab=sign_drv_n2}
+C {lab_pin.sym} 4420 630 0 0 {name=l106 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4380 600 0 0 {name=l107 sig_type=std_logic lab=trim_drv4}
+C {lab_pin.sym} 4420 600 0 0 {name=l108 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 600 0 0 {name=Mdrv_n3 w=24u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 570 0 0 {name=l109 sig_type=std_logic lab=vb_drv_n}
+C {lab_pin.sym} 4820 630 0 0 {name=l110 sig_type=std_logic lab=source_drv_n3}
+C {lab_pin.sym} 4780 600 0 0 {name=l111 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 4820 600 0 0 {name=l112 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 5200 600 0 0 {name=Rdrv_n3 w=8u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 570 0 0 {name=l113 sig_type=std_logic lab=source_drv_n3}
+C {lab_pin.sym} 5200 630 0 0 {name=l114 sig_type=std_logic lab=bit_drv_n3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 600 0 0 {name=Mbit_drv_n3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 570 0 0 {name=l115 sig_type=std_logic lab=bit_drv_n3}
+C {lab_pin.sym} 5620 630 0 0 {name=l116 sig_type=std_logic lab=sign_drv_n3}
+C {lab_pin.sym} 5580 600 0 0 {name=l117 sig_type=std_logic lab=trim_drv3}
+C {lab_pin.sym} 5620 600 0 0 {name=l118 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 600 0 0 {name=Msign_drv_n3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 570 0 0 {name=l119 sig_type=std_logic lab=sign_drv_n3}
+C {lab_pin.sym} 6020 630 0 0 {name=l120 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5980 600 0 0 {name=l121 sig_type=std_logic lab=trim_drv4}
+C {lab_pin.sym} 6020 600 0 0 {name=l122 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Minv_drv_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l123 sig_type=std_logic lab=drv_sign_b}
+C {lab_pin.sym} 20 870 0 0 {name=l124 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} -20 900 0 0 {name=l125 sig_type=std_logic lab=trim_drv4}
+C {lab_pin.sym} 20 900 0 0 {name=l126 sig_type=std_logic lab=vddl}
+T {sign 0 trims the p arm, sign 1 the n arm} 40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=Minv_drv_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l127 sig_type=std_logic lab=drv_sign_b}
+C {lab_pin.sym} 420 930 0 0 {name=l128 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 380 900 0 0 {name=l129 sig_type=std_logic lab=trim_drv4}
+C {lab_pin.sym} 420 900 0 0 {name=l130 sig_type=std_logic lab=gnd}
+T {------------------------------------------------------------
+Legs of the PA, p arm
+------------------------------------------------------------} -400 1050 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mpa_p0 w=3u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l131 sig_type=std_logic lab=vb_pa_p}
+C {lab_pin.sym} 20 1230 0 0 {name=l132 sig_type=std_logic lab=source_pa_p0}
+C {lab_pin.sym} -20 1200 0 0 {name=l133 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 20 1200 0 0 {name=l134 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=Rpa_p0 w=1u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1170 0 0 {name=l135 sig_type=std_logic lab=source_pa_p0}
+C {lab_pin.sym} 400 1230 0 0 {name=l136 sig_type=std_logic lab=bit_pa_p0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=Mbit_pa_p0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l137 sig_type=std_logic lab=bit_pa_p0}
+C {lab_pin.sym} 820 1230 0 0 {name=l138 sig_type=std_logic lab=sign_pa_p0}
+C {lab_pin.sym} 780 1200 0 0 {name=l139 sig_type=std_logic lab=trim_pa0}
+C {lab_pin.sym} 820 1200 0 0 {name=l140 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Msign_pa_p0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l141 sig_type=std_logic lab=sign_pa_p0}
+C {lab_pin.sym} 1220 1230 0 0 {name=l142 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1180 1200 0 0 {name=l143 sig_type=std_logic lab=pa_sign_b}
+C {lab_pin.sym} 1220 1200 0 0 {name=l144 sig_type=std_logic lab=gnd}
+T {unit 26 kohm, 1.5% of a PA arm} 440 1130 0 0 0.2 0.2 {}
+T {switches at the foot, where 1.2 V
+gates drive them hard. Width
+follows the weight, so each leg
+keeps the same small share of Ron} 840 1064 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=Mpa_p1 w=6u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l145 sig_type=std_logic lab=vb_pa_p}
+C {lab_pin.sym} 1620 1230 0 0 {name=l146 sig_type=std_logic lab=source_pa_p1}
+C {lab_pin.sym} 1580 1200 0 0 {name=l147 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 1620 1200 0 0 {name=l148 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 2000 1200 0 0 {name=Rpa_p1 w=2u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1170 0 0 {name=l149 sig_type=std_logic lab=source_pa_p1}
+C {lab_pin.sym} 2000 1230 0 0 {name=l150 sig_type=std_logic lab=bit_pa_p1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=Mbit_pa_p1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l151 sig_type=std_logic lab=bit_pa_p1}
+C {lab_pin.sym} 2420 1230 0 0 {name=l152 sig_type=std_logic lab=sign_pa_p1}
+C {lab_pin.sym} 2380 1200 0 0 {name=l153 sig_type=std_logic lab=trim_pa1}
+C {lab_pin.sym} 2420 1200 0 0 {name=l154 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=Msign_pa_p1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 0 {name=l155 sig_type=std_logic lab=sign_pa_p1}
+C {lab_pin.sym} 2820 1230 0 0 {name=l156 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2780 1200 0 0 {name=l157 sig_type=std_logic lab=pa_sign_b}
+C {lab_pin.sym} 2820 1200 0 0 {name=l158 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1200 0 0 {name=Mpa_p2 w=12u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 0 {name=l159 sig_type=std_logic lab=vb_pa_p}
+C {lab_pin.sym} 3220 1230 0 0 {name=l160 sig_type=std_logic lab=source_pa_p2}
+C {lab_pin.sym} 3180 1200 0 0 {name=l161 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 3220 1200 0 0 {name=l162 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 3600 1200 0 0 {name=Rpa_p2 w=4u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1170 0 0 {name=l163 sig_type=std_logic lab=source_pa_p2}
+C {lab_pin.sym} 3600 1230 0 0 {name=l164 sig_type=std_logic lab=bit_pa_p2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1200 0 0 {name=Mbit_pa_p2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 1170 0 0 {name=l165 sig_type=std_logic lab=bit_pa_p2}
+C {lab_pin.sym} 4020 1230 0 0 {name=l166 sig_type=std_logic lab=sign_pa_p2}
+C {lab_pin.sym} 3980 1200 0 0 {name=l167 sig_type=std_logic lab=trim_pa2}
+C {lab_pin.sym} 4020 1200 0 0 {name=l168 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1200 0 0 {name=Msign_pa_p2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 1170 0 0 {name=l169 sig_type=std_logic lab=sign_pa_p2}
+C {lab_pin.sym} 4420 1230 0 0 {name=l170 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4380 1200 0 0 {name=l171 sig_type=std_logic lab=pa_sign_b}
+C {lab_pin.sym} 4420 1200 0 0 {name=l172 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1200 0 0 {name=Mpa_p3 w=24u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 1170 0 0 {name=l173 sig_type=std_logic lab=vb_pa_p}
+C {lab_pin.sym} 4820 1230 0 0 {name=l174 sig_type=std_logic lab=source_pa_p3}
+C {lab_pin.sym} 4780 1200 0 0 {name=l175 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 4820 1200 0 0 {name=l176 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 5200 1200 0 0 {name=Rpa_p3 w=8u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 1170 0 0 {name=l177 sig_type=std_logic lab=source_pa_p3}
+C {lab_pin.sym} 5200 1230 0 0 {name=l178 sig_type=std_logic lab=bit_pa_p3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1200 0 0 {name=Mbit_pa_p3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1170 0 0 {name=l179 sig_type=std_logic lab=bit_pa_p3}
+C {lab_pin.sym} 5620 1230 0 0 {name=l180 sig_type=std_logic lab=sign_pa_p3}
+C {lab_pin.sym} 5580 1200 0 0 {name=l181 sig_type=std_logic lab=trim_pa3}
+C {lab_pin.sym} 5620 1200 0 0 {name=l182 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1200 0 0 {name=Msign_pa_p3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 1170 0 0 {name=l183 sig_type=std_logic lab=sign_pa_p3}
+C {lab_pin.sym} 6020 1230 0 0 {name=l184 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5980 1200 0 0 {name=l185 sig_type=std_logic lab=pa_sign_b}
+C {lab_pin.sym} 6020 1200 0 0 {name=l186 sig_type=std_logic lab=gnd}
+T {------------------------------------------------------------
+Legs of the PA, n arm
+------------------------------------------------------------} -400 1350 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mpa_n0 w=3u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l187 sig_type=std_logic lab=vb_pa_n}
+C {lab_pin.sym} 20 1530 0 0 {name=l188 sig_type=std_logic lab=source_pa_n0}
+C {lab_pin.sym} -20 1500 0 0 {name=l189 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 20 1500 0 0 {name=l190 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 400 1500 0 0 {name=Rpa_n0 w=1u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1470 0 0 {name=l191 sig_type=std_logic lab=source_pa_n0}
+C {lab_pin.sym} 400 1530 0 0 {name=l192 sig_type=std_logic lab=bit_pa_n0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=Mbit_pa_n0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l193 sig_type=std_logic lab=bit_pa_n0}
+C {lab_pin.sym} 820 1530 0 0 {name=l194 sig_type=std_logic lab=sign_pa_n0}
+C {lab_pin.sym} 780 1500 0 0 {name=l195 sig_type=std_logic lab=trim_pa0}
+C {lab_pin.sym} 820 1500 0 0 {name=l196 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Msign_pa_n0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l197 sig_type=std_logic lab=sign_pa_n0}
+C {lab_pin.sym} 1220 1530 0 0 {name=l198 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1180 1500 0 0 {name=l199 sig_type=std_logic lab=trim_pa4}
+C {lab_pin.sym} 1220 1500 0 0 {name=l200 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=Mpa_n1 w=6u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 0 {name=l201 sig_type=std_logic lab=vb_pa_n}
+C {lab_pin.sym} 1620 1530 0 0 {name=l202 sig_type=std_logic lab=source_pa_n1}
+C {lab_pin.sym} 1580 1500 0 0 {name=l203 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 1620 1500 0 0 {name=l204 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 2000 1500 0 0 {name=Rpa_n1 w=2u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1470 0 0 {name=l205 sig_type=std_logic lab=source_pa_n1}
+C {lab_pin.sym} 2000 1530 0 0 {name=l206 sig_type=std_logic lab=bit_pa_n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=Mbit_pa_n1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 0 {name=l207 sig_type=std_logic lab=bit_pa_n1}
+C {lab_pin.sym} 2420 1530 0 0 {name=l208 sig_type=std_logic lab=sign_pa_n1}
+C {lab_pin.sym} 2380 1500 0 0 {name=l209 sig_type=std_logic lab=trim_pa1}
+C {lab_pin.sym} 2420 1500 0 0 {name=l210 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1500 0 0 {name=Msign_pa_n1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1470 0 0 {name=l211 sig_type=std_logic lab=sign_pa_n1}
+C {lab_pin.sym} 2820 1530 0 0 {name=l212 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2780 1500 0 0 {name=l213 sig_type=std_logic lab=trim_pa4}
+C {lab_pin.sym} 2820 1500 0 0 {name=l214 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1500 0 0 {name=Mpa_n2 w=12u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1470 0 0 {name=l215 sig_type=std_logic lab=vb_pa_n}
+C {lab_pin.sym} 3220 1530 0 0 {name=l216 sig_type=std_logic lab=source_pa_n2}
+C {lab_pin.sym} 3180 1500 0 0 {name=l217 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 3220 1500 0 0 {name=l218 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 3600 1500 0 0 {name=Rpa_n2 w=4u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1470 0 0 {name=l219 sig_type=std_logic lab=source_pa_n2}
+C {lab_pin.sym} 3600 1530 0 0 {name=l220 sig_type=std_logic lab=bit_pa_n2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1500 0 0 {name=Mbit_pa_n2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 1470 0 0 {name=l221 sig_type=std_logic lab=bit_pa_n2}
+C {lab_pin.sym} 4020 1530 0 0 {name=l222 sig_type=std_logic lab=sign_pa_n2}
+C {lab_pin.sym} 3980 1500 0 0 {name=l223 sig_type=std_logic lab=trim_pa2}
+C {lab_pin.sym} 4020 1500 0 0 {name=l224 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1500 0 0 {name=Msign_pa_n2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 1470 0 0 {name=l225 sig_type=std_logic lab=sign_pa_n2}
+C {lab_pin.sym} 4420 1530 0 0 {name=l226 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4380 1500 0 0 {name=l227 sig_type=std_logic lab=trim_pa4}
+C {lab_pin.sym} 4420 1500 0 0 {name=l228 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1500 0 0 {name=Mpa_n3 w=24u l=1u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 1470 0 0 {name=l229 sig_type=std_logic lab=vb_pa_n}
+C {lab_pin.sym} 4820 1530 0 0 {name=l230 sig_type=std_logic lab=source_pa_n3}
+C {lab_pin.sym} 4780 1500 0 0 {name=l231 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 4820 1500 0 0 {name=l232 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 5200 1500 0 0 {name=Rpa_n3 w=8u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 1470 0 0 {name=l233 sig_type=std_logic lab=source_pa_n3}
+C {lab_pin.sym} 5200 1530 0 0 {name=l234 sig_type=std_logic lab=bit_pa_n3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1500 0 0 {name=Mbit_pa_n3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1470 0 0 {name=l235 sig_type=std_logic lab=bit_pa_n3}
+C {lab_pin.sym} 5620 1530 0 0 {name=l236 sig_type=std_logic lab=sign_pa_n3}
+C {lab_pin.sym} 5580 1500 0 0 {name=l237 sig_type=std_logic lab=trim_pa3}
+C {lab_pin.sym} 5620 1500 0 0 {name=l238 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1500 0 0 {name=Msign_pa_n3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 1470 0 0 {name=l239 sig_type=std_logic lab=sign_pa_n3}
+C {lab_pin.sym} 6020 1530 0 0 {name=l240 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5980 1500 0 0 {name=l241 sig_type=std_logic lab=trim_pa4}
+C {lab_pin.sym} 6020 1500 0 0 {name=l242 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=Minv_pa_p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 0 {name=l243 sig_type=std_logic lab=pa_sign_b}
+C {lab_pin.sym} 20 1770 0 0 {name=l244 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} -20 1800 0 0 {name=l245 sig_type=std_logic lab=trim_pa4}
+C {lab_pin.sym} 20 1800 0 0 {name=l246 sig_type=std_logic lab=vddl}
+T {sign 0 trims the p arm, sign 1 the n arm} 40 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=Minv_pa_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 0 {name=l247 sig_type=std_logic lab=pa_sign_b}
+C {lab_pin.sym} 420 1830 0 0 {name=l248 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 380 1800 0 0 {name=l249 sig_type=std_logic lab=trim_pa4}
+C {lab_pin.sym} 420 1800 0 0 {name=l250 sig_type=std_logic lab=gnd}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=trim_drv0}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=trim_drv1}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=trim_drv2}
