@@ -10,8 +10,7 @@ source [file join [file dirname [info script]] trim.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Known reading change against code at tt and 27 C, from the schematic
-# (nominal part): tclsh tcl/mismatch.tcl run with codes forced, see
-# doc/design_notes.rst section 5
+# (nominal part, "curve" run of doc/design_notes.rst section 5.2)
 set curve [dict create \
     drv {0 0.0 1 2.98 4 9.18 15 28.12} \
     pa  {0 0.0 1 1.56 4 6.17 15 21.97}]
@@ -161,16 +160,8 @@ proc arm_imbalance {} {
 # Search and balance
 # ------------------------------------------------------------------------------
 
-set folder $env(SIGNOFF_DIR)
-set deck [file join $folder mismatch.sp]
-write_deck $deck
-set log [open [file join $folder session.log] w]
-
-if {[catch {
-    set session [open "|ngspice -p [list $deck] 2>@1" r+]
-    fconfigure $session -buffering line
-    ask "set num_threads=1"
-    ask "save v(vcc) v(sense_drv_p) v(sense_drv_n) v(sense_pa_p) v(sense_pa_n) l.xdut.xmatch_mid.xlfeedp.lcoil#branch l.xdut.xmatch_mid.xlfeedn.lcoil#branch l.xdut.xmatch_out.xlfeedp.lcoil#branch l.xdut.xmatch_out.xlfeedn.lcoil#branch"
+proc search {} {
+    global stages temperatures curve
 
     # zero code at 27 C, read at the pins
     run_at 27 {drv 0 pa 0}
@@ -207,6 +198,48 @@ if {[catch {
     }
     puts [format "untrimmed_pct = %.4f" $untrimmed]
     puts [format "arm_imbalance_pct = %.4f" [trim::worst $trimmed]]
+}
+
+# Reading change against code on a nominal part, for the known curve. Run by
+# hand in the folder of a --samples 0 run, with "curve" as the argument.
+proc measure_curve {} {
+    global stages temperatures
+    foreach temperature $temperatures {
+        run_at $temperature {drv 0 pa 0}
+        set zero [sense_readings]
+        foreach code {1 4 15} {
+            run_at $temperature [dict create drv $code pa $code]
+            set reading [sense_readings]
+            set arms [arm_imbalance]
+            foreach stage $stages {
+                set tag ${stage}_[string map {- m} $temperature]_code$code
+                puts [format "curve_%s_pct = %.4f" $tag [expr {[dict get $zero $stage] - [dict get $reading $stage]}]]
+                puts [format "arm_%s_pct = %.4f" $tag [expr {-[dict get $arms $stage]}]]
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+set folder $env(SIGNOFF_DIR)
+set deck [file join $folder mismatch.sp]
+write_deck $deck
+set log [open [file join $folder session.log] w]
+
+if {[catch {
+    set session [open "|ngspice -p [list $deck] 2>@1" r+]
+    fconfigure $session -buffering line
+    ask "set num_threads=1"
+    ask "save v(vcc) v(sense_drv_p) v(sense_drv_n) v(sense_pa_p) v(sense_pa_n) l.xdut.xmatch_mid.xlfeedp.lcoil#branch l.xdut.xmatch_mid.xlfeedn.lcoil#branch l.xdut.xmatch_out.xlfeedp.lcoil#branch l.xdut.xmatch_out.xlfeedn.lcoil#branch"
+
+    if {[lindex $argv 0] eq "curve"} {
+        measure_curve
+    } else {
+        search
+    }
 
     # drain the session so ngspice never writes into a closed pipe
     puts $session quit
