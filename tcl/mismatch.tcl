@@ -207,6 +207,11 @@ proc measure_curve {} {
     foreach temperature $temperatures {
         run_at $temperature {drv 0 pa 0}
         set zero [sense_readings]
+        set supply [average v(vcc)]
+        foreach pin {drv_p drv_n pa_p pa_n} {
+            puts [format "drop_%s_%s_mv = %.3f" $pin [string map {- m} $temperature] \
+                [expr {1e3 * ($supply - [average v(sense_$pin)])}]]
+        }
         foreach code {1 4 15} {
             run_at $temperature [dict create drv $code pa $code]
             set reading [sense_readings]

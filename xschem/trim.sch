@@ -15,15 +15,15 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vcc}
-T {0.4 x the bias diode, about 110 uA
-from the reference. Off in power-down
-with mirror_gate at vcc} 40 -114 0 0 0.2 0.2 {}
+T {0.4 x the bias diode, 100 uA and a
+little more from its larger Vds. Off in
+power-down with mirror_gate at vcc} 40 -114 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mdiode w=36u l=1u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=ref_source}
 C {lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
-T {3 uA/um, the leg density, near weak
+T {3 uA/um, near the legs, close to weak
 inversion so Vgs moves little when
 the leg current follows the resistors} 440 -114 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=Rdiode w=0.5u l=178u model=rsil body=gnd spiceprefix=X b=0 m=1}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l21 sig_type=std_logic lab=sign_drv_p0}
 C {lab_pin.sym} 1220 330 0 0 {name=l22 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1180 300 0 0 {name=l23 sig_type=std_logic lab=drv_sign_b}
 C {lab_pin.sym} 1220 300 0 0 {name=l24 sig_type=std_logic lab=gnd}
-T {unit 21 kohm, 3.3% first step of a driver arm} 440 230 0 0 0.2 0.2 {}
+T {unit 21 kohm, first step 3% of a driver arm} 440 230 0 0 0.2 0.2 {}
 T {switches at the foot, where 1.2 V
 gates drive them hard. Width
 follows the weight, so each leg
