@@ -460,7 +460,7 @@ one deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST and drives ngspice in pipe
 mode, so the whole search runs in one session and keeps the sample's mismatch
 draw through every alterparam and reset. Each run is a no-RF wake-up of 250 ns
 (rail ramp of 20 ns, en_bias at 30 ns, en_cas at 50 ns, step of 0.2 ns),
-averaged from 200 to 250 ns. A sample takes five such runs, and about 60 s
+averaged from 200 to 250 ns. A sample takes five such runs, and about 64 s
 of CPU, in the steps below.
 
 1. Code 0 at 27 C. Only the vcc pin and the four sense pins are read.

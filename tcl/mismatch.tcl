@@ -53,7 +53,7 @@ proc write_deck {path} {
 .include $root/spice/ondavo.spice
 [host_models]
 
-.param vddl=1.2 [join $params { }]
+.param [join $params { }]
 .option method=gear
 
 vsupply   host_vcc   0     pwl(0 0 20n {vdd})
