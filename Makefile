@@ -57,6 +57,7 @@ test: netlist logic unit signoff pending
 
 unit:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_trim.tcl
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

@@ -17,8 +17,8 @@ source [file join [file dirname [info script]] measure.tcl]
 set loops {
     line_drv_p  bias  follow_drv_p
     line_drv_n  bias  follow_drv_n
-    line_pa_p   bias  follow_pa_p
-    line_pa_n   bias  follow_pa_n
+    line_pa_p   pa    follow_p
+    line_pa_n   pa    follow_n
     vcas_drv    bias  cbase_drv
     vcas_pa     bias  cbase_pa
 }
