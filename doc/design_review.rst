@@ -100,9 +100,10 @@ table with what the project did about it.
      - No pin shows the arm currents, so a trim code cannot be found on a real
        part.
      - high
-     - Sense taps across a small resistor in each arm's vcc feed, read by the
-       trim search instead of simulator currents. Not built yet.
-     - Pending (``arm_sense``).
+     - Pins sense_drv_p, sense_drv_n, sense_pa_p and sense_pa_n show the drop
+       across each arm's own feed resistor in match_mid and match_out through
+       1 kohm. The trim search reads only these pins and vcc.
+     - ``mismatch`` command bench, row ``arm_balance``.
    * - 2.2
      - Differential k cannot see the strapped CB base decap, so common-mode
        instability and the planted decap fault pass unseen.
@@ -115,9 +116,9 @@ table with what the project did about it.
    * - 2.3
      - No row holds the specification with the extracted PA in the amplifier.
      - high
-     - A configuration that simulates the extracted pa inside ondavo at every
-       corner, with every row. Layout is not built yet.
-     - Pending (``pa_layout``, ``extracted_rows``).
+     - pa is drawn (``layout/pa.tcl``). signoff/ondavo.toml names its layout,
+       so every row of the macro simulates the extracted pa.
+     - Every row of ``signoff/ondavo.toml``, and ``signoff/pa.toml``.
    * - 2.4
      - Slow process at 125 C and 2.375 V, the plan's own worst gain corner, is
        never simulated.
@@ -130,12 +131,159 @@ table with what the project did about it.
    * - 2.5
      - The driver's trim range covers 1.5 sigma, so 20 samples rarely all pass.
      - medium
-     - Driver step about 2% (range 30%) and PA step about 1.5% (range 22%),
-       five bits kept.
-     - Pending with the trim (``arm_trim``).
+     - Driver step about 3% at code 1, range 28%, PA step about 1.5%, range
+       22%, five bits kept.
+     - ``mismatch`` command bench, 20 samples, row ``arm_balance``.
    * - 2.6
      - A trim code found at 27 C is never tested at -40 or 125 C.
      - medium
-     - Search the code at 27 C, then hold code and mismatch draw at each
-       corner's own temperature and supply.
-     - Pending with the trim (``arm_trim``).
+     - Search the code at 27 C, then hold code and mismatch draw at -40, 27
+       and 125 C.
+     - ``mismatch`` prints the worst of the three temperatures.
+
+3 Review of the first cut
+=========================
+
+The first cut was read as a design review reads a circuit, with short runs of
+its benches. Each finding and what the project did about it follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8.1
+     - Differential stability rested on an ideal strap of the CB bases. 2 pH
+       between a CB base and the strap gave differential k of -7.2.
+     - high
+     - Each arm's CB base is its own net with cap_rfcmim plates and a
+       parallel series-RC damping branch. The strap between the arms and the
+       plate ground vias are estimates at the ondavo level, scaled together by
+       ``est_scale``.
+     - Rows ``stability`` and ``stability_common_mode``, and the project's rows
+       ``stability_doubled`` and ``stability_common_mode_doubled`` at every
+       corner. ``make decap`` (``runs/decap.txt``).
+   * - 8.2
+     - Ideal inductors inside pa and driver.
+     - high
+     - Plate inductance comes from the kit's cap_rfcmim model, and no ideal
+       element is left in a leaf cell.
+     - LVS of pa in ``signoff/pa.toml``.
+   * - 8.3
+     - 5 pF on the host's reference line broke wake-up (105.2 ns).
+     - high
+     - Every bench's host carries 1 pF on the line. ``make iref-line`` finds the
+       largest line capacitance that still meets wake-up.
+     - Rows ``wakeup`` and ``ready_settled``. ``runs/iref_line.txt``.
+   * - 8.4
+     - Ripple at fast was 0.1925%, mostly in phase and from the bias.
+     - medium
+     - See design notes section 4.
+     - Row ``ripple`` at every corner. ``make ripple-sweep``
+       (``runs/ripple_sweep.txt``).
+   * - 8.5
+     - Wake-up settling and rail rejection rest on one thermal pole with no
+       coupling between devices.
+     - medium
+     - The assumption is stated in design notes 2.5 and 2.6. The PA's
+       reference devices sit in pa beside the arms.
+     - Not covered by a simulation. The kit has no other thermal model.
+   * - 8.6
+     - The PA's reference devices sat in bias, R_B and the reference base
+       resistor differed in head resistance, and the two CE devices of an arm
+       were not placed.
+     - medium
+     - Reference devices in pa, R_B as 8 rppd units in parallel and the
+       reference base resistor as 9 of the same units in series, CE devices
+       of an arm side by side in the layout.
+     - ``arm_balance``, ``ripple`` and ``wakeup`` with the extracted pa.
+   * - 8.7
+     - The trim pins reached nothing and the arms differed by up to 24.9%.
+     - medium
+     - Trim legs in the cell trim, sense pins, and a trim search that reads
+       only the pins.
+     - ``mismatch`` command bench, 20 samples, row ``arm_balance``.
+   * - 8.8
+     - The jmax warnings were read as RF peaks, and the RF current of the
+       decap branches was unchecked.
+     - low
+     - Design note 1.5 is corrected in section 4, with the RF RMS currents
+       against the kit's rule.
+     - Design notes section 4.
+
+4 Review of the changed plan
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9.1
+     - A series resistor in the CB base turns into a collector reactance and
+       does not cure base inductance.
+     - high
+     - No series resistor in the base path. The network stays capacitive
+       through the band and is damped by a parallel series-RC branch.
+     - ``stability_doubled`` and ``stability_common_mode_doubled`` at every
+       corner, and ``make decap`` with the matching inductors' resistance at
+       its DC estimate.
+   * - 9.2
+     - A strap drawn inside pa is lost in its extraction, and a fault planted
+       in pa's schematic never reaches the extracted netlist.
+     - high
+     - pa brings cb_p, cb_n and plate_gnd out as pins and draws no strap. The
+       first circuit fault is placed in the driver.
+     - LVS of pa, and the fault record ``runs/fault_driver_cb_damping.txt``.
+   * - 9.3
+     - No row guarded the CB decap or the common mode.
+     - medium
+     - Row ``stability_common_mode`` at every corner, and the doubled rows.
+     - As in the fix.
+   * - 9.4
+     - A 125 C worst case outside CI.
+     - medium
+     - Rows at slow process, 125 C and 2.375 V were already held.
+     - ``gain_slow_hot``, ``op1db_slow_hot``, ``pae_slow_hot``,
+       ``function_slow_hot``.
+   * - 9.5
+     - A trim search by successive approximation would cost 40 to 80 CPU
+       minutes.
+     - medium
+     - The code is derived from the zero-code reading and a known curve, and
+       confirmed once, in one ngspice session a sample (about 64 s of CPU).
+     - ``mismatch`` command bench.
+
+5 Found while building
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10.1
+     - The beta-helper loops of the arm lines had 34 degrees (driver) and 25
+       degrees (PA) of phase margin at fast, against 45.
+     - high
+     - A Miller capacitor from each reference HBT's collector to its base.
+     - Row ``bias_loop_stability`` (``loopgain`` command bench) at every
+       corner.
+   * - 10.2
+     - Fast HBTs and passives with slow MOS at -40 C gave differential k of
+       -1.48 on the first cut.
+     - high
+     - Rerun on the redesigned CB network in ``make crossings``.
+     - ``runs/crossings.txt``.

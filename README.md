@@ -12,32 +12,61 @@ The macro is the SPICE subcircuit `ondavo` in [spice/ondavo.spice](spice/ondavo.
 | rfout_p, rfout_n | out | RF | 100 ohm differential output, DC-blocked on chip |
 | iref | in | 2.5 V domain | 100 uA reference sourced by the host, pin at 1.3 V or less while enabled |
 | en_bias, en_cas | in | 1.2 V | Bias and cascode enables from the sequencer, active high |
-| trim_drv0 to trim_drv4, trim_pa0 to trim_pa4 | in | 1.2 V | Signed arm trim of each stage, sign in bit 4 (not yet connected inside) |
+| trim_drv0 to trim_drv4, trim_pa0 to trim_pa4 | in | 1.2 V | Signed arm trim of each stage, sign in bit 4 (1 trims the n arm) |
+| sense_drv_p, sense_drv_n, sense_pa_p, sense_pa_n | out | DC, near vcc | Each arm's feed drop through 1 kohm, read with no RF by a high-impedance meter |
 | vcc | supply | 2.375 to 2.625 V | Rail shared with the ramp generator and DSP |
-| vddl | supply | 1.08 to 1.32 V | Logic supply of the level shifters and the sequencer |
+| vddl | supply | 1.08 to 1.32 V | Logic supply of the level shifters, the trim legs and the sequencer |
 | gnd | ground | | Common ground |
+
+The sequencer is the module `sequencer` in [rtl/sequencer.sv](rtl/sequencer.sv). It runs on vddl from the host clock.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 100 MHz host clock |
+| rst_n | in | Asynchronous assert, synchronous release |
+| en | in | Enable, synchronous to clk |
+| trim_drv_in[4:0], trim_pa_in[4:0] | in | Trim codes, taken at reset release and held |
+| en_bias, en_cas | out | To the macro. en_cas follows en_bias by 2 clocks, and on disable falls one clock before it |
+| ready | out | 6 clocks after en_cas, low at the first edge of a disable |
+| trim_drv[4:0], trim_pa[4:0] | out | Held trim codes, to the macro's trim pins |
 
 ## Block diagram
 
 ```
  rfin_p/n ─ match_in ─ driver ─ match_mid ─ pa ─ match_out ─ rfout_p/n
-                         │  ▲                │  ▲
-           vb_drv_p/n    │  │ vcas_drv  vb_pa│  │ vcas_pa
-                         └──┴──── bias ──────┴──┘
+                         │  ▲       │         │  ▲    │
+           vb_drv_p/n    │  │ vcas  sense_drv │  │    sense_pa
+                         └──┴──── bias ───────┴──┘
+                                   │ ▲
+ trim_drv, trim_pa (1.2 V) ─ trim ─┘ │ (sinks from one arm line of each stage)
  iref ─────────────────────────── bias ── clamp (pd, pdcas, reference gate)
  en_bias, en_cas (1.2 V) ─ level_shifter x2 ─ clamp
  clk, rst_n, en ─ sequencer ─ en_bias, en_cas, ready, trim codes
 ```
 
+The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature. Each arm's CB base has its own cap_rfcmim plates and a series-RC damping branch. The strap between the two CB bases and the plates' ground vias are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
+
 | Cell | View | File |
 |---|---|---|
-| driver, pa | xschem | xschem/driver.sch, xschem/pa.sch |
+| driver | xschem | xschem/driver.sch |
+| pa | xschem, Magic | xschem/pa.sch, layout/pa.tcl |
 | bias, clamp | xschem | xschem/bias.sch, xschem/clamp.sch |
+| trim | xschem | xschem/trim.sch |
 | level_shifter | xschem | xschem/level_shifter.sch |
 | match_in, match_mid, match_out | xschem | xschem/match_in.sch, xschem/match_mid.sch, xschem/match_out.sch |
 | inductor | SPICE | spice/inductor.spice |
 | ondavo | SPICE | spice/ondavo.spice |
 | sequencer | SystemVerilog | rtl/sequencer.sv |
+
+## Drawn core
+
+pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line, each arm's two CE devices sit side by side with its reference HBT and beta helper in the same row, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa.
+
+![Drawn PA core](doc/plots/pa_layout.png)
+
+## Trim
+
+Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. The step is about 1.5% of arm current for the PA (range 22%) and about 3% at code 1 for the driver (range 28%), and the steps follow the reference, so a code found at 27 C holds at -40 and 125 C. A tester reads the four sense pins against vcc with no RF at code zero, derives each code from the known curve of reading against code, confirms it once, and loads it into the sequencer's trim inputs before reset is released.
 
 ## Results
 
