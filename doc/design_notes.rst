@@ -993,3 +993,30 @@ rail, four mid risers 2.4 um wide with 12 Via1 cuts each, a Metal3 sheet
 under the whole emitter rail with 108 Via2 cuts, 72 Via1 and 17 TopVia1 cuts
 on the CB collector, a 3.3 um TopMetal1 out bar, and a gnd bus stacked up to
 TopMetal2. The kit cells' own rails are left as drawn.
+
+7 Integration
+=============
+
+7.1 Bias loops with too little phase margin
+-------------------------------------------
+
+The loop gain bench (``signoff sim signoff/ondavo.toml loopgain``, schematic)
+gave the beta-helper loops of the arm lines 34.0 degrees (driver) and 25.0
+degrees (PA, with its reference devices in pa) at fast, and 46.9 and 33.2 at
+tt, against 45. The second pole of each loop is the reference HBT's base,
+fed through the reference base resistor. A capacitor from the follower node to
+ground made it worse (24.8 degrees at 0.3 pF). A Miller capacitor from each
+reference HBT's collector to its base splits the poles. In a hand run of the
+bench's deck at fast, 100 fF gave 56 (driver) and 79 degrees (PA), and 300 fF
+gave 74 and 87.
+
+7.2 Operating point lost at a passive crossing
+----------------------------------------------
+
+With the trim cell in the macro, sparam at fast MOS with slow passives and
+HBTs (2.625 V, 125 C, ``crossings/passives.toml``) stopped with "timestep too
+small" in the operating point, at the bias feed cascode. The nodes between
+each trim leg's resistor and its open switches have no DC path while the code
+is zero. Every simulation now has rshunt of 1 Tohm from each node to ground,
+which moves no figure at tt (sparam identical) and adds at most about 3 nA to
+the power-down current.
