@@ -285,32 +285,36 @@ loss.
 ======  =====  =============  ==============  =============  ==============
 Corner  Scale  k, 79 GHz R    k_cm, 79 GHz R  k, DC R        k_cm, DC R
 ======  =====  =============  ==============  =============  ==============
-tt      0      56.2           663             2.62           529
-tt      1      45.7           294             3.87           234
-tt      2      49.4           104             4.38           72.6
-slow    0      54.7           688             2.03           539
-slow    1      47.4           354             3.53           282
-slow    2      50.1           161             3.86           123
-fast    0      61.8           662             5.03           542
-fast    1      46.4           232             5.28           183
-fast    2      51.5           37.5            6.15           14.6
+tt      0      15.3           660             -21.4          526
+tt      1      16.7           291             -13.4          231
+tt      2      18.1           102             -14.3          71.0
+slow    0      19.0           686             -19.7          537
+slow    1      19.9           352             -12.8          281
+slow    2      21.1           160             -13.6          121
+fast    0      13.6           656             -22.2          537
+fast    1      15.0           228             -13.2          180
+fast    2      16.7           36.0            -14.2          13.0
 ======  =====  =============  ==============  =============  ==============
 
 The rows ``stability_doubled`` and ``stability_common_mode_doubled`` hold both
-k figures at every corner with ``est_scale`` of 2.
+k figures at every corner with ``est_scale`` of 2. Differential k with the DC
+estimate is below 1 at every corner (4.2).
 
 4.2 Negative PA output conductance with low-loss inductors
 ----------------------------------------------------------
 
-With ``ind_rdc=1`` differential k fell to -12 at 69 GHz at tt, and the first
-cut of the chain gave -21.8 at 73 GHz in the same case. |Sdd22| rose to 1.19
+With ``ind_rdc=1`` differential k falls to -12 at 69 GHz at tt, and the first
+cut of the chain gave -21.8 at 73 GHz in the same case. |Sdd22| rises to 1.19
 from 62 to 77 GHz, so the PA's own output conductance is negative there and
-only the 79 GHz loss of match_out hid it. It stayed with an ideal 100 pF on
+only the 79 GHz loss of match_out hides it. It stayed with an ideal 100 pF on
 each CB base, grew with a series resistor in the base (3 ohm, -22.3) and did
 not move with a shunt resistor across the PA inputs or the mid nodes. A 1
-kohm rppd (``Rstab``) across the PA outputs gives k of 2.0 or more in every
-case of 4.1. It takes about 13% of the output current at the load line, so
-the arm current was raised about 23% to pay for it (4.5).
+kohm rppd across the PA outputs gave k of 2.0 or more in every case of 4.1,
+with the arm current raised about 23% to pay for it, but OP1dB at slow
+process, 125 C and 2.375 V fell to 6.92 dBm against the 7 dBm limit. The
+resistor was removed, so differential k with the DC estimate stays below 1
+(4.1). The fix needs a PA whose output conductance stays positive without
+match_out's loss, which is not built.
 
 4.3 Operating point at fast in the sparam bench
 -----------------------------------------------
@@ -326,12 +330,12 @@ by dynamic gmin stepping.
 
 The driver's damping branches were removed in a copy
 (tests/faults/driver_cb_damping.patch) and sparam was run at tt, slow and
-fast with the estimates as drawn and doubled (runs/fault_driver_cb_damping.txt,
-on the schematic before the PA output resistor). Differential k fell from 15.5
-to 7.5 at fast and never below 1, and common-mode k did not move, because k at
-the ports is set by the PA. Plates a thousand times too small raised k. No
-slip of the driver's base network moves a stability row, so it is not a
-[[fault]].
+fast with the estimates as drawn and doubled (runs/fault_driver_cb_damping.txt).
+Differential k moved from 15.0 to 15.6 at fast and common-mode k from 228 to
+186, never near 1, because k at the ports is set by the PA. On the first cut
+of these networks the same slip gave 7.5 at fast, and driver plates a thousand
+times too small raised k. No slip of the driver's base network moves a
+stability row, so it is not a [[fault]].
 
 4.5 Ripple
 ----------
@@ -354,12 +358,53 @@ reference's share. The source is found, but it is not yet removed, and the 0.1%
 target is met only at tt (tt 0.063%, slow 0.173%, fast 0.190% with
 ``signoff sim signoff/ondavo.toml ripple``).
 
+The sweep from 10 kHz to 10 MHz (``make ripple-sweep``,
+runs/ripple_sweep.txt) shows the figure flat up to 3 MHz (tt 0.063%, fast
+0.190%) and 0.060% at tt and 0.184% at fast at 10 MHz, where the quadrature
+part grows to 0.031% and 0.013%. The sweep started with the PA output
+resistor of 4.2, and its last two points at fast ran without it. That
+resistor carries no ripple current, because both collectors sit at the same
+DC level.
+
 4.6 Current density
 -------------------
 
 Note 1.5 is wrong. The kit's rsil and rppd cards carry no electromigration
 rating, and their jmax warnings appear only in the gmin steps of the operating
 point, not at RF peaks. The kit's rsil PCell rates 0.11 mA a contact and 2 mA
-per um of width (rsilG2 ikspec and ipspec), so a 2.5 um wide rsil (7 contacts)
-carries 0.77 mA. The PA damping resistor is now 10 um wide (29 contacts, 3.2
-mA) and the driver's 5 um (14 contacts, 1.5 mA), both still 5 ohm.
+per um of width (rsilG2 ikspec and ipspec). The power bench prints the RMS
+current of one plate, of the damping branch and of the vcas feed at its top
+level (-3 dBm available, past compression). The run of 4.2 at slow process and
+125 C gave the currents below (``signoff sim`` of power with a copy of the
+configuration whose time limit is 60 minutes, because the machine was shared).
+
+=======================  ==========  ======  ===========  ============
+Branch                   rsil        RMS     Contacts     Rating
+=======================  ==========  ======  ===========  ============
+PA damping, each arm     10 by 5.9   0.72    29           3.2 mA
+Driver damping           5 by 2.3    0.59    14           1.5 mA
+PA vcas feed (Rcas)      4 by 9.2    0.58    11           1.2 mA
+PA plate (cap_rfcmim)                4.99
+Driver plate                         2.39
+=======================  ==========  ======  ===========  ============
+
+The damping resistors were 2.5 um wide (7 contacts, 0.77 mA) and the PA feed
+2 um (6 contacts, 0.66 mA). All three were widened at the same resistance.
+
+4.7 OP1dB at slow process and 125 C
+-----------------------------------
+
+The reference emitter resistor was raised from 300 to 320 ohm, which raises
+the PA current about 5% (quiescent power 105.9 to 110.4 mW at tt). OP1dB at the crossing is given in the report of this
+revision's power run, ``signoff sim signoff/ondavo.toml power --corner slow
+--at temp=125``.
+
+4.8 Power bench time on a shared machine
+----------------------------------------
+
+Two power runs at slow process and 125 C did not finish within the bench's
+25 minutes while six other ngspice runs shared the 8 cores. The first 5 ns of
+the deck took 81.7 s with the new networks and 86.5 s with the first cut on
+the same machine at the same time, so the cap_rfcmim plates do not slow the
+bench. The design runs of this section used a copy of the configuration with
+60 minutes.

@@ -39,8 +39,8 @@ N 1780 160 1720 160 {}
 N 1720 160 1720 260 {}
 N 1720 160 1600 160 {}
 C {lab_pin.sym} 1600 160 0 0 {name=l11 sig_type=std_logic lab=in_p}
-T {2 x Nx=8 side by side, 1.2 mA an emitter at 20 mA,
-near peak fT} 2020 -130 0 0 0.2 0.2 {}
+T {2 x Nx=8 side by side, about 1 mA an emitter at
+17 mA, near peak fT} 2020 -130 0 0 0.2 0.2 {}
 T {CB as CE: vcas of 1.7 V holds the internal Vcb
 at 0.85 V or less} 2020 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=Rbp1 w=0.5u l=12.29u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -77,7 +77,7 @@ N 1460 460 1520 460 {}
 N 1520 460 1720 460 {}
 N 1720 260 1720 460 {}
 T {R_B: 8 rppd units in parallel, 800 ohm,
-gm R_B / beta near 1.1 at 20 mA} 1100 480 0 0 0.2 0.2 {}
+gm R_B / beta near 1 at 17 mA} 1100 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 520 0 0 {name=Mclampp w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1720 460 1720 490 {}
 C {lab_pin.sym} 1680 520 0 0 {name=l12 sig_type=std_logic lab=pd}
@@ -148,7 +148,7 @@ T {320 ohm: sets the arm to
 reference ratio, rsil tracks Vt} 150 300 0 0 0.2 0.2 {}
 T {cancels the match_mid
 DC block's rail feed} 210 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2220 10 0 0 {name=Rcasp w=2u l=4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2220 10 0 0 {name=Rcasp w=4u l=9.2u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2220 -20 0 0 {name=l25 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 70 0 0 {name=Mcasp w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 70 0 0 {name=l26 sig_type=std_logic lab=pdcas}
@@ -188,7 +188,8 @@ N 2600 160 2680 160 {}
 N 2680 160 2780 160 {}
 N 2780 160 2840 160 {}
 C {lab_pin.sym} 2840 160 0 1 {name=l36 sig_type=std_logic lab=plate_gnd}
-T {18 ohm: keeps the vcas line off the plates} 2260 -80 0 0 0.2 0.2 {}
+T {18 ohm: keeps the vcas line off the plates,
+4 um wide for its RF current} 2260 -80 0 0 0.2 0.2 {}
 T {cascode
 clamp} 2360 100 0 0 0.2 0.2 {}
 T {0.29 pF plates with their own feed, self-resonant
@@ -319,7 +320,7 @@ N 930 900 930 840 {}
 N 50 840 110 840 {}
 N 110 840 930 840 {}
 C {lab_pin.sym} 50 840 0 0 {name=l60 sig_type=std_logic lab=follow_n}
-C {sg13g2_pr/rsil.sym} 2220 810 0 0 {name=Rcasn w=2u l=4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2220 810 0 0 {name=Rcasn w=4u l=9.2u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2220 780 0 0 {name=l61 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 870 0 0 {name=Mcasn w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 870 0 0 {name=l62 sig_type=std_logic lab=pdcas}
@@ -359,11 +360,6 @@ N 2600 960 2680 960 {}
 N 2680 960 2780 960 {}
 N 2780 960 2840 960 {}
 C {lab_pin.sym} 2840 960 0 1 {name=l72 sig_type=std_logic lab=plate_gnd}
-C {sg13g2_pr/rppd.sym} 2120 300 0 0 {name=Rstab w=2u l=7.53u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2120 270 0 0 {name=l73 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 2120 330 0 0 {name=l74 sig_type=std_logic lab=out_n}
-T {1 kohm across the outputs: keeps the output conductance
-positive when the matching inductors lose little} 2160 280 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=out_p}
