@@ -374,18 +374,17 @@ rating, and their jmax warnings appear only in the gmin steps of the operating
 point, not at RF peaks. The kit's rsil PCell rates 0.11 mA a contact and 2 mA
 per um of width (rsilG2 ikspec and ipspec). The power bench prints the RMS
 current of one plate, of the damping branch and of the vcas feed at its top
-level (-3 dBm available, past compression). The run of 4.2 at slow process and
-125 C gave the currents below (``signoff sim`` of power with a copy of the
-configuration whose time limit is 60 minutes, because the machine was shared).
+level (-3 dBm available, past compression). The power run of 4.7 at slow
+process and 125 C gave the currents below.
 
 =======================  ==========  ======  ===========  ============
 Branch                   rsil        RMS     Contacts     Rating
 =======================  ==========  ======  ===========  ============
-PA damping, each arm     10 by 5.9   0.72    29           3.2 mA
+PA damping, each arm     10 by 5.9   0.74    29           3.2 mA
 Driver damping           5 by 2.3    0.59    14           1.5 mA
-PA vcas feed (Rcas)      4 by 9.2    0.58    11           1.2 mA
-PA plate (cap_rfcmim)                4.99
-Driver plate                         2.39
+PA vcas feed (Rcas)      4 by 9.2    0.59    11           1.2 mA
+PA plate (cap_rfcmim)                5.21
+Driver plate                         2.37
 =======================  ==========  ======  ===========  ============
 
 The damping resistors were 2.5 um wide (7 contacts, 0.77 mA) and the PA feed
@@ -395,9 +394,13 @@ The damping resistors were 2.5 um wide (7 contacts, 0.77 mA) and the PA feed
 -----------------------------------
 
 The reference emitter resistor was raised from 300 to 320 ohm, which raises
-the PA current about 5% (quiescent power 105.9 to 110.4 mW at tt). OP1dB at the crossing is given in the report of this
-revision's power run, ``signoff sim signoff/ondavo.toml power --corner slow
---at temp=125``.
+the PA current about 5% (quiescent power 105.9 to 110.4 mW at tt). OP1dB at
+slow process, 125 C and 2.375 V is 7.31 dBm, with a peak PAE of 12.3%, a
+largest collector-base voltage of 1.26 V and 22.0 dB of gain at the lowest
+level (``signoff sim`` of power with a copy of the configuration whose time
+limit is 60 minutes, see 4.8). The 8 dBm aim is not met. The PA current when
+hot, the PA size and the driver staging were not swept, and the power rows
+were not run again at tt, slow and fast.
 
 4.8 Power bench time on a shared machine
 ----------------------------------------
