@@ -103,6 +103,11 @@ C {lab_pin.sym} 420 600 0 1 {name=l48 sig_type=std_logic lab=src_drv_p}
 T {cascode in its own well, 0.5 V Vsd
 at 2.5 V} 440 508 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=Qref_drv_p Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 600 0 0 {name=Cmill_drv_p w=11.5u l=11.5u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 3200 570 0 0 {name=lmill_p1 sig_type=std_logic lab=follow_drv_p}
+C {lab_pin.sym} 3200 630 0 0 {name=lmill_p2 sig_type=std_logic lab=base_drv_p}
+T {200 fF Miller: splits the poles of the
+helper loop, 45 deg or more at fast} 3240 508 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 570 0 1 {name=l49 sig_type=std_logic lab=follow_drv_p}
 C {lab_pin.sym} 780 600 0 0 {name=l50 sig_type=std_logic lab=base_drv_p}
 C {lab_pin.sym} 820 630 0 1 {name=l51 sig_type=std_logic lab=emit_drv_p}
@@ -147,6 +152,9 @@ C {lab_pin.sym} 380 900 0 0 {name=l70 sig_type=std_logic lab=mirror_cascode}
 C {lab_pin.sym} 420 930 0 1 {name=l71 sig_type=std_logic lab=follow_drv_n}
 C {lab_pin.sym} 420 900 0 1 {name=l72 sig_type=std_logic lab=src_drv_n}
 C {sg13g2_pr/npn13G2.sym} 800 900 0 0 {name=Qref_drv_n Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 900 0 0 {name=Cmill_drv_n w=11.5u l=11.5u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 3200 870 0 0 {name=lmill_n1 sig_type=std_logic lab=follow_drv_n}
+C {lab_pin.sym} 3200 930 0 0 {name=lmill_n2 sig_type=std_logic lab=base_drv_n}
 C {lab_pin.sym} 820 870 0 1 {name=l73 sig_type=std_logic lab=follow_drv_n}
 C {lab_pin.sym} 780 900 0 0 {name=l74 sig_type=std_logic lab=base_drv_n}
 C {lab_pin.sym} 820 930 0 1 {name=l75 sig_type=std_logic lab=emit_drv_n}
