@@ -26,6 +26,7 @@ set devices {
     Rdamp   1  rsil     {w=10u l=5.9u}
     Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
     Rstab   1  rppd     {w=2u l=7.53u}
+    Rplate  1  rsil     {w=10u l=5.9u}
 }
 
 # ------------------------------------------------------------------------------
@@ -381,7 +382,7 @@ proc draw_centre {} {
 # ring reaches 5.63 um past the plate.
 
 proc draw_decaps {} {
-    global arm decap_y
+    global arm decap_y plate_top
     set plate [size Cdec w]
     set feed [size Cdec wfeed]
     set damp [size Cdamp w]
@@ -430,7 +431,7 @@ proc draw_decaps {} {
     rect metal5 1.87 $bus1 [expr {$strap + 1.1}] [expr {$bus1 + 2.0}]
     rect metal5 $strap $bus1 [expr {$strap + 1.1}] [expr {$bus2 + 2.0}]
     rect metal5 0 $bus2 [expr {$damp_x + 5.63}] [expr {$bus2 + 2.0}]
-    pin plate_gnd metal5 0.0 [expr {$bus2 + 1.0}]
+    set plate_top [expr {$bus2 + 2.0}]
 
     # Damping branch, Rdamp from the spine up to the plate's feed. The plates
     # stand higher when Rdamp is too long to fit under them.
@@ -472,6 +473,20 @@ foreach side {1 -1} {
     rect metal6 5.2 10.02 11.2 13.0
 }
 set side 1
+
+# Plate return resistor on the centre line, from the plate bus up to the
+# plate_gnd pin. Differential plate currents cancel on the bus, so only the
+# common-mode current flows through it.
+set plate_w [size Rplate w]
+set plate_l [size Rplate l]
+set plate_y [expr {$plate_top + 1.5}]
+set left [expr {-$plate_w / 2.0 + 0.02}]
+set right [expr {$plate_w / 2.0 - 0.02}]
+place Rplate [expr {-$plate_w / 2.0}] $plate_y
+stack 1 5 $left [expr {$plate_top - 2.0}] $right [expr {$plate_y - 0.07}]
+set head [expr {$plate_y + $plate_l + 0.07}]
+stack 1 5 $left $head $right [expr {$head + 1.5}]
+pin plate_gnd metal5 0.0 [expr {$head + 0.75}]
 
 # gnd spine up the centre line to the cascode clamps
 rect metal3 -1.0 -10.0 1.0 13.0

@@ -187,7 +187,7 @@ N 2520 160 2600 160 {}
 N 2600 160 2680 160 {}
 N 2680 160 2780 160 {}
 N 2780 160 2840 160 {}
-C {lab_pin.sym} 2840 160 0 1 {name=l36 sig_type=std_logic lab=plate_gnd}
+C {lab_pin.sym} 2840 160 0 1 {name=l36 sig_type=std_logic lab=plate_bus}
 T {18 ohm: keeps the vcas line off the plates} 2260 -80 0 0 0.2 0.2 {}
 T {cascode
 clamp} 2360 100 0 0 0.2 0.2 {}
@@ -358,12 +358,18 @@ N 2520 960 2600 960 {}
 N 2600 960 2680 960 {}
 N 2680 960 2780 960 {}
 N 2780 960 2840 960 {}
-C {lab_pin.sym} 2840 960 0 1 {name=l72 sig_type=std_logic lab=plate_gnd}
+C {lab_pin.sym} 2840 960 0 1 {name=l72 sig_type=std_logic lab=plate_bus}
 C {sg13g2_pr/rppd.sym} 2120 300 0 0 {name=Rstab w=2u l=7.53u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 270 0 0 {name=l73 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 2120 330 0 0 {name=l74 sig_type=std_logic lab=out_n}
 T {1 kohm across the outputs: keeps the output conductance
 positive when the matching inductors lose little} 2160 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2960 560 0 0 {name=Rplate w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2960 530 0 0 {name=l80 sig_type=std_logic lab=plate_bus}
+C {lab_pin.sym} 2960 590 0 0 {name=l81 sig_type=std_logic lab=plate_gnd}
+T {5 ohm in the common plate return: carries only
+common-mode current, and damps the plates' inductance
+that drove the common-mode output resistance negative} 3000 540 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=out_p}
