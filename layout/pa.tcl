@@ -27,6 +27,9 @@ set devices {
     Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
     Rstab   1  rppd     {w=2u l=7.53u}
     Rplate  1  rsil     {w=10u l=5.9u}
+    Rbridge 1  rsil     {w=2.5u l=0.5u}
+    Cneut   1  cmim     {w=2.26u l=2.26u}
+    Cmiller 1  cmim     {w=8.1u l=8.1u}
 }
 
 # ------------------------------------------------------------------------------
@@ -305,6 +308,19 @@ proc draw_reference {} {
     rect metal5 49.4 -8.5 50.34 -7.0
     rect metal6 50.07 -6.93 [expr {$help_x + 0.82}] -5.29
 
+    # Cmiller, follow (top plate) to base_ref beyond the helper. base_ref
+    # runs on Metal4 under both HBTs, follow on TopMetal1 above the vcc bar.
+    set miller [size Cmiller w]
+    set miller_x 67.0
+    set miller_y -4.0
+    place Cmiller $miller_x $miller_y
+    rect metal4 49.5 [expr {$miller_y - 0.4}] [expr {$miller_x + 0.2}] [expr {$miller_y + 0.4}]
+    stack 4 5 [expr {$miller_x - 0.5}] [expr {$miller_y - 0.4}] [expr {$miller_x + 0.2}] [expr {$miller_y + 0.4}]
+    rect metal1 55.8 1.0 56.4 5.0
+    stack 1 6 55.8 5.0 58.0 7.0
+    rect metal6 55.8 5.0 [expr {$miller_x + $miller}] 7.0
+    rect metal6 $miller_x [expr {$miller_y + $miller - 1.0}] [expr {$miller_x + $miller}] 7.0
+
     # vcc, helper collector up to TopMetal1 and over to Ccanc
     rect metal1 [expr {$help_x - 0.9}] 1.01 [expr {$help_x + 0.9}] 3.1
     stack 1 6 [expr {$help_x - 0.9}] 1.3 [expr {$help_x + 0.9}] 3.1
@@ -471,6 +487,37 @@ foreach side {1 -1} {
     rect metal1 [expr {$half + 0.13}] 10.02 7.0 11.98
     stack 1 6 5.2 10.02 7.0 11.98
     rect metal6 5.2 10.02 11.2 13.0
+}
+set side 1
+
+# Neutralising capacitors either side of the centre line, each arm's out
+# (top plate, TopMetal1) to the other arm's mid riser. The bottom plate
+# leads cross on Metal4 (out_p to mid_n) and Metal5 (out_n to mid_p).
+set neut [size Cneut w]
+set neut_y 5.5
+foreach side {1 -1} {
+    place Cneut 1.2 $neut_y
+    rect metal6 1.2 $neut_y 7.0 10.5
+}
+set side -1
+stack 4 5 1.2 [expr {$neut_y - 0.6}] 2.0 $neut_y
+rect metal4 1.2 2.4 2.0 $neut_y
+set side 1
+rect metal4 -2.0 2.4 13.05 3.0
+stack 2 4 10.65 2.4 13.05 3.0
+rect metal5 1.2 3.3 2.0 [expr {$neut_y - 0.6}]
+rect metal5 -13.05 3.3 2.0 3.9
+stack 2 5 -13.05 3.3 -10.65 3.9
+
+# Bridge resistor across the CB bases, above the cascode clamps, each end
+# up to the cb spine on TopMetal2
+set bridge_w [size Rbridge w]
+set bridge_l [size Rbridge l]
+place Rbridge [expr {$bridge_l / 2.0}] 20.8 270
+foreach side {1 -1} {
+    rect metal1 [expr {$bridge_l / 2.0 + 0.02}] 20.82 4.4 [expr {20.8 + $bridge_w - 0.02}]
+    stack 1 7 1.9 20.82 4.4 23.3
+    rect metal7 1.9 17.0 4.4 23.3
 }
 set side 1
 

@@ -370,6 +370,27 @@ C {lab_pin.sym} 2960 590 0 0 {name=l81 sig_type=std_logic lab=plate_gnd}
 T {5 ohm in the common plate return: carries only
 common-mode current, and damps the plates' inductance
 that drove the common-mode output resistance negative} 3000 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2960 720 0 0 {name=Rbridge w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2960 690 0 0 {name=l82 sig_type=std_logic lab=cb_p}
+C {lab_pin.sym} 2960 750 0 0 {name=l83 sig_type=std_logic lab=cb_n}
+T {5 ohm across the CB bases: damps the differential
+base, inductive above 100 GHz through the strap and plates} 3000 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2120 420 0 0 {name=Cneut_p w=2.26u l=2.26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2120 390 0 0 {name=l84 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2120 450 0 0 {name=l85 sig_type=std_logic lab=mid_n}
+C {sg13g2_pr/cap_cmim.sym} 2120 520 0 0 {name=Cneut_n w=2.26u l=2.26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2120 490 0 0 {name=l86 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2120 550 0 0 {name=l87 sig_type=std_logic lab=mid_p}
+T {8 fF cross-coupled: cancels the 4.4 fF out to mid
+coupling of each arm's CB devices and wiring} 2160 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 50 -60 0 0 {name=Cmiller_pa_p w=8.1u l=8.1u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 50 -90 0 0 {name=l88 sig_type=std_logic lab=follow_p}
+C {lab_pin.sym} 50 -30 0 0 {name=l89 sig_type=std_logic lab=base_ref_p}
+C {sg13g2_pr/cap_cmim.sym} 50 740 0 0 {name=Cmiller_pa_n w=8.1u l=8.1u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 50 710 0 0 {name=l90 sig_type=std_logic lab=follow_n}
+C {lab_pin.sym} 50 770 0 0 {name=l91 sig_type=std_logic lab=base_ref_n}
+T {100 fF Miller capacitor: the beta helper loop
+had 33 degrees of phase margin (25 at fast)} 90 -80 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=out_p}
