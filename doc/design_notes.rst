@@ -369,7 +369,7 @@ mA) and the driver's 5 um (14 contacts, 1.5 mA), both still 5 ohm.
 
 The PA core is drawn by ``make layout`` (layout/pa.tcl in Magic, with every
 device a kit KLayout PCell read after ``gds readonly true``). It measures
-215.6 by 121.9 um. The n arm is drawn right of the centre line and the p arm
+215.6 by 130.9 um. The n arm is drawn right of the centre line and the p arm
 is its mirror image. At the bottom lie the emitter resistor rows of both
 arms, centred on the centre line so that both share one centroid. Above them
 each arm holds its rppd unit array, the gnd bus with its substrate ties, the
@@ -377,11 +377,16 @@ two Nx=8 CE devices side by side with the reference HBT and the beta helper
 in the same row, the two CB devices above them, the cb spine and two rows of
 CB plates, with the damping plate at the outer edge. The base clamps,
 cascode clamps and cascode feed resistors of both arms, and the output
-resistor between them, sit in a centre column. The 8 R_B units and the 9 reference base resistor units of an arm are
+resistor between them, sit in a centre column. The two neutralising capacitors sit either
+side of the centre line between the CE rows and the output resistor, the
+bridge resistor across the CB bases sits above the cascode clamps, and the
+plate return resistor sits on the centre line above the plate bus. Each
+reference line's Miller capacitor lies beyond its beta helper. The 8 R_B units and the 9 reference base resistor units of an arm are
 one array of the same rppd unit, interleaved with a reference unit at each
 end. The kit's rules ask for no dummy devices here, and none are drawn. cb_p
-and cb_n are not strapped, and plate_gnd (a Metal5 bus over the plates) is
-not joined to gnd inside the cell. The picture below is drawn from
+and cb_n are not strapped, and plate_gnd is not joined to gnd inside the
+cell. The bottom plates of both arms share one Metal5 bus (plate_bus),
+which reaches the plate_gnd pin only through the plate return resistor. The picture below is drawn from
 build/layout/pa.gds by ``make layout-plot``.
 
 .. figure:: plots/pa_layout.png
@@ -391,16 +396,19 @@ build/layout/pa.gds by ``make layout-plot``.
 The sign-off figures of the drawn core are listed below. The k figures are
 printed by ``make pa-stability`` (runs/pa_stability.txt), which runs
 ``signoff sim signoff/pa.toml pa_sparam --corner CORNER`` on the extracted
-layout and again with ``--schematic``.
+layout and again with ``--schematic``. The DRC, LVS and wiring figures come
+from ``signoff run signoff/pa.toml --only pex,drc,lvs``.
 
 =================================  ==========  ==========  ==========
 Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      515.9
-k_min, extracted layout            -0.168      0.328       -0.630
-k_min, schematic                   1.493       1.753       1.241
+pa.wiring_fF (extracted, "c")      560.5
+k_min, extracted layout            2.282       3.030       1.694
+k_cm_min, extracted layout         1.659       1.648       1.744
+k_min, schematic                   5.584       6.673       4.960
+k_cm_min, schematic                1.362       1.365       1.450
 =================================  ==========  ==========  ==========
 
 6.1 Vias at the edge of their metal
@@ -461,8 +469,7 @@ capacitors that cancel the coupling do restore it. In the same hand runs,
 core, give differential k of 1.85 (tt), 2.05 (slow) and 1.73 (fast), and
 4.4 fF gives 1.35 (tt) and 1.12 (fast). Common-mode k stays below zero with
 them (-1.77 at tt), and it is already 0.998 (tt) and 0.558 (fast) on the
-schematic in this bench. The row pa_stability stays unmet until the stage is
-sized with this capacitance.
+schematic in this bench. The fix is given in 6.8.
 
 With the present CB network (four 14 um plates an arm, a 10 um damping
 resistor and the output resistor), extracted k is -0.168 at tt against
@@ -496,3 +503,106 @@ rail, four mid risers 2.4 um wide with 12 Via1 cuts each, a Metal3 sheet
 under the whole emitter rail with 108 Via2 cuts, 72 Via1 and 17 TopVia1 cuts
 on the CB collector, a 3.3 um TopMetal1 out bar, and a gnd bus stacked up to
 TopMetal2. The kit cells' own rails are left as drawn.
+
+6.8 CB bases inductive above 100 GHz
+------------------------------------
+
+Both instabilities of 6.6 come from the CB base network. Above the plates'
+self-resonance near 100 GHz the CB bases see an inductance, and an
+inductive base turns the output resistance of a common-base stage negative.
+The extracted coupling from out to mid (4.43 fF an arm) and from out to cb
+(8.20 fF an arm) feeds that back into the stage.
+
+In common mode the strap carries no current, so the bases return to ground
+only through the plates and the plate_gnd via. In the macro with the
+extracted core (``signoff sim X sparam --corner tt``, X being
+signoff/ondavo.toml with the drawn pa added as a [[cell]]), the common-mode
+output reflection exceeded 1 from 135 GHz (1.017 at 174 GHz), which gave
+k_cm_min of -162. The bottom plates of both arms now meet on one bus, and a
+5 ohm rsil (10 by 5.9 um, Rplate) joins that bus to the plate_gnd pin.
+Differential plate currents cancel on the bus, so only common-mode current
+flows through it and the differential figures do not move.
+
+In differential mode the bases see the strap (11 pH a side) in parallel
+with the plates. A 5 ohm rsil across the CB bases (2.5 by 0.5 um, Rbridge)
+damps that path, and two 8 fF cap_cmim (2.26 um square, Cneut_p and
+Cneut_n) from each out to the other arm's mid cancel the out to mid
+coupling. Neither alone is enough. The hand runs below were made on the
+deck that ``signoff sim signoff/pa.toml pa_sparam --corner CORNER`` wrote
+for the extracted core (tt unless named), with elements added to its
+cells.spice.
+
+============================================  ==========  ==========
+Change to the extracted core                  k_min       k_cm_min
+============================================  ==========  ==========
+None                                          -0.168      -1.448
+Out to mid coupling removed                   0.575       -1.024
+Out to cb coupling removed                    0.115       -1.293
+Out to mid, out to cb, cb to mid removed      1.033       -0.790
+Base resistors of 10 ohm in series            0.130       0.701
+Base resistors of 30 ohm in series            0.246       1.627
+Rplate 5 ohm                                  -0.168      2.240
+Rplate 20 ohm                                 -0.168      3.092
+Rplate, 6 fF cross to mid                     0.664       1.750
+Rplate, 8 fF cross to cb                      0.097       2.413
+Rplate, Rbridge 3 ohm                         0.538       2.240
+Rplate, Rbridge 10 ohm                        0.245       2.240
+Rplate, Rbridge 10 ohm, 6 fF cross to mid     1.337       1.750
+Rplate, Rbridge 5 ohm, 6 fF (fast)            1.409       1.908
+Rplate, Rbridge 5 ohm, 4.4 fF (fast)          1.003       2.064
+Rplate, Rbridge 5 ohm, 8 fF (tt)              2.209       1.704
+Rplate, Rbridge 5 ohm, 8 fF (slow)            2.541       1.749
+Rplate, Rbridge 5 ohm, 8 fF (fast)            2.048       1.722
+Rplate, Rbridge 5 ohm, 10 fF (fast)           2.887       1.546
+============================================  ==========  ==========
+
+Series base resistors cost 1.5 to 5.7 dB of gain at 79 GHz and leave k low
+in band, so they were not kept. The drawn core with Rplate, Rbridge and
+8 fF cross capacitors gives the figures in the table of section 6. The
+cross capacitors lower the core's differential gain at 79 GHz in this bench
+by about 2 dB.
+
+The macro figures with the extracted core are listed below, from
+``signoff sim X sparam --corner CORNER`` (the est_scale=2 rows come from the
+same runs).
+
+==============================  ==========  ==========  ==========
+Figure (extracted pa)           tt          slow        fast
+==============================  ==========  ==========  ==========
+k_min, before                   24.6        25.4        25.0
+k_cm_min, before                -162.4      -26.5       -347.9
+k_cm_min, est_scale=2, before   -190.8      -98.7       -315.9
+k_min                           64.9        79.5        57.5
+k_cm_min                        569.2       506.4       679.8
+k_min, est_scale=2              72.4        86.4        66.1
+k_cm_min, est_scale=2           538.0       479.4       643.3
+gain_min_db                     25.6        22.8        27.9
+gain_min_db at 125 C            21.9        16.0        27.9
+==============================  ==========  ==========  ==========
+
+6.9 Reference line compensation
+-------------------------------
+
+The beta-helper loop of each PA reference line (follow to the helper base,
+helper emitter through the reference base resistor to the reference base,
+reference collector back to follow) had too little phase margin against the
+specification's 45 degrees. A 100 fF cap_cmim (8.1 um square, Cmiller_pa_p
+and Cmiller_pa_n) from follow to base_ref splits the poles. Each is drawn
+beyond its beta helper, with base_ref taken there on Metal4 under both HBTs
+and follow on TopMetal1 above the vcc bar.
+
+The loop gain was found by hand with Middlebrook's voltage and current
+injection at the helper base of the p line, on the deck that
+``signoff sim signoff/pa.toml pa_sparam --corner CORNER --schematic`` wrote,
+its S-parameter run replaced by an AC run from 100 kHz to 100 GHz. The
+figures below come from the schematic.
+
+===============  ==========  ==========  ==========  ==========
+Corner           Margin      Crossover   Margin      Crossover
+                 without     without     with        with
+===============  ==========  ==========  ==========  ==========
+tt               30.4 deg    299 MHz     82.9 deg    18.8 MHz
+fast             22.9 deg    299 MHz     79.4 deg    21.1 MHz
+===============  ==========  ==========  ==========  ==========
+
+The low-frequency loop gain stays at 22.7 dB (tt) and 26.8 dB (fast).
