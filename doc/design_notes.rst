@@ -560,11 +560,14 @@ Series base resistors cost 1.5 to 5.7 dB of gain at 79 GHz and leave k low
 in band, so they were not kept. The drawn core with Rplate, Rbridge and
 8 fF cross capacitors gives the figures in the table of section 6. The
 cross capacitors lower the core's differential gain at 79 GHz in this bench
-by about 2 dB.
+by about 2 dB. With every estimate doubled (``--at est_scale=2``) the extracted
+core gives k_min of 2.198 (tt) and 1.610 (fast), and k_cm_min of 1.657 and
+1.753.
 
 The macro figures with the extracted core are listed below, from
 ``signoff sim X sparam --corner CORNER`` (the est_scale=2 rows come from the
-same runs).
+same runs). The row gain_slow_hot (slow at 125 C, at least 14 dB) keeps 2 dB
+of margin.
 
 ==============================  ==========  ==========  ==========
 Figure (extracted pa)           tt          slow        fast
@@ -576,6 +579,8 @@ k_min                           64.9        79.5        57.5
 k_cm_min                        569.2       506.4       679.8
 k_min, est_scale=2              72.4        86.4        66.1
 k_cm_min, est_scale=2           538.0       479.4       643.3
+gain_min_db, before             27.5        24.7        29.9
+gain_min_db at 125 C, before    23.8        17.9        29.9
 gain_min_db                     25.6        22.8        27.9
 gain_min_db at 125 C            21.9        16.0        27.9
 ==============================  ==========  ==========  ==========
