@@ -20,12 +20,11 @@ set devices {
     Ccanc   1  cmim     {w=1.9u l=1.9u}
     Remit   1  rsil     {w=2u l=91.5u}
     Mclamp  1  nmosHV   {w=1u l=0.45u}
-    Rcas    1  rsil     {w=2u l=4u}
+    Rcas    1  rsil     {w=4u l=9.2u}
     Mcas    1  nmosHV   {w=1u l=0.45u}
     Cdec    4  rfcmim   {w=14u l=14u wfeed=8u}
     Rdamp   1  rsil     {w=10u l=5.9u}
     Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
-    Rstab   1  rppd     {w=2u l=7.53u}
     Rplate  1  rsil     {w=10u l=5.9u}
     Rbridge 1  rsil     {w=2.5u l=0.5u}
     Cneut   1  cmim     {w=2.26u l=2.26u}
@@ -380,12 +379,16 @@ proc draw_centre {} {
     stack 1 2 2.2 18.3 2.93 19.05
     rect metal2 0 18.4 2.93 19.0
 
-    # Cascode feed resistor, vcas to cb
-    place Rcas 4.5 15.0
-    rect metal1 4.52 13.5 6.48 14.93
-    stack 1 2 4.52 13.5 6.48 14.25
-    rect metal1 4.52 19.07 6.48 19.9
-    rect metal1 0 19.4 6.48 19.9
+    # Cascode feed resistor, vcas to cb, standing under the cb spine where
+    # the CB devices leave room. The vcas ends of both arms are joined
+    # across the centre line.
+    set cas_w [size Rcas w]
+    set cas_l [size Rcas l]
+    set cas_y [expr {13.13 - $cas_l - 0.07}]
+    place Rcas 2.5 $cas_y
+    stack 1 2 2.52 [expr {$cas_y + $cas_l + 0.07}] [expr {2.5 + $cas_w - 0.02}] 13.7
+    rect metal2 2.52 [expr {$cas_y + $cas_l + 0.07}] [expr {2.5 + $cas_w - 0.02}] 14.7
+    rect metal1 0 [expr {$cas_y - 0.45}] [expr {2.5 + $cas_w - 0.02}] [expr {$cas_y - 0.07}]
 }
 
 # ------------------------------------------------------------------------------
@@ -479,17 +482,6 @@ set side 1
 # vcc across the centre line on TopMetal1
 rect metal6 [expr {-$help_x - 0.82}] 1.46 [expr {$help_x + 0.82}] 3.1
 
-# Output resistor across the centre line, out_p to out_n, each end up to the
-# out bar on TopMetal1
-set half [expr {[size Rstab l] / 2.0}]
-place Rstab $half 10.0 270
-foreach side {1 -1} {
-    rect metal1 [expr {$half + 0.13}] 10.02 7.0 11.98
-    stack 1 6 5.2 10.02 7.0 11.98
-    rect metal6 5.2 10.02 11.2 13.0
-}
-set side 1
-
 # Neutralising capacitors either side of the centre line, each arm's out
 # (top plate, TopMetal1) to the other arm's mid riser. The bottom plate
 # leads cross on Metal4 (out_p to mid_n) and Metal5 (out_n to mid_p).
@@ -498,6 +490,7 @@ set neut_y 5.5
 foreach side {1 -1} {
     place Cneut 1.2 $neut_y
     rect metal6 1.2 $neut_y 7.0 10.5
+    rect metal6 5.2 9.0 11.2 13.0
 }
 set side -1
 stack 4 5 1.2 [expr {$neut_y - 0.6}] 2.0 $neut_y
@@ -542,7 +535,7 @@ stack 1 3 -0.5 12.3 0.5 13.05
 pin gnd       metal3  0.0 -9.1
 pin pd        metal2  0.0 -3.8
 pin pdcas     metal2  0.0 18.7
-pin vcas      metal1  0.0 19.65
+pin vcas      metal1  0.0 [expr {13.13 - [size Rcas l] - 0.3}]
 
 # ------------------------------------------------------------------------------
 # Output
