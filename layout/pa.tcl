@@ -27,7 +27,7 @@ set devices {
     Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
     Rplate  1  rsil     {w=10u l=5.9u}
     Rbridge 1  rsil     {w=2.5u l=0.5u}
-    Cneut   1  cmim     {w=2.26u l=2.26u}
+    Cneut   1  cmim     {w=2.78u l=2.78u}
     Cmiller 1  cmim     {w=8.1u l=8.1u}
 }
 

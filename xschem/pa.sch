@@ -371,13 +371,13 @@ C {lab_pin.sym} 2960 690 0 0 {name=l82 sig_type=std_logic lab=cb_p}
 C {lab_pin.sym} 2960 750 0 0 {name=l83 sig_type=std_logic lab=cb_n}
 T {5 ohm across the CB bases: damps the differential
 base, inductive above 100 GHz through the strap and plates} 3000 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2120 420 0 0 {name=Cneut_p w=2.26u l=2.26u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2120 420 0 0 {name=Cneut_p w=2.78u l=2.78u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2120 390 0 0 {name=l84 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 2120 450 0 0 {name=l85 sig_type=std_logic lab=mid_n}
-C {sg13g2_pr/cap_cmim.sym} 2120 520 0 0 {name=Cneut_n w=2.26u l=2.26u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2120 520 0 0 {name=Cneut_n w=2.78u l=2.78u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2120 490 0 0 {name=l86 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 2120 550 0 0 {name=l87 sig_type=std_logic lab=mid_p}
-T {8 fF cross-coupled: cancels the 4.4 fF out to mid
+T {12 fF cross-coupled: cancels the 4.4 fF out to mid
 coupling of each arm's CB devices and wiring} 2160 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 50 -60 0 0 {name=Cmiller_pa_p w=8.1u l=8.1u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 50 -90 0 0 {name=l88 sig_type=std_logic lab=follow_p}
