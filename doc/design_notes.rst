@@ -424,9 +424,9 @@ each arm holds its rppd unit array, the gnd bus with its substrate ties, the
 two Nx=8 CE devices side by side with the reference HBT and the beta helper
 in the same row, the two CB devices above them, the cb spine and two rows of
 CB plates, with the damping plate at the outer edge. The base clamps,
-cascode clamps and cascode feed resistors of both arms, and the output
-resistor between them, sit in a centre column. The two neutralising capacitors sit either
-side of the centre line between the CE rows and the output resistor, the
+cascode clamps and cascode feed resistors of both arms sit in a centre
+column, each feed resistor standing under its cb spine. The two neutralising capacitors sit either
+side of the centre line beside the feed resistors, the
 bridge resistor across the CB bases sits above the cascode clamps, and the
 plate return resistor sits on the centre line above the plate bus. Each
 reference line's Miller capacitor lies beyond its beta helper. The 8 R_B units and the 9 reference base resistor units of an arm are
@@ -452,11 +452,11 @@ Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      560.5
-k_min, extracted layout            2.282       3.030       1.694
-k_cm_min, extracted layout         1.659       1.648       1.744
-k_min, schematic                   5.584       6.673       4.960
-k_cm_min, schematic                1.362       1.365       1.450
+pa.wiring_fF (extracted, "c")      563.1
+k_min, extracted layout            3.061       4.634       2.002
+k_cm_min, extracted layout         1.331       1.316       1.402
+k_min, schematic                   5.886       7.142       5.151
+k_cm_min, schematic                1.092       1.077       1.188
 =================================  ==========  ==========  ==========
 
 6.1 Vias at the edge of their metal
@@ -573,7 +573,7 @@ flows through it and the differential figures do not move.
 
 In differential mode the bases see the strap (11 pH a side) in parallel
 with the plates. A 5 ohm rsil across the CB bases (2.5 by 0.5 um, Rbridge)
-damps that path, and two 8 fF cap_cmim (2.26 um square, Cneut_p and
+damps that path, and two 12 fF cap_cmim (2.78 um square, Cneut_p and
 Cneut_n) from each out to the other arm's mid cancel the out to mid
 coupling. Neither alone is enough. The hand runs below were made on the
 deck that ``signoff sim signoff/pa.toml pa_sparam --corner CORNER`` wrote
@@ -605,17 +605,22 @@ Rplate, Rbridge 5 ohm, 10 fF (fast)           2.887       1.546
 ============================================  ==========  ==========
 
 Series base resistors cost 1.5 to 5.7 dB of gain at 79 GHz and leave k low
-in band, so they were not kept. The drawn core with Rplate, Rbridge and
-8 fF cross capacitors gives the figures in the table of section 6. The
-cross capacitors lower the core's differential gain at 79 GHz in this bench
-by about 2 dB. With every estimate doubled (``--at est_scale=2``) the extracted
-core gives k_min of 2.198 (tt) and 1.610 (fast), and k_cm_min of 1.657 and
-1.753.
+in band, so they were not kept. The runs above still had the 1 kohm output
+resistor. With 8 fF cross capacitors drawn, the extracted core gave k_min of
+2.282 (tt), 3.030 (slow) and 1.694 (fast). Once the output resistor was
+removed, it gave 1.251, 1.974 and 0.664. Hand runs at fast on that core
+gave 1.299 with 2 fF more cross capacitance, 0.891 with 7.5 ohm more across
+the bases, 1.599 with both, and 2.153 with 4 fF more (k_cm_min 1.375). The
+cross capacitors are now 12 fF, which gives the figures in the table of
+section 6. With every estimate doubled (``--at est_scale=2``) the extracted
+core gives k_min of 2.915 (tt) and 1.877 (fast), and k_cm_min of 1.342 and
+1.422.
 
 The macro figures with the extracted core are listed below, from
-``signoff sim X sparam --corner CORNER`` (the est_scale=2 rows come from the
-same runs). The row gain_slow_hot (slow at 125 C, at least 14 dB) keeps 2 dB
-of margin.
+``signoff sim X sparam --corner CORNER`` (the est_scale=2 and 125 C rows
+come from the same runs). The before rows had the 1 kohm output resistor
+and none of the changes of this section. The row gain_slow_hot (slow at
+125 C, at least 14 dB) keeps 1.7 dB of margin.
 
 ==============================  ==========  ==========  ==========
 Figure (extracted pa)           tt          slow        fast
@@ -623,14 +628,14 @@ Figure (extracted pa)           tt          slow        fast
 k_min, before                   24.6        25.4        25.0
 k_cm_min, before                -162.4      -26.5       -347.9
 k_cm_min, est_scale=2, before   -190.8      -98.7       -315.9
-k_min                           64.9        79.5        57.5
-k_cm_min                        569.2       506.4       679.8
-k_min, est_scale=2              72.4        86.4        66.1
-k_cm_min, est_scale=2           538.0       479.4       643.3
 gain_min_db, before             27.5        24.7        29.9
 gain_min_db at 125 C, before    23.8        17.9        29.9
-gain_min_db                     25.6        22.8        27.9
-gain_min_db at 125 C            21.9        16.0        27.9
+k_min                           64.7        93.3        49.3
+k_cm_min                        504.5       446.7       603.2
+k_min, est_scale=2              73.2        102.5       57.6
+k_cm_min, est_scale=2           480.8       426.3       575.4
+gain_min_db                     25.4        22.5        27.7
+gain_min_db at 125 C            21.7        15.7        27.7
 ==============================  ==========  ==========  ==========
 
 6.9 Reference line compensation
