@@ -664,3 +664,10 @@ fast             22.9 deg    299 MHz     79.4 deg    21.1 MHz
 ===============  ==========  ==========  ==========  ==========
 
 The low-frequency loop gain stays at 22.7 dB (tt) and 26.8 dB (fast).
+
+The lower crossover slows the reference lines at wake-up. With the
+extracted core in the macro (``signoff sim X wakeup --corner CORNER``) the
+wakeup figure is 52.8 ns at tt and 55.9 ns at slow (49.6 ns at fast, run
+before the output resistor was removed), against 43.4 ns at tt without the
+capacitors, and ready_settled stays below 0.07%. Both rows keep their
+limits (100 ns and 2%), and ready still rises 89.9 ns after en.
