@@ -20,12 +20,15 @@ set devices {
     Ccanc   1  cmim     {w=1.9u l=1.9u}
     Remit   1  rsil     {w=2u l=91.5u}
     Mclamp  1  nmosHV   {w=1u l=0.45u}
-    Rcas    1  rsil     {w=2u l=4u}
+    Rcas    1  rsil     {w=4u l=9.2u}
     Mcas    1  nmosHV   {w=1u l=0.45u}
     Cdec    4  rfcmim   {w=14u l=14u wfeed=8u}
     Rdamp   1  rsil     {w=10u l=5.9u}
     Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
-    Rstab   1  rppd     {w=2u l=7.53u}
+    Rplate  1  rsil     {w=10u l=5.9u}
+    Rbridge 1  rsil     {w=2.5u l=0.5u}
+    Cneut   1  cmim     {w=2.78u l=2.78u}
+    Cmiller 1  cmim     {w=8.1u l=8.1u}
 }
 
 # ------------------------------------------------------------------------------
@@ -304,6 +307,19 @@ proc draw_reference {} {
     rect metal5 49.4 -8.5 50.34 -7.0
     rect metal6 50.07 -6.93 [expr {$help_x + 0.82}] -5.29
 
+    # Cmiller, follow (top plate) to base_ref beyond the helper. base_ref
+    # runs on Metal4 under both HBTs, follow on TopMetal1 above the vcc bar.
+    set miller [size Cmiller w]
+    set miller_x 67.0
+    set miller_y -4.0
+    place Cmiller $miller_x $miller_y
+    rect metal4 49.5 [expr {$miller_y - 0.4}] [expr {$miller_x + 0.2}] [expr {$miller_y + 0.4}]
+    stack 4 5 [expr {$miller_x - 0.5}] [expr {$miller_y - 0.4}] [expr {$miller_x + 0.2}] [expr {$miller_y + 0.4}]
+    rect metal1 55.8 1.0 56.4 5.0
+    stack 1 6 55.8 5.0 58.0 7.0
+    rect metal6 55.8 5.0 [expr {$miller_x + $miller}] 7.0
+    rect metal6 $miller_x [expr {$miller_y + $miller - 1.0}] [expr {$miller_x + $miller}] 7.0
+
     # vcc, helper collector up to TopMetal1 and over to Ccanc
     rect metal1 [expr {$help_x - 0.9}] 1.01 [expr {$help_x + 0.9}] 3.1
     stack 1 6 [expr {$help_x - 0.9}] 1.3 [expr {$help_x + 0.9}] 3.1
@@ -363,12 +379,16 @@ proc draw_centre {} {
     stack 1 2 2.2 18.3 2.93 19.05
     rect metal2 0 18.4 2.93 19.0
 
-    # Cascode feed resistor, vcas to cb
-    place Rcas 4.5 15.0
-    rect metal1 4.52 13.5 6.48 14.93
-    stack 1 2 4.52 13.5 6.48 14.25
-    rect metal1 4.52 19.07 6.48 19.9
-    rect metal1 0 19.4 6.48 19.9
+    # Cascode feed resistor, vcas to cb, standing under the cb spine where
+    # the CB devices leave room. The vcas ends of both arms are joined
+    # across the centre line.
+    set cas_w [size Rcas w]
+    set cas_l [size Rcas l]
+    set cas_y [expr {13.13 - $cas_l - 0.07}]
+    place Rcas 2.5 $cas_y
+    stack 1 2 2.52 [expr {$cas_y + $cas_l + 0.07}] [expr {2.5 + $cas_w - 0.02}] 13.7
+    rect metal2 2.52 [expr {$cas_y + $cas_l + 0.07}] [expr {2.5 + $cas_w - 0.02}] 14.7
+    rect metal1 0 [expr {$cas_y - 0.45}] [expr {2.5 + $cas_w - 0.02}] [expr {$cas_y - 0.07}]
 }
 
 # ------------------------------------------------------------------------------
@@ -381,7 +401,7 @@ proc draw_centre {} {
 # ring reaches 5.63 um past the plate.
 
 proc draw_decaps {} {
-    global arm decap_y
+    global arm decap_y plate_top
     set plate [size Cdec w]
     set feed [size Cdec wfeed]
     set damp [size Cdamp w]
@@ -430,7 +450,7 @@ proc draw_decaps {} {
     rect metal5 1.87 $bus1 [expr {$strap + 1.1}] [expr {$bus1 + 2.0}]
     rect metal5 $strap $bus1 [expr {$strap + 1.1}] [expr {$bus2 + 2.0}]
     rect metal5 0 $bus2 [expr {$damp_x + 5.63}] [expr {$bus2 + 2.0}]
-    pin plate_gnd metal5 0.0 [expr {$bus2 + 1.0}]
+    set plate_top [expr {$bus2 + 2.0}]
 
     # Damping branch, Rdamp from the spine up to the plate's feed. The plates
     # stand higher when Rdamp is too long to fit under them.
@@ -462,16 +482,51 @@ set side 1
 # vcc across the centre line on TopMetal1
 rect metal6 [expr {-$help_x - 0.82}] 1.46 [expr {$help_x + 0.82}] 3.1
 
-# Output resistor across the centre line, out_p to out_n, each end up to the
-# out bar on TopMetal1
-set half [expr {[size Rstab l] / 2.0}]
-place Rstab $half 10.0 270
+# Neutralising capacitors either side of the centre line, each arm's out
+# (top plate, TopMetal1) to the other arm's mid riser. The bottom plate
+# leads cross on Metal4 (out_p to mid_n) and Metal5 (out_n to mid_p).
+set neut [size Cneut w]
+set neut_y 5.5
 foreach side {1 -1} {
-    rect metal1 [expr {$half + 0.13}] 10.02 7.0 11.98
-    stack 1 6 5.2 10.02 7.0 11.98
-    rect metal6 5.2 10.02 11.2 13.0
+    place Cneut 1.2 $neut_y
+    rect metal6 1.2 $neut_y 7.0 10.5
+    rect metal6 5.2 9.0 11.2 13.0
+}
+set side -1
+stack 4 5 1.2 [expr {$neut_y - 0.6}] 2.0 $neut_y
+rect metal4 1.2 2.4 2.0 $neut_y
+set side 1
+rect metal4 -2.0 2.4 13.05 3.0
+stack 2 4 10.65 2.4 13.05 3.0
+rect metal5 1.2 3.3 2.0 [expr {$neut_y - 0.6}]
+rect metal5 -13.05 3.3 2.0 3.9
+stack 2 5 -13.05 3.3 -10.65 3.9
+
+# Bridge resistor across the CB bases, above the cascode clamps, each end
+# up to the cb spine on TopMetal2
+set bridge_w [size Rbridge w]
+set bridge_l [size Rbridge l]
+place Rbridge [expr {$bridge_l / 2.0}] 20.8 270
+foreach side {1 -1} {
+    rect metal1 [expr {$bridge_l / 2.0 + 0.02}] 20.82 4.4 [expr {20.8 + $bridge_w - 0.02}]
+    stack 1 7 1.9 20.82 4.4 23.3
+    rect metal7 1.9 17.0 4.4 23.3
 }
 set side 1
+
+# Plate return resistor on the centre line, from the plate bus up to the
+# plate_gnd pin. Differential plate currents cancel on the bus, so only the
+# common-mode current flows through it.
+set plate_w [size Rplate w]
+set plate_l [size Rplate l]
+set plate_y [expr {$plate_top + 1.5}]
+set left [expr {-$plate_w / 2.0 + 0.02}]
+set right [expr {$plate_w / 2.0 - 0.02}]
+place Rplate [expr {-$plate_w / 2.0}] $plate_y
+stack 1 5 $left [expr {$plate_top - 2.0}] $right [expr {$plate_y - 0.07}]
+set head [expr {$plate_y + $plate_l + 0.07}]
+stack 1 5 $left $head $right [expr {$head + 1.5}]
+pin plate_gnd metal5 0.0 [expr {$head + 0.75}]
 
 # gnd spine up the centre line to the cascode clamps
 rect metal3 -1.0 -10.0 1.0 13.0
@@ -480,7 +535,7 @@ stack 1 3 -0.5 12.3 0.5 13.05
 pin gnd       metal3  0.0 -9.1
 pin pd        metal2  0.0 -3.8
 pin pdcas     metal2  0.0 18.7
-pin vcas      metal1  0.0 19.65
+pin vcas      metal1  0.0 [expr {13.13 - [size Rcas l] - 0.3}]
 
 # ------------------------------------------------------------------------------
 # Output
