@@ -425,7 +425,490 @@ bench. The design runs of this section used a copy of the configuration with
 60 minutes.
 
 5 Arm trim and sense pins
-==================
+=========================
+
+The cell ``trim`` takes a signed 5-bit code for each stage from the
+sequencer and sinks a binary-weighted current from one arm line of that stage.
+The drop of that current across the line's Rfilt and beta helper lowers the
+arm's base voltage, so the arm's current falls by the code's share. Sign 0
+trims the p arm, sign 1 the n arm. Each arm's collector current is shown at a
+sense pin as the drop across its own feed resistor in match_mid or match_out.
+A tester reads the pins with no RF, and the code is found once at 27 C and
+held by the sequencer. Every figure in this section comes from the schematic
+at tt.
+
+5.1 Trim cell
+-------------
+
+The ports of ``trim`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - trim_drv0 to trim_drv4, trim_pa0 to trim_pa4
+     - in, 1.2 V
+     - Code magnitude in bits 0 to 3, sign in bit 4
+   * - vb_drv_p, vb_drv_n, vb_pa_p, vb_pa_n
+     - inout
+     - Filtered arm lines from bias, sunk by the legs
+   * - mirror_gate
+     - in
+     - PMOS mirror gate of the reference, pulled to vcc in power-down
+   * - vcc, vddl, gnd
+     - supply
+     - 2.5 V rail, 1.2 V logic supply of the sign inverters, ground
+
+An sg13_hv PMOS on mirror_gate (40/0.5 um) draws 100 uA from the reference,
+and a little more because of its larger Vds, into an sg13_lv NMOS diode (36/1 um) over a 2.5 kohm rsil resistor.
+Every leg is an sg13_lv NMOS on that gate (3 um wide a unit, 1 um long) over
+an rhigh resistor, with the bit switch and the sign switch below it (4 um a
+unit, 0.13 um long). Each stage has its own legs for either arm, four a side,
+weighted 1, 2, 4 and 8 in width. The unit rhigh is 1 um wide, 15.5 um long for
+the driver (21 kohm) and 19 um long for the PA (26 kohm). One inverter on vddl
+gives the sign's complement to the p legs.
+
+The leg current follows the ratio of the diode's rsil to the leg's rhigh,
+which is 0.68 of its 27 C value at -40 C and 1.64 at 125 C. The trim of an arm
+per unit of line drop falls with temperature much faster than its area
+mismatch does (section 5.5), and this ratio makes up most of the difference,
+so a code found at 27 C still holds when hot or cold. In power-down mirror_gate
+sits at vcc, no current reaches the diode, and the legs draw nothing whatever
+the pins hold. No leg sees more than the arm line voltage, about 1.0 V when
+cold.
+
+5.2 Step and range
+------------------
+
+The reading change of each code on a nominal part is given below, in percent of
+the stage's mean arm current, as the change of the sense pin imbalance. It
+comes from the curve run of the trim bench, made in the folder of
+``signoff sim signoff/ondavo.toml mismatch --corner tt --samples 0`` with
+``tclsh tcl/mismatch.tcl curve`` (section 5.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Code
+     - -40 C (%)
+     - 27 C (%)
+     - 125 C (%)
+   * - Driver
+     - 1
+     - 4.09
+     - 2.98
+     - 2.16
+   * - Driver
+     - 4
+     - 11.16
+     - 9.18
+     - 7.46
+   * - Driver
+     - 15
+     - 31.69
+     - 28.12
+     - 24.89
+   * - PA
+     - 1
+     - 2.00
+     - 1.56
+     - 1.31
+   * - PA
+     - 4
+     - 7.35
+     - 6.17
+     - 5.36
+   * - PA
+     - 15
+     - 24.50
+     - 21.97
+     - 20.07
+
+The steps shrink as the code grows. Part of each line's source resistance is
+the beta helper's emitter resistance, which falls as the legs draw more from
+it, and the driver's helper emitter moves about three times as much as the
+PA's for the same current. The trim bench therefore holds the 27 C column as its
+known curve and interpolates between its points.
+
+5.3 Sense pins
+--------------
+
+Each arm is fed from vcc through its own rsil feed resistor, 27.8 ohm in
+match_mid and 4.8 ohm in match_out. The pair replaces the former centre-tap
+resistor (13.9 and 2.4 ohm), so the DC drop at the collector and the common-mode
+damping are unchanged. A 1 pF cap_cmim across the two feed nodes closes the
+shunt inductors' RF current, so it stays out of the feed resistors. Each feed
+node reaches its pin through a 1 kohm rppd resistor. The drop of an arm is the
+vcc pin less its sense pin, and a 10 Mohm meter reads both pins of a stage
+0.25 mV low, which cancels in the imbalance. The readings of a nominal part
+are given below (curve run of section 5.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Arm current at 27 C, drop over the nominal resistor (mA)
+     - Drop at -40 C (mV)
+     - Drop at 27 C (mV)
+     - Drop at 125 C (mV)
+   * - sense_drv_p
+     - 3.13
+     - 59.8
+     - 86.8
+     - 126.0
+   * - sense_drv_n
+     - 3.13
+     - 59.8
+     - 86.8
+     - 126.0
+   * - sense_pa_p
+     - 16.45
+     - 54.7
+     - 79.4
+     - 116.3
+   * - sense_pa_n
+     - 16.45
+     - 54.7
+     - 79.4
+     - 116.4
+
+The cost of the feed resistors and the sense taps at tt is given below. Each
+figure comes from ``signoff sim signoff/ondavo.toml BENCH --corner tt``, before
+the change (revision 738175d), after it at code 0, and after it with every trim
+pin tied to vddl (code -15 on both stages) in a copy of the benches. At code 0
+the taps cost 0.37 dB of gain at 79 GHz and 0.3 dB of input match, while the
+least gain in the band rises by 0.07 dB, because the 1 pF across the feeds
+adds a little capacitance in series with each shunt inductor. The DC drop at
+each collector is that of the former centre tap, so the swing is unchanged.
+The power bench did not finish within its 25 minutes on the shared machine,
+before or after the change, so OP1dB was not measured. It is estimated to move
+by 0.1 dB or less, because the 1 pF across the PA feeds changes each shunt
+inductor's 38.5 ohm by 1 ohm at 79 GHz. Ripple moves by 0.0007%, and the trim's reference branch adds
+0.27 mW. In power-down at 125 C the trim adds 0.009 uA at code 0 and 0.027 uA
+at full code, against its budget of 1 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Code 0
+     - Code -15 on both stages
+   * - sparam gain_min_db (dB)
+     - 32.04
+     - 32.11
+     - 31.36
+   * - sparam gain_79_db (dB)
+     - 33.05
+     - 32.68
+     - 31.83
+   * - sparam s11_max_db (dB)
+     - -19.95
+     - -19.68
+     - -17.89
+   * - sparam k_min
+     - 14.79
+     - 21.20
+     - 23.42
+   * - sparam k_cm_min
+     - 220.4
+     - 219.9
+     - 233.0
+   * - ripple ic_shift_pct (%)
+     - 0.0763
+     - 0.0770
+     - 0.0833
+   * - quiescent power_mw (mW)
+     - 104.67
+     - 104.94
+     - 95.67
+   * - powerdown current_ua at 125 C (uA)
+     - 0.236
+     - 0.245
+     - 0.263
+   * - wakeup settle_ns (ns)
+     - not run
+     - 43.04
+     - 44.09
+
+5.4 Trim search
+---------------
+
+``tcl/mismatch.tcl`` is the command bench of the arm_balance row. It writes
+one deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST and drives ngspice in pipe
+mode, so the whole search runs in one session and keeps the sample's mismatch
+draw through every alterparam and reset. Each run is a no-RF wake-up of 250 ns
+(rail ramp of 20 ns, en_bias at 30 ns, en_cas at 50 ns, step of 0.2 ns),
+averaged from 200 to 250 ns. A sample takes five such runs, and about 64 s
+of CPU, in the steps below.
+
+1. Code 0 at 27 C. Only the vcc pin and the four sense pins are read.
+2. Each stage's code is the one whose known change brings that reading
+   nearest zero (``trim::code_for``).
+3. The codes are applied and the pins read again. The known curve is scaled
+   by the change the code really made, and the code moves one step either way
+   if that lands nearer zero (``trim::confirm``).
+4. The codes are held at -40, 27 and 125 C, and the true imbalance of each
+   stage is taken from the feed inductor currents.
+5. arm_imbalance_pct is the worst stage and temperature. untrimmed_pct is the
+   worst stage at code 0 and 27 C, and code_drv and code_pa are the signed
+   codes.
+
+The procedures are in ``tcl/trim.tcl`` and their known answers in
+``tests/test_trim.tcl``. With ``curve`` as its argument the bench measures the
+known curve and the sense drops of section 5.2 and 5.3 instead. It is run by
+hand from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set to the files and folder of a ``--samples 0`` run, and
+SPICE_USERINIT_DIR set to ``build/signoff/ondavo.sim.mismatch/spice``.
+
+The 20 samples of ``signoff sim signoff/ondavo.toml mismatch --corner tt``
+are given below. Every sample holds the 3% limit, and the worst is 1.57%
+(sample 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Untrimmed (%)
+     - Driver reading (%)
+     - Driver code
+     - PA reading (%)
+     - PA code
+     - Driver trimmed, -40/27/125 C (%)
+     - PA trimmed, -40/27/125 C (%)
+     - Worst trimmed (%)
+   * - 1
+     - 7.56
+     - -0.13
+     - 0
+     - -7.45
+     - -5
+     - -0.20 / -0.38 / -0.58
+     - 0.42 / -0.12 / -0.31
+     - 0.58
+   * - 2
+     - 11.78
+     - 8.07
+     - 3
+     - -11.71
+     - -8
+     - 0.06 / 0.67 / 1.05
+     - -1.06 / -0.41 / 0.48
+     - 1.06
+   * - 3
+     - 5.63
+     - -5.70
+     - -2
+     - -1.06
+     - -1
+     - 0.47 / -0.08 / -0.33
+     - 0.56 / 0.42 / 0.47
+     - 0.56
+   * - 4
+     - 10.34
+     - 7.53
+     - 3
+     - 10.53
+     - 7
+     - -0.42 / 0.43 / 0.99
+     - -0.06 / 0.23 / 0.01
+     - 0.99
+   * - 5
+     - 27.00
+     - -27.11
+     - -14
+     - -2.79
+     - -2
+     - 0.35 / 0.38 / 0.35
+     - 1.56 / 0.38 / -0.30
+     - 1.56
+   * - 6
+     - 23.87
+     - -23.75
+     - -13
+     - 1.77
+     - 1
+     - -0.91 / -0.45 / 0.12
+     - -0.42 / 0.02 / 0.26
+     - 0.91
+   * - 7
+     - 11.51
+     - -1.47
+     - 0
+     - -11.42
+     - -8
+     - -1.57 / -1.43 / -1.21
+     - 0.36 / 0.07 / 0.08
+     - 1.57
+   * - 8
+     - 14.39
+     - 14.18
+     - 7
+     - 9.02
+     - 6
+     - -0.03 / 0.31 / 0.51
+     - 0.70 / 0.20 / -0.50
+     - 0.70
+   * - 9
+     - 10.49
+     - -10.46
+     - -5
+     - 6.33
+     - 4
+     - -0.41 / -0.53 / -0.52
+     - 0.17 / 0.49 / 0.65
+     - 0.65
+   * - 10
+     - 1.54
+     - 0.30
+     - 0
+     - 1.56
+     - 1
+     - 0.36 / 0.22 / 0.07
+     - 0.27 / -0.07 / -0.60
+     - 0.60
+   * - 11
+     - 2.48
+     - 2.52
+     - 1
+     - 0.15
+     - 0
+     - -0.71 / -0.42 / -0.23
+     - 0.85 / 0.21 / -0.31
+     - 0.85
+   * - 12
+     - 4.17
+     - -3.92
+     - -1
+     - -2.53
+     - -2
+     - -0.54 / -1.15 / -1.38
+     - 0.58 / 0.32 / 0.32
+     - 1.38
+   * - 13
+     - 4.19
+     - -3.44
+     - -1
+     - 4.21
+     - 3
+     - 0.52 / -0.43 / -1.03
+     - 0.35 / -0.20 / -0.92
+     - 1.03
+   * - 14
+     - 17.18
+     - -10.79
+     - -5
+     - 17.34
+     - 13
+     - 1.27 / 0.68 / 0.24
+     - -0.67 / -0.76 / -1.28
+     - 1.28
+   * - 15
+     - 22.91
+     - 23.07
+     - 11
+     - 15.51
+     - 11
+     - 0.08 / 0.57 / 0.75
+     - 0.18 / 0.01 / -0.56
+     - 0.75
+   * - 16
+     - 0.80
+     - 0.75
+     - 0
+     - 0.63
+     - 0
+     - 0.71 / 0.80 / 0.78
+     - 0.31 / 0.64 / 0.82
+     - 0.82
+   * - 17
+     - 18.71
+     - 18.50
+     - 9
+     - -2.78
+     - -2
+     - 0.35 / 0.45 / 0.50
+     - 0.16 / 0.11 / 0.23
+     - 0.50
+   * - 18
+     - 19.21
+     - 10.82
+     - 5
+     - -19.20
+     - -14
+     - -1.45 / -0.67 / -0.12
+     - -1.20 / -0.58 / 0.26
+     - 1.45
+   * - 19
+     - 8.65
+     - 6.17
+     - 3
+     - -8.57
+     - -6
+     - -1.14 / -0.72 / -0.34
+     - 0.31 / 0.17 / 0.39
+     - 1.14
+   * - 20
+     - 3.07
+     - -3.08
+     - -1
+     - 0.23
+     - 0
+     - 0.85 / 0.13 / -0.27
+     - -0.12 / 0.23 / 0.48
+     - 0.85
+
+5.5 Constant leg current lost the trim over temperature
+-------------------------------------------------------
+
+A first leg drew a current mirrored from the reference, so its line drop did
+not move with temperature. With 10 uA sunk from vb_pa_p, the PA arm fell by
+2.77% at -40 C, 1.65% at 27 C and 0.94% at 125 C, while the untrimmed
+imbalance of the same sample moved only from 11.5% to 9.2%. A code found at
+27 C would leave 5.8% at -40 C and 3.3% at 125 C. The leg current now follows
+the rsil over rhigh ratio (section 5.1). Legs in strong inversion still gave
+0.78 of the 27 C trim at 125 C against the 0.85 to 0.89 needed, because their
+Vgs rose with their current. Legs three times wider gave 0.81 to 0.84 at
+full code, and the cell with its switches at the foot (section 5.6) gives 0.89
+for the driver and 0.91 for the PA.
+
+5.6 Sign switch near threshold
+------------------------------
+
+The first cell summed the legs into one node and steered it to either line
+through an NMOS switch whose gate had only the 1.2 V of vddl against a line
+near 0.9 V, so the switch ran near its threshold. The bit and sign switches
+now sit at the foot of every leg, where their gates see the full 1.2 V, and
+each side of a stage has its own legs. The driver's steps still shrink as
+before (code 15 gives 0.63 of fifteen times code 1, against 0.62 with the
+summed legs), so that comes from the line itself (section 5.2), and the search
+uses a known curve instead of one step.
+
+5.7 Unit leg off its weight
+---------------------------
+
+In the first run of 20 samples, with the summed legs of section 5.6, sample
+18 derived code 1 for the driver from a reading of 2.41%, and the confirming
+reading was -1.01%, so that code had moved the reading by 3.42% against the
+known 2%. The confirm step moved back to code 0 and left 3.01% at -40 C. The
+confirm step now scales the known curve by the change the code really made
+before it decides.
+
+5.8 Bench start
+---------------
+
+After a reset the transient's operating point at -40 C failed with "timestep
+too small", because the HBTs' self-heating stalls at zero current when cold.
+Each run now starts with uic from the zero rail, which is where the rail ramp
+starts anyway. The bench first matched "failed" in ngspice's output as an
+error and stopped on "Dynamic gmin stepping failed", which ngspice only notes.
+It now matches errors, aborted runs, a too small time step and failed
+measures. Closing the pipe before ngspice had written its last line killed it
+by SIGPIPE, so the bench reads the session to its end first.
+
 6 Drawn PA core
 ===============
 
@@ -566,31 +1049,6 @@ under the whole emitter rail with 108 Via2 cuts, 72 Via1 and 17 TopVia1 cuts
 on the CB collector, a 3.3 um TopMetal1 out bar, and a gnd bus stacked up to
 TopMetal2. The kit cells' own rails are left as drawn.
 
-
-7.1 Bias loops with too little phase margin
--------------------------------------------
-
-The loop gain bench (``signoff sim signoff/ondavo.toml loopgain``, schematic)
-gave the beta-helper loops of the arm lines 34.0 degrees (driver) and 25.0
-degrees (PA, with its reference devices in pa) at fast, and 46.9 and 33.2 at
-tt, against 45. The second pole of each loop is the reference HBT's base,
-fed through the reference base resistor. A capacitor from the follower node to
-ground made it worse (24.8 degrees at 0.3 pF). A Miller capacitor from each
-reference HBT's collector to its base splits the poles. In a hand run of the
-bench's deck at fast, 100 fF gave 56 (driver) and 79 degrees (PA), and 300 fF
-gave 74 and 87.
-
-7.2 Operating point lost at a passive crossing
-----------------------------------------------
-
-With the trim cell in the macro, sparam at fast MOS with slow passives and
-HBTs (2.625 V, 125 C, ``crossings/passives.toml``) stopped with "timestep too
-small" in the operating point, at the bias feed cascode. The nodes between
-each trim leg's resistor and its open switches have no DC path while the code
-is zero. Every simulation now has rshunt of 1 Tohm from each node to ground,
-which moves no figure at tt (sparam identical) and adds at most about 3 nA to
-the power-down current.
-=======
 6.8 CB bases inductive above 100 GHz
 ------------------------------------
 
@@ -712,4 +1170,28 @@ capacitors, and ready_settled stays below 0.07%. Both rows keep their
 limits (100 ns and 2%), and ready still rises 89.9 ns after en.
 
 7 Integration
-======
+=============
+
+7.1 Bias loops with too little phase margin
+-------------------------------------------
+
+The loop gain bench (``signoff sim signoff/ondavo.toml loopgain``, schematic)
+gave the beta-helper loops of the arm lines 34.0 degrees (driver) and 25.0
+degrees (PA, with its reference devices in pa) at fast, and 46.9 and 33.2 at
+tt, against 45. The second pole of each loop is the reference HBT's base,
+fed through the reference base resistor. A capacitor from the follower node to
+ground made it worse (24.8 degrees at 0.3 pF). A Miller capacitor from each
+reference HBT's collector to its base splits the poles. In a hand run of the
+bench's deck at fast, 100 fF gave 56 (driver) and 79 degrees (PA), and 300 fF
+gave 74 and 87.
+
+7.2 Operating point lost at a passive crossing
+----------------------------------------------
+
+With the trim cell in the macro, sparam at fast MOS with slow passives and
+HBTs (2.625 V, 125 C, ``crossings/passives.toml``) stopped with "timestep too
+small" in the operating point, at the bias feed cascode. The nodes between
+each trim leg's resistor and its open switches have no DC path while the code
+is zero. Every simulation now has rshunt of 1 Tohm from each node to ground,
+which moves no figure at tt (sparam identical) and adds at most about 3 nA to
+the power-down current.
