@@ -47,8 +47,7 @@ xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 set num_threads=1
 
 save v(dut_vcc) v(iref) i(vsense_vcc) i(vsense_iref)
-save @q.xdut.xpa.xqcbp1.qnpn13g2[ib] @q.xdut.xpa.xqcbp2.qnpn13g2[ib]
-save @q.xdut.xpa.xqcbn1.qnpn13g2[ib] @q.xdut.xpa.xqcbn2.qnpn13g2[ib]
+save v(xdut.vcas_pa) v(xdut.cb_pa_p) v(xdut.cb_pa_n)
 save @q.xdut.xdriver.xqcbp1.qnpn13g2[ib] @q.xdut.xdriver.xqcbn1.qnpn13g2[ib]
 tran 0.1n 1u
 
@@ -57,8 +56,11 @@ let power = 1000*(v(dut_vcc)*i(vsense_vcc) + v(iref)*i(vsense_iref))
 meas tran power_mw avg power from=900n to=1u
 meas tran iref_pin_v avg v(iref) from=900n to=1u
 
-* net current into the strapped CB bases of each stage
-let icb_pa = 1e6*(@q.xdut.xpa.xqcbp1.qnpn13g2[ib] + @q.xdut.xpa.xqcbp2.qnpn13g2[ib] + @q.xdut.xpa.xqcbn1.qnpn13g2[ib] + @q.xdut.xpa.xqcbn2.qnpn13g2[ib])
+* net current into the CB bases of each stage
+* The drawn pa's devices lose their names in extraction, so its CB base
+* current is read as the drop across its two cascode feed resistors, taken
+* at their nominal 18.3 ohm.
+let icb_pa = 1e6*(2*v(xdut.vcas_pa) - v(xdut.cb_pa_p) - v(xdut.cb_pa_n))/18.3
 let icb_drv = 1e6*(@q.xdut.xdriver.xqcbp1.qnpn13g2[ib] + @q.xdut.xdriver.xqcbn1.qnpn13g2[ib])
 meas tran icb_pa_ua avg icb_pa from=900n to=1u
 meas tran icb_drv_ua avg icb_drv from=900n to=1u
