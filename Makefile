@@ -37,17 +37,18 @@ build/sequencer.vvp: rtl/sequencer.sv
 # Characterisation at the typical corner
 # ------------------------------------------------------------------------------
 
-characterise: netlist logic
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/ondavo.toml $$bench --corner tt > build/characterise.$$bench.log 2>&1 \
-	    && echo "$$bench: run at tt" || echo "$$bench: failed, see build/characterise.$$bench.log"; \
-	done
+# One bench a job, so make -j4 runs four at once
+characterise: $(BENCHES:%=build/characterise.%.log)
 	@echo
-	@echo "Rows at the typical corner, schematic (rows of other corners and crossings are left out)"
+	@echo "Rows at the typical corner, extracted pa, other blocks schematic (rows of other corners and crossings are left out)"
 	@head -2 build/signoff/ondavo.sim.sparam/spec/table.md
 	@for bench in $(BENCHES); do \
 	  awk -F'|' 'NR > 2 && $$6 ~ /^ *tt *$$/' build/signoff/ondavo.sim.$$bench/spec/table.md; \
 	done
+
+build/characterise.%.log: netlist logic layout
+	@signoff sim signoff/ondavo.toml $* --corner tt > $@.tmp 2>&1 \
+	  && { mv $@.tmp $@; echo "$*: run at tt"; } || { mv $@.tmp $@.failed; echo "$*: failed, see $@.failed"; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -88,8 +89,8 @@ CROSSINGS := "signoff/ondavo.toml --corner slow" \
              "crossings/passives.toml --corner fast_mos_slow_passives"
 CROSSING_BENCHES := sparam quiescent powerdown wakeup ripple biasstep loopgain
 
-crossings: netlist logic
-	@{ echo "# make crossings: signoff sim of each bench at each crossing, schematic"; \
+crossings: netlist logic layout
+	@{ echo "# make crossings: signoff sim of each bench at each crossing, extracted pa, other blocks schematic"; \
 	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  set -- $$crossing; config=$$1; shift; \
 	  signoff sim $$config $$bench "$$@" 2>&1 | grep "^$$bench "; \
@@ -97,9 +98,9 @@ crossings: netlist logic
 
 # Inductance estimates at zero, as drawn and doubled, each with the matching
 # inductors' loss at 79 GHz and at its DC estimate
-decap: netlist
+decap: netlist layout
 	@{ echo "# make decap: signoff sim sparam with every inductance estimate scaled and the"; \
-	echo "# matching inductors' resistance at its DC estimate (ind_rdc=1), schematic"; \
+	echo "# matching inductors' resistance at its DC estimate (ind_rdc=1), extracted pa, other blocks schematic"; \
 	for corner in tt slow fast; do for scale in 0 1 2; do for rdc in 0 1; do \
 	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at est_scale=$$scale --at ind_rdc=$$rdc 2>&1 | head -1; \
 	done; done; done; } | tee runs/decap.txt
@@ -107,17 +108,17 @@ decap: netlist
 # Largest host line capacitance on iref that still meets wake-up
 IREF_LINES := 1p 2p 3p 4p 5p
 
-iref-line: netlist logic
-	@{ echo "# make iref-line: signoff sim wakeup with the host's iref line capacitance swept, schematic"; \
+iref-line: netlist logic layout
+	@{ echo "# make iref-line: signoff sim wakeup with the host's iref line capacitance swept, extracted pa, other blocks schematic"; \
 	for corner in tt slow fast; do for cline in $(IREF_LINES); do \
 	  signoff sim signoff/ondavo.toml wakeup --corner $$corner --at iref_cline=$$cline 2>&1 | head -1; \
 	done; done; } | tee runs/iref_line.txt
 
-powerdown-states: netlist logic
+powerdown-states: netlist logic layout
 	@for corner in fast slow; do \
 	  signoff sim signoff/ondavo.toml powerdown_states --corner $$corner > /dev/null 2>&1; \
 	  tclsh tcl/powerdown_table.tcl build/signoff/ondavo.sim.powerdown_states/spec/powerdown_states/$$corner/run.log \
-	    "Ondavo enable states at corner $$corner, schematic, signoff sim powerdown_states" \
+	    "Ondavo enable states at corner $$corner, extracted pa, other blocks schematic, signoff sim powerdown_states" \
 	    > runs/powerdown_states_$$corner.txt || exit 1; \
 	done
 
@@ -130,15 +131,15 @@ clean:
 
 RIPPLE_FREQS := 1e4 3e4 1e5 3e5 1e6 3e6 1e7
 
-ripple-sweep: netlist
-	@{ echo "# make ripple-sweep: signoff sim ripple at each rail ripple frequency, schematic"; \
+ripple-sweep: netlist layout
+	@{ echo "# make ripple-sweep: signoff sim ripple at each rail ripple frequency, extracted pa, other blocks schematic"; \
 	for corner in tt fast; do for freq in $(RIPPLE_FREQS); do \
 	  signoff sim signoff/ondavo.toml ripple --corner $$corner --at ripple_freq=$$freq 2>&1 | head -1; \
 	done; done; } | tee runs/ripple_sweep.txt
 
 # OP1dB across the band at slow process, 125 C and 2.375 V
-op1db-band: netlist
-	@{ echo "# make op1db-band: signoff sim power --corner slow --at temp=125 at each carrier, schematic"; \
+op1db-band: netlist layout
+	@{ echo "# make op1db-band: signoff sim power --corner slow --at temp=125 at each carrier, extracted pa, other blocks schematic"; \
 	for freq in 76e9 79e9 81e9; do \
 	  signoff sim signoff/ondavo.toml power --corner slow --at temp=125 --at rf_freq=$$freq 2>&1 | head -1; \
 	done; } | tee runs/op1db_band.txt

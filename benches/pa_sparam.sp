@@ -6,6 +6,7 @@ Ondavo drawn PA stage S-parameters between its own networks, 1 to 200 GHz
 .include $ROOT/build/xschem/level_shifter.spice
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/clamp.spice
+.include $ROOT/build/xschem/trim.spice
 .include $ROOT/build/xschem/match_mid.spice
 .include $ROOT/build/xschem/match_out.spice
 .include $ROOT/benches/host.spice
@@ -41,14 +42,20 @@ xclamp  en_bias_hv en_cas_hv pd pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n
 +       vcas_drv vcas_pa follow_drv_p follow_drv_n follow_pa_p follow_pa_n
 +       mirror_gate ref_ground vcc 0                                     clamp
 
+* Arm trim, codes at zero
+xtrim   0 0 0 0 0 0 0 0 0 0
++       vb_drv_p vb_drv_n vb_pa_p vb_pa_n mirror_gate vcc vddl 0         trim
+
 * ------------------------------------------------------------------------------
 * PA stage between its networks
 * ------------------------------------------------------------------------------
 
-xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n vcc 0                   match_mid
+xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
++           vcc 0                                                        match_mid
 xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n plate_gnd_pa
 +           vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd pdcas vcc 0  pa
-xmatch_out  pa_out_p pa_out_n rfout_p rfout_n vcc 0                     match_out
+xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
++           vcc 0                                                        match_out
 
 * ------------------------------------------------------------------------------
 * Estimates between cells, as the macro places them

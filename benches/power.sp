@@ -70,7 +70,7 @@ save v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.cb_drv_p) v(xdut.cb_drv_
 save v(xdut.pa_in_p) v(xdut.pa_in_n) v(xdut.pa_out_p) v(xdut.pa_out_n)
 save v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.cb_pa_p) v(xdut.cb_pa_n) v(xdut.vcas_pa)
 save v(xdut.xpa.damp_p) v(xdut.xdriver.damp_p)
-save l.xdut.xpa.xcdecp1.lmim#branch l.xdut.xdriver.xcdecp1.lmim#branch
+save l.xdut.xdriver.xcdecp1.lmim#branch
 save v(vcc) v(xdut.follow_drv_p) v(xdut.follow_drv_n) v(xdut.follow_pa_p) v(xdut.follow_pa_n)
 save v(xdut.xbias.base_drv_p) v(xdut.xbias.base_drv_n) v(xdut.xpa.base_ref_p) v(xdut.xpa.base_ref_n)
 save v(xdut.xbias.cbase_drv) v(xdut.xbias.cbase_pa) v(iref) v(xdut.xbias.mirror_cascode) v(xdut.xbias.vsrc_gate)
@@ -159,13 +159,13 @@ while level < nlevel
 end
 echo largest supply current change between the last two windows of a level: $&drift %
 
-* RF current of one CB plate and of the damping branch of each stage at the
-* top level, for the rsil contact rating (0.11 mA a contact)
+* RF current of the damping branch of each stage, of one driver CB plate and
+* of the PA vcas feed at the top level, for the rsil contact rating (0.11 mA a
+* contact). The drawn pa has no named plate device to probe.
 let tstop  = nlevel*hold
 let tstart = tstop - window
 let idamp_pa  = (v(xdut.cb_pa_p) - v(xdut.xpa.damp_p))/5.0
 let idamp_drv = (v(xdut.cb_drv_p) - v(xdut.xdriver.damp_p))/5.0
-let iplate_pa  = l.xdut.xpa.xcdecp1.lmim#branch
 let iplate_drv = l.xdut.xdriver.xcdecp1.lmim#branch
 let ifeed_pa  = (v(xdut.vcas_pa) - v(xdut.cb_pa_p))/18.4
 meas tran idamp_pa_rms rms idamp_pa from=$&tstart to=$&tstop
@@ -174,9 +174,6 @@ echo idamp_pa_rms_ma = $&idamp_pa_ma
 meas tran idamp_drv_rms rms idamp_drv from=$&tstart to=$&tstop
 let idamp_drv_ma = 1e3*idamp_drv_rms
 echo idamp_drv_rms_ma = $&idamp_drv_ma
-meas tran iplate_pa_rms rms iplate_pa from=$&tstart to=$&tstop
-let iplate_pa_ma = 1e3*iplate_pa_rms
-echo iplate_pa_rms_ma = $&iplate_pa_ma
 meas tran iplate_drv_rms rms iplate_drv from=$&tstart to=$&tstop
 let iplate_drv_ma = 1e3*iplate_drv_rms
 echo iplate_drv_rms_ma = $&iplate_drv_ma

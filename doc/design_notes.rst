@@ -7,10 +7,12 @@ Ondavo design notes
 ===================
 
 Each note records a failure met while designing, its cause and its fix. Every
-figure comes from the schematic, from ``signoff sim signoff/ondavo.toml`` of the
-bench that the note names (or a hand run of that bench's deck), at the typical
-corner unless the note names another, and at the revision where the failure
-was met. None comes from a layout or the model.
+figure comes from ``signoff sim`` of the bench that the note names (or a hand
+run of that bench's deck), at the typical corner unless the note names
+another, and at the revision where the failure was met. Sections 1 to 5 use
+the schematic netlists. Section 6 says for each figure whether it comes from
+the extracted pa or its schematic, and section 7 uses the extracted pa inside
+the macro, with every other block as a schematic. None comes from the model.
 
 1 Amplifier chain
 =================
@@ -1192,6 +1194,73 @@ With the trim cell in the macro, sparam at fast MOS with slow passives and
 HBTs (2.625 V, 125 C, ``crossings/passives.toml``) stopped with "timestep too
 small" in the operating point, at the bias feed cascode. The nodes between
 each trim leg's resistor and its open switches have no DC path while the code
-is zero. Every simulation now has rshunt of 1 Tohm from each node to ground,
-which moves no figure at tt (sparam identical) and adds at most about 3 nA to
-the power-down current.
+is zero. Every simulation now has an rshunt from each node to ground. 1 Tohm
+was enough for sparam, but the power deck's operating point at tt and 125 C
+still failed, and 10 Gohm clears both. It moves no sparam figure at tt, and it
+raises the power-down current at fast from 0.33 to 0.50 uA, which is counted
+in the figure as leakage that the silicon does not have.
+
+7.3 Power bench past its time limit
+-----------------------------------
+
+With the trim cell, the new CB networks and the drawn pa, the power deck ran
+past its 25 minutes at tt (``signoff sim signoff/ondavo.toml power --corner
+tt``, four other runs on the machine). The first 3 ns of the deck took 92 s
+on one thread with the extracted pa and 101 s with pa's schematic, so the
+extraction does not slow it. The whole deck is about 35 minutes a corner, and
+the bench's limit is 50 minutes. CI therefore takes longer than its 30 minute
+aim, which signoff/pending lists.
+
+7.4 CB base current of the drawn pa
+-----------------------------------
+
+The quiescent bench read the CB base current of pa from the devices' own
+base currents, which the extracted netlist names differently, so the run
+failed with the drawn core. The bench now takes it from the drop across pa's
+two cascode feed resistors at their nominal 18.3 ohm.
+
+7.5 Power bench probe inside the drawn pa
+-----------------------------------------
+
+The power deck printed the RF current of one PA plate from the plate's own
+inductor branch, which the extracted netlist does not name, so every power
+run failed in the clean-clone CI run with "no such vector as iplate_pa", and
+with it every row of that bench. The deck now prints the plate current of the
+driver only. The PA plate figure of 4.6 is from the schematic pa.
+
+7.6 Inductance estimates with the drawn pa
+------------------------------------------
+
+``make decap`` (runs/decap.txt) was repeated with the extracted pa. With the
+matching inductors' resistance at its DC estimate, differential k is now
+above 1 at every corner and scale, where the table of 4.1 (schematic pa)
+gave -12.8 to -22.2.
+
+======  =====  =============  ==============  =============  ==============
+Corner  Scale  k, 79 GHz R    k_cm, 79 GHz R  k, DC R        k_cm, DC R
+======  =====  =============  ==============  =============  ==============
+tt      0      156            522             27.3           414
+tt      1      85.2           505             13.1           401
+tt      2      94.4           482             15.3           383
+slow    0      208            463             48.5           365
+slow    1      120            447             25.5           354
+slow    2      129            427             28.4           338
+fast    0      129            623             16.6           497
+fast    1      66.7           605             7.13           483
+fast    2      76.0           577             9.09           462
+======  =====  =============  ==============  =============  ==============
+
+7.7 Host line capacitance on iref
+---------------------------------
+
+``make iref-line`` (runs/iref_line.txt) sweeps the host's line capacitance
+on iref from 1 to 5 pF in the wakeup bench. Up to 2 pF wake-up is at most
+54.6 ns and the ready error at most 0.053% at every corner. At 3 pF wake-up
+is 69.8 ns at tt and 75.7 ns at fast, with a ready error of 0.57% at fast,
+and at slow the transient stopped with "timestep too small" at the mirror
+feed cascode Qfeedc, 1.3 us into the run, at 3, 4 and 5 pF. At 4 pF the
+ready error is 1.97% at tt and 2.92% at fast, against the 2% of
+ready_settled, and at 5 pF wake-up is 106.8 ns at tt and 114.9 ns at fast,
+past its 100 ns. The largest line
+capacitance met at every corner is therefore 2 pF; the slow runs from 3 pF
+give no figure.

@@ -177,12 +177,15 @@ its benches. Each finding and what the project did about it follows.
      - 5 pF on the host's reference line broke wake-up (105.2 ns).
      - high
      - Every bench's host carries 1 pF on the line. ``make iref-line`` finds the
-       largest line capacitance that still meets wake-up.
+       largest line capacitance that still meets wake-up: 2 pF at every
+       corner (design notes 7.7).
      - Rows ``wakeup`` and ``ready_settled``. ``runs/iref_line.txt``.
    * - 8.4
      - Ripple at fast was 0.1925%, mostly in phase and from the bias.
      - medium
-     - See design notes section 4.
+     - Design note 4.5 finds the in-phase source (the mirror feed cascode
+       and the helper base current reversed at 125 C). It is not removed,
+       and 0.186% at fast stays above the 0.1% aim in signoff/pending.
      - Row ``ripple`` at every corner. ``make ripple-sweep``
        (``runs/ripple_sweep.txt``).
    * - 8.5
@@ -211,9 +214,10 @@ its benches. Each finding and what the project did about it follows.
      - The jmax warnings were read as RF peaks, and the RF current of the
        decap branches was unchecked.
      - low
-     - Design note 1.5 is corrected in section 4, with the RF RMS currents
-       against the kit's rule.
-     - Design notes section 4.
+     - Design note 1.5 is corrected in note 4.6, with the RF RMS currents
+       against the kit's rule. The damping resistors and the PA feed were
+       widened.
+     - The power bench prints the branch currents. Design notes 4.6 and 7.5.
 
 4 Review of the changed plan
 ============================
