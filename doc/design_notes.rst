@@ -1264,3 +1264,14 @@ ready_settled, and at 5 pF wake-up is 106.8 ns at tt and 114.9 ns at fast,
 past its 100 ns. The largest line
 capacitance met at every corner is therefore 2 pF; the slow runs from 3 pF
 give no figure.
+
+7.8 Stage bench without the sense pins
+--------------------------------------
+
+pa_sparam still instantiated match_mid and match_out without their sense
+pins, so every run of signoff/pa.toml failed in the clean-clone CI run with
+"too few parameters". The bench now gives them their pins and also carries
+the trim cell at code zero, as the macro does. ``make pa-stability``
+(runs/pa_stability.txt) then gives k_min of 3.09, 4.68 and 2.02 and k_cm_min
+of 1.34, 1.32 and 1.41 at tt, slow and fast on the extracted pa, where the
+table of section 6 has 3.06, 4.63 and 2.00 and 1.33, 1.32 and 1.40.

@@ -66,56 +66,27 @@ pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/p
 
 ## Trim
 
-Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. The step is about 1.5% of arm current for the PA (range 22%) and about 3% at code 1 for the driver (range 28%), and the steps follow the reference, so a code found at 27 C holds at -40 and 125 C. A tester reads the four sense pins against vcc with no RF at code zero, derives each code from the known curve of reading against code, confirms it once, and loads it into the sequencer's trim inputs before reset is released.
+Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. At 27 C the PA's step is 1.56% of arm current at code 1 and its range 22.0% at code 15; the driver's are 2.98% and 28.1% (design notes 5.2, schematic). The step changes with temperature, and a code found at 27 C is held at -40 and 125 C. A tester reads the four sense pins against vcc with no RF at code zero, derives each code from the known curve of reading against code, confirms it once, and loads it into the sequencer's trim inputs before reset is released. The `mismatch` bench does this for each of 20 mismatch samples and reports the worst trimmed imbalance over -40, 27 and 125 C as `arm_balance`.
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaves with the estimated wire loads of spice/ondavo.spice), simulated by `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` at the three corners of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C. No figure comes from a layout or the model, because neither exists yet. The table is written by `tclsh tcl/results_table.tcl` from that run's build/signoff/ondavo/spec/values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`), with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. No figure comes from the model, which is not built yet. The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
-| Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| gain | at least 14 | dB | 32.04 | 28.99 | slow | schematic | met |
-| stability | at least 1 |  | 14.79 | 12.76 | fast | schematic | met |
-| s11 | at most -10 | dB | -19.95 | -17.34 | fast | schematic | met (stretch) |
-| op1db | at least 7 | dBm | 11.23 | 9.85 | slow | schematic | met |
-| pae | at least 8 | % | 22.46 | 21.37 | slow | schematic | met |
-| vcb | at most 4.0 | V | 2.355 | 2.801 | fast | schematic | met |
-| psat | at least 12 | dBm | 15.93 | 14.92 | slow | schematic | met (stretch) |
-| quiescent_power | at most 200 | mW | 104.7 | 104.7 | tt | schematic | met |
-| powerdown_current | at most 20 | uA | 0.2358 | 0.3316 | fast temp=125 | schematic | met |
-| wakeup | at most 100 | ns | 43.4 | 44.18 | fast | schematic | met |
-| ripple | at most 0.2 | % | 0.07632 | 0.1925 | fast | schematic | met |
-| bias_time_constant | at most 25 | ns | 5.148 | 6.148 | slow | schematic | met |
-| arm_balance | at most 3 | % | 24.92 | 24.92 | tt sample 8 | schematic | missed (pending) |
-| function_tt | at least 14 | dB | 31.79 | 31.79 | tt | schematic | met |
-| function | at least 14 | dB | 31.79 | 29.23 | slow | schematic | met |
-| model_agreement | at most 1.0 | dB | | | | | not built (pending) |
-| sequencer_bench | at most 0 |  | | | | | not built (pending) |
-| sequencer_reset | at most 0 |  | | | | | not built (pending) |
-| sequencer_route | at most 0 |  | | | | | not built (pending) |
-| sequencer_setup | at least 0 | ns | | | | | not built (pending) |
-| sequencer_hold | at least 0 | ns | | | | | not built (pending) |
-| stability_common_mode | at least 1 |  | 220.4 | 218.4 | slow | schematic | met |
-| iref_pin | at most 1.3 | V | 1.117 | 1.22 | slow | schematic | met |
-| powerdown_iref_current | at most 1 | uA | 0.0007109 | 0.001082 | slow temp=125 | schematic | met |
-| ready_time | at most 100 | ns | 89.93 | 89.95 | slow | schematic | met |
-| ready_settled | at most 2 | % | 0.007588 | 0.008185 | slow | schematic | met |
-| gain_slow_hot | at least 14 | dB |  | 21.61 | slow temp=125 | schematic | met |
-| op1db_slow_hot | at least 7 | dBm |  | 7.295 | slow temp=125 | schematic | met |
-| pae_slow_hot | at least 8 | % |  | 12.35 | slow temp=125 | schematic | met |
-| function_slow_hot | at least 14 | dB |  | 22.35 | slow temp=125 | schematic | met |
+RESULTS_TABLE
 
-The arm balance is untrimmed, because the arm trim is not built yet. The slow and cold crossing, the fast and hot crossing at 2.375 V and slow process at 125 C were also run for the shortest benches (runs/crossings.txt). The crossing of the passives against the transistors was not run.
+The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 3.09 at tt (runs/pa_stability.txt for every corner).
 
 ## Use
 
-The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem, Icarus Verilog and tclsh on the path. Two commands do the set-up on a fresh machine:
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem, Magic, KLayout (the kit's PCells draw the core's devices), Icarus Verilog and tclsh on the path, and the sign-off tool `signoff`. gnuplot draws the plots of `make loadpull`, and `make plot-tools` installs it with apt where it is missing.
 
-| Command | Action |
-|---|---|
-| `make` | Netlists every leaf, compiles the sequencer and characterises every bench at the typical corner |
-| `make test` | Measurement tests, then `signoff run` on each configuration in signoff/, then the pending list |
+| Command | Action | Run time |
+|---|---|---|
+| `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | MAKE_TIME |
+| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 60 minutes |
+| `make layout` | Draws pa into build/layout/pa.gds | seconds |
+| `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
 
-Runs outside CI are make targets whose output is recorded in runs/: `make loadpull`, `make crossings`, `make decap` and `make powerdown-states`.
+Runs outside CI are make targets whose output is recorded in runs/: `make pa-stability`, `make crossings`, `make decap`, `make iref-line`, `make ripple-sweep`, `make powerdown-states`, `make loadpull` and `make op1db-band` (not yet recorded: three power runs at slow process and 125 C, about 40 minutes each).
 
-The project needs the sign-off tool `signoff`, which judges the benches against the specification's limits in signoff/ondavo.limits.toml. Only a last line of SIGNOFF PASS is signed off. Every row not yet met, and every part not yet built, is listed with its reason in signoff/pending.
+The project needs the sign-off tool `signoff`, which judges the benches against the specification's limits in signoff/ondavo.limits.toml and signoff/pa.limits.toml. Only a last line of SIGNOFF PASS is signed off. Every row not yet met, and every part not yet built, is listed with its reason in signoff/pending.
