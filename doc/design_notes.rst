@@ -1275,3 +1275,54 @@ the trim cell at code zero, as the macro does. ``make pa-stability``
 (runs/pa_stability.txt) then gives k_min of 3.09, 4.68 and 2.02 and k_cm_min
 of 1.34, 1.32 and 1.41 at tt, slow and fast on the extracted pa, where the
 table of section 6 has 3.06, 4.63 and 2.00 and 1.33, 1.32 and 1.40.
+
+7.9 OP1dB lost with the drawn pa
+--------------------------------
+
+With the drawn pa, the power bench at tt gives an OP1dB of 7.29 dBm, a
+saturated power of 13.49 dBm and a small-signal gain of 26.3 dB (``signoff
+sim signoff/ondavo.toml power --corner tt``), where the schematic of the
+first cut gave an OP1dB of 11.23 dBm and a saturated power of 15.93 dBm at tt
+in its CI run. At tt and 125 C the OP1dB is now 6.75 dBm. A hand run of the same deck cut to four levels (-40, -15, -9 and
+-3 dBm, 3 ns each) at tt, once with the extracted pa and once with pa's
+schematic in its place, gives the differential peak amplitudes below.
+
+=========  ==========  ==========  ==========  ==========
+Available  pa input,   output,     pa input,   output,
+(dBm)      extracted   extracted   schematic   schematic
+=========  ==========  ==========  ==========  ==========
+-40        0.0142 V    0.0928 V    0.0145 V    0.126 V
+-15        0.273 V     1.343 V     0.267 V     1.732 V
+-9         0.507 V     1.913 V     0.468 V     2.265 V
+-3         0.714 V     2.117 V     0.669 V     2.475 V
+=========  ==========  ==========  ==========  ==========
+
+The driver delivers the same drive to both. The PA stage compresses first in
+both: its voltage gain falls 2.5 dB from -40 to -15 dBm available. The drawn
+pa has 2.6 dB less small-signal gain and 1.3 dB less output swing at -3 dBm,
+which points at the output capacitance of the drawn collector wiring and the
+12 fF cross capacitors (6.8) detuning match_out, whose shunt inductance was
+set on the schematic. Not yet fixed: match_out is to be retuned on the
+extracted pa and the PA's compression at -15 dBm found, and the power rows
+that miss stand in signoff/pending with their figures.
+
+7.10 Crossings
+--------------
+
+``make crossings`` (runs/crossings.txt) ran the shortest benches at slow and
+cold, fast and hot at 2.375 V, slow process at 125 C, and the passives
+against the transistors (``crossings/passives.toml``). Every figure there
+meets its row's limit. The closest are s11 of -10.92 dB and a bias time
+constant of 23.5 ns at slow MOS with fast passives and HBTs (limits -10 dB
+and 25 ns), a gain of 16.1 dB at slow process at 125 C and at fast MOS with
+slow passives and HBTs (limit 14 dB), and a bias-loop phase margin of
+48.5 degrees at slow MOS with fast passives (limit 45).
+
+The loopgain bench stopped at slow process at 125 C and at fast MOS with slow
+passives and HBTs, because its check that the bias had started expected the
+cascode lines between 1.5 and 1.9 V, and they sit at 1.97 to 1.99 V there.
+The window is now 1.5 to 2.1 V. Run again after the change (``signoff sim
+signoff/ondavo.toml loopgain --corner slow --at temp=125`` and ``signoff sim
+crossings/passives.toml loopgain --corner fast_mos_slow_passives``), the
+smallest phase margins are 79.8 and 78.7 degrees. runs/crossings.txt keeps the
+two stopped runs.

@@ -199,11 +199,12 @@ measure::guard {
         error "ngspice: $line"
     }
 
-    # The bias must have started, or every loop gain is of a dead circuit
+    # The bias must have started, or every loop gain is of a dead circuit.
+    # The cascode lines sit near 1.7 V at tt and rise to 2.0 V at 125 C.
     foreach line {vcas_drv vcas_pa} {
         if {![regexp "v\\(xdut.$line\\) = (\\S+)" $log -> voltage]
-            || ![string is double -strict $voltage] || $voltage < 1.5 || $voltage > 1.9} {
-            error "$line is not near 1.7 V at the operating point, so the bias did not start"
+            || ![string is double -strict $voltage] || $voltage < 1.5 || $voltage > 2.1} {
+            error "$line is not between 1.5 and 2.1 V at the operating point, so the bias did not start"
         }
     }
 

@@ -82,7 +82,7 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 
 | Command | Action | Run time |
 |---|---|---|
-| `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | MAKE_TIME |
+| `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | about 50 minutes on 8 cores: the other benches end within 13 minutes, and the power bench takes about 45 (a clean-clone run with other runs on the machine) |
 | `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 60 minutes |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
