@@ -1326,3 +1326,9 @@ signoff/ondavo.toml loopgain --corner slow --at temp=125`` and ``signoff sim
 crossings/passives.toml loopgain --corner fast_mos_slow_passives``), the
 smallest phase margins are 79.8 and 78.7 degrees. runs/crossings.txt keeps the
 two stopped runs.
+
+In the clean-clone CI run of this revision the power rows give an OP1dB of
+7.29, 5.71 and 8.25 dBm at tt, slow and fast, a saturated power of 11.80 dBm
+at slow, and at slow process, 125 C and 2.375 V an OP1dB of 3.39 dBm and a
+peak PAE of 5.09%. op1db, psat, op1db_slow_hot and pae_slow_hot stand in
+signoff/pending with these figures.
