@@ -294,7 +294,8 @@ its benches. Each finding and what the project did about it follows.
    * - 10.3
      - With the drawn pa, OP1dB is 5.71 dBm at slow and 3.39 dBm at slow
        process and 125 C, against 7, and peak PAE at that crossing 5.09%
-       against 8.
+       against 8 (power bench in the clean-clone CI run, extracted pa, other
+       blocks schematic).
      - high
      - Not fixed yet. The extracted stage has 2.6 dB less gain and 1.3 dB
        less swing than its schematic (design notes 7.9); match_out is to be
@@ -303,7 +304,8 @@ its benches. Each finding and what the project did about it follows.
        signoff/pending until met.
    * - 10.4
      - The loopgain bench took cascode lines of 1.97 to 1.99 V at 125 C for a
-       bias that had not started, and stopped at two crossings.
+       bias that had not started, and stopped at two crossings (``make
+       crossings``, extracted pa, other blocks schematic).
      - low
      - Start window of 1.5 to 2.1 V (design notes 7.10).
      - ``make crossings``.
