@@ -10,6 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 export PDK := ihp-sg13g2
 
+# Netlists of every macro run: pa extracted from its layout, the rest schematic
+VIEWS   := extracted pa, other blocks schematic
+
 .PHONY: all netlist logic characterise test unit signoff pending loadpull crossings \
         powerdown-states decap iref-line plot-tools ripple-sweep op1db-band clean
 
@@ -40,7 +43,7 @@ build/sequencer.vvp: rtl/sequencer.sv
 # One bench a job, so make -j4 runs four at once
 characterise: $(BENCHES:%=build/characterise.%.log)
 	@echo
-	@echo "Rows at the typical corner, extracted pa, other blocks schematic (rows of other corners and crossings are left out)"
+	@echo "Rows at the typical corner, $(VIEWS) (rows of other corners and crossings are left out)"
 	@head -2 build/signoff/ondavo.sim.sparam/spec/table.md
 	@for bench in $(BENCHES); do \
 	  awk -F'|' 'NR > 2 && $$6 ~ /^ *tt *$$/' build/signoff/ondavo.sim.$$bench/spec/table.md; \
@@ -48,7 +51,7 @@ characterise: $(BENCHES:%=build/characterise.%.log)
 
 build/characterise.%.log: netlist logic layout
 	@signoff sim signoff/ondavo.toml $* --corner tt > $@.tmp 2>&1 \
-	  && { mv $@.tmp $@; echo "$*: run at tt"; } || { mv $@.tmp $@.failed; echo "$*: failed, see $@.failed"; }
+	  && { mv $@.tmp $@; echo "$*: run at tt"; } || { mv $@.tmp $@.failed; echo "$*: failed, see $@.failed"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -90,7 +93,7 @@ CROSSINGS := "signoff/ondavo.toml --corner slow" \
 CROSSING_BENCHES := sparam quiescent powerdown wakeup ripple biasstep loopgain
 
 crossings: netlist logic layout
-	@{ echo "# make crossings: signoff sim of each bench at each crossing, extracted pa, other blocks schematic"; \
+	@{ echo "# make crossings: signoff sim of each bench at each crossing, $(VIEWS)"; \
 	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  set -- $$crossing; config=$$1; shift; \
 	  signoff sim $$config $$bench "$$@" 2>&1 | grep "^$$bench "; \
@@ -100,7 +103,7 @@ crossings: netlist logic layout
 # inductors' loss at 79 GHz and at its DC estimate
 decap: netlist layout
 	@{ echo "# make decap: signoff sim sparam with every inductance estimate scaled and the"; \
-	echo "# matching inductors' resistance at its DC estimate (ind_rdc=1), extracted pa, other blocks schematic"; \
+	echo "# matching inductors' resistance at its DC estimate (ind_rdc=1), $(VIEWS)"; \
 	for corner in tt slow fast; do for scale in 0 1 2; do for rdc in 0 1; do \
 	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at est_scale=$$scale --at ind_rdc=$$rdc 2>&1 | head -1; \
 	done; done; done; } | tee runs/decap.txt
@@ -109,7 +112,7 @@ decap: netlist layout
 IREF_LINES := 1p 2p 3p 4p 5p
 
 iref-line: netlist logic layout
-	@{ echo "# make iref-line: signoff sim wakeup with the host's iref line capacitance swept, extracted pa, other blocks schematic"; \
+	@{ echo "# make iref-line: signoff sim wakeup with the host's iref line capacitance swept, $(VIEWS)"; \
 	for corner in tt slow fast; do for cline in $(IREF_LINES); do \
 	  signoff sim signoff/ondavo.toml wakeup --corner $$corner --at iref_cline=$$cline 2>&1 | head -1; \
 	done; done; } | tee runs/iref_line.txt
@@ -118,7 +121,7 @@ powerdown-states: netlist logic layout
 	@for corner in fast slow; do \
 	  signoff sim signoff/ondavo.toml powerdown_states --corner $$corner > /dev/null 2>&1; \
 	  tclsh tcl/powerdown_table.tcl build/signoff/ondavo.sim.powerdown_states/spec/powerdown_states/$$corner/run.log \
-	    "Ondavo enable states at corner $$corner, extracted pa, other blocks schematic, signoff sim powerdown_states" \
+	    "Ondavo enable states at corner $$corner, $(VIEWS), signoff sim powerdown_states" \
 	    > runs/powerdown_states_$$corner.txt || exit 1; \
 	done
 
@@ -132,14 +135,14 @@ clean:
 RIPPLE_FREQS := 1e4 3e4 1e5 3e5 1e6 3e6 1e7
 
 ripple-sweep: netlist layout
-	@{ echo "# make ripple-sweep: signoff sim ripple at each rail ripple frequency, extracted pa, other blocks schematic"; \
+	@{ echo "# make ripple-sweep: signoff sim ripple at each rail ripple frequency, $(VIEWS)"; \
 	for corner in tt fast; do for freq in $(RIPPLE_FREQS); do \
 	  signoff sim signoff/ondavo.toml ripple --corner $$corner --at ripple_freq=$$freq 2>&1 | head -1; \
 	done; done; } | tee runs/ripple_sweep.txt
 
 # OP1dB across the band at slow process, 125 C and 2.375 V
 op1db-band: netlist layout
-	@{ echo "# make op1db-band: signoff sim power --corner slow --at temp=125 at each carrier, extracted pa, other blocks schematic"; \
+	@{ echo "# make op1db-band: signoff sim power --corner slow --at temp=125 at each carrier, $(VIEWS)"; \
 	for freq in 76e9 79e9 81e9; do \
 	  signoff sim signoff/ondavo.toml power --corner slow --at temp=125 --at rf_freq=$$freq 2>&1 | head -1; \
 	done; } | tee runs/op1db_band.txt
