@@ -1312,11 +1312,13 @@ that miss stand in signoff/pending with their figures.
 ``make crossings`` (runs/crossings.txt) ran the shortest benches at slow and
 cold, fast and hot at 2.375 V, slow process at 125 C, and the passives
 against the transistors (``crossings/passives.toml``). Every figure there
-meets its row's limit. The closest are s11 of -10.92 dB and a bias time
-constant of 23.5 ns at slow MOS with fast passives and HBTs (limits -10 dB
-and 25 ns), a gain of 16.1 dB at slow process at 125 C and at fast MOS with
-slow passives and HBTs (limit 14 dB), and a bias-loop phase margin of
-48.5 degrees at slow MOS with fast passives (limit 45).
+meets its row's limit. In the record made with the 40 pH output feed of 7.11
+the closest are s11 of -10.84 dB and a bias time constant of 23.5 ns at slow
+MOS with fast passives and HBTs (limits -10 dB and 25 ns), a gain of 20.1 dB
+at slow process at 125 C and at fast MOS with slow passives and HBTs (limit
+14 dB), and a bias-loop phase margin of 48.5 degrees at slow MOS with fast
+passives (limit 45). With the first 77.5 pH feed the gain there was 16.1 dB
+and s11 -10.92 dB.
 
 The loopgain bench stopped at slow process at 125 C and at fast MOS with slow
 passives and HBTs, because its check that the bias had started expected the
@@ -1324,11 +1326,94 @@ cascode lines between 1.5 and 1.9 V, and they sit at 1.97 to 1.99 V there.
 The window is now 1.5 to 2.1 V. Run again after the change (``signoff sim
 signoff/ondavo.toml loopgain --corner slow --at temp=125`` and ``signoff sim
 crossings/passives.toml loopgain --corner fast_mos_slow_passives``), the
-smallest phase margins are 79.8 and 78.7 degrees. runs/crossings.txt keeps the
-two stopped runs.
+smallest phase margins are 79.8 and 78.7 degrees, and the record of 7.11
+holds both runs.
 
 In the clean-clone CI run of this revision the power rows give an OP1dB of
 7.29, 5.71 and 8.25 dBm at tt, slow and fast, a saturated power of 11.80 dBm
 at slow, and at slow process, 125 C and 2.375 V an OP1dB of 3.39 dBm and a
 peak PAE of 5.09%. op1db, psat, op1db_slow_hot and pae_slow_hot stand in
 signoff/pending with these figures.
+
+7.11 Output match retuned on the drawn pa
+-----------------------------------------
+
+match_out's feed inductors and series capacitors were set on pa's schematic.
+With the drawn pa its collector wiring adds capacitance at the PA pins, and
+the 77.5 pH feed left the stage 2.6 dB short of its schematic gain (7.9).
+Hand runs of the power deck cut to four levels (-40, -15, -9 and -3 dBm
+available, 3 ns each) at slow process, 125 C and 2.375 V, extracted pa, give
+the output power below for each feed and series capacitor.
+
+==========  ========  ========  ========  ========  ========
+Feed (pH)   Cser      -40 dBm   -15 dBm   -9 dBm    -3 dBm
+==========  ========  ========  ========  ========  ========
+60          67 fF     -21.74    2.77      7.26      9.82
+50          67 fF     -20.49    4.00      8.38      10.69
+45          84 fF     -19.66    4.83      9.15      11.33
+40          84 fF     -19.21    5.26      9.55      11.63
+40          101 fF    -19.23    5.24      9.56      11.70
+35          101 fF    -19.47    5.00      9.30      11.53
+==========  ========  ========  ========  ========  ========
+
+Before, with the 50 pH feed and 67 fF, the power bench gave an OP1dB of
+10.05, 8.44 and 10.91 dBm at tt, slow and fast, a saturated power of 13.86 dBm at slow, and
+at slow process, 125 C and 2.375 V an OP1dB of 5.83 dBm and a peak PAE of
+8.74% (``signoff sim signoff/ondavo.toml power``, extracted pa).
+
+The feed is now 40 pH and the series capacitor 84 fF, which present
+9 + j20 ohm at each PA pin. The 42 pH feed with either capacitor did not
+reach an operating point at this crossing (timestep too small at the
+reference line's feed cascode Qfeedc), while 40, 45 and 50 pH did. The cause
+was not found. With 40 pH the power bench reaches its operating point at
+every corner and at the crossing, and gives an OP1dB of 10.15, 8.83 and
+10.71 dBm at tt, slow and fast, a saturated power of 14.58 dBm at slow, a
+largest collector-base voltage of 2.61 V at fast, and at slow process, 125 C
+and 2.375 V an OP1dB of 6.94 dBm (limit 7) and a peak PAE of 11.07%
+(``signoff sim signoff/ondavo.toml power``, extracted pa). The differential
+k stays above 120 at every corner with the estimates as drawn and doubled
+(``signoff sim signoff/ondavo.toml sparam``, runs/decap.txt), and k of the
+extracted stage between its networks is 3.42, 5.12 and 2.26 at tt, slow and
+fast (runs/pa_stability.txt).
+
+7.12 OP1dB at slow process and 125 C
+------------------------------------
+
+At this crossing the chain compresses in the PA stage, at a level that its
+bias current, its headroom and the stiffness of its base bias do not move.
+Each change below was made on the 50 pH feed with 67 fF in the hand deck of
+7.11, with the output power at the same four levels.
+
+===========================================  ========  ========  ========  ========
+Change                                       -40 dBm   -15 dBm   -9 dBm    -3 dBm
+===========================================  ========  ========  ========  ========
+None                                         -20.49    4.00      8.38      10.69
+Cascode resistor in rppd, vcas 1.72 V here   -20.70    3.85      8.41      11.16
+R_B 200 ohm (rppd unit 3.07 um, both arrays) -20.64    3.89      8.43      10.87
+R_B 400 ohm                                  -20.46    4.06      8.53      10.88
+Reference emitter resistor 70 um (less I)    -20.77    3.71      8.01      10.43
+Reference emitter resistor 130 um (+19% I)   -20.23    4.27      8.72      10.98
+Rail at 2.625 V                              -20.26    4.28      8.82      11.53
+===========================================  ========  ========  ========  ========
+
+The gain falls 0.45 to 0.51 dB from -40 to -15 dBm in every case. With 19%
+more PA current or 0.25 V more rail it gains 0.3 to 0.4 dB, so the stage
+is not limited by its class A current or its collector swing: its input
+compresses at a fixed drive, and only more PA gain before that point (the
+load of 7.11) raises the output at compression. A larger PA (more emitters
+at the same current density, with match_mid and match_out sized again) is
+the remaining step and was not made.
+
+The cascode lines rise with temperature (1.97 V at this crossing), which
+leaves the CB device 0.24 V of collector-base voltage at rest while the CE
+has 0.32 V. Lowering them costs 0.2 to 0.5 dB of gain here for 0.5 dB more
+at -3 dBm, so they were left as they are.
+
+The cascode line's comment in bias.sch claimed that Rcsil holds vcas within
+15 mV of 1.72 V from -40 to 125 C. The operating point at tt gives 1.61 V at
+-40 C and 1.85 V at 125 C (hand ``op`` of the sparam deck), and the comment
+now says so.
+
+Three attempts on this row are recorded with the drawn pa: the 50 pH feed
+(5.83 dBm), the 40 pH feed with 84 fF (6.94 dBm) and the hand runs of this
+section. The row stays in signoff/pending with 6.94 dBm.

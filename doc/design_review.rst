@@ -297,11 +297,13 @@ its benches. Each finding and what the project did about it follows.
        against 8 (power bench in the clean-clone CI run, extracted pa, other
        blocks schematic).
      - high
-     - Not fixed yet. The extracted stage has 2.6 dB less gain and 1.3 dB
-       less swing than its schematic (design notes 7.9); match_out is to be
-       retuned on the extracted pa.
-     - Rows ``op1db``, ``psat``, ``op1db_slow_hot`` and ``pae_slow_hot``, in
-       signoff/pending until met.
+     - match_out retuned on the extracted pa: a 40 pH feed and 84 fF series
+       capacitor (design notes 7.11). OP1dB is 10.15, 8.83 and 10.71 dBm at
+       tt, slow and fast and peak PAE 11.07% at the crossing. OP1dB at the
+       crossing is 6.94 dBm after three recorded attempts (design notes
+       7.12) and stays open.
+     - Rows ``op1db``, ``psat``, ``pae_slow_hot`` (met) and
+       ``op1db_slow_hot`` (in signoff/pending).
    * - 10.4
      - The loopgain bench took cascode lines of 1.97 to 1.99 V at 125 C for a
        bias that had not started, and stopped at two crossings (``make

@@ -186,3 +186,15 @@ The table below gives the chain with the Nx=3 driver at tt, from
      - 2.35
    * - DC power at the lowest level (mW)
      - 105.5
+
+5 Load with the drawn pa
+========================
+
+The load pull above drives pa's schematic. The drawn pa adds collector
+wiring capacitance at its pins, and with the 77.5 pH feed the stage lost
+2.6 dB of gain. match_out now has a 40 pH feed and an 84 fF series
+capacitor, 9 + j20 ohm at each PA pin, chosen for OP1dB at slow process,
+125 C and 2.375 V from hand runs of the power deck with the extracted pa
+(design notes 7.11). With it the power bench gives an OP1dB of 10.15, 8.83
+and 10.71 dBm at tt, slow and fast, and 6.94 dBm at slow process and 125 C
+(``signoff sim signoff/ondavo.toml power``, extracted pa).

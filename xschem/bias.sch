@@ -243,9 +243,10 @@ return} 1240 1708 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1600 1800 0 0 {name=Rcsil_drv w=0.5u l=594u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l157 sig_type=std_logic lab=vcas_drv}
 C {lab_pin.sym} 1600 1830 0 0 {name=l158 sig_type=std_logic lab=cbase_drv}
-T {8.3 kohm rsil: its +3100 ppm/K
-holds vcas within 15 mV of 1.72 V
-from -40 to 125 C} 1640 1686 0 0 0.2 0.2 {}
+T {8.3 kohm rsil: 105 uA sets vcas to 1.72 V.
+Its +3100 ppm/K lifts vcas with temperature
+(1.61 V at -40 C, 1.85 V at 125 C, tt), so the
+CE keeps its Vcb, and its fT, when hot} 1640 1686 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=Cbyp_drv w=10u l=10u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2000 1770 0 0 {name=l159 sig_type=std_logic lab=vcas_drv}
 C {lab_pin.sym} 2000 1830 0 0 {name=l160 sig_type=std_logic lab=cbase_drv}

@@ -7,18 +7,18 @@ E {}
 T {------------------------------------------------------------
 match_out.sch    Output match and PA collector feed
 ------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
-C {inductor.sym} 0 0 0 0 {name=Lfeedp l=77.5p spiceprefix=X}
+C {inductor.sym} 0 0 0 0 {name=Lfeedp l=40p spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=feed_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=in_p}
-T {77.5 pH: with Cser, 35 + j30 ohm at the PA pins} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=Cserp model=cap_cmim w=6.7u l=6.7u spiceprefix=X m=1}
+T {40 pH: with Cser, 9 + j20 ohm at the PA pins, tuned for OP1dB on the drawn pa (design notes 7.11)} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=Cserp model=cap_cmim w=7.5u l=7.5u spiceprefix=X m=1}
 C {lab_pin.sym} 360 -30 0 0 {name=l3 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 360 30 0 0 {name=l4 sig_type=std_logic lab=rf_p}
-T {67 fF: sets the load resistance from 50 ohm} 400 -70 0 0 0.2 0.2 {}
-C {inductor.sym} 0 260 0 0 {name=Lfeedn l=77.5p spiceprefix=X}
+T {84 fF: sets the load resistance from 50 ohm} 400 -70 0 0 0.2 0.2 {}
+C {inductor.sym} 0 260 0 0 {name=Lfeedn l=40p spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l5 sig_type=std_logic lab=feed_n}
 C {lab_pin.sym} 0 290 0 0 {name=l6 sig_type=std_logic lab=in_n}
-C {sg13g2_pr/cap_cmim.sym} 360 260 0 0 {name=Csern model=cap_cmim w=6.7u l=6.7u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 360 260 0 0 {name=Csern model=cap_cmim w=7.5u l=7.5u spiceprefix=X m=1}
 C {lab_pin.sym} 360 230 0 0 {name=l7 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 360 290 0 0 {name=l8 sig_type=std_logic lab=rf_n}
 C {sg13g2_pr/rsil.sym} 0 520 0 0 {name=Rfeedp w=20u l=12.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
