@@ -70,43 +70,43 @@ Each stage has a signed 5-bit trim that sinks a binary-weighted current from one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`), with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. No figure comes from the model, which is not built yet. The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 3fd1e4b, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. No figure comes from the model, which is not built yet. The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain | at least 14 | dB | 25.73 | 22.89 | slow | schematic | met |
-| stability | at least 1 |  | 85.21 | 66.67 | fast | schematic | met |
-| s11 | at most -10 | dB | -20.25 | -17.37 | fast | schematic | met (stretch) |
-| op1db | at least 7 | dBm | 7.292 | 5.711 | slow | schematic | missed (pending) |
-| pae | at least 8 | % | 11.29 | 9.425 | slow | schematic | met |
-| vcb | at most 4.0 | V | 1.814 | 2.125 | fast | schematic | met |
-| psat | at least 12 | dBm | 13.49 | 11.8 | slow | schematic | missed (stretch) (pending) |
+| gain | at least 14 | dB | 29.76 | 26.92 | slow | schematic | met |
+| stability | at least 1 |  | 146.7 | 120.1 | fast | schematic | met |
+| s11 | at most -10 | dB | -20.26 | -17.29 | fast | schematic | met (stretch) |
+| op1db | at least 7 | dBm | 10.15 | 8.827 | slow | schematic | met |
+| pae | at least 8 | % | 20.45 | 18.83 | slow | schematic | met |
+| vcb | at most 4.0 | V | 2.212 | 2.614 | fast | schematic | met |
+| psat | at least 12 | dBm | 15.8 | 14.58 | slow | schematic | met (stretch) |
 | quiescent_power | at most 200 | mW | 110.7 | 110.7 | tt | schematic | met |
 | powerdown_current | at most 20 | uA | 0.342 | 0.4967 | fast temp=125 | schematic | met |
-| wakeup | at most 100 | ns | 51.81 | 54.64 | slow | schematic | met |
-| ripple | at most 0.2 | % | 0.05782 | 0.1863 | fast | schematic | met |
+| wakeup | at most 100 | ns | 51.81 | 54.61 | slow | schematic | met |
+| ripple | at most 0.2 | % | 0.05894 | 0.1899 | fast | schematic | met |
 | bias_time_constant | at most 25 | ns | 17.15 | 19.15 | slow | schematic | met |
-| arm_balance | at most 3 | % | 2.823 | 2.823 | tt sample 17 | schematic | met |
+| arm_balance | at most 3 | % | 2.824 | 2.824 | tt sample 17 | schematic | met |
 | bias_loop_stability | at least 45 | deg | 64.82 | 59.49 | fast | schematic | met |
-| function_tt | at least 14 | dB | 26.27 | 26.27 | tt | schematic | met |
-| function | at least 14 | dB | 26.27 | 23.52 | slow | schematic | met |
+| function_tt | at least 14 | dB | 30.23 | 30.23 | tt | schematic | met |
+| function | at least 14 | dB | 30.23 | 27.46 | slow | schematic | met |
 | model_agreement | at most 1.0 | dB | | | | | not built (pending) |
 | sequencer_bench | at most 0 |  | | | | | not built (pending) |
 | sequencer_reset | at most 0 |  | | | | | not built (pending) |
 | sequencer_route | at most 0 |  | | | | | not built (pending) |
 | sequencer_setup | at least 0 | ns | | | | | not built (pending) |
 | sequencer_hold | at least 0 | ns | | | | | not built (pending) |
-| stability_common_mode | at least 1 |  | 505.3 | 447.1 | slow | schematic | met |
+| stability_common_mode | at least 1 |  | 828.6 | 705.7 | slow | schematic | met |
 | iref_pin | at most 1.3 | V | 1.117 | 1.22 | slow | schematic | met |
 | powerdown_iref_current | at most 1 | uA | 0.003218 | 0.004926 | fast temp=125 | schematic | met |
 | ready_time | at most 100 | ns | 89.93 | 89.95 | slow | schematic | met |
-| ready_settled | at most 2 | % | 0.01592 | 0.05257 | fast | schematic | met |
-| stability_doubled | at least 1 |  |  | 75.99 | fast est_scale=2 | schematic | met |
-| stability_common_mode_doubled | at least 1 |  |  | 426.8 | slow est_scale=2 | schematic | met |
-| gain_slow_hot | at least 14 | dB |  | 16.08 | slow temp=125 | schematic | met |
-| op1db_slow_hot | at least 7 | dBm |  | 3.395 | slow temp=125 | schematic | missed (pending) |
-| pae_slow_hot | at least 8 | % |  | 5.094 | slow temp=125 | schematic | missed (pending) |
-| function_slow_hot | at least 14 | dB |  | 16.7 | slow temp=125 | schematic | met |
+| ready_settled | at most 2 | % | 0.01547 | 0.05316 | fast | schematic | met |
+| stability_doubled | at least 1 |  |  | 135.1 | fast est_scale=2 | schematic | met |
+| stability_common_mode_doubled | at least 1 |  |  | 669.4 | slow est_scale=2 | schematic | met |
+| gain_slow_hot | at least 14 | dB |  | 20.16 | slow temp=125 | schematic | met |
+| op1db_slow_hot | at least 7 | dBm |  | 6.938 | slow temp=125 | schematic | missed (pending) |
+| pae_slow_hot | at least 8 | % |  | 11.07 | slow temp=125 | schematic | met |
+| function_slow_hot | at least 14 | dB |  | 20.68 | slow temp=125 | schematic | met |
 
 match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V, 0.06 dB short after three recorded attempts (design notes 7.12). It stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS.
 
@@ -119,7 +119,7 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 | Command | Action | Run time |
 |---|---|---|
 | `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | about 50 minutes on 8 cores: the other benches end within 13 minutes, and the power bench takes about 45 (a clean-clone run with other runs on the machine) |
-| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 50 minutes (3028 s for all of `.ci/run` in the clean-clone run) |
+| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 55 minutes (all of `.ci/run` in the clean-clone run of commit 3fd1e4b) |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
 
