@@ -1406,12 +1406,14 @@ the remaining step and was not made.
 
 The cascode lines rise with temperature (1.97 V at this crossing), which
 leaves the CB device 0.24 V of collector-base voltage at rest while the CE
-has 0.32 V. Lowering them costs 0.2 to 0.5 dB of gain here for 0.5 dB more
-at -3 dBm, so they were left as they are.
+has 0.32 V (hand ``op`` of the sparam deck, extracted pa). Lowering them
+(rppd of 16 and 14 um in the hand deck) costs 0.2 to 0.5 dB of gain here for
+0.3 to 0.5 dB more at -3 dBm, so they were left as they are.
 
 The cascode line's comment in bias.sch claimed that Rcsil holds vcas within
 15 mV of 1.72 V from -40 to 125 C. The operating point at tt gives 1.61 V at
--40 C and 1.85 V at 125 C (hand ``op`` of the sparam deck), and the comment
+-40 C and 1.85 V at 125 C (hand ``op`` of the sparam deck, extracted pa,
+other blocks schematic), and the comment
 now says so.
 
 Three attempts on this row are recorded with the drawn pa: the 50 pH feed

@@ -299,7 +299,8 @@ its benches. Each finding and what the project did about it follows.
      - high
      - match_out retuned on the extracted pa: a 40 pH feed and 84 fF series
        capacitor (design notes 7.11). OP1dB is 10.15, 8.83 and 10.71 dBm at
-       tt, slow and fast and peak PAE 11.07% at the crossing. OP1dB at the
+       tt, slow and fast and peak PAE 11.07% at the crossing (``signoff sim
+       signoff/ondavo.toml power``, extracted pa, other blocks schematic). OP1dB at the
        crossing is 6.94 dBm after three recorded attempts (design notes
        7.12) and stays open.
      - Rows ``op1db``, ``psat``, ``pae_slow_hot`` (met) and
