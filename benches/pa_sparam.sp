@@ -122,7 +122,7 @@ let scc22_im = imag(scc22)
 
 set wr_singlescale
 set wr_vecnames
-wrdata pa_sparam.dat sdd11_re sdd11_im sdd21_re sdd21_im sdd12_re sdd12_im sdd22_re sdd22_im scc11_re scc11_im scc21_re scc21_im scc12_re scc12_im scc22_re scc22_im
+wrdata stage_sparam.dat sdd11_re sdd11_im sdd21_re sdd21_im sdd12_re sdd12_im sdd22_re sdd22_im scc11_re scc11_im scc21_re scc21_im scc12_re scc12_im scc22_re scc22_im
 .endc
 
 .end

@@ -1419,3 +1419,25 @@ now says so.
 Three attempts on this row are recorded with the drawn pa: the 50 pH feed
 (5.83 dBm), the 40 pH feed with 84 fF (6.94 dBm) and the hand runs of this
 section. The row stays in signoff/pending with 6.94 dBm.
+
+7.13 First circuit fault
+------------------------
+
+The plan put the first circuit fault in the driver's CB base network, caught
+by a stability row. No slip there reaches one. With the damping branch
+dropped, the plates at a tenth or ten times their side, the p arm's ground
+return open or the plates moved behind the 18.4 ohm feed, the whole chain
+keeps k above 112 and the driver alone between match_in and match_mid keeps
+it above 2.6 (``runs/fault_driver_cb_slips.txt``, ``signoff sim`` of sparam
+and drv_sparam on a copy, extracted pa, other blocks schematic). The driver
+(Nx=3 per device) is stable between its own networks whatever its base
+network does, and the PA stage isolates it from the load.
+
+The project keeps the driver-stage bench (drv_sparam, rows
+``driver_stage_stability`` and ``driver_stage_stability_common_mode``), and
+the first fault is an entry slip in the driver's bias loop instead. The
+Miller capacitor of each driver beta-helper line entered 0.95 um square
+instead of 9.5 um takes the least phase margin from 64.8, 66.6 and 59.5 deg
+to 43.2, 49.0 and 33.0 deg at tt, slow and fast (``signoff sim loopgain``),
+below the 45 deg of ``bias_loop_stability``. It is planted as
+``tests/faults/bias_miller_small.patch``.

@@ -245,8 +245,12 @@ its benches. Each finding and what the project did about it follows.
        in pa's schematic never reaches the extracted netlist.
      - high
      - pa brings cb_p, cb_n and plate_gnd out as pins and draws no strap. The
-       first circuit fault is placed in the driver.
-     - LVS of pa, and the fault record ``runs/fault_driver_cb_damping.txt``.
+       first circuit fault is placed outside pa. No slip of the driver's CB
+       base network brings k below 1, so it is a slip of the driver's bias
+       loop (design notes 7.13).
+     - LVS of pa, the fault records ``runs/fault_driver_cb_damping.txt`` and
+       ``runs/fault_driver_cb_slips.txt``, and the fault
+       ``bias_miller_small`` on ``bias_loop_stability``.
    * - 9.3
      - No row guarded the CB decap or the common mode.
      - medium

@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
-# post_pa_sparam.tcl    Stability of the drawn PA stage from pa_sparam.dat
+# post_stage_sparam.tcl    Stability of one stage between its networks
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::guard {
-    set table [measure::read_table [measure::data_path pa_sparam.dat]]
+    set table [measure::read_table [measure::data_path stage_sparam.dat]]
     set frequency [measure::column $table frequency]
 
     set k_diff [measure::k_curve $table sdd]
