@@ -62,6 +62,7 @@ test: netlist logic unit signoff pending
 unit:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_trim.tcl
+	tclsh tests/test_seqflow.tcl
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
