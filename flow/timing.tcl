@@ -20,8 +20,9 @@ set_propagated_clock [all_clocks]
 # ------------------------------------------------------------------------------
 # Parasitics
 # ------------------------------------------------------------------------------
-# The platform's RCX rules are nominal. They are scaled up at the slow corner
-# and down at the fast one, to the max and min RC of sign-off extraction.
+# The platform's RCX rules are nominal. Every R and C is scaled 11% up at the
+# slow corner and 11% down at the fast one, about the spread of sign-off's
+# max and min RC.
 
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $env(SEQFLOW_RCX)

@@ -76,8 +76,14 @@ proc seqsim::run {bench name} {
         error "vvp failed on $bench, see [file join $folder $bench.log]:\n$text"
     }
 
+    # Other "name = value" lines, such as the model's parameter list, stay in
+    # the log, so that signoff reads no figure but this one
     set value [figure $text $name]
-    puts $text
+    foreach line [split $text \n] {
+        if {![regexp {^\s*\w+\s*=} $line] || [regexp "^$name = " $line]} {
+            puts $line
+        }
+    }
     return $value
 }
 
