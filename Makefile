@@ -83,6 +83,14 @@ plot-tools:
 loadpull: netlist plot-tools
 	tclsh tcl/loadpull.tcl | tee runs/loadpull_tt.txt
 
+# Datasheet plots from the data files of a sign-off run
+RUN ?= build/signoff/ondavo/spec
+
+.PHONY: plots
+
+plots: plot-tools
+	tclsh tcl/plots.tcl $(RUN)
+
 # Shortest benches at the crossings the ranges allow. The passive crossings are
 # corners of crossings/passives.toml, which CI does not run.
 CROSSINGS := "signoff/ondavo.toml --corner slow" \

@@ -3,14 +3,15 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh tcl/results_table.tcl [SPEC_FOLDER]
 # SPEC_FOLDER holds values.csv of a signoff run (build/signoff/ondavo/spec).
+# tcl/datasheet_tables.tcl sources this file for its procedures.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff ondavo spec]}]
+namespace eval results {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
 
-proc slurp {path} {
+proc results::slurp {path} {
     if {![file readable $path]} {
-        puts stderr "error: cannot read $path"
-        exit 1
+        error "cannot read $path"
     }
     set handle [open $path r]
     set text [read $handle]
@@ -21,61 +22,95 @@ proc slurp {path} {
 # ------------------------------------------------------------------------------
 # Rows and limits
 # ------------------------------------------------------------------------------
-# Each [[spec]] block of the limits file and the configuration, in order.
+# Each [[spec]] block of the given files, in order, as a dict.
 
-set rows {}
-foreach file {signoff/ondavo.limits.toml signoff/ondavo.toml} {
-    set text [slurp [file join $root $file]]
-    foreach block [lrange [split [string map {[[spec]] \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {[[ \x02} $block] \x02] 0]
-        regexp -line {^name\s*=\s*"([^"]+)"} $block -> name
-        set limit ""
-        if {[regexp -line {^min\s*=\s*(\S+)} $block -> value]} { set limit "at least $value" }
-        if {[regexp -line {^max\s*=\s*(\S+)} $block -> value]} { set limit "at most $value" }
-        set unit ""
-        regexp -line {^unit\s*=\s*"([^"]*)"} $block -> unit
-        set stretch [regexp -line {^stretch\s*=\s*true} $block]
-        lappend rows [list $name $limit $unit $stretch]
+proc results::rows {files} {
+    variable root
+    set rows {}
+    foreach file $files {
+        set text [slurp [file join $root $file]]
+        foreach block [lrange [split [string map {[[spec]] \x01} $text] \x01] 1 end] {
+            set block [lindex [split [string map {[[ \x02} $block] \x02] 0]
+            regexp -line {^name\s*=\s*"([^"]+)"} $block -> name
+            set figure ""
+            regexp -line {^figure\s*=\s*"([^"]+)"} $block -> figure
+            set limit ""
+            if {[regexp -line {^min\s*=\s*(\S+)} $block -> value]} { set limit "at least $value" }
+            if {[regexp -line {^max\s*=\s*(\S+)} $block -> value]} { set limit "at most $value" }
+            set unit ""
+            regexp -line {^unit\s*=\s*"([^"]*)"} $block -> unit
+            set about ""
+            regexp -line {^about\s*=\s*"([^"]*)"} $block -> about
+            set stretch [regexp -line {^stretch\s*=\s*true} $block]
+            set at ""
+            regexp -line {^at\s*=\s*\{\s*([^\}]*?)\s*\}} $block -> at
+            set corners ""
+            if {[regexp -line {^corners\s*=\s*\[([^\]]*)\]} $block -> list]} {
+                set corners [string map {\" "" , " "} $list]
+            }
+            set samples 0
+            regexp -line {^samples\s*=\s*(\d+)} $block -> samples
+            lappend rows [dict create name $name figure $figure limit $limit unit $unit \
+                              about $about stretch $stretch at $at corners $corners \
+                              samples $samples file $file]
+        }
     }
+    return $rows
 }
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+# values.csv as a dict of row name to a list of {where value netlist}
 
-set pending [slurp [file join $root signoff pending]]
-foreach line [lrange [split [slurp [file join $folder values.csv]] \n] 1 end] {
-    if {[llength [split $line ,]] < 5} { continue }
-    lassign [split $line ,] name where value unit netlist
-    lappend figures($name) [list $where $value $netlist]
+proc results::figures {folder} {
+    set figures [dict create]
+    set path [file join $folder values.csv]
+    set lines [split [slurp $path] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the header of signoff's values.csv"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[string trim $line] eq ""} { continue }
+        set fields [split $line ,]
+        lassign $fields name where value unit netlist
+        if {[llength $fields] != 5 || ![string is double -strict $value]} {
+            error "$path: cannot read '$line'"
+        }
+        dict lappend figures $name [list $where $value $netlist]
+    }
+    return $figures
 }
 
-proc meets {limit value} {
+proc results::pending {} {
+    variable root
+    return [slurp [file join $root signoff pending]]
+}
+
+proc results::is_pending {pending name} {
+    return [regexp -line "^ondavo:spec:$name\\s" $pending]
+}
+
+proc results::meets {limit value} {
     lassign $limit sense - bound
     if {$sense eq "at" && [string match "*least*" $limit]} { return [expr {$value >= $bound}] }
     return [expr {$value <= $bound}]
 }
 
-puts "| Row | Limit | Unit | tt | Worst | Where | Netlist | Status |"
-puts "|---|---|---|---|---|---|---|---|"
-foreach row $rows {
-    lassign $row name limit unit stretch
-    set open [regexp -line "^ondavo:spec:$name\\s" $pending]
-    if {![info exists figures($name)]} {
-        puts "| $name | $limit | $unit | | | | | not built (pending) |"
-        continue
-    }
+# Typical figure, worst figure with its place, netlist label and whether every
+# figure meets the limit. Several samples at tt give the worst of them as the
+# typical figure.
+proc results::summary {limit entries} {
     set typical ""
     set worst ""
     set worst_where ""
     set netlist ""
-    foreach entry $figures($name) {
+    set lower [string match "*least*" $limit]
+    foreach entry $entries {
         lassign $entry where value netlist
-        set lower [string match "*least*" $limit]
         if {$where eq "tt" || [string match "tt temp=*" $where]} {
             set typical [format %.4g $value]
         } elseif {[string match "tt sample*" $where]} {
-            # several samples at tt: the worst of them
             if {$typical eq "" || ($lower && $value < $typical) || (!$lower && $value > $typical)} {
                 set typical [format %.4g $value]
             }
@@ -86,11 +121,43 @@ foreach row $rows {
         }
     }
     set all_met 1
-    foreach entry $figures($name) {
+    foreach entry $entries {
         if {![meets $limit [lindex $entry 1]]} { set all_met 0 }
     }
-    set status [expr {$all_met ? "met" : "missed"}]
-    if {$stretch} { append status " (stretch)" }
-    if {$open} { append status " (pending)" }
-    puts "| $name | $limit | $unit | $typical | [format %.4g $worst] | $worst_where | $netlist | $status |"
+    return [dict create typical $typical worst [format %.4g $worst] where $worst_where \
+                netlist $netlist met $all_met]
+}
+
+# ------------------------------------------------------------------------------
+# README table
+# ------------------------------------------------------------------------------
+
+proc results::markdown {folder} {
+    set pending [pending]
+    set figures [figures $folder]
+    set lines {}
+    lappend lines "| Row | Limit | Unit | tt | Worst | Where | Netlist | Status |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach row [rows {signoff/ondavo.limits.toml signoff/ondavo.toml}] {
+        dict with row {}
+        if {![dict exists $figures $name]} {
+            lappend lines "| $name | $limit | $unit | | | | | not built (pending) |"
+            continue
+        }
+        set result [summary $limit [dict get $figures $name]]
+        set status [expr {[dict get $result met] ? "met" : "missed"}]
+        if {$stretch} { append status " (stretch)" }
+        if {[is_pending $pending $name]} { append status " (pending)" }
+        lappend lines "| $name | $limit | $unit | [dict get $result typical] | [dict get $result worst]\
+                       | [dict get $result where] | [dict get $result netlist] | $status |"
+    }
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join $results::root build signoff ondavo spec]}]
+    if {[catch {puts [results::markdown $folder]} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
 }

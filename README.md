@@ -112,6 +112,8 @@ match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.
 
 The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 3.42 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the host's requirements, the power-down and wake-up sequence, the trim procedure and the model. Its tables and plots are generated from a sign-off run's folder.
+
 ## Use
 
 The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem, Magic, KLayout (the kit's PCells draw the core's devices), Icarus Verilog and tclsh on the path, and the sign-off tool `signoff`. gnuplot draws the plots of `make loadpull`, and `make plot-tools` installs it with apt where it is missing.
@@ -122,6 +124,7 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 | `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 55 minutes (all of `.ci/run` in the clean-clone run of commit 3fd1e4b) |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
+| `make plots RUN=FOLDER` | Draws the datasheet plots into doc/plots from the data files of a sign-off run (default build/signoff/ondavo/spec) | seconds |
 
 Runs outside CI are make targets whose output is recorded in runs/: `make pa-stability`, `make crossings`, `make decap`, `make iref-line`, `make ripple-sweep`, `make powerdown-states`, `make loadpull` and `make op1db-band` (not yet recorded: three power runs at slow process and 125 C, about 40 minutes each).
 
