@@ -1441,3 +1441,47 @@ instead of 9.5 um takes the least phase margin from 64.8, 66.6 and 59.5 deg
 to 43.2, 49.0 and 33.0 deg at tt, slow and fast (``signoff sim loopgain``),
 below the 45 deg of ``bias_loop_stability``. It is planted as
 ``tests/faults/bias_miller_small.patch``.
+
+7.14 Power bench run time
+-------------------------
+
+With the drawn pa and the trim cell the power bench took 51, 41, 49 and
+26 minutes at tt, slow, fast and slow process at 125 C in the clean-clone
+run of 3fd1e4b, so CI took about 55 minutes. Nearly all of it goes into the
+compressed levels. At -6 dBm and tt the default truncation-error control
+rejected 20,222 of 84,702 steps and took 2.6 times the CPU of the same level
+with trtol at 40, which rejected 4,439 and gave 0.01 dB less output power
+and the same supply current (hand runs of the bench's deck at that one
+level, 6 ns). The 0.3 ps step limit still holds 42 points a period. Relaxing
+reltol to 1e-3 instead was as fast, but the operating point of the macro at
+tt and 125 C then failed at the mirror's feed cascode Qfeedc, as in 7.11,
+so reltol stays at 1e-4.
+
+The small-signal levels barely move the bias, because the DC current changes
+by less than 1% below -21 dBm. The deck now holds the three small-signal
+levels 2 ns each and every level from -21 dBm 5 ns (12 levels, 51 ns in
+all). A 3 ns hold at every level was tried first. It left the supply current
+still moving by 1.43% between the last two windows at slow process and
+125 C and gave 0.1 dB more OP1dB there, so it was dropped. The figures below
+come from ``signoff sim signoff/ondavo.toml power`` (extracted pa, other
+blocks schematic).
+
+=======================================  ========  ========  ========  ==========
+OP1dB (dBm) / Psat (dBm) / PAE (%)       tt        slow      fast      slow 125 C
+=======================================  ========  ========  ========  ==========
+14 levels of 5 ns, default trtol (CI)    10.15     8.83      10.71     6.94
+                                         15.80     14.58     16.73     11.39
+                                         20.45     18.83     20.98     11.07
+12 levels, trtol 40 (now)                10.10     8.75      10.55     6.83
+                                         15.79     14.56     16.69     11.33
+                                         20.36     18.78     20.95     10.94
+=======================================  ========  ========  ========  ==========
+
+At slow process and 125 C the relaxed step control reads 0.03 dB less output
+power at compression and 0.06 dB less at -3 dBm, on the low side at every
+level from -19 dBm. The gain curves are flat where they cross the 1 dB
+point, so OP1dB falls by 0.05 to 0.16 dB (most at fast). The bench now errs
+by that much on the low side. It took 28, 25, 26 and 19 minutes at tt, slow,
+fast and slow process at 125 C with eight other simulations on the machine.
+The largest supply current change between the last two windows of a level
+is 0.28%, 0.16%, 0.39% and 0.52% at the same corners.
