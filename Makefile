@@ -14,7 +14,8 @@ export PDK := ihp-sg13g2
 VIEWS   := extracted pa, other blocks schematic
 
 .PHONY: all netlist logic characterise test unit signoff pending loadpull crossings \
-        powerdown-states decap iref-line plot-tools ripple-sweep op1db-band clean
+        powerdown-states decap iref-line plot-tools ripple-sweep op1db-band clean \
+        model-params model-band model-chirp
 
 all: netlist logic characterise
 
@@ -62,6 +63,7 @@ test: netlist logic unit signoff pending
 unit:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_trim.tcl
+	tclsh tests/test_model.tcl
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -175,3 +177,31 @@ pa-stability: netlist layout
 	for corner in tt slow fast; do \
 	  signoff sim signoff/pa.toml pa_sparam --corner $$corner --schematic 2>&1 | head -1 | sed 's/$$/  schematic/'; \
 	done; } | tee runs/pa_stability.txt
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+# Each parameter set comes from the model bench at its corner, and the band
+# and chirp records run the model alone on those sets.
+
+MODEL_RUNS := "tt --corner tt" "slow --corner slow" "fast --corner fast" \
+              "slow_hot --corner slow --at temp=125"
+
+model-params: netlist logic layout
+	@{ echo "# make model-params: signoff sim model at each corner, $(VIEWS)"; \
+	status=0; for run in $(MODEL_RUNS); do \
+	  set -- $$run; name=$$1; shift; \
+	  rm -rf build/signoff/ondavo.sim.model; \
+	  signoff sim signoff/ondavo.toml model "$$@" > build/model_$$name.log 2>&1; \
+	  head -2 build/model_$$name.log | sed "s/^/$$name: /"; \
+	  params=$$(find build/signoff/ondavo.sim.model/spec/model -name ondavo_params.svh); \
+	  if [ $$(echo "$$params" | grep -c .) -eq 1 ] && grep -q '^op1db_error_db = ' $$(dirname $$params)/command.log; then \
+	    mkdir -p model/params/$$name && cp $$params model/params/$$name/; \
+	  else echo "$$name: failed, no parameters written (build/model_$$name.log)"; status=1; fi; \
+	done; exit $$status; } 2>&1 | tee runs/model_params.txt; exit $${PIPESTATUS[0]}
+
+model-band:
+	@tclsh tcl/model.tcl band > runs/model_band.txt; status=$$?; cat runs/model_band.txt; exit $$status
+
+model-chirp:
+	@tclsh tcl/model.tcl chirp > runs/model_chirp.txt; status=$$?; cat runs/model_chirp.txt; exit $$status

@@ -47,22 +47,31 @@ module ondavo_model (
     // ------------------------------------------------------------------------------
     // Wake-up
     // ------------------------------------------------------------------------------
-    // The bias lines follow en_bias, the stage current follows en_cas with its
-    // electrical time constant, and self-heating adds the last heat_pa_pct of
-    // the current with the thermal one.
+    // The bias lines follow en_bias. After its delay en_cas releases the stage
+    // current along two poles of tau_cas_ns. The last heat_pa_pct of the
+    // current comes with self-heating at tau_heat_ns, and the bias loops
+    // overshoot by a kick of kick_pa_pct that decays at tau_kick_ns.
 
-    real  bias_state = 0.0;
-    real  cas_state  = 0.0;
-    real  heat_state = 0.0;
+    logic cas_late   = 1'b0;
+    real  bias_state    = 0.0;
+    real  release_state = 0.0;
+    real  cas_state     = 0.0;
+    real  heat_state    = 0.0;
+    real  kick_state    = 0.0;
     event step;
+
+    // The level shifter and the clamp release delay the cascode edge
+    always @(en_cas) cas_late <= #(delay_cas_ns) en_cas;
 
     // The first step at time 0 sets the outputs before any input moves
     always begin
         -> step;
         #(STEP_NS);
-        bias_state = pole(bias_state, en_bias === 1'b1, tau_bias_ns);
-        cas_state  = pole(cas_state, en_bias === 1'b1 && en_cas === 1'b1, tau_cas_ns);
-        heat_state = pole(heat_state, cas_state, tau_heat_ns);
+        bias_state    = pole(bias_state, en_bias === 1'b1, tau_bias_ns);
+        release_state = pole(release_state, en_bias === 1'b1 && cas_late === 1'b1, tau_cas_ns);
+        cas_state     = pole(cas_state, release_state, tau_cas_ns);
+        heat_state    = pole(heat_state, cas_state, tau_heat_ns);
+        kick_state    = pole(kick_state, cas_state, tau_kick_ns);
     end
 
     // ------------------------------------------------------------------------------
@@ -73,10 +82,11 @@ module ondavo_model (
     real rail;
     real drive_re, drive_im, drive;
     real gain_drv, gain_pa, phase_drv, phase_pa;
-    real mid, mid_linear, out, out_linear, scale;
+    real mid, mid_linear, unloaded, held, out, out_linear, scale;
 
     always @(step, vcc, en_bias, en_cas, freq_ghz, in_re, in_im) begin
-        awake = bias_state * cas_state * (1.0 - 0.01 * heat_pa_pct * (1.0 - heat_state));
+        awake = bias_state * (cas_state * (1.0 - 0.01 * heat_pa_pct * (1.0 - heat_state))
+                              + 0.01 * kick_pa_pct * (cas_state - kick_state));
         rail  = vcc - vdd_v;
 
         gain_drv  = awake * 10.0 ** ((band(freq_ghz, gain_drv_76_db, gain_drv_79_db, gain_drv_81_db)
@@ -89,9 +99,19 @@ module ondavo_model (
         // stage amplitudes, differential peak volts at pa_in and rfout
         drive      = VOLT_PER_WAVE * $sqrt(in_re * in_re + in_im * in_im);
         mid_linear = gain_drv * drive;
-        mid        = rapp(mid_linear, vsat_drv_v, smooth_drv);
+        unloaded   = rapp(mid_linear, vsat_drv_v, smooth_drv);
+
+        // pa_in rises as the PA stage's input impedance moves under drive,
+        // and holds its rise beyond the levels of the fit
+        held = (unloaded < pull_limit_v) ? unloaded : pull_limit_v;
+        mid  = unloaded * (1.0 + 0.01 * pull_pa_pct_per_v2 * held * held);
+
         out_linear = gain_pa * mid;
-        out        = rapp(out_linear, vsat_pa_v, smooth_pa);
+
+        // Rapp holds the compression, and the output stops at the largest
+        // that the PA stage gave in its block run
+        out = rapp(out_linear, vsat_pa_v, smooth_pa);
+        if (out > vmax_pa_v) out = vmax_pa_v;
 
         scale  = (drive > 0.0) ? out / drive : 0.0;
         out_re = scale * (in_re * $cos(phase_drv + phase_pa) - in_im * $sin(phase_drv + phase_pa));
@@ -132,8 +152,11 @@ module ondavo_model (
         $display("  phase_pa_81_deg        = %.3f", phase_pa_81_deg);
         $display("  vsat_drv_v             = %.4f", vsat_drv_v);
         $display("  smooth_drv             = %.4f", smooth_drv);
+        $display("  pull_pa_pct_per_v2     = %.3f", pull_pa_pct_per_v2);
+        $display("  pull_limit_v           = %.4f", pull_limit_v);
         $display("  vsat_pa_v              = %.4f", vsat_pa_v);
         $display("  smooth_pa              = %.4f", smooth_pa);
+        $display("  vmax_pa_v              = %.4f", vmax_pa_v);
         $display("  i_drv_ma               = %.4f", i_drv_ma);
         $display("  i_pa_ma                = %.4f", i_pa_ma);
         $display("  i_bias_ma              = %.4f", i_bias_ma);
@@ -144,9 +167,12 @@ module ondavo_model (
         $display("  di_pa_dvcc_pct_per_v   = %.4f", di_pa_dvcc_pct_per_v);
         $display("  dgain_dvcc_db_per_v    = %.4f", dgain_dvcc_db_per_v);
         $display("  tau_bias_ns            = %.3f", tau_bias_ns);
+        $display("  delay_cas_ns           = %.3f", delay_cas_ns);
         $display("  tau_cas_ns             = %.3f", tau_cas_ns);
         $display("  tau_heat_ns            = %.3f", tau_heat_ns);
         $display("  heat_pa_pct            = %.3f", heat_pa_pct);
+        $display("  tau_kick_ns            = %.3f", tau_kick_ns);
+        $display("  kick_pa_pct            = %.3f", kick_pa_pct);
     end
 
 endmodule
