@@ -188,14 +188,14 @@ proc model::check_sweep {input output what} {
     measure::check_ascending $input "$what input"
 }
 
-# Squared dB error of a Rapp law {gain_db vsat smooth} against the sweep.
-# Parameters out of range cost a large constant to keep the simplex inside.
-proc model::rapp_cost {input output parameters} {
-    lassign $parameters gain_db log_vsat smooth
+# Squared dB error of a Rapp law {log_vsat smooth} of the given gain against
+# the sweep. Parameters out of range cost a large constant to keep the
+# simplex inside.
+proc model::rapp_cost {gain input output parameters} {
+    lassign $parameters log_vsat smooth
     if {$smooth < 0.3 || $smooth > 20.0} {
         return 1e9
     }
-    set gain [expr {pow(10.0, $gain_db / 20.0)}]
     set vsat [expr {exp($log_vsat)}]
     set sum 0.0
     foreach x $input y $output {
@@ -205,9 +205,10 @@ proc model::rapp_cost {input output parameters} {
     return $sum
 }
 
-# Fits the levels that are compressed by at most limit_db against the gain of
-# the lowest level, because a Rapp law cannot follow an output that bends
-# over in deep saturation. Returns {gain_db vsat smooth rms_error_db}.
+# The gain is that of the lowest level, so the law compresses from the same
+# reference as the figures. It fits the levels that are compressed by at
+# most limit_db, because a Rapp law cannot follow an output that bends over
+# in deep saturation. Returns {gain_db vsat smooth rms_error_db}.
 proc model::fit_rapp {input output {limit_db 5.0}} {
     check_sweep $input $output "Rapp fit"
     set gain0 [expr {[lindex $output 0] / [lindex $input 0]}]
@@ -220,16 +221,15 @@ proc model::fit_rapp {input output {limit_db 5.0}} {
         }
     }
     check_sweep $fit_input $fit_output "Rapp fit up to $limit_db dB of compression"
-    set gain_db [expr {20.0 * log10($gain0)}]
     set vsat [measure::highest $fit_output]
-    set best [simplex [list model::rapp_cost $fit_input $fit_output] \
-        [list $gain_db [expr {log($vsat)}] 2.0] {0.5 0.3 0.5}]
-    lassign $best gain_db log_vsat smooth
+    set best [simplex [list model::rapp_cost $gain0 $fit_input $fit_output] \
+        [list [expr {log($vsat)}] 2.0] {0.3 0.5}]
+    lassign $best log_vsat smooth
     if {$smooth < 0.3 || $smooth > 20.0} {
         error "Rapp fit left its range (smoothness $smooth)"
     }
-    set rms [expr {sqrt([rapp_cost $fit_input $fit_output $best] / [llength $fit_input])}]
-    return [list $gain_db [expr {exp($log_vsat)}] $smooth $rms]
+    set rms [expr {sqrt([rapp_cost $gain0 $fit_input $fit_output $best] / [llength $fit_input])}]
+    return [list [expr {20.0 * log10($gain0)}] [expr {exp($log_vsat)}] $smooth $rms]
 }
 
 # Output amplitude of a Rapp law at 1 dB compression
@@ -349,7 +349,7 @@ proc model::wake_curve {times cas_edge tau_bias parameters} {
 proc model::wake_cost {times values cas_edge tau_bias parameters} {
     lassign $parameters delay tau_cas tau_heat heat_pct tau_kick kick_pct
     if {$delay < 0 || $tau_cas < 0.05 || $tau_heat < 0.2 || $tau_heat > 200
-            || $tau_kick < 0.2 || $tau_kick > 200 || abs($heat_pct) > 50 || abs($kick_pct) > 200} {
+            || $tau_kick < 0.2 || $tau_kick > 200 || abs($heat_pct) > 20 || $kick_pct < 0 || $kick_pct > 100} {
         return 1e9
     }
     set sum 0.0
@@ -377,7 +377,7 @@ proc model::fit_wake {times values cas_edge tau_bias} {
     # the overshoot and the slower return each have more than one minimum
     set cost 1e9
     foreach start [list [list $delay 0.7 10.0 2.0 3.0 10.0] [list $delay 0.5 15.0 -2.0 2.0 5.0] \
-                        [list $delay 1.0 5.0 -5.0 1.0 20.0]] {
+                        [list $delay 1.0 5.0 -5.0 1.0 20.0] [list $delay 1.5 10.0 2.0 2.0 60.0]] {
         set trial [simplex [list model::wake_cost $times $values $cas_edge $tau_bias] \
             $start {1.0 0.5 5.0 2.0 2.0 10.0} 600]
         set trial_cost [wake_cost $times $values $cas_edge $tau_bias $trial]
