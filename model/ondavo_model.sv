@@ -52,7 +52,7 @@ module ondavo_model (
     // current comes with self-heating at tau_heat_ns, and the bias loops
     // overshoot by a kick of kick_pa_pct that decays at tau_kick_ns.
 
-    logic cas_late   = 1'b0;
+    logic cas_late      = 1'b0;
     real  bias_state    = 0.0;
     real  release_state = 0.0;
     real  cas_state     = 0.0;
@@ -80,7 +80,7 @@ module ondavo_model (
 
     real awake;
     real rail;
-    real drive_re, drive_im, drive;
+    real drive;
     real gain_drv, gain_pa, phase_drv, phase_pa;
     real mid, mid_linear, unloaded, held, out, out_linear, scale;
 
@@ -124,9 +124,12 @@ module ondavo_model (
               * (1.0 + 0.01 * rise_drv_pct * (mid / vsat_drv_v) ** 2)
               + 1e-3 * i_bias_ma * bias_state
               + 1e-6 * i_leak_ua * (1.0 - bias_state);
+        // no rail, no output and no current
         if (vcc <= 0.0) begin
-            i_pa  = 0.0;
-            i_vcc = 0.0;
+            out_re = 0.0;
+            out_im = 0.0;
+            i_pa   = 0.0;
+            i_vcc  = 0.0;
         end
     end
 

@@ -13,8 +13,8 @@ set chain_hold  2.5e-9
 
 # Wake-up run timing (s): enables, averaging windows and the rail step
 set wake_times [dict create \
-    bias 200.05e-9  cas 220.05e-9  leak {150e-9 200e-9} \
-    quiet {400e-9 450e-9}  step 450e-9  stepped {600e-9 650e-9}  stop 650e-9]
+    bias 300.05e-9  cas 320.05e-9  leak {250e-9 300e-9} \
+    quiet {500e-9 550e-9}  step 550e-9  stepped {700e-9 750e-9}  stop 750e-9]
 
 # Block sweeps, as differential peak volts at pa_in that each stage would
 # reach without compression: a small reference level, then 1.5 dB steps
@@ -297,7 +297,8 @@ proc run_deck {name text} {
 # CPU time of this Tcl process, zero where /proc is not there to read
 proc own_cpu_seconds {} {
     if {[catch {
-        set fields [split [string range [read_file /proc/self/stat] [string last ")" [read_file /proc/self/stat]] end]]
+        set stat [read_file /proc/self/stat]
+        set fields [split [string range $stat [string last ")" $stat] end]]
         set ticks [expr {[lindex $fields 12] + [lindex $fields 13]}]
     }]} {
         return 0.0
@@ -319,6 +320,9 @@ proc wake_run {} {
     global wake_times bias_lines vcc_step env
     set step [dict get $wake_times step]
     set deck [preamble "Ondavo wake-up, quiescent state and rail step for the model"]
+
+    # The enables reach the macro through kit buffers, as in every bench, and
+    # the bench's cell list holds no standard cell, so the kit's file is read
     append deck "
 .include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -347,7 +351,9 @@ xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
             lappend control "save l.xdut.$cell.xlfeed$side.lcoil#branch"
         }
     }
-    lappend control "tran 0.1n [dict get $wake_times stop] 0 0.1n"
+    # The run starts from rest with the rail at 0 V, so it needs no operating
+    # point, which fails at Qfeedc at some slow and hot crossings
+    lappend control "tran 0.1n [dict get $wake_times stop] 0 0.1n uic"
     lappend control "let ipa = l.xdut.xmatch_out.xlfeedp.lcoil#branch + l.xdut.xmatch_out.xlfeedn.lcoil#branch"
     lappend control "let idrv = l.xdut.xmatch_mid.xlfeedp.lcoil#branch + l.xdut.xmatch_mid.xlfeedn.lcoil#branch"
     lappend control "let ivcc = i(vsense)"
