@@ -196,6 +196,8 @@ model-params: netlist logic layout
 	  head -2 build/model_$$name.log | sed "s/^/$$name: /"; \
 	  params=$$(find build/signoff/ondavo.sim.model/spec/model -name ondavo_params.svh); \
 	  if [ $$(echo "$$params" | grep -c .) -eq 1 ] && grep -q '^op1db_error_db = ' $$(dirname $$params)/command.log; then \
+	    cp $$(dirname $$params)/command.log build/model_$$name.command.log; \
+	    grep '^cpu_minutes = ' build/model_$$name.command.log | sed "s/^/$$name: /"; \
 	    mkdir -p model/params/$$name && cp $$params model/params/$$name/; \
 	  else echo "$$name: failed, no parameters written (build/model_$$name.log)"; status=1; fi; \
 	done; exit $$status; } 2>&1 | tee runs/model_params.txt; exit $${PIPESTATUS[0]}

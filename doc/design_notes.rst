@@ -1419,3 +1419,203 @@ now says so.
 Three attempts on this row are recorded with the drawn pa: the 50 pH feed
 (5.83 dBm), the 40 pH feed with 84 fF (6.94 dBm) and the hand runs of this
 section. The row stays in signoff/pending with 6.94 dBm.
+
+8 Real-number model
+===================
+
+The model (model/ondavo_model.sv) is a timed real-number SystemVerilog model
+of the macro for Icarus. Its parameters for each corner are in
+model/params/CORNER/ondavo_params.svh, written by the model bench
+(``signoff sim signoff/ondavo.toml model``, tcl/model.tcl) from its own runs
+and copied there by ``make model-params``. The bench simulates the extracted
+pa and every other block as a schematic. Its block runs hold the bias lines
+at the voltages of its own wake-up run, so no bias network is simulated
+under RF drive. Figures below that come from the model say so.
+
+8.1 Equations
+-------------
+
+The input wave a (|a|^2 in mW) is the incident differential peak
+x = |a| / sqrt(5) V on 100 ohm. The driver stage gives the differential peak
+at pa_in and the PA stage the one at rfout:
+
+- u = R(G_drv x, vsat_drv_v, smooth_drv), with R(s, V, p) = s / (1 + (s / V)^(2p))^(1/2p)
+- v = u (1 + pull_pa_pct_per_v2 / 100 min(u, pull_limit_v)^2)
+- y = min(R(G_pa v, vsat_pa_v, smooth_pa), vmax_pa_v), and out = sqrt(5) y
+  with the phase of both stages
+
+Each stage's gain G is the quadratic in frequency through its complex gain at
+76, 79 and 81 GHz, raised by half of dgain_dvcc_db_per_v (vcc - vdd_v) in dB
+and scaled by the wake state w. The currents are
+
+- i_pa = i_pa_ma w (1 + di_pa_dvcc_pct_per_v (vcc - vdd_v) / 100) (1 + rise_pa_pct / 100 (y / vsat_pa_v)^2)
+- i_vcc = i_pa + i_drv_ma w (1 + di_drv_dvcc_pct_per_v (vcc - vdd_v) / 100) (1 + rise_drv_pct / 100 (v / vsat_drv_v)^2) + i_bias_ma b + i_leak_ua (1 - b)
+
+The states step every 0.1 ns. b follows en_bias with tau_bias_ns. en_cas,
+delayed by delay_cas_ns, releases c through two poles of tau_cas_ns. h
+follows c with tau_heat_ns and k with tau_kick_ns, and
+w = b (c (1 - heat_pa_pct / 100 (1 - h)) + kick_pa_pct / 100 (c - k)).
+With both enables low, the output is zero and i_vcc is the leakage.
+
+The runs that give each parameter are listed below, with the typical
+values.
+
+==================================  =====================================================  =====================
+Parameter                           Run                                                    tt
+==================================  =====================================================  =====================
+gain and phase of each stage at     .ac of the chain, pa_in over the incident wave and     10.49 and 20.03 dB
+76, 79 and 81 GHz                   rfout over pa_in                                       at 79 GHz
+vsat_drv_v, smooth_drv              driver stage sweep into the PA's input impedance       0.765 V, 0.918
+vsat_pa_v, smooth_pa, vmax_pa_v     PA stage sweep from the driver's output impedance      3.20 V, 1.09, 2.80 V
+pull_pa_pct_per_v2, pull_limit_v    PA stage sweep, pa_in against its small-signal share   106 %/V^2, 0.265 V
+i_drv_ma, i_pa_ma, i_bias_ma        wake-up run, 50 ns average with no RF                  6.26, 35.14, 2.92 mA
+i_leak_ua                           wake-up run, vcc pin with both enables low             0.56 uA
+rise_drv_pct, rise_pa_pct           supply current of each stage sweep                     114%, 106%
+di_drv_dvcc_pct_per_v,              wake-up run, 50 mV rail step                           1.03, 1.26 %/V
+di_pa_dvcc_pct_per_v
+dgain_dvcc_db_per_v                 .ac of the chain at both rails, each with its bias     -0.02 dB/V
+tau_bias_ns                         wake-up run, 63% time of vb_pa_p after en_bias         4.83 ns
+delay_cas_ns, tau_cas_ns            wake-up run, PA current from en_bias to 80 ns after    10.4, 1.11 ns
+tau_heat_ns, heat_pa_pct            en_cas, fitted through the model's own steps           11.7 ns, 5.9%
+tau_kick_ns, kick_pa_pct                                                                   3.87 ns, 37%
+==================================  =====================================================  =====================
+
+8.2 Bench
+---------
+
+The bench runs five ngspice decks and the model at each corner. The block and
+chain decks use the stage subcircuits that it cuts from spice/ondavo.spice,
+so they keep every wire load and inductance estimate of the chain. Each
+sweep holds its levels 2.5 ns, measures the last 80 periods of each level as
+benches/power.sp does, and runs with Gear and a 0.3 ps step.
+
+=============  ==========================================================================
+Deck           Content
+=============  ==========================================================================
+wake           The macro from rest, en_bias at 300 ns, en_cas at 320 ns, a 50 mV rail
+               step at 550 ns (0.75 us, 0.1 ns step)
+small          .ac from 76 to 81 GHz: the chain at vdd and vdd + 50 mV, the PA stage's
+               input impedance and the driver stage's output impedance at pa_in
+driver_sweep   match_in, driver and match_mid into the PA's input impedance, a reference
+               level and ten levels 1.5 dB apart (27.5 ns)
+pa_sweep       pa and match_out into 100 ohm, fed through the driver's output impedance,
+               a reference level and twelve levels up to saturation (32.5 ns)
+chain_sweep    The whole chain, eight levels from 15 dB below to 3 dB above the model's
+               input 1 dB point (20 ns)
+=============  ==========================================================================
+
+In ``make model-params`` the bench took 6.0, 6.2 and 7.2 CPU minutes on one
+thread at tt, slow and fast and 9.3 at slow_hot (its cpu_minutes figure, with
+other simulations on the machine), more than 70% of it in the PA stage and
+chain sweeps.
+
+8.3 Agreement at the corners
+----------------------------
+
+The table below gives the bench's figures at each corner from ``make
+model-params`` (runs/model_params.txt). The chain is the transistor sweep of
+the bench, and the model's figures come from the model with the parameters
+written in the same run. The row model_agreement holds op1db_error_db to
+1 dB.
+
+==========  ==========  ==========  ==========  ==========  ===========  ===========
+Corner      Chain gain  Chain       Model       Error       Driver       Model Psat
+            (dB)        OP1dB (dBm) OP1dB (dBm) (dB)        margin (dB)  (dBm)
+==========  ==========  ==========  ==========  ==========  ===========  ===========
+tt          30.19       10.71       10.97       0.26        4.74         15.93
+slow        27.49       9.33        9.54        0.21        3.07         15.01
+fast        31.92       11.49       11.64       0.15        5.65         16.58
+slow_hot    20.77       7.25        7.05        0.20        0.43         12.31
+==========  ==========  ==========  ==========  ==========  ===========  ===========
+
+slow_hot is slow process at 125 C and 2.375 V (``--corner slow --at
+temp=125``). The chain's OP1dB lies 0.3 to 0.8 dB above the power bench's
+(10.15, 8.83, 10.71 and 6.94 dBm), because its bias lines are held by ideal
+sources and its levels last 2.5 ns instead of 5 ns. The driver margin is the
+driver stage's output 1 dB point less the PA stage's input 1 dB point, both as
+the amplitude at pa_in, with the driver loaded by the PA's small-signal input
+impedance. It is 4.7 dB at tt, above the 2 to 3 dB of the plan, and 0.4 dB at
+slow_hot. The model's Psat is the largest output of the PA stage sweep.
+
+``make model-band`` and ``make model-chirp`` run the model alone on these
+parameter sets. From 76 to 81 GHz its OP1dB moves by less than 0.1 dB at
+every corner, while its small-signal gain falls by 1.0 dB at tt and 2.1 dB at
+slow_hot towards 81 GHz (runs/model_band.txt). Over a 20 us chirp with the
+50 mV, 1 MHz ripple of the ripple bench, the rail moves the output by at most
+0.075 dB peak to peak, at slow_hot and -30 dBm (runs/model_chirp.txt).
+
+8.4 Failures met
+----------------
+
+Every figure here is from the model bench at tt unless a corner is named.
+
+The first block sweeps held each level 2 ns and stepped 3 dB at a time, with
+a 13 dB jump from the reference level into compression. The PA stage then
+compressed by 1 dB at 0.20 V at pa_in, against 0.17 V inside the chain, and
+the model's OP1dB was 12.10 dBm against 10.75 dBm on the chain. A hand run of
+the PA stage with the chain's own pa_in levels and 2.5 ns holds compressed
+within 0.1 dB of the chain, so the lag came from self-heating behind the
+large step. The block sweeps now use the chain's hold of 2.5 ns with levels
+1.5 dB apart from 6 dB below compression.
+
+Into the fixed small-signal input impedance of the PA, the driver stage
+compressed by 0.34 dB at 0.2 V at pa_in, while inside the chain its gain rose
+by 0.1 dB at that level. The PA's input impedance moves under drive, and in
+the PA stage sweep pa_in rose 0.36 dB above its small-signal share at 0.21 V.
+With no term for it the model's OP1dB was 9.84 dBm against 10.68 dBm. The
+pull term, fitted up to half again the PA's input 1 dB point and held beyond
+it, brought the model to 10.71 dBm on the same data.
+
+Two levels added to the PA sweep to reach saturation moved the Rapp fit, and
+the model's OP1dB rose by 0.5 dB. The law is now fitted to the levels with at
+most 5 dB of compression, and the output stops at the largest output of the
+sweep (vmax_pa_v), which sets the model's Psat at 15.93 dBm at tt.
+
+With the gain of each Rapp law left free, the driver's law at slow_hot took
+a gain 0.18 dB above the lowest level and compressed faster than the stage,
+and the model's OP1dB was 0.57 dB below the chain. The law's gain is now the
+lowest level's, so the law compresses from the same reference as the
+figures. The error at slow_hot fell to 0.20 dB, and at tt it rose from 0.003
+to 0.26 dB.
+
+A single pole with one self-heating term fitted the PA current after en_cas
+only at the bound of its heating term, with an rms error of 0.95% of the final
+current. The current overshoots by 5% about 16 ns after en_cas, falls 1.3%
+below its final value and recovers over some 10 ns. The release now has two
+poles, a decaying kick holds the overshoot and the heating term holds the
+slow return, with an rms error of 0.6%. Each fit starts from four points,
+because the overshoot and the return have more than one minimum.
+
+With the driver emitter fault of 8.5 at slow_hot, the wake-up run stopped in
+its operating point with "timestep too small" at Qfeedc, as the power deck did
+in 7.11. The run now starts from rest (uic) with the rail at 0 V, where all
+node voltages are known, and its quiescent figures at tt are unchanged.
+
+The bench's cell list holds no standard cell, so the first wake-up deck
+stopped at the kit buffers of the enables. It reads the kit's standard cell
+file itself.
+
+8.5 Driver emitter count
+------------------------
+
+tests/faults/driver_emitters.patch enters the driver's CE devices (Qcep1,
+Qcen1) with two emitters in place of three. It was applied to a clone of the
+project, the netlists were made again and the model bench was run by hand
+(``signoff sim signoff/ondavo.toml model``) at tt and at slow_hot. The table
+gives the figures that move.
+
+==========================  ===========  ===========  ===========  ===========
+Figure                      tt           tt, fault    slow_hot     slow_hot,
+                                                                   fault
+==========================  ===========  ===========  ===========  ===========
+driver_margin_db            4.74         2.01         0.43         -1.53
+chain_op1db_dbm             10.71        9.85         7.25         6.03
+model_op1db_dbm             10.97        9.89         7.05         6.01
+op1db_error_db              0.26         0.04         0.20         0.02
+chain_gain_db               30.19        27.90        20.77        19.22
+i_drv_ma                    6.26         4.67         6.55         5.28
+==========================  ===========  ===========  ===========  ===========
+
+The model follows the fault within 0.05 dB, so model_agreement does not
+catch it. The fault lowers OP1dB at slow_hot to 6.03 dBm, under the 7 dBm of
+op1db_slow_hot, which however is already missed at 6.94 dBm and pending.
