@@ -14,8 +14,9 @@ transmitter of an automotive FMCW radar from 76 to 81 GHz. Two npn13G2
 cascode stages, a driver and a PA, amplify a 100 ohm differential input into
 a 100 ohm differential load. The PA is sized by its optimum load line and a
 transient load pull at compression (doc/loadpull.rst). The driver's output
-compression point lies 2 to 3 dB above the PA's input compression point, so
-the PA compresses first.
+compression point lies above the PA's input compression point, so the PA
+compresses first. The row staged_compression holds that margin at 2 dB or
+more at every corner.
 
 A mirror bias network derives every bias voltage from a 100 uA reference
 current that the host sources into the macro. Its rail rejection comes from
@@ -229,8 +230,8 @@ below from 1 to 200 GHz, with the band shaded.
 4.6 Large signal
 ----------------
 
-The power bench steps a 79 GHz tone through about 14 levels and measures each
-over its last 80 periods. PAE counts the driver and bias power. The curves
+The power bench steps a 79 GHz tone through 12 levels from -40 to -3 dBm of
+available power and measures each over its last 80 periods. PAE counts the driver and bias power. The curves
 of slow process at 125 C belong to the ``_slow_hot`` rows.
 
 .. include:: datasheet_tables.rst

@@ -1,6 +1,6 @@
 # Ondavo
 
-Ondavo is a 76 to 81 GHz differential power-amplifier driver macro on IHP SG13G2 for an automotive FMCW radar transmitter. Two npn13G2 cascode stages, a driver and a PA, amplify a 100 ohm differential input into a 100 ohm differential load. A mirror bias network derives every bias voltage from a 100 uA host reference, an sg13_hv clamp network holds every base low between chirp frames, and two level shifters lift the 1.2 V enables to the shared 2.5 V rail. A power sequencer in synthesisable SystemVerilog stages the bias and cascode enables and raises a ready flag. The PA is sized by its optimum load line and a transient load pull at compression ([doc/loadpull.rst](doc/loadpull.rst)).
+Ondavo is a 76 to 81 GHz differential power-amplifier driver macro on IHP SG13G2 for an automotive FMCW radar transmitter. Two npn13G2 cascode stages, a driver and a PA, amplify a 100 ohm differential input into a 100 ohm differential load. A mirror bias network derives every bias voltage from a 100 uA host reference, an sg13_hv clamp network holds every base low between chirp frames, and two level shifters lift the 1.2 V enables to the shared 2.5 V rail. A power sequencer in synthesisable SystemVerilog stages the bias and cascode enables and raises a ready flag, and a timed real-number SystemVerilog model of the macro, fitted at each corner, lets a system designer simulate it. The PA is sized by its optimum load line and a transient load pull at compression ([doc/loadpull.rst](doc/loadpull.rst)).
 
 ## Pinout
 
@@ -57,6 +57,7 @@ The PA's reference HBTs, beta helpers and their resistors sit inside pa beside t
 | inductor | SPICE | spice/inductor.spice |
 | ondavo | SPICE | spice/ondavo.spice |
 | sequencer | SystemVerilog | rtl/sequencer.sv |
+| ondavo_model | SystemVerilog, real-number | model/ondavo_model.sv, model/params/CORNER/ondavo_params.svh |
 
 ## Drawn core
 
@@ -70,7 +71,7 @@ Each stage has a signed 5-bit trim that sinks a binary-weighted current from one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 3fd1e4b, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. No figure comes from the model, which is not built yet. The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 3fd1e4b, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The rows model_agreement and staged_compression come from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -126,6 +127,6 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
 | `make plots RUN=FOLDER` | Draws the datasheet plots into doc/plots from the data files of a sign-off run (default build/signoff/ondavo/spec) | seconds |
 
-Runs outside CI are make targets whose output is recorded in runs/: `make pa-stability`, `make crossings`, `make decap`, `make iref-line`, `make ripple-sweep`, `make powerdown-states`, `make loadpull` and `make op1db-band` (not yet recorded: three power runs at slow process and 125 C, about 40 minutes each).
+Runs outside CI are make targets whose output is recorded in runs/: `make pa-stability`, `make crossings`, `make decap`, `make iref-line`, `make ripple-sweep`, `make powerdown-states`, `make loadpull` `make op1db-band`, and on the model `make model-params` (the parameter files of model/params), `make model-band` and `make model-chirp`.
 
 The project needs the sign-off tool `signoff`, which judges the benches against the specification's limits in signoff/ondavo.limits.toml and signoff/pa.limits.toml. Only a last line of SIGNOFF PASS is signed off. Every row not yet met, and every part not yet built, is listed with its reason in signoff/pending.
