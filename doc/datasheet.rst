@@ -471,8 +471,17 @@ on the include path, for example
 
 and prints its parameters and corner at the start of a run. The row
 model_agreement (section 4.1) holds the model's OP1dB against a chain power
-sweep of the transistors at the same corner within 1 dB. The model carries
-the fundamental tone alone, and has no noise, mismatch, stability or trim.
+sweep of the transistors at the same corner within 1 dB, and the row
+staged_compression holds the driver's output 1 dB point at least 2 dB above
+the PA's input 1 dB point, both read at the PA input from the same fits. The
+model carries the fundamental tone alone, and has no noise, mismatch,
+stability or trim.
+
+Two records outside CI run the model alone, and every figure in them comes
+from the model. runs/model_band.txt gives gain, OP1dB, Psat and peak PAE
+from 76 to 81 GHz in 1 GHz steps at every corner (``make model-band``), and
+runs/model_chirp.txt a 20 us chirp across the band with rail ripple
+(``make model-chirp``).
 
 9 Sequencer verification
 ========================
