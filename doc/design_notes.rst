@@ -1487,6 +1487,11 @@ fast and slow process at 125 C with eight other simulations on the machine.
 The largest supply current change between the last two windows of a level
 is 0.28%, 0.16%, 0.39% and 0.52% at the same corners.
 
+In the clean-clone CI run of e0b3ebb the power bench took 31 minutes at tt,
+and CI took 51 minutes, because signoff started the run at slow process and
+125 C 19 minutes in and the fault runs took 14 minutes after the rows. CI
+still misses its 30 minute aim (ci_time in signoff/pending).
+
 8 Real-number model
 ===================
 
