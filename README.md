@@ -120,7 +120,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 
 ## Use
 
-The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem, Magic, KLayout (the kit's PCells draw the core's devices), Icarus Verilog and tclsh on the path, and the sign-off tool `signoff`. gnuplot draws the plots of `make loadpull`, and `make plot-tools` installs it with apt where it is missing.
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem, Magic, KLayout (the kit's PCells draw the core's devices), Icarus Verilog, Yosys, OpenROAD and tclsh on the path, OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow), and the sign-off tool `signoff`. gnuplot draws the plots of `make loadpull`, and `make plot-tools` installs it with apt where it is missing.
 
 | Command | Action | Run time |
 |---|---|---|
