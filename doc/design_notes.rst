@@ -1456,7 +1456,10 @@ and the same supply current (hand runs of the bench's deck at that one
 level, 6 ns). The 0.3 ps step limit still holds 42 points a period. Relaxing
 reltol to 1e-3 instead was as fast, but the operating point of the macro at
 tt and 125 C then failed at the mirror's feed cascode Qfeedc, as in 7.11,
-so reltol stays at 1e-4.
+so reltol stays at 1e-4. The KLU solver took 72% of the CPU of the
+default solver on the first two levels at tt with the same figures, but the
+operating point at slow process and 125 C then failed at Qfeedc too, so the
+default solver stays.
 
 The small-signal levels barely move the bias, because the DC current changes
 by less than 1% below -21 dBm. The deck now holds the three small-signal

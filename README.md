@@ -112,7 +112,7 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 | pae_slow_hot | at least 8 | % |  | 10.94 | slow temp=125 | schematic | met |
 | function_slow_hot | at least 14 | dB |  | 20.68 | slow temp=125 | schematic | met |
 
-match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.83 dBm from this run's power bench, which reads up to 0.16 dB low (design notes 7.14), and 6.94 dBm from the stricter bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The model bench shows why: there the driver's 1 dB point sits only 0.43 dB above the PA's input 1 dB point, so both stages compress together (design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
+match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.83 dBm from this run's power bench, which reads up to 0.16 dB low (design notes 7.14), and 6.94 dBm from the stricter bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The model bench shows why: there the driver's 1 dB point sits only 0.43 dB above the PA's input 1 dB point, so both stages compress together (`make model-params`, runs/model_params.txt, fits to block runs of the extracted pa and schematic driver; design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
 
 The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 3.42 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
