@@ -67,8 +67,8 @@ proc seqflow {} {
     # a lone 140 um block can't meet it.
 
     set route [seqreport::route_violations \
-        [seqreport::read_text [file join $reports 5_route_drc.rpt]] \
-        [seqreport::read_text [file join $logs 5_2_route.log]]]
+        [measure::read_text [file join $reports 5_route_drc.rpt]] \
+        [measure::read_text [file join $logs 5_2_route.log]]]
 
     set drc_folder [file join $work drc]
     file mkdir $drc_folder
@@ -79,7 +79,7 @@ proc seqflow {} {
         --run_dir=$drc_folder --mp=2 --no_density
     set databases {}
     foreach path [glob -nocomplain -directory $drc_folder *.lyrdb] {
-        lappend databases [seqreport::read_text $path]
+        lappend databases [measure::read_text $path]
     }
     set drc [seqreport::drc_violations $databases]
     set drc_minutes [minutes_since $drc_started]
@@ -101,11 +101,11 @@ proc seqflow {} {
         run_logged [file join $timing timing_$corner.log] \
             openroad -no_init -exit [file join $root flow timing.tcl]
 
-        seqreport::setup_clean [seqreport::read_text [file join $timing check_setup_$corner.rpt]]
+        seqreport::setup_clean [measure::read_text [file join $timing check_setup_$corner.rpt]]
         set setup($corner) [seqreport::worst_slack \
-            [seqreport::read_text [file join $timing setup_slack_$corner.rpt]] max]
+            [measure::read_text [file join $timing setup_slack_$corner.rpt]] max]
         set hold($corner) [seqreport::worst_slack \
-            [seqreport::read_text [file join $timing hold_slack_$corner.rpt]] min]
+            [measure::read_text [file join $timing hold_slack_$corner.rpt]] min]
     }
 
     # ------------------------------------------------------------------------------

@@ -27,13 +27,6 @@ set loops {
 # Netlist copy with the probes
 # ------------------------------------------------------------------------------
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Continuation lines joined, so each element is one line
 proc join_lines {text} {
     set lines {}
@@ -86,7 +79,7 @@ proc insert_probe {lines name cell net} {
 # The macro's ports by name, trim codes at zero and sense pins open
 proc macro_instance {root} {
     set ports {}
-    foreach line [join_lines [read_file [file join $root spice ondavo.spice]]] {
+    foreach line [join_lines [measure::read_text [file join $root spice ondavo.spice]]] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq "ondavo"} {
             set ports [lrange $words 2 end]
@@ -182,7 +175,7 @@ measure::guard {
     set root [pwd]
     cd $env(SIGNOFF_DIR)
 
-    set lines [join_lines [read_file $env(SIGNOFF_NETLIST)]]
+    set lines [join_lines [measure::read_text $env(SIGNOFF_NETLIST)]]
     foreach {name cell net} $loops {
         set lines [insert_probe $lines $name $cell $net]
     }
@@ -194,7 +187,7 @@ measure::guard {
     if {[catch {exec ngspice -b loopgain.sp > loopgain.log 2>@1} message]} {
         error "ngspice failed: $message"
     }
-    set log [read_file loopgain.log]
+    set log [measure::read_text loopgain.log]
     if {[regexp -nocase -line {^.*error.*$} $log line]} {
         error "ngspice: $line"
     }

@@ -403,6 +403,29 @@ proc measure::phase_margin {frequency re im} {
 # Post-script support
 # ------------------------------------------------------------------------------
 
+proc measure::read_text {path} {
+    if {[catch {open $path r} handle]} {
+        error "cannot read $path"
+    }
+    try {
+        return [read $handle]
+    } finally {
+        close $handle
+    }
+}
+
+# The host models of benches/host.spice for a deck of a command bench, whose
+# models come from $SIGNOFF_HEADER
+proc measure::host_models {root} {
+    set kept {}
+    foreach line [split [read_text [file join $root benches host.spice]] \n] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
 proc measure::data_path {name} {
     global argv env
     if {[llength $argv] > 0} {

@@ -5,6 +5,7 @@
 # draw through every alterparam and reset, so the search and the balance runs
 # see the same part.
 
+source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] trim.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -22,20 +23,6 @@ set temperatures {-40 27 125}
 # Deck
 # ------------------------------------------------------------------------------
 
-proc host_models {} {
-    global root
-    set handle [open [file join $root benches host.spice] r]
-    set text [read $handle]
-    close $handle
-    set kept {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.include} $line]} {
-            lappend kept $line
-        }
-    }
-    return [join $kept \n]
-}
-
 proc write_deck {path} {
     global root env
     set trims {}
@@ -51,7 +38,7 @@ proc write_deck {path} {
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/ondavo.spice
-[host_models]
+[measure::host_models $root]
 
 .param [join $params { }]
 .option method=gear

@@ -46,10 +46,6 @@ set driver_ports {rfin_p rfin_n pa_in_p pa_in_n vb_drv_p vb_drv_n vcas_drv pd pd
 set pa_ports     {pa_in_p pa_in_n rfout_p rfout_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd pdcas vcc gnd}
 set bias_lines   {vb_drv_p vb_drv_n vb_pa_p vb_pa_n vcas_drv vcas_pa follow_pa_p follow_pa_n pd pdcas}
 
-proc read_file {path} {
-    return [model::read_text $path]
-}
-
 proc write_file {path text} {
     set handle [open $path w]
     puts $handle $text
@@ -62,7 +58,7 @@ proc macro_elements {} {
     set elements [dict create]
     set inside 0
     set current {}
-    foreach line [split [read_file [file join $root spice ondavo.spice]] \n] {
+    foreach line [split [measure::read_text [file join $root spice ondavo.spice]] \n] {
         set trimmed [string trim $line]
         if {[regexp -nocase {^\.subckt\s+ondavo\s} $trimmed]} {
             set inside 1
@@ -119,24 +115,13 @@ proc stage_subckts {} {
 # Decks
 # ------------------------------------------------------------------------------
 
-proc host_models {} {
-    global root
-    set kept {}
-    foreach line [split [read_file [file join $root benches host.spice]] \n] {
-        if {![regexp -nocase {^\s*\.include} $line]} {
-            lappend kept $line
-        }
-    }
-    return [join $kept \n]
-}
-
 proc preamble {title} {
     global root env
     return "$title
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/ondavo.spice
-[host_models]
+[measure::host_models $root]
 [stage_subckts]
 .option method=gear
 "
@@ -284,7 +269,7 @@ proc run_deck {name text} {
         set cpu_seconds [expr {$cpu_seconds + 60 * $um + $us + 60 * $sm + $ss}]
     }
     puts stderr [format "%s: %.1f CPU seconds in all" $name $cpu_seconds]
-    set log [read_file $name.log]
+    set log [measure::read_text $name.log]
     if {$status} {
         error "ngspice failed on $name.sp (see $name.log)"
     }
@@ -297,7 +282,7 @@ proc run_deck {name text} {
 # CPU time of this Tcl process, zero where /proc is not there to read
 proc own_cpu_seconds {} {
     if {[catch {
-        set stat [read_file /proc/self/stat]
+        set stat [measure::read_text /proc/self/stat]
         set fields [split [string range $stat [string last ")" $stat] end]]
         set ticks [expr {[lindex $fields 12] + [lindex $fields 13]}]
     }]} {
@@ -719,7 +704,7 @@ proc params_path {corner} {
 
 proc params_origin {corner} {
     set path [params_path $corner]
-    set first [lindex [split [read_file $path] \n] 0]
+    set first [lindex [split [measure::read_text $path] \n] 0]
     if {![regexp {^// (Generated .*|Hand-filled .*)$} $first -> origin]} {
         error "$path does not say what wrote it"
     }
@@ -727,7 +712,7 @@ proc params_origin {corner} {
 }
 
 proc params_vdd {corner} {
-    if {![regexp {localparam real\s+vdd_v\s+=\s*([^;]+);} [read_file [params_path $corner]] -> vdd]} {
+    if {![regexp {localparam real\s+vdd_v\s+=\s*([^;]+);} [measure::read_text [params_path $corner]] -> vdd]} {
         error "[params_path $corner] has no vdd_v"
     }
     return [model::finite $vdd vdd_v]

@@ -12,17 +12,6 @@ namespace eval model {
 # Readings
 # ------------------------------------------------------------------------------
 
-proc model::read_text {path} {
-    if {[catch {open $path r} handle]} {
-        error "cannot read $path"
-    }
-    try {
-        return [read $handle]
-    } finally {
-        close $handle
-    }
-}
-
 # The decks echo each scalar as "name = value". A name that is absent, echoed
 # twice or not followed by a finite number is an error.
 

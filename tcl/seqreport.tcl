@@ -2,18 +2,9 @@
 # seqreport.tcl    Figures from the sequencer flow's reports
 # ------------------------------------------------------------------------------
 
-namespace eval seqreport {}
+source [file join [file dirname [info script]] measure.tcl]
 
-proc seqreport::read_text {path} {
-    if {[catch {open $path r} handle]} {
-        error "no report $path"
-    }
-    try {
-        return [read $handle]
-    } finally {
-        close $handle
-    }
-}
+namespace eval seqreport {}
 
 # The one value printed after a line's fixed start; absent or repeated fails
 proc seqreport::printed_once {text start what} {

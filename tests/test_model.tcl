@@ -22,7 +22,7 @@ proc rapp_sweep {gain vsat smooth from to step} {
 
 proc case_text {name} {
     global root
-    return [model::read_text [file join $root tests cases $name]]
+    return [measure::read_text [file join $root tests cases $name]]
 }
 
 proc near {value expected tolerance} {

@@ -12,7 +12,7 @@ set cases [file join $root tests cases]
 
 proc case_text {name} {
     global cases
-    return [seqreport::read_text [file join $cases $name]]
+    return [measure::read_text [file join $cases $name]]
 }
 
 # ------------------------------------------------------------------------------
