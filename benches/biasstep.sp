@@ -12,7 +12,7 @@ Ondavo bias node settling after a 1% reference step
 * ------------------------------------------------------------------------------
 * Host
 * ------------------------------------------------------------------------------
-* A second host source adds 1 uA to the reference pin at 1 us. reltol is
+* A second host source adds 1 uA to the reference pin at 500 ns. reltol is
 * tightened because a bias line moves by well under a millivolt.
 
 vsupply   host_vcc   0         pwl(0 0 100n {vdd})
@@ -20,7 +20,7 @@ rsupply   host_vcc   vcc       0.1
 vlogic    vddl       0         {vddl}
 
 xiref     iref  vcc  0  host_iref
-istep     vcc   iref    pwl(0 0 1u 0 1.0001u 1u)
+istep     vcc   iref    pwl(0 0 500n 0 500.1n 1u)
 
 xsource   rfin_p  rfin_n  env  0  host_rfsource
 venv      env     0       0
@@ -47,7 +47,7 @@ xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 set num_threads=1
 
 save v(xdut.vb_drv_p) v(xdut.vb_drv_n) v(xdut.vb_pa_p) v(xdut.vb_pa_n) v(xdut.vcas_drv) v(xdut.vcas_pa) v(xdut.drv_in_p) v(xdut.drv_in_n) v(xdut.pa_in_p) v(xdut.pa_in_n)
-tran 0.1n 1.5u 0 0.2n
+tran 0.1n 0.8u 0 0.2n
 
 let vb_drv_p   = v(xdut.vb_drv_p)
 let vb_drv_n   = v(xdut.vb_drv_n)

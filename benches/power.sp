@@ -33,38 +33,34 @@ xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
 * Drive levels
 * ------------------------------------------------------------------------------
 * v(env) is the open-circuit differential peak, so the available power is
-* v(env)^2 / 800 W. The small-signal levels barely move the bias and are held
-* 2 ns. From -21 dBm each level is held 5 ns, because the bias follows the
-* rectified current of each stage.
+* v(env)^2 / 800 W. The two small-signal levels barely move the bias and are
+* held 2 ns. From -21 dBm each level is held 5 ns, because the bias follows
+* the rectified current of each stage. The 4 dB steps up to -9 dBm are read
+* through three-point interpolation of the gain (design notes 7.15).
 
-* Available power (dBm): -40 -28 -24 -21 -19 -17 -15 -13 -11 -9 -6 -3
-* Level end (ns):        2 4 6 11 16 21 26 31 36 41 46 51
+* Available power (dBm): -40 -25 -21 -17 -13 -9 -6 -3
+* Level end (ns):        2 4 9 14 19 24 29 34
 
-.param venv0  = {sqrt(0.8*exp(0.230258509*(-40)))}
-.param venv1  = {sqrt(0.8*exp(0.230258509*(-28)))}
-.param venv2  = {sqrt(0.8*exp(0.230258509*(-24)))}
-.param venv3  = {sqrt(0.8*exp(0.230258509*(-21)))}
-.param venv4  = {sqrt(0.8*exp(0.230258509*(-19)))}
-.param venv5  = {sqrt(0.8*exp(0.230258509*(-17)))}
-.param venv6  = {sqrt(0.8*exp(0.230258509*(-15)))}
-.param venv7  = {sqrt(0.8*exp(0.230258509*(-13)))}
-.param venv8  = {sqrt(0.8*exp(0.230258509*(-11)))}
-.param venv9  = {sqrt(0.8*exp(0.230258509*(-9)))}
-.param venv10 = {sqrt(0.8*exp(0.230258509*(-6)))}
-.param venv11 = {sqrt(0.8*exp(0.230258509*(-3)))}
+.param venv0 = {sqrt(0.8*exp(0.230258509*(-40)))}
+.param venv1 = {sqrt(0.8*exp(0.230258509*(-25)))}
+.param venv2 = {sqrt(0.8*exp(0.230258509*(-21)))}
+.param venv3 = {sqrt(0.8*exp(0.230258509*(-17)))}
+.param venv4 = {sqrt(0.8*exp(0.230258509*(-13)))}
+.param venv5 = {sqrt(0.8*exp(0.230258509*(-9)))}
+.param venv6 = {sqrt(0.8*exp(0.230258509*(-6)))}
+.param venv7 = {sqrt(0.8*exp(0.230258509*(-3)))}
 
 venv  env  0  pwl(0 0 0.05n {venv0} 2n {venv0} 2.05n {venv1} 4n {venv1}
-+ 4.05n {venv2} 6n {venv2} 6.05n {venv3} 11n {venv3} 11.05n {venv4}
-+ 16n {venv4} 16.05n {venv5} 21n {venv5} 21.05n {venv6} 26n {venv6}
-+ 26.05n {venv7} 31n {venv7} 31.05n {venv8} 36n {venv8} 36.05n {venv9}
-+ 41n {venv9} 41.05n {venv10} 46n {venv10} 46.05n {venv11} 51n {venv11})
++ 4.05n {venv2} 9n {venv2} 9.05n {venv3} 14n {venv3} 14.05n {venv4}
++ 19n {venv4} 19.05n {venv5} 24n {venv5} 24.05n {venv6} 29n {venv6}
++ 29.05n {venv7} 34n {venv7})
 
 * Gear integration, because trapezoidal integration of the PA rings at 79 GHz
-* until the step collapses. trtol is raised to 40, because with the default
+* until the step collapses. trtol is raised to 100, because with the default
 * the compressed levels reject a third of their steps and take three times as
 * long. The 0.3 ps step limit still holds 42 points a period (design notes
-* 7.14).
-.options method=gear trtol=40
+* 7.14 and 7.15).
+.options method=gear trtol=100
 
 .control
 set num_threads=1
@@ -78,7 +74,7 @@ save l.xdut.xdriver.xcdecp1.lmim#branch
 save v(vcc) v(xdut.follow_drv_p) v(xdut.follow_drv_n) v(xdut.follow_pa_p) v(xdut.follow_pa_n)
 save v(xdut.xbias.base_drv_p) v(xdut.xbias.base_drv_n) v(xdut.xpa.base_ref_p) v(xdut.xpa.base_ref_n)
 save v(xdut.xbias.cbase_drv) v(xdut.xbias.cbase_pa) v(iref) v(xdut.xbias.mirror_cascode) v(xdut.xbias.vsrc_gate)
-tran 0.3p 51.05n 0 0.3p
+tran 0.3p 34.05n 0 0.3p
 
 * ------------------------------------------------------------------------------
 * Waveforms for the measures
@@ -122,7 +118,7 @@ let supply  = -i(vsupply)
 * largest difference is echoed to show that the bias has settled. The supply
 * current holds the host reference mirror, so pdc counts the reference pin.
 
-compose level_end values 2e-9 4e-9 6e-9 11e-9 16e-9 21e-9 26e-9 31e-9 36e-9 41e-9 46e-9 51e-9
+compose level_end values 2e-9 4e-9 9e-9 14e-9 19e-9 24e-9 29e-9 34e-9
 let nlevel  = length(level_end)
 let window  = 80/rf_freq
 let pin_v   = vector(nlevel)

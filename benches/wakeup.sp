@@ -27,12 +27,12 @@ xload     rfout_p  rfout_n  0  host_load
 * Clock, reset and enable
 * ------------------------------------------------------------------------------
 * Rising clock edges fall at 5 ns + k 10 ns. en leaves the host 0.5 ns after
-* the edge at 1295 ns, as from a host register, so en_bias rises at 1305 ns,
-* en_cas at 1325 ns and ready at 1385 ns.
+* the edge at 595 ns, as from a host register, so en_bias rises at 605 ns,
+* en_cas at 625 ns and ready at 685 ns.
 
 vclk_src  clk_src  0  pulse(0 {vddl} 4.95n 100p 100p 4.9n 10n)
 vrst_src  rst_src  0  pwl(0 0 200n 0 200.1n {vddl})
-ven_src   en_src   0  pwl(0 0 1295.45n 0 1295.55n {vddl})
+ven_src   en_src   0  pwl(0 0 595.45n 0 595.55n {vddl})
 
 xclk      clk    clk_src  vddl  0  host_drive
 xrst      rst_n  rst_src  vddl  0  host_drive
@@ -65,7 +65,7 @@ xdut  rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 .control
 set num_threads=1
 save v(en) v(ready) l.xdut.xmatch_out.xlfeedp.lcoil#branch l.xdut.xmatch_out.xlfeedn.lcoil#branch
-tran 0.1n 1.8u 0 1n
+tran 0.1n 1.1u 0 1n
 
 let ipa = l.xdut.xmatch_out.xlfeedp.lcoil#branch + l.xdut.xmatch_out.xlfeedn.lcoil#branch
 let en = v(en)

@@ -183,27 +183,70 @@ proc measure::check_ascending {values what} {
 }
 
 # Output power where the gain has fallen 1 dB below the gain of the lowest
-# drive level, interpolated linearly in input power.
+# drive level. The gain is interpolated through the three levels nearest the
+# crossing, because a chord of the concave gain curve reads low at 3 to 4 dB
+# steps. Two levels fall back to a straight line.
 proc measure::op1db {pin pout} {
     if {[llength $pin] != [llength $pout] || [llength $pin] < 2} {
         error "power sweep needs two or more levels"
     }
     check_ascending $pin "input power"
-    set gain0 [expr {[lindex $pout 0] - [lindex $pin 0]}]
-    set target [expr {$gain0 - 1.0}]
-    set previous_in [lindex $pin 0]
-    set previous_gain $gain0
-    foreach in [lrange $pin 1 end] out [lrange $pout 1 end] {
-        set gain [expr {$out - $in}]
-        if {$gain <= $target} {
-            set fraction [expr {($previous_gain - $target) / ($previous_gain - $gain)}]
-            set in_1db [expr {$previous_in + $fraction * ($in - $previous_in)}]
-            return [expr {$in_1db + $target}]
-        }
-        set previous_in $in
-        set previous_gain $gain
+    set gains {}
+    foreach in $pin out $pout {
+        lappend gains [expr {$out - $in}]
     }
-    error "gain never fell 1 dB below [format %.2f $gain0] dB"
+    set target [expr {[lindex $gains 0] - 1.0}]
+    set count [llength $pin]
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $gains $k] <= $target} {
+            break
+        }
+    }
+    if {$k == $count} {
+        error "gain never fell 1 dB below [format %.2f [lindex $gains 0]] dB"
+    }
+
+    # three points about the crossing
+    if {$count < 3} {
+        set points [list 0 1]
+    } elseif {$k + 1 < $count} {
+        set points [list [expr {$k - 1}] $k [expr {$k + 1}]]
+    } else {
+        set points [list [expr {$k - 2}] [expr {$k - 1}] $k]
+    }
+    set xs {}
+    set ys {}
+    foreach index $points {
+        lappend xs [lindex $pin $index]
+        lappend ys [lindex $gains $index]
+    }
+
+    # bisection between the bracketing levels
+    set low [lindex $pin [expr {$k - 1}]]
+    set high [lindex $pin $k]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[lagrange $xs $ys $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high) + $target}]
+}
+
+proc measure::lagrange {xs ys x} {
+    set sum 0.0
+    foreach xi $xs yi $ys {
+        set term $yi
+        foreach xj $xs {
+            if {$xj != $xi} {
+                set term [expr {$term * ($x - $xj) / ($xi - $xj)}]
+            }
+        }
+        set sum [expr {$sum + $term}]
+    }
+    return $sum
 }
 
 proc measure::dbm_to_mw {dbm} {

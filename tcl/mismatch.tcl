@@ -43,7 +43,7 @@ proc write_deck {path} {
 .param [join $params { }]
 .option method=gear
 
-vsupply   host_vcc   0     pwl(0 0 20n {vdd})
+vsupply   host_vcc   0     {vdd}
 rsupply   host_vcc   vcc   0.1
 vlogic    vddl       0     {vddl}
 
@@ -52,8 +52,8 @@ xsource   rfin_p  rfin_n  env  0  host_rfsource
 venv      env     0       0
 xload     rfout_p rfout_n 0       host_load
 
-ven_bias  en_bias_src  0  pwl(0 0 30n 0 30.1n {vddl})
-ven_cas   en_cas_src   0  pwl(0 0 50n 0 50.1n {vddl})
+ven_bias  en_bias_src  0  {vddl}
+ven_cas   en_cas_src   0  {vddl}
 xen_bias  en_bias  en_bias_src  vddl  0  host_drive
 xen_cas   en_cas   en_cas_src   vddl  0  host_drive
 
@@ -102,7 +102,8 @@ proc ask {command} {
     return $text
 }
 
-# One short no-RF wake-up at a temperature with the given signed codes
+# Operating point, woken and without RF, at a temperature with the given
+# signed codes
 proc run_at {temperature codes} {
     foreach stage {drv pa} {
         foreach bit [trim::bits [dict get $codes $stage]] index {0 1 2 3 4} {
@@ -111,22 +112,22 @@ proc run_at {temperature codes} {
     }
     ask reset
     ask "option temp=$temperature"
-    ask "tran 0.2n 250n uic"
+    ask op
 }
 
-proc average {vector} {
-    set name avg_[regsub -all {\W} $vector _]
-    ask "meas tran $name avg $vector from=200n to=250n"
+proc value_of {vector} {
+    set name op_[regsub -all {\W} $vector _]
+    ask "let $name = $vector"
     return [trim::reading [ask "print $name"] $name]
 }
 
 # The tester's view: the supply pin and the four sense pins
 proc sense_readings {} {
-    set supply [average v(vcc)]
+    set supply [value_of v(vcc)]
     set readings {}
     foreach stage {drv pa} {
         dict set readings $stage [trim::sense_imbalance_pct $supply \
-            [average v(sense_${stage}_p)] [average v(sense_${stage}_n)]]
+            [value_of v(sense_${stage}_p)] [value_of v(sense_${stage}_n)]]
     }
     return $readings
 }
@@ -138,7 +139,7 @@ proc arm_imbalance {} {
     foreach stage {drv pa} {
         set prefix l.xdut.[dict get $cell $stage]
         dict set result $stage [trim::imbalance_pct \
-            [average $prefix.xlfeedp.lcoil#branch] [average $prefix.xlfeedn.lcoil#branch]]
+            [value_of $prefix.xlfeedp.lcoil#branch] [value_of $prefix.xlfeedn.lcoil#branch]]
     }
     return $result
 }
@@ -194,10 +195,10 @@ proc measure_curve {} {
     foreach temperature $temperatures {
         run_at $temperature {drv 0 pa 0}
         set zero [sense_readings]
-        set supply [average v(vcc)]
+        set supply [value_of v(vcc)]
         foreach pin {drv_p drv_n pa_p pa_n} {
             puts [format "drop_%s_%s_mv = %.3f" $pin [string map {- m} $temperature] \
-                [expr {1e3 * ($supply - [average v(sense_$pin)])}]]
+                [expr {1e3 * ($supply - [value_of v(sense_$pin)])}]]
         }
         foreach code {1 4 15} {
             run_at $temperature [dict create drv $code pa $code]

@@ -475,6 +475,8 @@ proc degrees_of {complex} {
 proc sweep_deck {name title wake envelopes hold circuit signals} {
     set deck [preamble $title]
     append deck "
+* compressed levels reject a third of their steps at the default step control
+.option trtol=100
 [bias_sources q [dict get $wake bias_q]]
 [supply sup vcc {vdd}]
 [envelope $envelopes $hold]
@@ -689,6 +691,28 @@ proc main {} {
     measure::report cpu_minutes [expr {($cpu_seconds + [own_cpu_seconds]) / 60.0}]
 }
 
+# Staged compression alone: the two stage sweeps at the quiescent bias of the
+# wake-up run, without the fits, the model and the chain sweep
+proc stages {} {
+    global env cpu_seconds
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+        if {![info exists env($variable)]} {
+            error "$variable is not set"
+        }
+    }
+    cd $env(SIGNOFF_DIR)
+    set wake [wake_run]
+    set small [small_signal_run $wake]
+    set driver [driver_sweep $wake $small]
+    set pa [pa_sweep $wake $small]
+    set driver_o1db [lindex [model::compression_db [dict get $driver input] [dict get $driver output]] 0]
+    set pa_i1db [lindex [model::compression_db [dict get $pa input] [dict get $pa output]] 1]
+    measure::report driver_margin_db [expr {$driver_o1db - $pa_i1db}]
+    measure::report driver_o1db_dbv $driver_o1db
+    measure::report pa_i1db_dbv $pa_i1db
+    measure::report cpu_minutes [expr {($cpu_seconds + [own_cpu_seconds]) / 60.0}]
+}
+
 # ------------------------------------------------------------------------------
 # Records of the model alone
 # ------------------------------------------------------------------------------
@@ -821,6 +845,11 @@ switch -- [lindex $argv 0] {
     }
     chirp {
         exit [expr {[chirp_record] > 0}]
+    }
+    stages {
+        measure::guard {
+            stages
+        }
     }
     default {
         measure::guard {

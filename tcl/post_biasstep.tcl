@@ -14,7 +14,7 @@ measure::guard {
 
     set worst 0.0
     foreach node $nodes {
-        set tau [measure::tau63 $time [measure::column $table $node] 1e-6]
+        set tau [measure::tau63 $time [measure::column $table $node] 5e-7]
         puts [format "# %-16s %.3f ns" $node [expr {1e9 * $tau}]]
         if {$tau > $worst} { set worst $tau }
     }

@@ -170,6 +170,19 @@ test power-1 {OP1dB of a soft limiter} -body {
     near [measure::op1db $pin $pout] $expected 0.02
 } -result 1
 
+# A straight line between these levels reads 0.27 dB low
+test power-1b {OP1dB of a soft limiter read at 4 dB steps} -body {
+    set pin {-40 -25 -21 -17 -13 -9 -5 -1}
+    set pout {}
+    foreach dbm $pin {
+        set p [expr {pow(10, $dbm / 10.0)}]
+        lappend pout [expr {10 * log10(100.0 * $p / (1 + $p))}]
+    }
+    set expected [expr {20 + 10*log10(pow(10, 0.1) - 1) - 1}]
+    set error [expr {[measure::op1db $pin $pout] - $expected}]
+    list [expr {abs($error) < 0.1}] [format %.3f $error]
+} -match glob -result {1 *}
+
 test power-2 {no compression fails} -body {
     measure::op1db {-30 -20 -10} {-10 0 10}
 } -returnCodes error -match glob -result {gain never fell*}
@@ -297,19 +310,19 @@ test tau-1 {63% time of rising and falling nodes} -body {
     set time {}
     set rising {}
     set falling {}
-    for {set i 0} {$i <= 3000} {incr i} {
+    for {set i 0} {$i <= 1500} {incr i} {
         set t [expr {$i * 1e-12 * 1000}]
         lappend time $t
-        set x [expr {$t > 1e-6 ? 1 - exp(-($t - 1e-6) / 2e-9) : 0}]
+        set x [expr {$t > 5e-7 ? 1 - exp(-($t - 5e-7) / 2e-9) : 0}]
         lappend rising [expr {0.9 + 0.01 * $x}]
-        lappend falling [expr {1.7 - 0.02 * ($t > 1e-6 ? 1 - exp(-($t - 1e-6) / 5e-9) : 0)}]
+        lappend falling [expr {1.7 - 0.02 * ($t > 5e-7 ? 1 - exp(-($t - 5e-7) / 5e-9) : 0)}]
     }
     set rows {}
     foreach t $time a $rising b $falling {
         lappend rows "$t $a $b"
     }
     set figures [run_post post_biasstep.tcl [write_table biasstep.dat "time vb_pa_p vcas_pa" $rows]]
-    list [near [measure::tau63 $time $rising 1e-6] 2e-9 1.01e-9] \
+    list [near [measure::tau63 $time $rising 5e-7] 2e-9 1.01e-9] \
          [near [dict get $figures tau_max_ns] 5 1.01]
 } -result {1 1}
 
