@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 LEAVES  := driver pa bias clamp level_shifter match_in match_mid match_out trim
 NETLIST := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := sparam drv_sparam power quiescent powerdown wakeup ripple biasstep mismatch loopgain system \
-           model seqbench seqreset seqflow
+           model stages seqbench seqreset seqflow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 export PDK := ihp-sg13g2

@@ -230,8 +230,9 @@ below from 1 to 200 GHz, with the band shaded.
 4.6 Large signal
 ----------------
 
-The power bench steps a 79 GHz tone through 12 levels from -40 to -3 dBm of
-available power and measures each over its last 80 periods. PAE counts the driver and bias power. The curves
+The power bench steps a 79 GHz tone through 8 levels from -40 to -3 dBm of
+available power (4 dB apart from -21 to -9 dBm) and measures each over its
+last 80 periods. OP1dB is read through three-point interpolation of the gain. PAE counts the driver and bias power. The curves
 of slow process at 125 C belong to the ``_slow_hot`` rows.
 
 .. include:: datasheet_tables.rst
@@ -471,9 +472,10 @@ on the include path, for example
 
 and prints its parameters and corner at the start of a run. The row
 model_agreement (section 4.1) holds the model's OP1dB against a chain power
-sweep of the transistors at the same corner within 1 dB, and the row
+sweep of the transistors at the same corner within 1 dB. The row
 staged_compression holds the driver's output 1 dB point at least 2 dB above
-the PA's input 1 dB point, both read at the PA input from the same fits. The
+the PA's input 1 dB point, both read at the PA input from the stage sweeps
+that the model is fitted to. The stages bench runs those sweeps alone. The
 model carries the fundamental tone alone, and has no noise, mismatch,
 stability or trim.
 

@@ -319,7 +319,7 @@ estimate is below 1 at every corner (4.2).
 ----------------------------------------------------------
 
 With ``ind_rdc=1`` differential k falls to -12 at 69 GHz at tt, and the first
-cut of the chain gave -21.8 at 73 GHz in the same case. |Sdd22| rises to 1.19
+cut of the chain gave -21.8 at 73 GHz in the same case. ``|Sdd22|`` rises to 1.19
 from 62 to 77 GHz, so the PA's own output conductance is negative there and
 only the 79 GHz loss of match_out hides it. It stayed with an ideal 100 pF on
 each CB base, grew with a series resistor in the base (3 ohm, -22.3) and did
@@ -643,10 +643,9 @@ at full code, against its budget of 1 uA.
 ``tcl/mismatch.tcl`` is the command bench of the arm_balance row. It writes
 one deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST and drives ngspice in pipe
 mode, so the whole search runs in one session and keeps the sample's mismatch
-draw through every alterparam and reset. Each run is a no-RF wake-up of 250 ns
-(rail ramp of 20 ns, en_bias at 30 ns, en_cas at 50 ns, step of 0.2 ns),
-averaged from 200 to 250 ns. A sample takes five such runs, and about 64 s
-of CPU, in the steps below.
+draw through every alterparam and reset. Each run is the operating point of
+the woken macro without RF (rail, en_bias and en_cas held high). A sample
+takes five such runs, and about 6 s of CPU, in the steps below.
 
 1. Code 0 at 27 C. Only the vcc pin and the four sense pins are read.
 2. Each stage's code is the one whose known change brings that reading
@@ -667,202 +666,16 @@ hand from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set to the files and folder of a ``--samples 0`` run, and
 SPICE_USERINIT_DIR set to ``build/signoff/ondavo.sim.mismatch/spice``.
 
-The 20 samples of ``signoff sim signoff/ondavo.toml mismatch --corner tt``
-are given below. Every sample holds the 3% limit, and the worst is 1.57%
-(sample 7).
+The 20 samples of the clean-clone CI run of 3013493 are given below (at tt,
+schematic blocks with the drawn pa). Every sample holds the 3% limit, and the
+worst is 2.60% (sample 17). Until commit 3013493 each run was a no-RF
+wake-up of 250 ns averaged from 200 to 250 ns, and at -40 C that reading had
+not settled. In sample 2 it gave 1.29% for the driver against 1.04% at the
+operating point, while the readings at 27 and 125 C agreed within 0.01%
+(``signoff sim signoff/ondavo.toml mismatch --samples 2`` against the CI run
+of e0b3ebb).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - Untrimmed (%)
-     - Driver reading (%)
-     - Driver code
-     - PA reading (%)
-     - PA code
-     - Driver trimmed, -40/27/125 C (%)
-     - PA trimmed, -40/27/125 C (%)
-     - Worst trimmed (%)
-   * - 1
-     - 7.56
-     - -0.13
-     - 0
-     - -7.45
-     - -5
-     - -0.20 / -0.38 / -0.58
-     - 0.42 / -0.12 / -0.31
-     - 0.58
-   * - 2
-     - 11.78
-     - 8.07
-     - 3
-     - -11.71
-     - -8
-     - 0.06 / 0.67 / 1.05
-     - -1.06 / -0.41 / 0.48
-     - 1.06
-   * - 3
-     - 5.63
-     - -5.70
-     - -2
-     - -1.06
-     - -1
-     - 0.47 / -0.08 / -0.33
-     - 0.56 / 0.42 / 0.47
-     - 0.56
-   * - 4
-     - 10.34
-     - 7.53
-     - 3
-     - 10.53
-     - 7
-     - -0.42 / 0.43 / 0.99
-     - -0.06 / 0.23 / 0.01
-     - 0.99
-   * - 5
-     - 27.00
-     - -27.11
-     - -14
-     - -2.79
-     - -2
-     - 0.35 / 0.38 / 0.35
-     - 1.56 / 0.38 / -0.30
-     - 1.56
-   * - 6
-     - 23.87
-     - -23.75
-     - -13
-     - 1.77
-     - 1
-     - -0.91 / -0.45 / 0.12
-     - -0.42 / 0.02 / 0.26
-     - 0.91
-   * - 7
-     - 11.51
-     - -1.47
-     - 0
-     - -11.42
-     - -8
-     - -1.57 / -1.43 / -1.21
-     - 0.36 / 0.07 / 0.08
-     - 1.57
-   * - 8
-     - 14.39
-     - 14.18
-     - 7
-     - 9.02
-     - 6
-     - -0.03 / 0.31 / 0.51
-     - 0.70 / 0.20 / -0.50
-     - 0.70
-   * - 9
-     - 10.49
-     - -10.46
-     - -5
-     - 6.33
-     - 4
-     - -0.41 / -0.53 / -0.52
-     - 0.17 / 0.49 / 0.65
-     - 0.65
-   * - 10
-     - 1.54
-     - 0.30
-     - 0
-     - 1.56
-     - 1
-     - 0.36 / 0.22 / 0.07
-     - 0.27 / -0.07 / -0.60
-     - 0.60
-   * - 11
-     - 2.48
-     - 2.52
-     - 1
-     - 0.15
-     - 0
-     - -0.71 / -0.42 / -0.23
-     - 0.85 / 0.21 / -0.31
-     - 0.85
-   * - 12
-     - 4.17
-     - -3.92
-     - -1
-     - -2.53
-     - -2
-     - -0.54 / -1.15 / -1.38
-     - 0.58 / 0.32 / 0.32
-     - 1.38
-   * - 13
-     - 4.19
-     - -3.44
-     - -1
-     - 4.21
-     - 3
-     - 0.52 / -0.43 / -1.03
-     - 0.35 / -0.20 / -0.92
-     - 1.03
-   * - 14
-     - 17.18
-     - -10.79
-     - -5
-     - 17.34
-     - 13
-     - 1.27 / 0.68 / 0.24
-     - -0.67 / -0.76 / -1.28
-     - 1.28
-   * - 15
-     - 22.91
-     - 23.07
-     - 11
-     - 15.51
-     - 11
-     - 0.08 / 0.57 / 0.75
-     - 0.18 / 0.01 / -0.56
-     - 0.75
-   * - 16
-     - 0.80
-     - 0.75
-     - 0
-     - 0.63
-     - 0
-     - 0.71 / 0.80 / 0.78
-     - 0.31 / 0.64 / 0.82
-     - 0.82
-   * - 17
-     - 18.71
-     - 18.50
-     - 9
-     - -2.78
-     - -2
-     - 0.35 / 0.45 / 0.50
-     - 0.16 / 0.11 / 0.23
-     - 0.50
-   * - 18
-     - 19.21
-     - 10.82
-     - 5
-     - -19.20
-     - -14
-     - -1.45 / -0.67 / -0.12
-     - -1.20 / -0.58 / 0.26
-     - 1.45
-   * - 19
-     - 8.65
-     - 6.17
-     - 3
-     - -8.57
-     - -6
-     - -1.14 / -0.72 / -0.34
-     - 0.31 / 0.17 / 0.39
-     - 1.14
-   * - 20
-     - 3.07
-     - -3.08
-     - -1
-     - 0.23
-     - 0
-     - 0.85 / 0.13 / -0.27
-     - -0.12 / 0.23 / 0.48
-     - 0.85
+.. include:: mismatch_samples.rst
 
 5.5 Constant leg current lost the trim over temperature
 -------------------------------------------------------
@@ -1028,13 +841,13 @@ only 0.66, with k now least near 200 GHz.
 The out wiring was tried three ways with the first CB network. The table
 below gives the coupling and k at tt for each.
 
-=================================================  ==========  ==========
-Out wiring                                         mid-out fF  k_min tt
-=================================================  ==========  ==========
-Risers on the collector rail, Metal3 bar           5.36        0.113
-Risers 1.5 um up, between the mid risers           2.99        0.585
-Rows along the whole rail 2.2 um up, TopMetal1 bar 4.42        0.288
-=================================================  ==========  ==========
+===================================================  ==========  ==========
+Out wiring                                           mid-out fF  k_min tt
+===================================================  ==========  ==========
+Risers on the collector rail, Metal3 bar             5.36        0.113
+Risers 1.5 um up, between the mid risers             2.99        0.585
+Rows along the whole rail 2.2 um up, TopMetal1 bar   4.42        0.288
+===================================================  ==========  ==========
 
 Only the last meets the current densities of 6.7, so it is the one drawn.
 
@@ -1385,17 +1198,17 @@ bias current, its headroom and the stiffness of its base bias do not move.
 Each change below was made on the 50 pH feed with 67 fF in the hand deck of
 7.11, with the output power at the same four levels.
 
-===========================================  ========  ========  ========  ========
-Change                                       -40 dBm   -15 dBm   -9 dBm    -3 dBm
-===========================================  ========  ========  ========  ========
-None                                         -20.49    4.00      8.38      10.69
-Cascode resistor in rppd, vcas 1.72 V here   -20.70    3.85      8.41      11.16
-R_B 200 ohm (rppd unit 3.07 um, both arrays) -20.64    3.89      8.43      10.87
-R_B 400 ohm                                  -20.46    4.06      8.53      10.88
-Reference emitter resistor 70 um (less I)    -20.77    3.71      8.01      10.43
-Reference emitter resistor 130 um (+19% I)   -20.23    4.27      8.72      10.98
-Rail at 2.625 V                              -20.26    4.28      8.82      11.53
-===========================================  ========  ========  ========  ========
+==============================================  ========  ========  ========  ========
+Change                                          -40 dBm   -15 dBm   -9 dBm    -3 dBm
+==============================================  ========  ========  ========  ========
+None                                            -20.49    4.00      8.38      10.69
+Cascode resistor in rppd, vcas 1.72 V here      -20.70    3.85      8.41      11.16
+R_B 200 ohm (rppd unit 3.07 um, both arrays)    -20.64    3.89      8.43      10.87
+R_B 400 ohm                                     -20.46    4.06      8.53      10.88
+Reference emitter resistor 70 um (less I)       -20.77    3.71      8.01      10.43
+Reference emitter resistor 130 um (+19% I)      -20.23    4.27      8.72      10.98
+Rail at 2.625 V                                 -20.26    4.28      8.82      11.53
+==============================================  ========  ========  ========  ========
 
 The gain falls 0.45 to 0.51 dB from -40 to -15 dBm in every case. With 19%
 more PA current or 0.25 V more rail it gains 0.3 to 0.4 dB, so the stage
@@ -1476,7 +1289,7 @@ OP1dB (dBm) / Psat (dBm) / PAE (%)       tt        slow      fast      slow 125 
 14 levels of 5 ns, default trtol (CI)    10.15     8.83      10.71     6.94
                                          15.80     14.58     16.73     11.39
                                          20.45     18.83     20.98     11.07
-12 levels, trtol 40 (now)                10.10     8.75      10.55     6.83
+12 levels, trtol 40 (e0b3ebb)            10.10     8.75      10.55     6.83
                                          15.79     14.56     16.69     11.33
                                          20.36     18.78     20.95     10.94
 =======================================  ========  ========  ========  ==========
@@ -1492,8 +1305,82 @@ is 0.28%, 0.16%, 0.39% and 0.52% at the same corners.
 
 In the clean-clone CI run of e0b3ebb the power bench took 31 minutes at tt,
 and CI took 51 minutes, because signoff started the run at slow process and
-125 C 19 minutes in and the fault runs took 14 minutes after the rows. CI
-still misses its 30 minute aim (ci_time in signoff/pending).
+125 C 19 minutes in and the fault runs took 14 minutes after the rows. That
+run missed the 30 minute aim, and 7.15 shortens the runs further.
+
+7.15 CI run time
+----------------
+
+CI took 51 minutes in the clean-clone run of e0b3ebb against its 30 minute
+aim. signoff starts its runs in the order of the rows, eight at a time, so
+the three power runs of the op1db row ran from the start, while the power run
+at slow process and 125 C waited 19 minutes behind the other rows' runs. The
+fault runs came after every row, with two cores each, and the driver emitter
+fault ran the whole model bench at three corners (14 minutes). A profile of
+the power deck at -9 dBm and tt (perf, 40 s) put 34% of the CPU into the
+PSP evaluation of the MOS devices of bias, clamps, trim and level shifters,
+which carry only DC but are solved at every 0.3 ps step. The runs were made
+shorter as below (commit 3013493).
+
+* Power bench: 8 levels instead of 12 (-40 and -25 dBm held 2 ns, then -21,
+  -17, -13, -9, -6 and -3 dBm held 5 ns, 34 ns in all). OP1dB is read through
+  the three levels nearest the crossing (``measure::op1db``), because a
+  straight line between levels reads low on the concave gain curve. On the
+  12 levels of the run of e0b3ebb, levels 4 dB apart read OP1dB up to
+  0.35 dB lower than all 12 with straight lines, and within 0.13 dB of all
+  12 with three points. trtol is 100 instead of 40, which took 85% of
+  the CPU on 1.5 ns at -9 dBm and tt with 0.01 dB less output (hand runs of
+  the bench's deck). reltol 1e-3 was tried again and took 79% of the CPU,
+  but the operating point at tt and 125 C failed as in 7.14, and an
+  operating point solved first at 1e-4 does not seed the one of the
+  transient, so reltol stays at 1e-4.
+* mismatch: each trim run is the operating point of the woken macro instead
+  of a 250 ns wake-up (5.4), 7 s a sample instead of 80 s.
+* wakeup: en rises at 595 ns instead of 1295 ns and the run ends 505 ns after
+  it as before (1.1 us).
+* biasstep: the reference step comes at 500 ns instead of 1 us, and the run
+  ends 300 ns after it, about 15 of the largest time constants. In the run
+  of e0b3ebb the bias lines moved by less than 0.7 uV between 500 ns and
+  1 us, against steps of 675 uV or more.
+* stages: a command bench that runs the model bench's wake-up, small-signal
+  and stage sweeps alone and prints driver_margin_db. It reads the
+  staged_compression row and so carries the driver emitter fault. The stage
+  sweeps of both benches take trtol 100 too.
+* The rows of the crossing of slow process and 125 C come first among the
+  project's rows in signoff/ondavo.toml, so the power run there starts as
+  soon as the specification's rows have started theirs.
+
+The table compares the two clean-clone CI runs (extracted pa, other blocks
+schematic).
+
+=======================================  ========  ========  ========  ==========
+Figure                                   tt        slow      fast      slow 125 C
+=======================================  ========  ========  ========  ==========
+OP1dB (dBm), e0b3ebb                     10.10     8.75      10.55     6.83
+OP1dB (dBm), 3013493                     10.08     8.84      10.62     6.89
+Psat (dBm), e0b3ebb                      15.79     14.56     16.69     11.33
+Psat (dBm), 3013493                      15.78     14.55     16.68     11.32
+Peak PAE (%), e0b3ebb                    20.36     18.78     20.95     10.94
+Peak PAE (%), 3013493                    20.39     18.77     20.95     10.93
+Wake-up settling (ns), e0b3ebb           51.81     54.61     48.85
+Wake-up settling (ns), 3013493           51.83     54.61     48.85
+Largest bias time constant (ns), both    17.15     19.15     17.15
+staged_compression (dB), e0b3ebb         4.74      3.07      5.65
+staged_compression (dB), 3013493         4.65      2.99      5.60
+Power run (s), e0b3ebb                   1835      1636      1727      1041
+Power run (s), 3013493                   1120      1077      1020      698
+=======================================  ========  ========  ========  ==========
+
+The output power at each level that both runs hold moved by 0.025 dB or
+less at slow process and 125 C, so the OP1dB changes come from the reading
+through three levels. The largest supply current change between the last
+two windows of a level is 0.32%, 0.19%, 0.45% and 0.51% at the four
+columns. The worst mismatch sample reads 2.60% instead of 2.82%, because the
+wake-up run had not settled at -40 C (5.4). In the run of 3013493 the power
+run at slow process and 125 C started after 10 minutes, the rows ended after
+21 minutes, the fault runs took 6 minutes and CI took 28 minutes (1689 s). On
+the same bench ``make op1db-band`` reads 7.15, 6.89 and 6.57 dBm at 76, 79
+and 81 GHz at slow process and 125 C (runs/op1db_band.txt).
 
 8 Real-number model
 ===================
@@ -1510,8 +1397,8 @@ under RF drive. Figures below that come from the model say so.
 8.1 Equations
 -------------
 
-The input wave a (|a|^2 in mW) is the incident differential peak
-x = |a| / sqrt(5) V on 100 ohm. The driver stage gives the differential peak
+The input wave a (``|a|^2`` in mW) is the incident differential peak
+x = ``|a| / sqrt(5)`` V on 100 ohm. The driver stage gives the differential peak
 at pa_in and the PA stage the one at rfout:
 
 - u = R(G_drv x, vsat_drv_v, smooth_drv), with R(s, V, p) = s / (1 + (s / V)^(2p))^(1/2p)
@@ -1579,10 +1466,10 @@ chain_sweep    The whole chain, eight levels from 15 dB below to 3 dB above the 
                input 1 dB point (20 ns)
 =============  ==========================================================================
 
-In ``make model-params`` the bench took 6.0, 6.2 and 7.2 CPU minutes on one
-thread at tt, slow and fast and 9.3 at slow_hot (its cpu_minutes figure, with
-other simulations on the machine), more than 70% of it in the PA stage and
-chain sweeps.
+In ``make model-params`` on 3013493 the bench took 5.4, 5.5 and 5.6 CPU
+minutes on one thread at tt, slow and fast and 7.2 at slow_hot (its
+cpu_minutes figure, with other simulations on the machine), most of it in the
+PA stage and chain sweeps.
 
 8.3 Agreement at the corners
 ----------------------------
@@ -1593,23 +1480,23 @@ the bench, and the model's figures come from the model with the parameters
 written in the same run. The row model_agreement holds op1db_error_db to
 1 dB.
 
-==========  ==========  ==========  ==========  ==========  ===========  ===========
-Corner      Chain gain  Chain       Model       Error       Driver       Model Psat
-            (dB)        OP1dB (dBm) OP1dB (dBm) (dB)        margin (dB)  (dBm)
-==========  ==========  ==========  ==========  ==========  ===========  ===========
-tt          30.19       10.71       10.97       0.26        4.74         15.93
-slow        27.49       9.33        9.54        0.21        3.07         15.01
-fast        31.92       11.49       11.64       0.15        5.65         16.58
-slow_hot    20.77       7.25        7.05        0.20        0.43         12.31
-==========  ==========  ==========  ==========  ==========  ===========  ===========
+==========  ==========  ===========  ===========  ==========  ===========  ===========
+Corner      Chain gain  Chain        Model        Error       Driver       Model Psat
+            (dB)        OP1dB (dBm)  OP1dB (dBm)  (dB)        margin (dB)  (dBm)
+==========  ==========  ===========  ===========  ==========  ===========  ===========
+tt          30.19       10.72        10.93        0.22        4.65         15.91
+slow        27.49       9.29         9.50         0.21        2.99         14.99
+fast        31.92       11.53        11.65        0.11        5.60         16.54
+slow_hot    20.77       7.12         7.02         0.11        0.29         12.28
+==========  ==========  ===========  ===========  ==========  ===========  ===========
 
 slow_hot is slow process at 125 C and 2.375 V (``--corner slow --at
-temp=125``). The chain's OP1dB lies 0.3 to 0.8 dB above the power bench's
-(10.15, 8.83, 10.71 and 6.94 dBm), because its bias lines are held by ideal
-sources and its levels last 2.5 ns instead of 5 ns. The driver margin is the
+temp=125``). The chain's OP1dB lies 0.2 to 0.9 dB above the power bench's
+(10.08, 8.84, 10.62 and 6.89 dBm in the CI run of 3013493), because its bias
+lines are held by ideal sources and its levels last 2.5 ns instead of 5 ns. The driver margin is the
 driver stage's output 1 dB point less the PA stage's input 1 dB point, both as
 the amplitude at pa_in, with the driver loaded by the PA's small-signal input
-impedance. It is 4.7 dB at tt, above the 2 to 3 dB of the plan, and 0.4 dB at
+impedance. It is 4.6 dB at tt, above the 2 to 3 dB of the plan, and 0.3 dB at
 slow_hot. The model's Psat is the largest output of the PA stage sweep.
 
 ``make model-band`` and ``make model-chirp`` run the model alone on these
@@ -1694,3 +1581,11 @@ i_drv_ma                    6.26         4.67         6.55         5.28
 The model follows the fault within 0.05 dB, so model_agreement does not
 catch it. The fault lowers OP1dB at slow_hot to 6.03 dBm, under the 7 dBm of
 op1db_slow_hot, which however is already missed at 6.94 dBm and pending.
+
+CI plants the fault against staged_compression, which the stages bench reads
+from the same stage sweeps without the fits, the model and the chain sweep.
+In the clean-clone CI run of 3013493 the planted fault gave 2.81, 0.35 and
+1.93 dB at tt, slow and fast, so it failed the row at slow and fast. Without
+the fault the stages bench gives 0.29 dB at slow_hot (``signoff sim
+signoff/ondavo.toml stages --corner slow --at temp=125`` on 3013493), where
+the model bench gave 0.43 dB above with straight-line readings and trtol 40.

@@ -267,7 +267,7 @@ its benches. Each finding and what the project did about it follows.
        minutes.
      - medium
      - The code is derived from the zero-code reading and a known curve, and
-       confirmed once, in one ngspice session a sample (about 64 s of CPU).
+       confirmed once, in one ngspice session a sample (about 6 s of CPU).
      - ``mismatch`` command bench.
 
 5 Found while building

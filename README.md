@@ -71,52 +71,52 @@ Each stage has a signed 5-bit trim that sinks a binary-weighted current from one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit e0b3ebb, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The rows model_agreement and staged_compression come from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 3013493, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | gain | at least 14 | dB | 29.76 | 26.92 | slow | schematic | met |
 | stability | at least 1 |  | 146.7 | 120.1 | fast | schematic | met |
 | s11 | at most -10 | dB | -20.26 | -17.29 | fast | schematic | met (stretch) |
-| op1db | at least 7 | dBm | 10.1 | 8.755 | slow | schematic | met |
-| pae | at least 8 | % | 20.36 | 18.78 | slow | schematic | met |
-| vcb | at most 4.0 | V | 2.206 | 2.596 | fast | schematic | met |
-| psat | at least 12 | dBm | 15.79 | 14.56 | slow | schematic | met (stretch) |
+| op1db | at least 7 | dBm | 10.08 | 8.837 | slow | schematic | met |
+| pae | at least 8 | % | 20.39 | 18.77 | slow | schematic | met |
+| vcb | at most 4.0 | V | 2.202 | 2.588 | fast | schematic | met |
+| psat | at least 12 | dBm | 15.78 | 14.55 | slow | schematic | met (stretch) |
 | quiescent_power | at most 200 | mW | 110.7 | 110.7 | tt | schematic | met |
 | powerdown_current | at most 20 | uA | 0.342 | 0.4967 | fast temp=125 | schematic | met |
-| wakeup | at most 100 | ns | 51.81 | 54.61 | slow | schematic | met |
+| wakeup | at most 100 | ns | 51.83 | 54.61 | slow | schematic | met |
 | ripple | at most 0.2 | % | 0.05894 | 0.1899 | fast | schematic | met |
 | bias_time_constant | at most 25 | ns | 17.15 | 19.15 | slow | schematic | met |
-| arm_balance | at most 3 | % | 2.824 | 2.824 | tt sample 17 | schematic | met |
+| arm_balance | at most 3 | % | 2.597 | 2.597 | tt sample 17 | schematic | met |
 | bias_loop_stability | at least 45 | deg | 64.82 | 59.49 | fast | schematic | met |
 | function_tt | at least 14 | dB | 30.23 | 30.23 | tt | schematic | met |
 | function | at least 14 | dB | 30.23 | 27.46 | slow | schematic | met |
-| model_agreement | at most 1.0 | dB | 0.2566 | 0.2566 | tt | schematic | met |
+| model_agreement | at most 1.0 | dB | 0.2153 | 0.2153 | tt | schematic | met |
 | sequencer_bench | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_reset | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_route | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_setup | at least 0 | ns | 4.064 | 4.064 | tt | configured | met |
 | sequencer_hold | at least 0 | ns | 0.1199 | 0.1199 | tt | configured | met |
+| op1db_slow_hot | at least 7 | dBm |  | 6.89 | slow temp=125 | schematic | missed (pending) |
+| pae_slow_hot | at least 8 | % |  | 10.93 | slow temp=125 | schematic | met |
+| function_slow_hot | at least 14 | dB |  | 20.68 | slow temp=125 | schematic | met |
+| gain_slow_hot | at least 14 | dB |  | 20.16 | slow temp=125 | schematic | met |
 | stability_common_mode | at least 1 |  | 828.6 | 705.7 | slow | schematic | met |
 | driver_stage_stability | at least 1 |  | 4.995 | 4.394 | fast | schematic | met |
 | driver_stage_stability_common_mode | at least 1 |  | 39.7 | 35.27 | slow | schematic | met |
-| staged_compression | at least 2 | dB | 4.741 | 3.069 | slow | schematic | met |
+| staged_compression | at least 2 | dB | 4.648 | 2.991 | slow | schematic | met |
 | iref_pin | at most 1.3 | V | 1.117 | 1.22 | slow | schematic | met |
 | powerdown_iref_current | at most 1 | uA | 0.003218 | 0.004926 | fast temp=125 | schematic | met |
 | ready_time | at most 100 | ns | 89.93 | 89.95 | slow | schematic | met |
-| ready_settled | at most 2 | % | 0.01547 | 0.05316 | fast | schematic | met |
+| ready_settled | at most 2 | % | 0.01551 | 0.05345 | fast | schematic | met |
 | stability_doubled | at least 1 |  |  | 135.1 | fast est_scale=2 | schematic | met |
 | stability_common_mode_doubled | at least 1 |  |  | 669.4 | slow est_scale=2 | schematic | met |
-| gain_slow_hot | at least 14 | dB |  | 20.16 | slow temp=125 | schematic | met |
-| op1db_slow_hot | at least 7 | dBm |  | 6.832 | slow temp=125 | schematic | missed (pending) |
-| pae_slow_hot | at least 8 | % |  | 10.94 | slow temp=125 | schematic | met |
-| function_slow_hot | at least 14 | dB |  | 20.68 | slow temp=125 | schematic | met |
 
-match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.83 dBm from this run's power bench, which reads up to 0.16 dB low (design notes 7.14), and 6.94 dBm from the stricter bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The model bench shows why: there the driver's 1 dB point sits only 0.43 dB above the PA's input 1 dB point, so both stages compress together (`make model-params`, runs/model_params.txt, fits to block runs of the extracted pa and schematic driver; design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
+match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.89 dBm from this run's power bench of 8 levels (design notes 7.15), and 6.94 dBm from the 14-level bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The stages bench shows why: there the driver's 1 dB point sits only 0.29 dB above the PA's input 1 dB point, so both stages compress together (`signoff sim signoff/ondavo.toml stages --corner slow --at temp=125`, block runs of the extracted pa and schematic driver; design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
 
 The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 3.42 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the host's requirements, the power-down and wake-up sequence, the trim procedure and the model. Its tables and plots are generated from a sign-off run's folder.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the host's requirements, the power-down and wake-up sequence, the trim procedure and the model. Its tables and plots are generated from a sign-off run's folder (tcl/datasheet_tables.tcl, `make plots`), as is the table of mismatch samples in the design notes (tcl/mismatch_table.tcl).
 
 ## Use
 
@@ -124,8 +124,8 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 
 | Command | Action | Run time |
 |---|---|---|
-| `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | bounded by the power bench at tt, which took 31 minutes in the clean-clone run of commit e0b3ebb |
-| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 51 minutes (all of `.ci/run` in the clean-clone run of commit e0b3ebb) |
+| `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | bounded by the power bench at tt, which took 19 minutes in the clean-clone run of commit 3013493 |
+| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 28 minutes (all of `.ci/run` in the clean-clone run of commit 3013493) |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
 | `make plots RUN=FOLDER` | Draws the datasheet plots into doc/plots from the data files of a sign-off run (default build/signoff/ondavo/spec) | seconds |
