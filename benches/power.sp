@@ -34,12 +34,14 @@ xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
 * ------------------------------------------------------------------------------
 * v(env) is the open-circuit differential peak, so the available power is
 * v(env)^2 / 800 W. The two small-signal levels barely move the bias and are
-* held 2 ns. From -21 dBm each level is held 5 ns, because the bias follows
-* the rectified current of each stage. The 4 dB steps up to -9 dBm are read
-* through three-point interpolation of the gain (design notes 7.15).
+* held 2 ns, and -21 dBm moves it by about 2% and is held 3 ns. Every level
+* above is held 5 ns, because the bias follows the rectified current of each
+* stage, and the last, 6 dB above the one before, 6 ns. The 4 dB steps up to
+* -9 dBm are read through three-point interpolation of the gain (design
+* notes 7.15).
 
-* Available power (dBm): -40 -25 -21 -17 -13 -9 -6 -3
-* Level end (ns):        2 4 9 14 19 24 29 34
+* Available power (dBm): -40 -25 -21 -17 -13 -9 -3
+* Level end (ns):        2 4 7 12 17 22 28
 
 .param venv0 = {sqrt(0.8*exp(0.230258509*(-40)))}
 .param venv1 = {sqrt(0.8*exp(0.230258509*(-25)))}
@@ -47,13 +49,11 @@ xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
 .param venv3 = {sqrt(0.8*exp(0.230258509*(-17)))}
 .param venv4 = {sqrt(0.8*exp(0.230258509*(-13)))}
 .param venv5 = {sqrt(0.8*exp(0.230258509*(-9)))}
-.param venv6 = {sqrt(0.8*exp(0.230258509*(-6)))}
-.param venv7 = {sqrt(0.8*exp(0.230258509*(-3)))}
+.param venv6 = {sqrt(0.8*exp(0.230258509*(-3)))}
 
 venv  env  0  pwl(0 0 0.05n {venv0} 2n {venv0} 2.05n {venv1} 4n {venv1}
-+ 4.05n {venv2} 9n {venv2} 9.05n {venv3} 14n {venv3} 14.05n {venv4}
-+ 19n {venv4} 19.05n {venv5} 24n {venv5} 24.05n {venv6} 29n {venv6}
-+ 29.05n {venv7} 34n {venv7})
++ 4.05n {venv2} 7n {venv2} 7.05n {venv3} 12n {venv3} 12.05n {venv4}
++ 17n {venv4} 17.05n {venv5} 22n {venv5} 22.05n {venv6} 28n {venv6})
 
 * Gear integration, because trapezoidal integration of the PA rings at 79 GHz
 * until the step collapses. trtol is raised to 100, because with the default
@@ -74,7 +74,7 @@ save l.xdut.xdriver.xcdecp1.lmim#branch
 save v(vcc) v(xdut.follow_drv_p) v(xdut.follow_drv_n) v(xdut.follow_pa_p) v(xdut.follow_pa_n)
 save v(xdut.xbias.base_drv_p) v(xdut.xbias.base_drv_n) v(xdut.xpa.base_ref_p) v(xdut.xpa.base_ref_n)
 save v(xdut.xbias.cbase_drv) v(xdut.xbias.cbase_pa) v(iref) v(xdut.xbias.mirror_cascode) v(xdut.xbias.vsrc_gate)
-tran 0.3p 34.05n 0 0.3p
+tran 0.3p 28.05n 0 0.3p
 
 * ------------------------------------------------------------------------------
 * Waveforms for the measures
@@ -118,7 +118,7 @@ let supply  = -i(vsupply)
 * largest difference is echoed to show that the bias has settled. The supply
 * current holds the host reference mirror, so pdc counts the reference pin.
 
-compose level_end values 2e-9 4e-9 9e-9 14e-9 19e-9 24e-9 29e-9 34e-9
+compose level_end values 2e-9 4e-9 7e-9 12e-9 17e-9 22e-9 28e-9
 let nlevel  = length(level_end)
 let window  = 80/rf_freq
 let pin_v   = vector(nlevel)

@@ -230,9 +230,9 @@ below from 1 to 200 GHz, with the band shaded.
 4.6 Large signal
 ----------------
 
-The power bench steps a 79 GHz tone through 8 levels from -40 to -3 dBm of
-available power (4 dB apart from -21 to -9 dBm) and measures each over its
-last 80 periods. OP1dB is read through three-point interpolation of the gain. PAE counts the driver and bias power. The curves
+The power bench steps a 79 GHz tone through 7 levels of available power
+(-40 and -25 dBm, 4 dB apart from -21 to -9 dBm, then -3 dBm) and measures
+each over its last 80 periods. OP1dB is read through three-point interpolation of the gain. PAE counts the driver and bias power. The curves
 of slow process at 125 C belong to the ``_slow_hot`` rows.
 
 .. include:: datasheet_tables.rst

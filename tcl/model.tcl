@@ -503,13 +503,16 @@ rload_dc  load_mid  0  1meg" {{mid mid_p mid_n}}]
         current [measure::column $table idc_sup]]
 }
 
-proc pa_sweep {wake small} {
+proc pa_sweep {wake small {targets {}}} {
     global pa_targets block_hold
+    if {$targets eq ""} {
+        set targets $pa_targets
+    }
     set zin [lindex [dict get $small zin] 1]
     set zout [lindex [dict get $small zout] 1]
     set loop [list [expr {[lindex $zin 0] + [lindex $zout 0]}] [expr {[lindex $zin 1] + [lindex $zout 1]}]]
     set division [expr {[measure::cabs $zin] / [measure::cabs $loop]}]
-    set envelopes [lmap target $pa_targets {expr {$target / $division}}]
+    set envelopes [lmap target $targets {expr {$target / $division}}]
     set table [sweep_deck pa_sweep "Ondavo PA stage power sweep from the driver stage's output impedance" \
         $wake $envelopes $block_hold "
 bsrc_p  src_p  0  v = 0.5*v(env)*sin(2*pi*79e9*time)
@@ -692,9 +695,11 @@ proc main {} {
 }
 
 # Staged compression alone: the two stage sweeps at the quiescent bias of the
-# wake-up run, without the fits, the model and the chain sweep
+# wake-up run, without the fits, the model and the chain sweep. The PA stage
+# stops short of the two saturated levels, which only the model's Psat needs
+# and which cost most of its CPU.
 proc stages {} {
-    global env cpu_seconds
+    global env cpu_seconds pa_targets
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         if {![info exists env($variable)]} {
             error "$variable is not set"
@@ -704,7 +709,7 @@ proc stages {} {
     set wake [wake_run]
     set small [small_signal_run $wake]
     set driver [driver_sweep $wake $small]
-    set pa [pa_sweep $wake $small]
+    set pa [pa_sweep $wake $small [lrange $pa_targets 0 end-2]]
     set driver_o1db [lindex [model::compression_db [dict get $driver input] [dict get $driver output]] 0]
     set pa_i1db [lindex [model::compression_db [dict get $pa input] [dict get $pa output]] 1]
     measure::report driver_margin_db [expr {$driver_o1db - $pa_i1db}]
