@@ -666,7 +666,7 @@ hand from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set to the files and folder of a ``--samples 0`` run, and
 SPICE_USERINIT_DIR set to ``build/signoff/ondavo.sim.mismatch/spice``.
 
-The 20 samples of the clean-clone CI run of 3013493 are given below (at tt,
+The 20 samples of the clean-clone CI run of fb1e6a4 are given below (at tt,
 schematic blocks with the drawn pa). Every sample holds the 3% limit, and the
 worst is 2.60% (sample 17). Until commit 3013493 each run was a no-RF
 wake-up of 250 ns averaged from 200 to 250 ns, and at -40 C that reading had
@@ -1381,6 +1381,22 @@ run at slow process and 125 C started after 10 minutes, the rows ended after
 21 minutes, the fault runs took 6 minutes and CI took 28 minutes (1689 s). On
 the same bench ``make op1db-band`` reads 7.15, 6.89 and 6.57 dBm at 76, 79
 and 81 GHz at slow process and 125 C (runs/op1db_band.txt).
+
+The next clean-clone CI run, of 65aefd9 (text, records and model parameters
+only), took 29.9 minutes (1794 s), because the power run at slow process and
+125 C started after 11 minutes and took 12. The power bench then lost its
+-6 dBm level, -21 dBm is held 3 ns, and -3 dBm, now 6 dB above -9 dBm, 6 ns
+(7 levels, 28 ns in all, commit fb1e6a4). The stages bench stops its PA
+sweep short of the two saturated levels, which only the model's Psat needs,
+and gives the same driver_margin_db (4.6477 dB at tt). Without -6 dBm the
+peak PAE at slow reads the -3 dBm level, 18.52% against 18.77% at -6 dBm
+(``signoff sim signoff/ondavo.toml power`` on fb1e6a4). In the clean-clone
+CI run of fb1e6a4 the bench read OP1dB of 10.08, 8.83, 10.62 and 6.88 dBm
+and peak PAE of 20.39, 18.52, 20.95 and 10.94% at tt, slow, fast and slow
+process at 125 C, and took 978, 926, 955 and 659 s. The largest supply
+current change between the last two windows of a level is 0.45%, 0.20%,
+0.53% and 0.32%. The rows ended after 20 minutes, the fault runs took
+6 minutes and CI took 26 minutes (1584 s).
 
 8 Real-number model
 ===================

@@ -71,16 +71,16 @@ Each stage has a signed 5-bit trim that sinks a binary-weighted current from one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 3013493, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit fb1e6a4, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | gain | at least 14 | dB | 29.76 | 26.92 | slow | schematic | met |
 | stability | at least 1 |  | 146.7 | 120.1 | fast | schematic | met |
 | s11 | at most -10 | dB | -20.26 | -17.29 | fast | schematic | met (stretch) |
-| op1db | at least 7 | dBm | 10.08 | 8.837 | slow | schematic | met |
-| pae | at least 8 | % | 20.39 | 18.77 | slow | schematic | met |
-| vcb | at most 4.0 | V | 2.202 | 2.588 | fast | schematic | met |
+| op1db | at least 7 | dBm | 10.08 | 8.833 | slow | schematic | met |
+| pae | at least 8 | % | 20.39 | 18.52 | slow | schematic | met |
+| vcb | at most 4.0 | V | 2.201 | 2.588 | fast | schematic | met |
 | psat | at least 12 | dBm | 15.78 | 14.55 | slow | schematic | met (stretch) |
 | quiescent_power | at most 200 | mW | 110.7 | 110.7 | tt | schematic | met |
 | powerdown_current | at most 20 | uA | 0.342 | 0.4967 | fast temp=125 | schematic | met |
@@ -97,8 +97,8 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 | sequencer_route | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_setup | at least 0 | ns | 4.064 | 4.064 | tt | configured | met |
 | sequencer_hold | at least 0 | ns | 0.1199 | 0.1199 | tt | configured | met |
-| op1db_slow_hot | at least 7 | dBm |  | 6.89 | slow temp=125 | schematic | missed (pending) |
-| pae_slow_hot | at least 8 | % |  | 10.93 | slow temp=125 | schematic | met |
+| op1db_slow_hot | at least 7 | dBm |  | 6.881 | slow temp=125 | schematic | missed (pending) |
+| pae_slow_hot | at least 8 | % |  | 10.94 | slow temp=125 | schematic | met |
 | function_slow_hot | at least 14 | dB |  | 20.68 | slow temp=125 | schematic | met |
 | gain_slow_hot | at least 14 | dB |  | 20.16 | slow temp=125 | schematic | met |
 | stability_common_mode | at least 1 |  | 828.6 | 705.7 | slow | schematic | met |
@@ -112,7 +112,7 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 | stability_doubled | at least 1 |  |  | 135.1 | fast est_scale=2 | schematic | met |
 | stability_common_mode_doubled | at least 1 |  |  | 669.4 | slow est_scale=2 | schematic | met |
 
-match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.89 dBm from this run's power bench of 8 levels (design notes 7.15), and 6.94 dBm from the 14-level bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The stages bench shows why: there the driver's 1 dB point sits only 0.29 dB above the PA's input 1 dB point, so both stages compress together (`signoff sim signoff/ondavo.toml stages --corner slow --at temp=125`, block runs of the extracted pa and schematic driver; design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
+match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.88 dBm from this run's power bench of 7 levels (design notes 7.15), and 6.94 dBm from the 14-level bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The stages bench shows why: there the driver's 1 dB point sits only 0.29 dB above the PA's input 1 dB point, so both stages compress together (`signoff sim signoff/ondavo.toml stages --corner slow --at temp=125`, block runs of the extracted pa and schematic driver; design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
 
 The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 3.42 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
@@ -124,8 +124,8 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 
 | Command | Action | Run time |
 |---|---|---|
-| `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | bounded by the power bench at tt, which took 19 minutes in the clean-clone run of commit 3013493 |
-| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 28 minutes (all of `.ci/run` in the clean-clone run of commit 3013493) |
+| `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | bounded by the power bench at tt, which took 16 minutes in the clean-clone run of commit fb1e6a4 |
+| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 26 minutes (all of `.ci/run` in the clean-clone run of commit fb1e6a4) |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
 | `make plots RUN=FOLDER` | Draws the datasheet plots into doc/plots from the data files of a sign-off run (default build/signoff/ondavo/spec) | seconds |
