@@ -1334,6 +1334,11 @@ shorter as below (commit 3013493).
   but the operating point at tt and 125 C failed as in 7.14, and an
   operating point solved first at 1e-4 does not seed the one of the
   transient, so reltol stays at 1e-4.
+  The stage and chain sweeps of the model bench were also tried with levels
+  of 1.5 ns instead of 2.5 ns. The fits moved (vsat_drv 0.76 to 0.81 V) and
+  op1db_error_db rose from 0.21 to 0.46 dB at tt, so the levels had not
+  settled and stay at 2.5 ns (``signoff sim signoff/ondavo.toml model
+  --corner tt`` on 3013493).
 * mismatch: each trim run is the operating point of the woken macro instead
   of a 250 ns wake-up (5.4), 7 s a sample instead of 80 s.
 * wakeup: en rises at 595 ns instead of 1295 ns and the run ends 505 ns after
@@ -1391,7 +1396,7 @@ sweep short of the two saturated levels, which only the model's Psat needs,
 and gives the same driver_margin_db (4.6477 dB at tt). Without -6 dBm the
 peak PAE at slow reads the -3 dBm level, 18.52% against 18.77% at -6 dBm
 (``signoff sim signoff/ondavo.toml power`` on fb1e6a4). In the clean-clone
-CI run of fb1e6a4 the bench read OP1dB of 10.08, 8.83, 10.62 and 6.88 dBm
+CI run of fb1e6a4 (extracted pa, other blocks schematic) the bench read OP1dB of 10.08, 8.83, 10.62 and 6.88 dBm
 and peak PAE of 20.39, 18.52, 20.95 and 10.94% at tt, slow, fast and slow
 process at 125 C, and took 978, 926, 955 and 659 s. The largest supply
 current change between the last two windows of a level is 0.45%, 0.20%,

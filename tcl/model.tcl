@@ -21,7 +21,8 @@ set wake_times [dict create \
 # across the compression seen at every corner. The PA stage goes on into
 # saturation, which sets the model's Psat.
 set driver_targets [concat 0.02 [lmap k {-4 -3 -2 -1 0 1 2 3 4 5} {expr {0.3 * pow(10.0, 1.5 * $k / 20.0)}}]]
-set pa_targets     [concat 0.02 [lmap k {-4 -3 -2 -1 0 1 2 3 4 5 7 9} {expr {0.17 * pow(10.0, 1.5 * $k / 20.0)}}]]
+set pa_compression [concat 0.02 [lmap k {-4 -3 -2 -1 0 1 2 3 4 5} {expr {0.17 * pow(10.0, 1.5 * $k / 20.0)}}]]
+set pa_targets     [concat $pa_compression [lmap k {7 9} {expr {0.17 * pow(10.0, 1.5 * $k / 20.0)}}]]
 
 # Chain levels about the model's input 1 dB compression point (dB)
 set chain_offsets {-15 -4 -2.5 -1.5 -0.5 0.5 1.5 3}
@@ -696,10 +697,9 @@ proc main {} {
 
 # Staged compression alone: the two stage sweeps at the quiescent bias of the
 # wake-up run, without the fits, the model and the chain sweep. The PA stage
-# stops short of the two saturated levels, which only the model's Psat needs
-# and which cost most of its CPU.
+# stops short of the two saturated levels, which only the model's Psat needs.
 proc stages {} {
-    global env cpu_seconds pa_targets
+    global env cpu_seconds pa_compression
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         if {![info exists env($variable)]} {
             error "$variable is not set"
@@ -709,7 +709,7 @@ proc stages {} {
     set wake [wake_run]
     set small [small_signal_run $wake]
     set driver [driver_sweep $wake $small]
-    set pa [pa_sweep $wake $small [lrange $pa_targets 0 end-2]]
+    set pa [pa_sweep $wake $small $pa_compression]
     set driver_o1db [lindex [model::compression_db [dict get $driver input] [dict get $driver output]] 0]
     set pa_i1db [lindex [model::compression_db [dict get $pa input] [dict get $pa output]] 1]
     measure::report driver_margin_db [expr {$driver_o1db - $pa_i1db}]
