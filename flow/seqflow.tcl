@@ -37,6 +37,13 @@ proc seqflow {} {
     set env(TMPDIR) /tmp
     set started [clock milliseconds]
 
+    # A calling make -jN leaves its job server in the environment, and under it
+    # the flow's floorplan step finds no rule for 2_1_floorplan.sdc, so the flow
+    # runs as its own top-level make
+    foreach variable {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain env($variable)
+    }
+
     # ------------------------------------------------------------------------------
     # Flow
     # ------------------------------------------------------------------------------
