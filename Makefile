@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 VIEWS   := extracted pa, other blocks schematic
 
 .PHONY: all netlist logic characterise test unit signoff pending loadpull crossings \
-        powerdown-states decap iref-line plot-tools ripple-sweep op1db-band clean \
+        powerdown-states decap iref-line plot-tools ripple-sweep op1db-band op1db-fine clean \
         model-params model-band model-chirp
 
 all: netlist logic characterise
@@ -158,6 +158,20 @@ op1db-band: netlist layout
 	for freq in 76e9 79e9 81e9; do \
 	  signoff sim signoff/ondavo.toml power --corner slow --at temp=125 --at rf_freq=$$freq 2>&1 | head -1; \
 	done; } | tee runs/op1db_band.txt
+
+# The power bench's OP1dB against 1 dB levels held 15 ns across compression,
+# at tt and at slow process, 125 C and 2.375 V. Each run takes one to two
+# hours on one thread.
+FINE_RUNS := "tt --corner tt --at fine_start=-24" \
+             "slow_hot --corner slow --at temp=125 --at fine_start=-18"
+
+op1db-fine: netlist layout
+	@{ echo "# make op1db-fine: signoff sim power_fine, 1 dB levels held 15 ns, $(VIEWS)"; \
+	for run in $(FINE_RUNS); do \
+	  set -- $$run; name=$$1; shift; \
+	  signoff sim signoff/ondavo.toml power_fine "$$@" --out build/signoff/op1db_fine_$$name 2>&1 | head -1; \
+	  cat build/signoff/op1db_fine_$$name/spec/power_fine/*/power.dat; \
+	done; } | tee runs/op1db_fine.txt
 
 # ------------------------------------------------------------------------------
 # Drawn PA core

@@ -1403,6 +1403,68 @@ current change between the last two windows of a level is 0.45%, 0.20%,
 0.53% and 0.32%. The rows ended after 20 minutes, the fault runs took
 6 minutes and CI took 26 minutes (1584 s).
 
+7.16 One OP1dB from both transistor runs
+---------------------------------------
+
+At tt the power bench read OP1dB of 10.08 dBm, while the chain sweep of the
+model bench read 10.72 dBm on the same transistors. Hand runs of both decks
+at the chain's levels (the power bench's deck with its envelope replaced)
+gave the same output at -33.6 dBm and 0.16 dB less gain at -17 dBm in the
+power bench. Holding each level 5 ns instead of 2.5 ns moved the gain by
+0.02 dB or less in both. The difference is the bias. The chain sweep held
+every bias line at its rest voltage with an ideal source, while in the
+macro the PA arm line sags under the rectified base current of the PA
+(3 mV at -19 dBm and 5 mV at -15.6 dBm on vb_pa_p, tt). The PA current then
+rose 3.8 mA over the sweep instead of 4.9 mA.
+
+The sag recovers only as the PA reference loop pulls the follow node up.
+With the 100 fF Miller capacitor of 6.9 the loop crosses over near 19 MHz,
+so a PA stage held at one compressed level lost 0.25 dB of output between
+7 and 23 ns and had not settled after 60 ns. The stepped levels of the
+power bench were therefore read before the bias had settled. The chain
+sweep, rerun with the PA reference fed as below, read OP1dB of 10.10 dBm
+at the power bench's holds, 10.30 dBm with 10 ns holds, 10.45 dBm with
+20 ns and 10.47 dBm with 40 ns (tt, hand runs of the model bench's chain
+deck at the power bench's levels).
+
+Two changes followed.
+
+* The Miller capacitor of each PA reference line is 20 fF (3.6 um square)
+  instead of 100 fF. The loop gain bench gives the PA lines 60.4 and 55.7
+  degrees of phase margin at tt and fast (``signoff sim signoff/ondavo.toml
+  loopgain --schematic``), against 82.2 and 78.8 before and 45 in the
+  row. The chain deck with it reads 10.45 dBm at the power bench's holds
+  and 10.48 dBm with 20 ns holds, and the power bench itself 10.42 dBm
+  (``signoff sim signoff/ondavo.toml power --corner tt`` on a copy with the
+  change, extracted pa).
+* The model bench feeds each PA follow node from the current that the
+  bias gives it at rest (an operating point of one PA stage on the held
+  lines) and loads each PA arm line with the bias's filter capacitor, so the
+  PA reference loop runs in every stage sweep. Its chain sweep runs at the
+  power bench's own levels and holds, read from benches/power.sp, and the
+  model's OP1dB is read at the same levels, both through measure::op1db as
+  the op1db row reads it. At tt the chain read 10.45 dBm against the power
+  bench's 10.42 dBm, and at every level the two outputs agree within
+  0.03 dB.
+
+The model's stage laws came from stage sweeps with the other stage
+replaced by its small-signal impedance. Driven that way the PA compressed
+0.2 to 0.4 dB less than between the driver and the load at the same input
+amplitude, also with the power bench's levels and holds, so the model read
+OP1dB 0.53 dB above the chain at tt. The PA's Rapp law and the interstage
+pull are now fitted between the stage ports of the chain run, and
+model_agreement reads 0.20 dB at tt (``signoff sim signoff/ondavo.toml
+model --corner tt`` on the copy above). The stage sweeps still give the
+driver's law, the rise of each stage's current, vmax_pa_v and the staged
+compression.
+
+The power bench's deck is split so that a second deck can share its host,
+macro and measures. benches/power_chain.spice holds the supplies, host and
+macro, benches/power_measure.spice the control lines, and benches/power.sp
+and benches/power_fine.sp their own levels. ``make op1db-fine`` runs the
+second deck, 1 dB levels held 15 ns across compression, at tt and at slow
+process and 125 C, and records it in runs/op1db_fine.txt.
+
 8 Real-number model
 ===================
 
@@ -1412,8 +1474,9 @@ model/params/CORNER/ondavo_params.svh, written by the model bench
 (``signoff sim signoff/ondavo.toml model``, tcl/model.tcl) from its own runs
 and copied there by ``make model-params``. The bench simulates the extracted
 pa and every other block as a schematic. Its block runs hold the bias lines
-at the voltages of its own wake-up run, so no bias network is simulated
-under RF drive. Figures below that come from the model say so.
+at the voltages of its own wake-up run, except the PA reference lines, which
+run from their rest feed currents (7.16), so no MOS device of the bias
+network is simulated under RF drive. Figures below that come from the model say so.
 
 8.1 Equations
 -------------
@@ -1449,8 +1512,10 @@ Parameter                           Run                                         
 gain and phase of each stage at     .ac of the chain, pa_in over the incident wave and     10.49 and 20.03 dB
 76, 79 and 81 GHz                   rfout over pa_in                                       at 79 GHz
 vsat_drv_v, smooth_drv              driver stage sweep into the PA's input impedance       0.765 V, 0.918
-vsat_pa_v, smooth_pa, vmax_pa_v     PA stage sweep from the driver's output impedance      3.20 V, 1.09, 2.80 V
-pull_pa_pct_per_v2, pull_limit_v    PA stage sweep, pa_in against its small-signal share   106 %/V^2, 0.265 V
+vsat_pa_v, smooth_pa                chain sweep, rfout against pa_in                       3.20 V, 1.09
+vmax_pa_v                           PA stage sweep from the driver's output impedance      2.80 V
+pull_pa_pct_per_v2                  chain sweep, pa_in against the driver's law            185 %/V^2
+pull_limit_v                        PA stage sweep, half again its input 1 dB point        0.265 V
 i_drv_ma, i_pa_ma, i_bias_ma        wake-up run, 50 ns average with no RF                  6.26, 35.14, 2.92 mA
 i_leak_ua                           wake-up run, vcc pin with both enables low             0.56 uA
 rise_drv_pct, rise_pa_pct           supply current of each stage sweep                     114%, 106%

@@ -9,7 +9,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set rf_freq     79e9
 set vcc_step    0.05
 set block_hold  2.5e-9
-set chain_hold  2.5e-9
 
 # Wake-up run timing (s): enables, averaging windows and the rail step
 set wake_times [dict create \
@@ -24,8 +23,6 @@ set driver_targets [concat 0.02 [lmap k {-4 -3 -2 -1 0 1 2 3 4 5} {expr {0.3 * p
 set pa_compression [concat 0.02 [lmap k {-4 -3 -2 -1 0 1 2 3 4 5} {expr {0.17 * pow(10.0, 1.5 * $k / 20.0)}}]]
 set pa_targets     [concat $pa_compression [lmap k {7 9} {expr {0.17 * pow(10.0, 1.5 * $k / 20.0)}}]]
 
-# Chain levels about the model's input 1 dB compression point (dB)
-set chain_offsets {-15 -4 -2.5 -1.5 -0.5 0.5 1.5 3}
 
 # ------------------------------------------------------------------------------
 # Macro partition
@@ -128,14 +125,100 @@ proc preamble {title} {
 "
 }
 
-# Bias sources of one set of line voltages, on nodes PREFIX_line
-proc bias_sources {prefix voltages} {
+# Bias sources of one set of line voltages, on nodes PREFIX_line, but for the
+# lines in FREE
+proc bias_sources {prefix voltages {free {}}} {
     global bias_lines
     set text {}
     foreach line $bias_lines {
+        if {$line in $free} {
+            continue
+        }
         lappend text [format "v%s_%-12s %s_%-12s 0  %.6f" $prefix $line $prefix $line [dict get $voltages $line]]
     }
     return [join $text \n]
+}
+
+# The PA's reference lines fed as in the macro: each follow node from the
+# current that the bias's PMOS source gives it at rest, and each arm line
+# loaded by the bias's filter capacitor, so that the line sags under the
+# rectified base current as it does in the macro. A held arm line reads
+# OP1dB about 0.5 dB high at tt.
+proc pa_feed {prefix feed} {
+    set text {}
+    foreach side {p n} {
+        lappend text [format "i%s_follow_pa_%s 0 %s_follow_pa_%s %.6e" $prefix $side $prefix $side [dict get $feed current_$side]]
+        lappend text "x${prefix}_cfilt_pa_$side ${prefix}_vb_pa_$side 0 cap_cmim [dict get $feed filter]"
+    }
+    return [join $text \n]
+}
+
+# Size of the bias's filter capacitor on the PA arm lines, from the netlist
+proc filter_size {} {
+    global env
+    set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
+    if {![regexp -nocase -line {^\s*xcfilt_pa_p\s+\S+\s+\S+\s+cap_cmim\s+(w=\S+\s+l=\S+)} $netlist -> size]} {
+        error "no Cfilt_pa_p cap_cmim in $env(SIGNOFF_NETLIST)"
+    }
+    return $size
+}
+
+# Current of each PA follow line at rest: the operating point of one PA
+# stage on the held lines of the wake-up run
+proc feed_run {wake} {
+    set deck [preamble "Ondavo PA reference feed currents at rest"]
+    append deck "
+[bias_sources q [dict get $wake bias_q]]
+[supply sup vcc {vdd}]
+[pa_instance xpa "mid_p mid_n" "out_p out_n" q vcc]
+rmid_p  mid_p  0  1meg
+rmid_n  mid_n  0  1meg
+rout_p  out_p  0  50
+rout_n  out_n  0  50
+.control
+set num_threads=1
+op
+let feed_p = -i(vq_follow_pa_p)
+let feed_n = -i(vq_follow_pa_n)
+echo feed_p = \$&feed_p
+echo feed_n = \$&feed_n
+.endc
+.end
+"
+    set log [run_deck feed $deck]
+    set feed [dict create filter [filter_size]]
+    foreach side {p n} {
+        set current [model::reading $log feed_$side]
+        if {$current <= 0} {
+            error "PA follow line $side draws $current A at rest"
+        }
+        dict set feed current_$side $current
+    }
+    return $feed
+}
+
+# Levels of the power bench: available power (dBm) and end time (s) of each,
+# from the deck's own envelope parameters and level ends
+proc power_levels {} {
+    global root
+    set deck [measure::read_text [file join $root benches power.sp]]
+    set levels {}
+    foreach {- index power} [regexp -all -inline -line {^\.param\s+venv(\d+)\s*=\s*\{sqrt\(0\.8\*exp\(0\.230258509\*\(([-0-9.]+)\)\)\)\}\s*$} $deck] {
+        if {$index != [llength $levels]} {
+            error "benches/power.sp: venv$index out of order"
+        }
+        lappend levels $power
+    }
+    if {![regexp -line {^compose\s+level_end\s+values\s+(.+)$} $deck -> ends]} {
+        error "benches/power.sp has no level_end vector"
+    }
+    set ends [lmap end [string trim $ends] {model::finite $end "level end"}]
+    if {[llength $levels] < 3 || [llength $levels] != [llength $ends]} {
+        error "benches/power.sp: [llength $levels] levels and [llength $ends] level ends"
+    }
+    measure::check_ascending $levels "power bench levels"
+    measure::check_ascending $ends "power bench level ends"
+    return [list $levels $ends]
 }
 
 # Driver stage instance on the bias set PREFIX
@@ -173,25 +256,35 @@ proc series_impedance {name from_p from_n to_p to_n impedance} {
     return [join $text \n]
 }
 
-# Envelope of stepped levels, each held HOLD with 50 ps edges
-proc envelope {levels hold} {
+# Envelope of stepped levels, each held to its end time in ENDS, with 50 ps
+# edges
+proc envelope {levels ends} {
     set points [list 0 0 0.05n [lindex $levels 0]]
-    set time 0.0
-    foreach level $levels next [concat [lrange $levels 1 end] [list {}]] {
-        set time [expr {$time + $hold}]
-        lappend points [format %.6gn [expr {1e9 * $time}]] $level
+    foreach level $levels next [concat [lrange $levels 1 end] [list {}]] end $ends {
+        lappend points [format %.6gn [expr {1e9 * $end}]] $level
         if {$next ne ""} {
-            lappend points [format %.6gn [expr {1e9 * $time + 0.05}]] $next
+            lappend points [format %.6gn [expr {1e9 * $end + 0.05}]] $next
         }
     }
     return "venv env 0 pwl([join $points { }])"
 }
 
-# Control block of a stepped sweep. Each signal {name plus minus} is a
-# differential voltage whose amplitude at the carrier is taken over the last
-# 80 periods of each level, and each supply's current is averaged there.
-proc sweep_control {count hold signals supplies} {
+# End times of COUNT levels each held HOLD
+proc even_ends {count hold} {
+    set ends {}
+    for {set level 1} {$level <= $count} {incr level} {
+        lappend ends [expr {$level * $hold}]
+    }
+    return $ends
+}
+
+# Control block of a stepped sweep with its levels ending at ENDS. Each
+# signal {name plus minus} is a differential voltage whose amplitude at the
+# carrier is taken over the last 80 periods of each level, and each supply's
+# current is averaged there.
+proc sweep_control {ends signals supplies} {
     global rf_freq
+    set count [llength $ends]
     set text [list .control "set num_threads=1" "save v(env)"]
     foreach signal $signals {
         lassign $signal name plus minus
@@ -200,7 +293,8 @@ proc sweep_control {count hold signals supplies} {
     foreach name $supplies {
         lappend text "save i(v$name)"
     }
-    lappend text "tran 0.3p [expr {$count * $hold}] 0 0.3p"
+    lappend text "tran 0.3p [lindex $ends end] 0 0.3p"
+    lappend text "compose level_end values [join $ends { }]"
     lappend text "let carrier = 2*pi*$rf_freq"
     lappend text "let window = 80/$rf_freq"
     lappend text "let env_v = vector($count)"
@@ -216,7 +310,7 @@ proc sweep_control {count hold signals supplies} {
     }
     lappend text "let level = 0"
     lappend text "while level < $count"
-    lappend text "  let tstop = (level + 1)*$hold"
+    lappend text "  let tstop = level_end\[\$&level\]"
     lappend text "  let tstart = tstop - window"
     lappend text "  meas tran envelope avg v(env) from=\$&tstart to=\$&tstop"
     lappend text "  let env_v\[\$&level\] = envelope"
@@ -472,17 +566,19 @@ proc degrees_of {complex} {
 # ------------------------------------------------------------------------------
 
 # One stepped sweep at the quiescent bias: the circuit between the envelope
-# and the measures is the caller's
-proc sweep_deck {name title wake envelopes hold circuit signals} {
+# and the measures is the caller's. The PA's reference lines run live from
+# their feed currents (pa_feed), and every other bias line is held.
+proc sweep_deck {name title wake envelopes ends circuit signals} {
     set deck [preamble $title]
     append deck "
 * compressed levels reject a third of their steps at the default step control
 .option trtol=100
-[bias_sources q [dict get $wake bias_q]]
+[bias_sources q [dict get $wake bias_q] {vb_pa_p vb_pa_n follow_pa_p follow_pa_n}]
+[pa_feed q [dict get $wake feed]]
 [supply sup vcc {vdd}]
-[envelope $envelopes $hold]
+[envelope $envelopes $ends]
 $circuit
-[sweep_control [llength $envelopes] $hold $signals {sup}]
+[sweep_control $ends $signals {sup}]
 "
     run_deck $name $deck
     return [sweep_table $name]
@@ -494,7 +590,7 @@ proc driver_sweep {wake small} {
     set envelopes [lmap target $driver_targets {expr {2.0 * $target / $gain}}]
     set zin [lindex [dict get $small zin] 1]
     set table [sweep_deck driver_sweep "Ondavo driver stage power sweep into the PA stage's input impedance" \
-        $wake $envelopes $block_hold "
+        $wake $envelopes [even_ends [llength $envelopes] $block_hold] "
 xsource  rfin_p rfin_n env 0  host_rfsource freq=79e9
 [driver_instance xdrv "rfin_p rfin_n" "mid_p mid_n" q vcc]
 [series_impedance zl mid_p mid_n load_mid load_mid $zin]
@@ -515,7 +611,7 @@ proc pa_sweep {wake small {targets {}}} {
     set division [expr {[measure::cabs $zin] / [measure::cabs $loop]}]
     set envelopes [lmap target $targets {expr {$target / $division}}]
     set table [sweep_deck pa_sweep "Ondavo PA stage power sweep from the driver stage's output impedance" \
-        $wake $envelopes $block_hold "
+        $wake $envelopes [even_ends [llength $envelopes] $block_hold] "
 bsrc_p  src_p  0  v = 0.5*v(env)*sin(2*pi*79e9*time)
 bsrc_n  src_n  0  v = -0.5*v(env)*sin(2*pi*79e9*time)
 [series_impedance zs src_p src_n blk_p blk_n $zout]
@@ -527,18 +623,22 @@ xload  rfout_p rfout_n 0  host_load" {{mid mid_p mid_n} {out rfout_p rfout_n}}]
         output [measure::column $table amp_out] current [measure::column $table idc_sup]]
 }
 
-proc chain_sweep {wake levels} {
-    global chain_hold
+# The chain at the power bench's own levels and holds, so that its OP1dB is
+# read as the op1db row reads it
+proc chain_sweep {wake} {
+    lassign [power_levels] levels ends
     set envelopes [lmap p $levels {expr {sqrt(0.8 * pow(10.0, $p / 10.0))}}]
     set table [sweep_deck chain_sweep "Ondavo chain power sweep on transistors, bias of the wake-up run" \
-        $wake $envelopes $chain_hold "
+        $wake $envelopes $ends "
 xsource  rfin_p rfin_n env 0  host_rfsource freq=79e9
 [driver_instance xdrv "rfin_p rfin_n" "mid_p mid_n" q vcc]
 [pa_instance xpa "mid_p mid_n" "rfout_p rfout_n" q vcc]
 xload  rfout_p rfout_n 0  host_load" {{mid mid_p mid_n} {out rfout_p rfout_n}}]
     set pin [lmap e [measure::column $table env] {expr {10.0 * log10(1e3 * $e * $e / 800.0)}}]
     set pout [lmap a [measure::column $table amp_out] {expr {10.0 * log10(1e3 * $a * $a / 200.0)}}]
-    return [dict create pin $pin pout $pout current [measure::column $table idc_sup]]
+    return [dict create pin $pin pout $pout current [measure::column $table idc_sup] \
+        incident [lmap e [measure::column $table env] {expr {$e / 2.0}}] \
+        input [measure::column $table amp_mid] output [measure::column $table amp_out]]
 }
 
 # ------------------------------------------------------------------------------
@@ -576,8 +676,28 @@ proc model_sweep {folder freq_ghz} {
 # Run
 # ------------------------------------------------------------------------------
 
+# Output power of the model's fine sweep at each of LEVELS, which must lie on
+# its steps
+proc at_levels {pin pout levels} {
+    set outputs {}
+    foreach level $levels {
+        set found ""
+        foreach in $pin out $pout {
+            if {abs($in - $level) < 1e-6} {
+                set found $out
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "the model's sweep has no step at $level dBm"
+        }
+        lappend outputs $found
+    }
+    return [list $levels $outputs]
+}
+
 proc main {} {
-    global env wake_times vcc_step chain_offsets root cpu_seconds
+    global env wake_times vcc_step root cpu_seconds
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_PROCESS PDK_ROOT} {
         if {![info exists env($variable)]} {
             error "$variable is not set"
@@ -626,10 +746,17 @@ proc main {} {
     set dgain [expr {($chain_s - $chain_q) / $vcc_step}]
 
     # block sweeps and their laws
+    dict set wake feed [feed_run $wake]
+    # The PA's law and the interstage pull are fitted between the stage ports
+    # of the chain run, where the PA is driven by the driver stage itself.
+    # Driven alone from the driver's small-signal output impedance the PA
+    # compressed 0.2 to 0.4 dB less at the same input, and the model read
+    # OP1dB 0.5 dB high at tt.
     set driver [driver_sweep $wake $small]
     set pa [pa_sweep $wake $small]
+    set chain [chain_sweep $wake]
     lassign [model::fit_rapp [dict get $driver input] [dict get $driver output]] gain_drv_block vsat_drv smooth_drv rms_drv
-    lassign [model::fit_rapp [dict get $pa input] [dict get $pa output]] gain_pa_block vsat_pa smooth_pa rms_pa
+    lassign [model::fit_rapp [dict get $chain input] [dict get $chain output]] gain_pa_block vsat_pa smooth_pa rms_pa
     set rise_drv [model::fit_rise [dict get $driver output] [dict get $driver current] $vsat_drv]
     set rise_pa [model::fit_rise [dict get $pa output] [dict get $pa current] $vsat_pa]
     set driver_op1db [lindex [model::compression_db [dict get $driver input] [dict get $driver output]] 0]
@@ -637,7 +764,9 @@ proc main {} {
 
     # the pull that matters lies up to half again the PA's input 1 dB point
     set pull_limit [expr {1.5 * pow(10.0, $pa_ip1db / 20.0)}]
-    set pull [model::fit_pull [dict get $pa source] [dict get $pa input] $pull_limit]
+    set gain_drv [expr {pow(10.0, $gain_drv_block / 20.0)}]
+    set unloaded [lmap x [dict get $chain incident] {model::rapp [expr {$gain_drv * $x}] $vsat_drv $smooth_drv}]
+    set pull [model::fit_pull $unloaded [dict get $chain input] $pull_limit]
 
     set parameters [dict create vdd_v $vdd temp_c $env(SIGNOFF_TEMP)]
     set parameters [dict merge $parameters $gains]
@@ -666,12 +795,11 @@ proc main {} {
     dict set parameters kick_pa_pct $kick_pct
     write_params [file join $env(SIGNOFF_DIR) ondavo_params.svh] $parameters
 
-    # model and chain compression
+    # model and chain compression, both read at the power bench's levels as
+    # the op1db row reads them
     lassign [model_sweep $env(SIGNOFF_DIR) 79] model_pin model_pout model_ivcc
-    set model_op1db [measure::op1db $model_pin $model_pout]
-    set model_ip1db [expr {$model_op1db - ([lindex $model_pout 0] - [lindex $model_pin 0]) + 1.0}]
-    set levels [lmap offset $chain_offsets {expr {$model_ip1db + $offset}}]
-    set chain [chain_sweep $wake $levels]
+    lassign [at_levels $model_pin $model_pout [lindex [power_levels] 0]] model_levels model_level_pout
+    set model_op1db [measure::op1db $model_levels $model_level_pout]
     set chain_op1db [measure::op1db [dict get $chain pin] [dict get $chain pout]]
 
     # figures
@@ -708,6 +836,7 @@ proc stages {} {
     cd $env(SIGNOFF_DIR)
     set wake [wake_run]
     set small [small_signal_run $wake]
+    dict set wake feed [feed_run $wake]
     set driver [driver_sweep $wake $small]
     set pa [pa_sweep $wake $small $pa_compression]
     set driver_o1db [lindex [model::compression_db [dict get $driver input] [dict get $driver output]] 0]
