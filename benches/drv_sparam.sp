@@ -43,7 +43,8 @@ xtrim   0 0 0 0 0 0 0 0 0 0
 
 xmatch_in   rfin_p rfin_n drv_in_p drv_in_n 0                            match_in
 xdriver     drv_in_p drv_in_n drv_out_p drv_out_n cb_drv_p cb_drv_n
-+           plate_gnd_drv vb_drv_p vb_drv_n vcas_drv pd pdcas 0          driver
++           plate_gnd_drv emitter_drv_p emitter_drv_n vb_drv_p vb_drv_n
++           vcas_drv pd pdcas 0                                          driver
 xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 +           vcc 0                                                        match_mid
 
@@ -51,8 +52,11 @@ xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 * Estimates between cells, as the macro places them
 * ------------------------------------------------------------------------------
 
-lstrap_drv  cb_drv_p       cb_drv_n  {est_scale*22p}
-lvia_drv    plate_gnd_drv  0         {est_scale*0.5p}
+lstrap_drv     cb_drv_p       cb_drv_n     {est_scale*22p}
+lvia_drv       plate_gnd_drv  0            {est_scale*0.5p}
+lemit_drv_p    emitter_drv_p  emitter_drv  {est_scale*LDRVHALF}
+lemit_drv_n    emitter_drv_n  emitter_drv  {est_scale*LDRVHALF}
+lvia_emit_drv  emitter_drv    0            {est_scale*LDRVVIA}
 
 xw_drv_in_p   drv_in_p     0  cparasitic c=4f
 xw_drv_in_n   drv_in_n     0  cparasitic c=4f

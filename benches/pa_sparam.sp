@@ -14,6 +14,7 @@ Ondavo drawn PA stage S-parameters between its own networks, 1 to 200 GHz
 * Inductance estimate scale, as in the macro
 .param est_scale=1
 .param ldec_scale={est_scale}
+.param LPAHALF=3p LPAVIA=0.7p LDRVHALF=1.9p LDRVVIA=1.6p
 
 * ------------------------------------------------------------------------------
 * Supplies and host
@@ -53,7 +54,8 @@ xtrim   0 0 0 0 0 0 0 0 0 0
 xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 +           vcc 0                                                        match_mid
 xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n plate_gnd_pa
-+           vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd pdcas vcc 0  pa
++           emitter_pa_p emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n
++           vcas_pa pd pdcas vcc 0                                       pa
 xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 +           vcc 0                                                        match_out
 
@@ -61,8 +63,11 @@ xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 * Estimates between cells, as the macro places them
 * ------------------------------------------------------------------------------
 
-lstrap_pa   cb_pa_p       cb_pa_n  {est_scale*22p}
-lvia_pa     plate_gnd_pa  0        {est_scale*0.5p}
+lstrap_pa     cb_pa_p       cb_pa_n     {est_scale*22p}
+lvia_pa       plate_gnd_pa  0           {est_scale*0.5p}
+lemit_pa_p    emitter_pa_p  emitter_pa  {est_scale*LPAHALF}
+lemit_pa_n    emitter_pa_n  emitter_pa  {est_scale*LPAHALF}
+lvia_emit_pa  emitter_pa    0           {est_scale*LPAVIA}
 
 xw_pa_in_p    pa_in_p      0  cparasitic c=4f
 xw_pa_in_n    pa_in_n      0  cparasitic c=4f

@@ -34,11 +34,18 @@ set devices {
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# In um. x runs from the centre line out through the n arm, y from the CE
-# device origin. Pitches follow the PCell outlines.
+# In um. x runs from the centre line out through the n arm, y from the upper
+# CE device's origin. The lower CE and CB devices are the mirror image of the
+# upper pair about y = -pair_gap / 2, so the two CE emitter rails lie side by
+# side. Pitches follow the PCell outlines.
 
-set ce_x        {10.35 31.35}
+set ce_x        3.7
 set cb_y        9.0
+set pair_gap    7.4
+set riser_x     {18.3 20.3}
+set strip_x     {21.3 24.3}
+set clamp_y     -26.0
+set rail_y      {pd -22.1 pdcas -23.3 gnd -29.0}
 set ref_x       52.5
 set help_x      60.5
 set unit_x0     30.0
@@ -74,9 +81,11 @@ box values 0 0 0 0
 # Drawing helpers
 # ------------------------------------------------------------------------------
 # The n arm is drawn right of the centre line and the p arm is its mirror
-# image, so every x goes through side (1 or -1).
+# image, so every x goes through side (1 or -1). Inside an arm the lower pair
+# is drawn by the same code with flip set, which mirrors every y.
 
 set side 1
+set flip 0
 set arm  n
 
 proc span {x1 x2} {
@@ -86,9 +95,16 @@ proc span {x1 x2} {
     return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
 }
 
+proc fy {y} {
+    global flip pair_gap
+    return [expr {$flip ? -$pair_gap - $y : $y}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     lassign [span $x1 $x2] left right
-    box values $left [expr {min($y1, $y2)}] $right [expr {max($y1, $y2)}]
+    set a [fy $y1]
+    set b [fy $y2]
+    box values $left [expr {min($a, $b)}] $right [expr {max($a, $b)}]
     paint $layer
 }
 
@@ -108,21 +124,26 @@ proc stack {low high x1 y1 x2 y2} {
     }
 }
 
-# Orientations of the n arm and their mirror images for the p arm
+# Orientations of the upper n pair and their mirror images
 proc place {name x y {orient 0}} {
-    global side
+    global side flip
+    if {$flip} {
+        set orient [dict get {0 v} $orient]
+    }
     if {$side < 0} {
-        set orient [dict get {0 h 270 90v} $orient]
+        set orient [dict get {0 h 270 90v v 180} $orient]
     }
     set px [expr {$side * $x}]
-    box values $px $y $px $y
-    getcell [string tolower $name] $orient child 0 0 parent $px $y
+    set py [fy $y]
+    box values $px $py $px $py
+    getcell [string tolower $name] $orient child 0 0 parent $px $py
 }
 
 proc pin {net layer x y} {
     global side
     set px [expr {$side * $x}]
-    box values [expr {$px - 0.1}] [expr {$y - 0.1}] [expr {$px + 0.1}] [expr {$y + 0.1}]
+    set py [fy $y]
+    box values [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
     label $net c $layer
 }
 
@@ -148,90 +169,147 @@ proc size {name key} {
 }
 
 # ------------------------------------------------------------------------------
-# Cascode devices
+# Cascode pairs
 # ------------------------------------------------------------------------------
-# The two CE devices of an arm sit side by side with their CB devices above.
-# Base, emitter and collector rails of the Nx=8 cell run along it, so each
-# net joins the next device on the same rail.
+# One CE device with its CB device above, as one pair of an arm. Base,
+# emitter and collector rails of the Nx=8 cell run along it.
 
-proc draw_cascode {} {
-    global arm ce_x cb_y
-    lassign $ce_x x1 x2
+proc draw_pair {} {
+    global ce_x cb_y riser_x strip_x
+    set x0 $ce_x
+    set left [expr {$x0 - 0.925}]
+    set right [expr {$x0 + 13.875}]
+    lassign $riser_x riser riser_edge
+    place Qce $x0 0
+    place Qcb $x0 $cb_y
 
-    foreach x0 $ce_x {
-        place Qce $x0 0
-        place Qcb $x0 $cb_y
+    # mid, CE collector up to the CB emitter on four Metal2 risers, each with
+    # two rows of Via1
+    rect metal1 [expr {$x0 - 1.75}] 1.02 [expr {$x0 + 14.55}] 2.3
+    stack 1 2 [expr {$x0 - 1.75}] 1.3 [expr {$x0 - 1.15}] 2.3
+    foreach dx {1.5 5.2 8.9 12.6} {
+        set x [expr {$x0 + $dx}]
+        stack 1 2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] 2.3
+        rect metal2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] [expr {$cb_y + 0.3}]
     }
 
-    # in, CE bases joined and taken to the clamp and to R_B
-    rect metal1 [expr {$x1 + 13.8}] -1.26 [expr {$x2 - 0.85}] -1.02
-    rect metal1 5.5 -1.26 [expr {$x1 - 0.85}] -1.02
-    rect metal1 [expr {$x2 + 13.8}] -1.26 48.74 -1.02
-    stack 1 2 48.0 -1.5 48.74 -0.76
-    pin in_$arm metal1 5.75 -2.0
+    # CE emitter rail up to the emitter sheet
+    stack 2 3 $left -0.7 $right 0.7
 
-    # mid, CE collectors joined and taken up to the CB emitters on four
-    # Metal2 risers a device, each with two rows of Via1
-    rect metal1 [expr {$x1 + 13.8}] 1.02 [expr {$x2 - 0.85}] 1.46
-    foreach x0 $ce_x {
-        rect metal1 [expr {$x0 - 1.6}] 1.02 [expr {$x0 + 14.55}] 2.3
-        foreach dx {1.5 5.2 8.9 12.6} {
-            set x [expr {$x0 + $dx}]
-            stack 1 2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] 2.3
-            rect metal2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] [expr {$cb_y + 0.3}]
-        }
-    }
-
-    # gnd, CE emitter rails down to the bus on Metal3 sheets
-    foreach x0 $ce_x {
-        set left [expr {$x0 - 0.925}]
-        set right [expr {$x0 + 13.875}]
-        stack 2 3 $left -0.7 $right 0.7
-        rect metal3 $left -12.3 $right 0.7
-    }
-
-    # out, CB collector rails up to a TopMetal1 bar. The Via1 rows stand
+    # out, CB collector rail up to a TopMetal1 bar. The Via1 rows stand
     # 2.2 um above the collector rail, because coupling between out and the
-    # CB emitter rail lowers the stage's differential k. Metal2 stops short
-    # of the cb spine, and TopVia1 gets one row of cuts above it.
-    foreach x0 $ce_x {
-        set left [expr {$x0 - 0.925}]
-        set right [expr {$x0 + 13.875}]
-        rect metal1 [expr {$x0 - 1.6}] [expr {$cb_y + 1.02}] [expr {$x0 + 14.55}] [expr {$cb_y + 3.99}]
-        stack 1 2 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 3.99}]
-        stack 3 5 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 4.3}]
-        rect via2 [expr {$left + 0.06}] [expr {$cb_y + 3.26}] [expr {$right - 0.06}] [expr {$cb_y + 3.93}]
-        rect via5 [expr {$left + 0.1}] [expr {$cb_y + 3.5}] [expr {$right - 0.1}] [expr {$cb_y + 4.2}]
-    }
-    rect metal6 [expr {$x1 - 0.925}] [expr {$cb_y + 3.0}] [expr {$x2 + 13.875}] [expr {$cb_y + 6.3}]
-    pin out_$arm metal6 40.0 [expr {$cb_y + 4.6}]
+    # CB emitter rail lowers the stage's differential k. TopVia1 gets one
+    # row of cuts.
+    rect metal1 [expr {$x0 - 1.6}] [expr {$cb_y + 1.02}] [expr {$x0 + 14.55}] [expr {$cb_y + 3.99}]
+    stack 1 2 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 3.99}]
+    stack 3 5 $left [expr {$cb_y + 3.2}] $right [expr {$cb_y + 4.3}]
+    rect via2 [expr {$left + 0.06}] [expr {$cb_y + 3.26}] [expr {$right - 0.06}] [expr {$cb_y + 3.93}]
+    rect via5 [expr {$left + 0.1}] [expr {$cb_y + 3.5}] [expr {$right - 0.1}] [expr {$cb_y + 4.2}]
+    rect metal6 $left [expr {$cb_y + 3.0}] [lindex $strip_x 1] [expr {$cb_y + 6.3}]
 
-    # cb, CB bases joined and taken up to the spine
+    # cb, CB base rail out to the riser
     set base_y [expr {$cb_y - 1.26}]
-    rect metal1 [expr {$x1 + 13.8}] $base_y [expr {$x2 - 0.85}] [expr {$base_y + 0.24}]
-    stack 1 2 26.75 [expr {$base_y - 0.3}] 28.25 [expr {$base_y + 0.45}]
-    rect metal2 26.75 [expr {$base_y - 0.3}] 28.25 14.7
+    rect metal1 [expr {$x0 + 13.8}] $base_y $riser_edge [expr {$base_y + 0.24}]
+    stack 1 3 [expr {$riser + 0.1}] [expr {$base_y - 0.25}] $riser_edge [expr {$base_y + 0.49}]
+}
 
-    # Substrate ties and the gnd bus under the CE devices, Metal3 to
-    # TopMetal2 for the 32 mA of each arm
-    rect psd 1.0 -11.0 47.0 -10.2
-    rect psc 1.2 -10.9 46.8 -10.3
-    rect metal1 1.0 -11.0 47.0 -8.5
-    stack 1 3 1.2 -9.8 46.8 -8.7
-    rect metal3 0 -12.3 48.0 -8.2
-    stack 3 7 1.2 -12.3 46.8 -8.2
-    rect metal7 0 -12.3 48.0 -8.2
+# Clamp device at x y, the clamped node on its left contact and gnd on its
+# right one, gate up to the Metal2 rail whose lower edge is at rail
+proc draw_clamp {name x y rail} {
+    global rail_y
+    place $name $x $y
+    rect poly [expr {$x + 0.34}] [expr {$y + 1.1}] [expr {$x + 0.79}] [expr {$y + 2.3}]
+    rect poly [expr {$x + 0.2}] [expr {$y + 1.6}] [expr {$x + 0.93}] [expr {$y + 2.3}]
+    rect pc [expr {$x + 0.2}] [expr {$y + 1.6}] [expr {$x + 0.93}] [expr {$y + 2.3}]
+    rect metal1 [expr {$x + 0.2}] [expr {$y + 1.6}] [expr {$x + 0.93}] [expr {$rail + 0.7}]
+    stack 1 2 [expr {$x + 0.2}] $rail [expr {$x + 0.93}] [expr {$rail + 0.7}]
+    rect metal1 [expr {$x + 0.9}] [expr {[dict get $rail_y gnd] + 1.5}] [expr {$x + 1.06}] [expr {$y + 1.0}]
+    stack 1 3 [expr {$x - 0.7}] [expr {$y + 0.2}] [expr {$x + 0.23}] [expr {$y + 0.94}]
+}
+
+# ------------------------------------------------------------------------------
+# Arm
+# ------------------------------------------------------------------------------
+# Both CE emitters of an arm lie under one sheet, Metal3 to Metal5, which
+# faces the other arm's sheet across the centre line and leaves the cell as
+# the emitter pin. The arm's gnd (substrate ties, clamps) lies apart from it
+# at the bottom, so LVS keeps the two nets apart.
+
+proc draw_arm {} {
+    global arm flip ce_x cb_y pair_gap riser_x strip_x clamp_y rail_y
+    set x0 $ce_x
+    set left [expr {$x0 - 0.925}]
+    set right [expr {$x0 + 13.875}]
+    set middle [expr {-$pair_gap / 2.0}]
+    lassign $riser_x riser riser_edge
+    lassign $strip_x strip strip_edge
+
+    foreach flip {0 1} {
+        draw_pair
+    }
+    set flip 0
+
+    # emitter, one sheet over both CE emitter rails
+    stack 3 5 $left [expr {-$pair_gap - 1.0}] $right 1.0
+    pin emitter_$arm metal3 [expr {$x0 + 1.0}] $middle
+
+    # mid of both pairs joined on the inner side. It carries only their
+    # difference current.
+    rect metal2 [expr {$x0 - 1.75}] [expr {-$pair_gap - 2.3}] [expr {$x0 - 1.15}] 2.3
+
+    # in, CE bases joined between the devices and taken to R_B and the clamp
+    rect metal1 [expr {$x0 - 0.975}] [expr {1.02 - $pair_gap}] [expr {$x0 + 13.925}] -1.02
+    rect metal1 [expr {$x0 + 13.925}] -4.07 48.74 -3.33
+    stack 1 2 48.0 -4.07 48.74 -3.33
+    stack 1 3 25.3 -4.07 26.23 -3.33
+    rect metal3 25.3 [expr {$clamp_y + 0.2}] 26.23 -3.33
+    pin in_$arm metal1 [expr {$x0 + 12.0}] $middle
+
+    # out, TopMetal1 strip joining both CB collector bars
+    rect metal6 $strip [expr {-$pair_gap - $cb_y - 6.3}] $strip_edge [expr {$cb_y + 6.3}]
+    pin out_$arm metal6 [expr {($strip + $strip_edge) / 2.0}] $middle
+
+    # cb, riser from the lower CB base past the upper one to the spine, and
+    # down to the cascode clamp
+    rect metal3 $riser [expr {$clamp_y + 0.2}] $riser_edge 14.7
+    stack 2 3 $riser 13.5 $riser_edge 14.7
+
+    # Clamps, in and cb to gnd
+    draw_clamp Mcas 19.0 $clamp_y [dict get $rail_y pdcas]
+    draw_clamp Mclamp 26.0 $clamp_y [dict get $rail_y pd]
+
+    # gnd rail with the substrate ties, under the clamps
+    set gnd [dict get $rail_y gnd]
+    rect psd 1.0 [expr {$gnd + 0.65}] 27.0 [expr {$gnd + 1.45}]
+    rect psc 1.2 [expr {$gnd + 0.75}] 26.8 [expr {$gnd + 1.35}]
+    rect metal1 0 $gnd 28.0 [expr {$gnd + 1.5}]
+    stack 1 3 1.2 $gnd 26.8 [expr {$gnd + 0.55}]
+    rect metal3 0 $gnd 46.0 [expr {$gnd + 1.5}]
+
+    # Cascode feed resistor, vcas to cb, above the CB devices. The vcas ends
+    # of both arms are joined across the centre line.
+    set cas_w [size Rcas w]
+    set cas_l [size Rcas l]
+    set cas_x 14.2
+    set cas_y 15.6
+    place Rcas $cas_x $cas_y 270
+    rect metal1 [expr {$cas_x + 0.07}] [expr {$cas_y + 0.02}] [expr {$cas_x + 1.6}] [expr {$cas_y + $cas_w - 0.02}]
+    stack 1 2 [expr {$cas_x + 0.8}] [expr {$cas_y + 0.02}] [expr {$cas_x + 1.6}] [expr {$cas_y + 0.76}]
+    rect metal2 [expr {$cas_x + 0.8}] 13.5 [expr {$cas_x + 1.6}] [expr {$cas_y + 0.76}]
+    set end [expr {$cas_x - $cas_l}]
+    rect metal1 [expr {$end - 1.6}] [expr {$cas_y + 0.02}] [expr {$end - 0.07}] [expr {$cas_y + $cas_w - 0.02}]
+    rect metal1 0 [expr {$cas_y + 0.02}] [expr {$end - 0.07}] [expr {$cas_y + 0.76}]
 }
 
 # ------------------------------------------------------------------------------
 # Reference devices
 # ------------------------------------------------------------------------------
-# The reference HBT and the beta helper sit in the CE row beside the arm, so
-# they share its temperature. R_B (parallel units) and the reference base
+# The reference HBT and the beta helper sit in the upper CE row beside the
+# arm, so they share its temperature. R_B (parallel units) and the reference base
 # resistor (series units) are one array of the same rppd unit, interleaved.
 
 proc draw_reference {} {
-    global arm ref_x help_x unit_x0 unit_pitch unit_y remit_y
+    global arm ref_x help_x unit_x0 unit_pitch unit_y remit_y rail_y
 
     place Qref $ref_x 0
     place Qhelp $help_x 0
@@ -275,7 +353,7 @@ proc draw_reference {} {
     set in_y [expr {$top + 1.5}]
     rect metal1 [expr {$unit_x0 - 0.2}] $in_y [expr {$last + 0.7}] [expr {$in_y + 0.74}]
     stack 1 2 48.0 $in_y 48.74 [expr {$in_y + 0.74}]
-    rect metal2 48.0 $in_y 48.74 -0.76
+    rect metal2 48.0 $in_y 48.74 -3.33
     set vb_y [expr {$bottom - 1.4}]
     rect metal1 [expr {$unit_x0 - 0.2}] [expr {$vb_y - 0.6}] [expr {$last + 5.0}] $vb_y
     pin vb_$arm metal1 [expr {$unit_x0 + 1.0}] [expr {$vb_y - 0.3}]
@@ -320,10 +398,12 @@ proc draw_reference {} {
     rect metal6 55.8 5.0 [expr {$miller_x + $miller}] 7.0
     rect metal6 $miller_x [expr {$miller_y + $miller - 1.0}] [expr {$miller_x + $miller}] 7.0
 
-    # vcc, helper collector up to TopMetal1 and over to Ccanc
+    # vcc, helper collector up to TopMetal1, over to Ccanc and down to the
+    # bar that joins the arms under the cascode
     rect metal1 [expr {$help_x - 0.9}] 1.01 [expr {$help_x + 0.9}] 3.1
     stack 1 6 [expr {$help_x - 0.9}] 1.3 [expr {$help_x + 0.9}] 3.1
-    rect metal6 [expr {$help_x - 0.82}] -6.93 [expr {$help_x + 0.82}] 3.1
+    rect metal6 [expr {$help_x - 0.82}] -26.9 [expr {$help_x + 0.82}] 3.1
+    rect metal6 0 -26.9 [expr {$help_x + 0.82}] -24.9
     pin vcc metal6 $help_x 2.2
 
     # Remit, emit to gnd, rows of both arms centred on the centre line
@@ -337,58 +417,13 @@ proc draw_reference {} {
     stack 2 3 [expr {$ref_x - 0.6}] -0.7 [expr {$ref_x + 0.6}] 0.7
 
     # The gnd end lies under the other arm's emit end, so it turns back
-    # inside the row before it rises to the bus
+    # inside the row before it rises to the gnd rail
     set end [expr {-$half}]
     rect metal1 [expr {$end - 1.6}] [expr {$y0 + 0.02}] [expr {$end - 0.07}] [expr {$y0 + 1.98}]
     stack 1 2 [expr {$end - 1.6}] [expr {$y0 + 0.2}] [expr {$end - 0.8}] [expr {$y0 + 1.8}]
     rect metal2 [expr {$end - 1.6}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$y0 + 1.8}]
     stack 2 3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$y0 + 1.8}]
-    rect metal3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] -8.2
-}
-
-# ------------------------------------------------------------------------------
-# Centre column
-# ------------------------------------------------------------------------------
-
-proc draw_centre {} {
-
-    # Base clamp, in to gnd, gate on pd
-    place Mclamp 2.0 -6.5
-    rect poly 2.34 -5.4 2.79 -4.2
-    rect poly 2.2 -4.9 2.93 -4.2
-    rect pc 2.2 -4.9 2.93 -4.2
-    rect metal1 2.2 -4.9 2.93 -3.45
-    stack 1 2 2.2 -4.2 2.93 -3.45
-    rect metal2 0 -4.1 2.93 -3.5
-    rect metal1 2.9 -7.6 3.06 -5.5
-    rect metal1 2.9 -7.6 6.0 -7.2
-    rect metal1 5.5 -7.6 6.0 -1.02
-    rect metal1 2.07 -8.6 2.23 -5.5
-
-    # Cascode clamp, cb to gnd, gate on pdcas
-    place Mcas 2.0 15.0
-    rect metal1 2.6 13.5 3.35 14.6
-    rect metal1 2.9 13.5 3.06 16.0
-    stack 1 2 2.6 13.5 3.35 14.25
-    rect metal1 2.07 12.3 2.23 16.0
-    rect metal1 0 12.3 2.23 13.05
-    rect poly 2.34 16.1 2.79 18.3
-    rect poly 2.2 17.6 2.93 18.3
-    rect pc 2.2 17.6 2.93 18.3
-    rect metal1 2.2 17.6 2.93 19.05
-    stack 1 2 2.2 18.3 2.93 19.05
-    rect metal2 0 18.4 2.93 19.0
-
-    # Cascode feed resistor, vcas to cb, standing under the cb spine where
-    # the CB devices leave room. The vcas ends of both arms are joined
-    # across the centre line.
-    set cas_w [size Rcas w]
-    set cas_l [size Rcas l]
-    set cas_y [expr {13.13 - $cas_l - 0.07}]
-    place Rcas 2.5 $cas_y
-    stack 1 2 2.52 [expr {$cas_y + $cas_l + 0.07}] [expr {2.5 + $cas_w - 0.02}] 13.7
-    rect metal2 2.52 [expr {$cas_y + $cas_l + 0.07}] [expr {2.5 + $cas_w - 0.02}] 14.7
-    rect metal1 0 [expr {$cas_y - 0.45}] [expr {2.5 + $cas_w - 0.02}] [expr {$cas_y - 0.07}]
+    rect metal3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {[dict get $rail_y gnd] + 1.0}]
 }
 
 # ------------------------------------------------------------------------------
@@ -419,14 +454,14 @@ proc draw_decaps {} {
     set bus2 [expr {max($row2 + $plate + 7.87, $row1 + $damp + 5.87)}]
     set strap [expr {$right + 0.4}]
 
-    # cb spine on Metal2 under the plates, rising to TopMetal2 beside the
-    # CB devices, because the out bar takes TopMetal1 over them
+    # cb spine on Metal2 under the plates, rising to TopMetal2 beyond the
+    # out strip, because the out bars take TopMetal1 over the CB devices
     set damp_x [expr {$strap + 3.0 + $damp + 5.63}]
     set damp_in [expr {$damp_x - $damp / 2.0}]
-    rect metal2 2.6 13.5 [expr {$damp_in + 0.8}] 14.7
-    pin cb_$arm metal2 10.0 14.1
-    stack 2 7 50.0 13.5 55.0 20.0
-    rect metal7 1.87 17.0 [expr {max($right, 55.0)}] 20.0
+    rect metal2 15.0 13.5 [expr {$damp_in + 0.8}] 14.7
+    pin cb_$arm metal2 25.0 14.1
+    stack 2 7 26.5 13.5 31.5 20.0
+    rect metal7 1.87 17.0 $right 20.0
 
     for {set j 0} {$j < $columns} {incr j} {
         set x [expr {$x0 + $j * $pitch}]
@@ -472,38 +507,30 @@ proc draw_decaps {} {
 # ------------------------------------------------------------------------------
 
 foreach {side arm} {1 n -1 p} {
-    draw_cascode
+    draw_arm
     draw_reference
-    draw_centre
     draw_decaps
 }
 set side 1
 
-# vcc across the centre line on TopMetal1
-rect metal6 [expr {-$help_x - 0.82}] 1.46 [expr {$help_x + 0.82}] 3.1
-
-# Neutralising capacitors either side of the centre line, each arm's out
-# (top plate, TopMetal1) to the other arm's mid riser. The bottom plate
-# leads cross on Metal4 (out_p to mid_n) and Metal5 (out_n to mid_p).
+# Neutralising capacitors, each arm's out (top plate, TopMetal1) to the other
+# arm's mid. Cneut_p sits over the upper CB devices and reaches mid_n at the
+# inner end of its emitter rail on Metal5. Cneut_n is its image through the
+# centre of the CE sheets, over the lower CB devices.
 set neut [size Cneut w]
-set neut_y 5.5
-foreach side {1 -1} {
-    place Cneut 1.2 $neut_y
-    rect metal6 1.2 $neut_y 7.0 10.5
-    rect metal6 5.2 9.0 11.2 13.0
+foreach {flip side} {0 1 1 -1} {
+    set edge [expr {$neut - 2.2}]
+    place Cneut -2.2 8.4
+    rect metal6 -2.2 8.4 $edge 12.0
+    rect metal6 -2.775 12.0 $edge 15.3
+    rect metal5 [expr {$edge + 0.4}] 8.4 3.5 9.7
+    stack 2 5 2.85 8.3 3.5 9.7
 }
-set side -1
-stack 4 5 1.2 [expr {$neut_y - 0.6}] 2.0 $neut_y
-rect metal4 1.2 2.4 2.0 $neut_y
+set flip 0
 set side 1
-rect metal4 -2.0 2.4 13.05 3.0
-stack 2 4 10.65 2.4 13.05 3.0
-rect metal5 1.2 3.3 2.0 [expr {$neut_y - 0.6}]
-rect metal5 -13.05 3.3 2.0 3.9
-stack 2 5 -13.05 3.3 -10.65 3.9
 
-# Bridge resistor across the CB bases, above the cascode clamps, each end
-# up to the cb spine on TopMetal2
+# Bridge resistor across the CB bases, above the cascode feed resistors,
+# each end up to the cb spine on TopMetal2
 set bridge_w [size Rbridge w]
 set bridge_l [size Rbridge l]
 place Rbridge [expr {$bridge_l / 2.0}] 20.8 270
@@ -528,14 +555,16 @@ set head [expr {$plate_y + $plate_l + 0.07}]
 stack 1 5 $left $head $right [expr {$head + 1.5}]
 pin plate_gnd metal5 0.0 [expr {$head + 0.75}]
 
-# gnd spine up the centre line to the cascode clamps
-rect metal3 -1.0 -10.0 1.0 13.0
-stack 1 3 -0.5 12.3 0.5 13.05
+# Clamp gate rails across the centre line
+set pd [dict get $rail_y pd]
+set pdcas [dict get $rail_y pdcas]
+rect metal2 -26.93 $pd 26.93 [expr {$pd + 0.7}]
+rect metal2 -19.93 $pdcas 19.93 [expr {$pdcas + 0.7}]
 
-pin gnd       metal3  0.0 -9.1
-pin pd        metal2  0.0 -3.8
-pin pdcas     metal2  0.0 18.7
-pin vcas      metal1  0.0 [expr {13.13 - [size Rcas l] - 0.3}]
+pin gnd       metal3  0.0 [expr {[dict get $rail_y gnd] + 0.75}]
+pin pd        metal2  0.0 [expr {$pd + 0.35}]
+pin pdcas     metal2  0.0 [expr {$pdcas + 0.35}]
+pin vcas      metal1  0.0 16.0
 
 # ------------------------------------------------------------------------------
 # Output

@@ -6,6 +6,7 @@
 * cells read ldec_scale for their supply decap estimates.
 .param est_scale=1
 .param ldec_scale={est_scale}
+.param LPAHALF=3p LPAVIA=0.7p LDRVHALF=1.9p LDRVVIA=1.6p
 
 .subckt ondavo rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 + trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
@@ -46,11 +47,13 @@ xtrim   trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
 
 xmatch_in   rfin_p rfin_n drv_in_p drv_in_n gnd                            match_in
 xdriver     drv_in_p drv_in_n drv_out_p drv_out_n cb_drv_p cb_drv_n
-+           plate_gnd_drv vb_drv_p vb_drv_n vcas_drv pd pdcas gnd         driver
++           plate_gnd_drv emitter_drv_p emitter_drv_n vb_drv_p vb_drv_n
++           vcas_drv pd pdcas gnd                                          driver
 xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 +           vcc gnd                                                        match_mid
 xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n plate_gnd_pa
-+           vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd pdcas vcc gnd pa
++           emitter_pa_p emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n
++           vcas_pa pd pdcas vcc gnd                                       pa
 xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 +           vcc gnd                                                        match_out
 
@@ -96,5 +99,15 @@ lstrap_drv  cb_drv_p  cb_drv_n  {est_scale*22p}
 * row to a via field at each arm, 0.95 pH each and two in parallel
 lvia_pa     plate_gnd_pa   gnd  {est_scale*0.5p}
 lvia_drv    plate_gnd_drv  gnd  {est_scale*0.5p}
+
+* CE emitter bus between the arms, split at the centre line
+lemit_pa_p   emitter_pa_p   emitter_pa   {est_scale*LPAHALF}
+lemit_pa_n   emitter_pa_n   emitter_pa   {est_scale*LPAHALF}
+lemit_drv_p  emitter_drv_p  emitter_drv  {est_scale*LDRVHALF}
+lemit_drv_n  emitter_drv_n  emitter_drv  {est_scale*LDRVHALF}
+
+* Via field from the bus centre to gnd, carrying the common mode only
+lvia_emit_pa   emitter_pa   gnd  {est_scale*LPAVIA}
+lvia_emit_drv  emitter_drv  gnd  {est_scale*LDRVVIA}
 
 .ends ondavo

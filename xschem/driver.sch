@@ -19,7 +19,7 @@ C {lab_pin.sym} 420 0 0 1 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 420 160 0 1 {name=l4 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=cb_p}
 N 420 190 420 220 {}
-C {lab_pin.sym} 420 220 0 1 {name=l6 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 220 0 1 {name=l6 sig_type=std_logic lab=emitter_p}
 N 380 160 320 160 {}
 N 320 160 320 260 {}
 N 320 160 200 160 {}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 420 600 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 420 760 0 1 {name=l24 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 600 0 0 {name=l25 sig_type=std_logic lab=cb_n}
 N 420 790 420 820 {}
-C {lab_pin.sym} 420 820 0 1 {name=l26 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 820 0 1 {name=l26 sig_type=std_logic lab=emitter_n}
 N 380 760 320 760 {}
 N 320 760 320 860 {}
 N 320 760 200 760 {}
@@ -123,9 +123,11 @@ C {iopin.sym} -400 -210 0 0 {name=p4 lab=out_n}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=cb_p}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=cb_n}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=plate_gnd}
-C {ipin.sym} -400 -90 0 0 {name=p8 lab=vb_p}
-C {ipin.sym} -400 -60 0 0 {name=p9 lab=vb_n}
-C {ipin.sym} -400 -30 0 0 {name=p10 lab=vcas}
-C {ipin.sym} -400 0 0 0 {name=p11 lab=pd}
-C {ipin.sym} -400 30 0 0 {name=p12 lab=pdcas}
-C {iopin.sym} -400 60 0 0 {name=p13 lab=gnd}
+C {iopin.sym} -400 -90 0 0 {name=p8 lab=emitter_p}
+C {iopin.sym} -400 -60 0 0 {name=p9 lab=emitter_n}
+C {ipin.sym} -400 -30 0 0 {name=p10 lab=vb_p}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=vb_n}
+C {ipin.sym} -400 30 0 0 {name=p12 lab=vcas}
+C {ipin.sym} -400 60 0 0 {name=p13 lab=pd}
+C {ipin.sym} -400 90 0 0 {name=p14 lab=pdcas}
+C {iopin.sym} -400 120 0 0 {name=p15 lab=gnd}

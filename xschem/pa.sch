@@ -29,9 +29,9 @@ C {lab_pin.sym} 1980 160 0 1 {name=l6 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1780 0 0 0 {name=l7 sig_type=std_logic lab=cb_p}
 C {lab_pin.sym} 1940 0 0 0 {name=l8 sig_type=std_logic lab=cb_p}
 N 1820 190 1820 220 {}
-C {lab_pin.sym} 1820 220 0 1 {name=l9 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 220 0 1 {name=l9 sig_type=std_logic lab=emitter_p}
 N 1980 190 1980 220 {}
-C {lab_pin.sym} 1980 220 0 1 {name=l10 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1980 220 0 1 {name=l10 sig_type=std_logic lab=emitter_p}
 N 1940 160 1900 160 {}
 N 1900 160 1900 260 {}
 N 1900 260 1720 260 {}
@@ -39,7 +39,7 @@ N 1780 160 1720 160 {}
 N 1720 160 1720 260 {}
 N 1720 160 1600 160 {}
 C {lab_pin.sym} 1600 160 0 0 {name=l11 sig_type=std_logic lab=in_p}
-T {2 x Nx=8 side by side, about 1 mA an emitter at
+T {2 x Nx=8 stacked, about 1 mA an emitter at
 17 mA, near peak fT} 2020 -130 0 0 0.2 0.2 {}
 T {CB as CE: vcas of 1.7 V holds the internal Vcb
 at 0.85 V or less} 2020 120 0 0 0.2 0.2 {}
@@ -218,9 +218,9 @@ C {lab_pin.sym} 1980 960 0 1 {name=l42 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1780 800 0 0 {name=l43 sig_type=std_logic lab=cb_n}
 C {lab_pin.sym} 1940 800 0 0 {name=l44 sig_type=std_logic lab=cb_n}
 N 1820 990 1820 1020 {}
-C {lab_pin.sym} 1820 1020 0 1 {name=l45 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1820 1020 0 1 {name=l45 sig_type=std_logic lab=emitter_n}
 N 1980 990 1980 1020 {}
-C {lab_pin.sym} 1980 1020 0 1 {name=l46 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1980 1020 0 1 {name=l46 sig_type=std_logic lab=emitter_n}
 N 1940 960 1900 960 {}
 N 1900 960 1900 1060 {}
 N 1900 1060 1720 1060 {}
@@ -394,12 +394,14 @@ C {iopin.sym} -400 -210 0 0 {name=p4 lab=out_n}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=cb_p}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=cb_n}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=plate_gnd}
-C {ipin.sym} -400 -90 0 0 {name=p8 lab=vb_p}
-C {ipin.sym} -400 -60 0 0 {name=p9 lab=vb_n}
-C {iopin.sym} -400 -30 0 0 {name=p10 lab=follow_p}
-C {iopin.sym} -400 0 0 0 {name=p11 lab=follow_n}
-C {ipin.sym} -400 30 0 0 {name=p12 lab=vcas}
-C {ipin.sym} -400 60 0 0 {name=p13 lab=pd}
-C {ipin.sym} -400 90 0 0 {name=p14 lab=pdcas}
-C {iopin.sym} -400 120 0 0 {name=p15 lab=vcc}
-C {iopin.sym} -400 150 0 0 {name=p16 lab=gnd}
+C {iopin.sym} -400 -90 0 0 {name=p8 lab=emitter_p}
+C {iopin.sym} -400 -60 0 0 {name=p9 lab=emitter_n}
+C {ipin.sym} -400 -30 0 0 {name=p10 lab=vb_p}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=vb_n}
+C {iopin.sym} -400 30 0 0 {name=p12 lab=follow_p}
+C {iopin.sym} -400 60 0 0 {name=p13 lab=follow_n}
+C {ipin.sym} -400 90 0 0 {name=p14 lab=vcas}
+C {ipin.sym} -400 120 0 0 {name=p15 lab=pd}
+C {ipin.sym} -400 150 0 0 {name=p16 lab=pdcas}
+C {iopin.sym} -400 180 0 0 {name=p17 lab=vcc}
+C {iopin.sym} -400 210 0 0 {name=p18 lab=gnd}
