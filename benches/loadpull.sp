@@ -32,7 +32,11 @@ ebuffer  vb    0  cref  0  1
 vcas     vcas  0  1.7
 voff     off   0  0
 
-xpa  in_p in_n out_p out_n vb vb vcas off off 0  pa
+* Both CB bases on one node, reference lines off, emitter bus as in the macro
+xpa  in_p in_n out_p out_n cb cb 0 emitter_p emitter_n vb vb off off vcas off off vcc 0  pa
+lemit_p  emitter_p  emitter  3.35p
+lemit_n  emitter_n  emitter  3.35p
+lvia     emitter    0        0.95p
 
 * ------------------------------------------------------------------------------
 * Collector feed and load
@@ -86,15 +90,15 @@ venv  env  0  pwl(0 0 2n 0 2.05n {a0} 5n {a0} 5.05n {a1} 8n {a1}
 
 .control
 set num_threads=1
-save v(rl_p) v(rl_n) i(vsupply) v(out_p) v(out_n) v(xpa.cb) v(in_p) v(in_n) v(xpa.mid_p) v(xpa.mid_n)
+save v(rl_p) v(rl_n) i(vsupply) v(out_p) v(out_n) v(cb) v(in_p) v(in_n) v(xpa.mid_p) v(xpa.mid_n)
 tran 0.3p 38n 0 0.3p
 
 let period = 1/79e9
 let vout   = v(rl_p) - v(rl_n)
 let vcos   = vout*cos(2*pi*79e9*time)
 let vsin   = vout*sin(2*pi*79e9*time)
-let vcb_p  = v(out_p) - v(xpa.cb)
-let vcb_n  = v(out_n) - v(xpa.cb)
+let vcb_p  = v(out_p) - v(cb)
+let vcb_n  = v(out_n) - v(cb)
 let vce_p  = v(xpa.mid_p) - v(in_p)
 let vce_n  = v(xpa.mid_n) - v(in_n)
 let rload  = @rload_p[resistance]

@@ -14,7 +14,6 @@ Ondavo drawn PA stage S-parameters between its own networks, 1 to 200 GHz
 * Inductance estimate scale, as in the macro
 .param est_scale=1
 .param ldec_scale={est_scale}
-.param LPAHALF=3p LPAVIA=0.7p LDRVHALF=1.9p LDRVVIA=1.6p
 
 * ------------------------------------------------------------------------------
 * Supplies and host
@@ -65,9 +64,9 @@ xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 
 lstrap_pa     cb_pa_p       cb_pa_n     {est_scale*22p}
 lvia_pa       plate_gnd_pa  0           {est_scale*0.5p}
-lemit_pa_p    emitter_pa_p  emitter_pa  {est_scale*LPAHALF}
-lemit_pa_n    emitter_pa_n  emitter_pa  {est_scale*LPAHALF}
-lvia_emit_pa  emitter_pa    0           {est_scale*LPAVIA}
+lemit_pa_p    emitter_pa_p  emitter_pa  {est_scale*3.35p}
+lemit_pa_n    emitter_pa_n  emitter_pa  {est_scale*3.35p}
+lvia_emit_pa  emitter_pa    0           {est_scale*0.95p}
 
 xw_pa_in_p    pa_in_p      0  cparasitic c=4f
 xw_pa_in_n    pa_in_n      0  cparasitic c=4f

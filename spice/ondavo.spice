@@ -6,7 +6,6 @@
 * cells read ldec_scale for their supply decap estimates.
 .param est_scale=1
 .param ldec_scale={est_scale}
-.param LPAHALF=3p LPAVIA=0.7p LDRVHALF=1.9p LDRVVIA=1.6p
 
 .subckt ondavo rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 + trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
@@ -100,14 +99,20 @@ lstrap_drv  cb_drv_p  cb_drv_n  {est_scale*22p}
 lvia_pa     plate_gnd_pa   gnd  {est_scale*0.5p}
 lvia_drv    plate_gnd_drv  gnd  {est_scale*0.5p}
 
-* CE emitter bus between the arms, split at the centre line
-lemit_pa_p   emitter_pa_p   emitter_pa   {est_scale*LPAHALF}
-lemit_pa_n   emitter_pa_n   emitter_pa   {est_scale*LPAHALF}
-lemit_drv_p  emitter_drv_p  emitter_drv  {est_scale*LDRVHALF}
-lemit_drv_n  emitter_drv_n  emitter_drv  {est_scale*LDRVHALF}
+* CE emitter bus of each stage, split at the centre line. In pa the two arms'
+* emitter sheets (Metal3 to Metal5, 3.53 um thick, 9.4 um wide) face each
+* other with 20.35 um between emitter centroids, which gives 6.70 pH. The
+* driver is planned the same way with one Nx=3 device an arm, sheets 4 um
+* wide and 11.1 um between centroids, which gives 3.51 pH.
+lemit_pa_p   emitter_pa_p   emitter_pa   {est_scale*3.35p}
+lemit_pa_n   emitter_pa_n   emitter_pa   {est_scale*3.35p}
+lemit_drv_p  emitter_drv_p  emitter_drv  {est_scale*1.76p}
+lemit_drv_n  emitter_drv_n  emitter_drv  {est_scale*1.76p}
 
-* Via field from the bus centre to gnd, carrying the common mode only
-lvia_emit_pa   emitter_pa   gnd  {est_scale*LPAVIA}
-lvia_emit_drv  emitter_drv  gnd  {est_scale*LDRVVIA}
+* Via field from each bus centre up to the TopMetal2 ground plane, 8.14 um
+* above Metal5, filling the 5.55 um gap between the sheets (by 9.4 um in pa,
+* 4 um in the driver). Only the common mode flows in it.
+lvia_emit_pa   emitter_pa   gnd  {est_scale*0.95p}
+lvia_emit_drv  emitter_drv  gnd  {est_scale*1.68p}
 
 .ends ondavo
