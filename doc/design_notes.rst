@@ -12,8 +12,8 @@ run of that bench's deck), at the typical corner unless the note names
 another, and at the revision where the failure was met. Sections 1 to 5 use
 the schematic netlists. Section 6 says for each figure whether it comes from
 the extracted pa or its schematic, and section 7 uses the extracted pa inside
-the macro, with every other block as a schematic. Section 8 gives figures of
-the real-number model, marked as such.
+the macro, with every other block as a schematic, as section 9 does. Section
+8 gives figures of the real-number model, marked as such.
 
 1 Amplifier chain
 =================
@@ -731,45 +731,55 @@ by SIGPIPE, so the bench reads the session to its end first.
 The PA core is drawn by ``make layout`` (layout/pa.tcl in Magic, with every
 device a kit KLayout PCell read after ``gds readonly true``). It measures
 215.6 by 130.9 um. The n arm is drawn right of the centre line and the p arm
-is its mirror image. At the bottom lie the emitter resistor rows of both
-arms, centred on the centre line so that both share one centroid. Above them
-each arm holds its rppd unit array, the gnd bus with its substrate ties, the
-two Nx=8 CE devices side by side with the reference HBT and the beta helper
-in the same row, the two CB devices above them, the cb spine and two rows of
-CB plates, with the damping plate at the outer edge. The base clamps,
-cascode clamps and cascode feed resistors of both arms sit in a centre
-column, each feed resistor standing under its cb spine. The two neutralising capacitors sit either
-side of the centre line beside the feed resistors, the
-bridge resistor across the CB bases sits above the cascode clamps, and the
-plate return resistor sits on the centre line above the plate bus. Each
-reference line's Miller capacitor lies beyond its beta helper. The 8 R_B units and the 9 reference base resistor units of an arm are
-one array of the same rppd unit, interleaved with a reference unit at each
-end. The kit's rules ask for no dummy devices here, and none are drawn. cb_p
-and cb_n are not strapped, and plate_gnd is not joined to gnd inside the
-cell. The bottom plates of both arms share one Metal5 bus (plate_bus),
-which reaches the plate_gnd pin only through the plate return resistor. The picture below is drawn from
+is its mirror image. Each arm is one Nx=8 device wide. Its two CE devices are
+stacked along the centre line with their emitter rails side by side, each
+with its CB device beyond it, so the lower pair is the mirror image of the
+upper one. Both CE emitters of an arm lie under one Metal3 to Metal5 sheet,
+which faces the other arm's sheet across the centre line and leaves the cell
+as the pin emitter_p or emitter_n (section 9). Outward of the devices run
+the cb riser on Metal3, which joins both CB bases to the cb spine, and the
+TopMetal1 out strip, which joins both CB collector bars. The reference HBT
+and the beta helper sit in the upper CE row beyond them, with the rppd unit
+array below. The 8 R_B units and the 9 reference base resistor units of an
+arm are one array of the same rppd unit, interleaved with a reference unit
+at each end, and each reference line's Miller capacitor lies beyond its beta
+helper. Under the lower CB devices lie the pd and pdcas rails, the base and
+cascode clamps, and pa's own gnd rail with the substrate ties, and below
+them the emitter resistor rows of both arms, centred on the centre line so
+that both share one centroid. The cascode feed resistors lie above the
+upper CB devices, under the cb spine and two rows of CB plates, with the
+damping plate at the outer edge. Cneut_p sits at the centre line over the
+upper CB devices and Cneut_n over the lower ones. The bridge resistor across
+the CB bases sits above the feed resistors, and the plate return resistor
+sits on the centre line above the plate bus. The kit's rules ask for no
+dummy devices here, and none are drawn. cb_p and cb_n are not strapped, and
+plate_gnd is not joined to gnd inside the cell. The bottom plates of both
+arms share one Metal5 bus (plate_bus), which reaches the plate_gnd pin only
+through the plate return resistor. The picture below is drawn from
 build/layout/pa.gds by ``make layout-plot``.
 
 .. figure:: plots/pa_layout.png
 
    Drawn PA core, n arm on the right (layout/pa.tcl, ``make layout``)
 
-The sign-off figures of the drawn core are listed below. The k figures are
-printed by ``make pa-stability`` (runs/pa_stability.txt), which runs
-``signoff sim signoff/pa.toml pa_sparam --corner CORNER`` on the extracted
-layout and again with ``--schematic``. The DRC, LVS and wiring figures come
-from ``signoff run signoff/pa.toml --only pex,drc,lvs``.
+The sign-off figures of the drawn core with its stacked CE devices are
+listed below. The k figures are printed by ``make pa-stability``
+(runs/pa_stability.txt), which runs ``signoff sim signoff/pa.toml pa_sparam
+--corner CORNER`` on the extracted layout and again with ``--schematic``,
+with the emitter estimates of section 9 in the bench. The DRC, LVS and
+wiring figures come from ``signoff run signoff/pa.toml --only
+pex,drc,lvs``.
 
 =================================  ==========  ==========  ==========
 Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      563.1
-k_min, extracted layout            3.061       4.634       2.002
-k_cm_min, extracted layout         1.331       1.316       1.402
-k_min, schematic                   5.886       7.142       5.151
-k_cm_min, schematic                1.092       1.077       1.188
+pa.wiring_fF (extracted, "c")      619.0
+k_min, extracted layout            5.070       6.657       3.886
+k_cm_min, extracted layout         2.067       2.303       1.868
+k_min, schematic                   12.33       15.28       10.25
+k_cm_min, schematic                2.511       2.526       2.608
 =================================  ==========  ==========  ==========
 
 6.1 Vias at the edge of their metal
@@ -924,9 +934,10 @@ resistor. With 8 fF cross capacitors drawn, the extracted core gave k_min of
 removed, it gave 1.251, 1.974 and 0.664. Hand runs at fast on that core
 gave 1.299 with 2 fF more cross capacitance, 0.891 with 7.5 ohm more across
 the bases, 1.599 with both, and 2.153 with 4 fF more (k_cm_min 1.375). The
-cross capacitors are now 12 fF, which gives the figures in the table of
-section 6. With every estimate doubled (``--at est_scale=2``) the extracted
-core gives k_min of 2.915 (tt) and 1.877 (fast), and k_cm_min of 1.342 and
+cross capacitors are now 12 fF, which gave k_min of 3.061 (tt), 4.634 (slow)
+and 2.002 (fast) and k_cm_min of 1.331, 1.316 and 1.402 on the core with the
+CE devices side by side. With every estimate doubled (``--at est_scale=2``)
+that core gave k_min of 2.915 (tt) and 1.877 (fast), and k_cm_min of 1.342 and
 1.422.
 
 The macro figures with the extracted core are listed below, from
@@ -1610,3 +1621,158 @@ In the clean-clone CI run of 3013493 the planted fault gave 2.81, 0.35 and
 the fault the stages bench gives 0.29 dB at slow_hot (``signoff sim
 signoff/ondavo.toml stages --corner slow --at temp=125`` on 3013493), where
 the model bench gave 0.43 dB above with straight-line readings and trtol 40.
+
+9 Emitter returns
+=================
+
+The CE emitters of both stages leave their cells as pins (emitter_p and
+emitter_n on pa and on the driver), and their return to ground is an
+inductance estimate in spice/ondavo.spice under est_scale, as the CB strap
+and the plate vias are. Each stage gets a bus inductance between its two
+emitter pins, split at the centre line into two halves that meet at a node
+of their own, and a via field from that node to gnd. Differential current
+sees only the bus, and only the common mode flows in the via field.
+benches/pa_sparam.sp and benches/drv_sparam.sp carry the same estimates
+outside their stage. Every figure in this section is from the extracted pa
+in the macro, with every other block as its schematic, unless it says
+otherwise.
+
+9.1 Drawn emitter sheets
+------------------------
+
+Each arm of pa is one Nx=8 device wide. Its two CE devices are stacked
+along the centre line with their emitter rails 7.4 um apart, the lower one
+mirrored, and both rails lie under one Metal3 to Metal5 sheet. The two arms'
+sheets face each other across the centre line and carry the emitter pins. No
+emitter rail inside pa is longer than a device, and no substrate tie, clamp
+source or emitter resistor touches a sheet. Those sit on pa's own gnd rail
+under the lower CB devices. The drawn geometry is listed below.
+
+=========================================  ================================
+Quantity                                   Value
+=========================================  ================================
+Emitter sheet, each arm                    14.8 by 9.4 um, Metal3 to Metal5
+Sheet thickness, Metal3 to Metal5          3.53 um
+Gap between the arms' kit cell outlines    0.7 um
+Gap between the two sheets                 5.55 um
+Emitter centroid to centroid               20.35 um
+=========================================  ================================
+
+The estimates below use the strap formula 0.2 l (ln(2 l / (w + t)) + 0.5)
+nH, with l in mm. The bus runs from centroid to centroid. The via field is
+taken as a bar from Metal5 up to a TopMetal2 ground plane of the macro
+(8.14 um), whose cross-section is the gap between the sheets by the sheet
+width. The driver is not drawn. Its plan follows pa with one Nx=3 device an
+arm (centroids 5.55 um from the centre line) and a 4 um sheet over its
+emitter and base rails.
+
+=================  ============================  ========  ============  ============
+Element            Path                          l (um)    w + t (um)    Value
+=================  ============================  ========  ============  ============
+lemit_pa_p, _n     pa bus, split at the centre   20.35     9.4 + 3.53    3.35 pH each
+lvia_emit_pa       pa via field                  8.14      5.55 + 9.4    0.95 pH
+lemit_drv_p, _n    driver bus, planned           11.1      4.0 + 3.53    1.76 pH each
+lvia_emit_drv      driver via field, planned     8.14      5.55 + 4.0    1.68 pH
+=================  ============================  ========  ============  ============
+
+The lower CB devices reach the cb spine through a 2 um Metal3 riser about
+30 um long beside the devices (about 22 pH by the same formula), which no
+extraction returns. The upper ones already reach the plates along the spine,
+so the base network is no more inductive in kind than before, but the
+estimate is not carried.
+
+9.2 Gain and stability with the estimates
+-----------------------------------------
+
+The table below gives gain_min_db of ``signoff sim signoff/ondavo.toml
+sparam --corner CORNER`` (the 125 C rows with ``--at temp=125``) with every
+estimate as drawn and doubled, before this change (9ff0ec3) and after it.
+Before it, est_scale moved the gain by 0.1 dB or less, because the emitters
+were shorted to gnd inside pa. After it, doubling the estimates costs 2.0 to
+3.2 dB, so the estimates are live.
+
+============  ==========  ==========  ==========  ==========
+Corner        Before      Before,     After       After,
+                          doubled                 doubled
+============  ==========  ==========  ==========  ==========
+tt            29.76       29.77       25.87       23.37
+slow          26.92       26.93       23.78       21.74
+fast          31.27       31.19       26.99       23.76
+slow, 125 C   20.16       20.16       17.98       16.48
+============  ==========  ==========  ==========  ==========
+
+The least k of the same runs and of the driver stage bench
+(``signoff sim signoff/ondavo.toml drv_sparam``, doubled with ``--at
+est_scale=2``) is listed below. Emitter degeneration raises the macro's k.
+
+============  ===============  ===============  ===============  ===============
+Corner        sparam k_min     sparam k_cm_min  drv_sparam       drv_sparam
+              (doubled)        (doubled)        k_min (doubled)  k_cm_min (doubled)
+============  ===============  ===============  ===============  ===============
+tt            271.0 (446.0)    465.2 (364.1)    5.325 (5.313)    41.73 (36.18)
+slow          309.2 (482.6)    626.0 (338.5)    6.044 (6.040)    36.44 (31.59)
+fast          246.5 (429.0)    385.3 (479.4)    4.742 (4.718)    51.45 (45.09)
+slow, 125 C   439.1 (624.9)    1649 (1014)      9.227 (9.271)    80.86 (71.75)
+============  ===============  ===============  ===============  ===============
+
+``make decap`` (runs/decap.txt) was run again. With the matching inductors'
+resistance at its DC estimate, k_min is at least 23.0 (fast, estimates at
+zero) and k_cm_min at least 210. The extracted stage alone (``make
+pa-stability``, table of section 6) keeps k_min of 3.886 and k_cm_min of
+1.868 at fast, and with ``--at est_scale=2`` 4.539 and 1.746 at tt and 3.346
+and 1.544 at fast.
+
+The planted faults were checked on copies of the worktree.
+tests/faults/layout_decap_open.patch still applies to layout/pa.tcl, and
+after ``make layout`` the LVS of ``signoff run signoff/pa.toml --only lvs``
+fails with five cap_rfcmim against four. tests/faults/driver_emitters.patch
+was made again against the new driver schematic and still enters Qcep1 and
+Qcen1 with Nx=2.
+
+9.3 Emitter centroids further apart than planned
+------------------------------------------------
+
+The plan put the arms' emitter centroids about 17 um apart, near 2 pH an
+arm. The kit's Nx=8 cell reaches 3.35 um past its outer emitter fingers on
+each side, so with the cell outlines 0.7 um apart the centroids are
+20.35 um apart, and the drawn sheets give 3.35 pH an arm. The estimate
+carries the drawn value. With it the macro keeps 4.0 dB over the 14 dB limit
+at slow process and 125 C, and 2.5 dB with every estimate doubled.
+
+9.4 Substrate ties off gnd
+--------------------------
+
+The first LVS of the redrawn core put every device's substrate on a net of
+its own (untied_substrate). The via stacks from the tie Metal1 up to the
+Metal3 gnd rail were boxes 0.2 and 0.3 um high, in which Magic places no
+cut, so the ties and the clamp sources sat on a Metal1 island without the
+gnd label. The rail now has one row of cuts in a 0.55 um strip below the
+ties.
+
+9.5 mid of the two pairs apart
+------------------------------
+
+The same LVS found 12 npn13g2 where the schematic has 8 once parallel
+devices are merged. Each CE collector met only its own CB emitter, so each
+arm had two mid nets, as in 6.3. A 0.6 um Metal2 link on the inner side of
+each arm now joins the two CE collector sheets. It carries only the
+difference of the two pairs' currents.
+
+9.6 TopMetal1 bar under width
+-----------------------------
+
+The vcc bar that joined the beta helpers across the upper CE row would have
+crossed the new out strips, so vcc now crosses the centre line under the
+clamps. DRC found it 1.6 um wide (TM1.a, 1.64 um). It is 2.0 um now.
+
+9.7 Load pull bench behind its cell
+-----------------------------------
+
+benches/loadpull.sp still placed the first cut's pa, with 12 nodes and a
+single cb node inside the cell, so ``make loadpull`` could not have run
+against the present pa. It now places the present ports with both CB bases
+on one node and the emitter estimates of 9.1. With the reference lines
+grounded, the transient stopped at its first point with "timestep too small"
+in Qref_pa_p, which sat saturated with its collector at 0 V. The reference
+collectors are tied to vb now, and a 0.5 ns hand run of the deck at tt
+starts cleanly with 16.6 mA an arm. The load pull itself was not run again.

@@ -44,7 +44,7 @@ The sequencer is the module `sequencer` in [rtl/sequencer.sv](rtl/sequencer.sv).
  clk, rst_n, en ─ sequencer ─ en_bias, en_cas, ready, trim codes
 ```
 
-The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature. Each arm's CB base has its own cap_rfcmim plates and a series-RC damping branch. The strap between the two CB bases and the plates' ground vias are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
+The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature. Each arm's CB base has its own cap_rfcmim plates and a series-RC damping branch. The strap between the two CB bases, the plates' ground vias, and each stage's CE emitter bus between its arms with its via field to ground are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
 
 | Cell | View | File |
 |---|---|---|
@@ -61,7 +61,7 @@ The PA's reference HBTs, beta helpers and their resistors sit inside pa beside t
 
 ## Drawn core
 
-pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line, each arm's two CE devices sit side by side with its reference HBT and beta helper in the same row, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa.
+pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line. Each arm is one Nx=8 device wide, with its two CE devices stacked along the centre line and their emitters under one sheet that faces the other arm's sheet across it, 20.35 um between the arms' emitter centroids. The sheets leave the cell as the pins emitter_p and emitter_n, and pa's own gnd rail with the substrate ties lies apart from them under the cascode, so the emitter bus between the arms stays an estimate outside the cell. The reference HBT and beta helper sit in the upper CE row beside the arm, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa.
 
 ![Drawn PA core](doc/plots/pa_layout.png)
 
