@@ -1723,8 +1723,8 @@ pa-stability``, table of section 6) keeps k_min of 3.886 and k_cm_min of
 and 1.544 at fast.
 
 The planted faults were checked on copies of the worktree.
-tests/faults/layout_decap_open.patch still applies to layout/pa.tcl, and
-after ``make layout`` the LVS of ``signoff run signoff/pa.toml --only lvs``
+tests/faults/layout_decap_open.patch still applies to layout/pa.tcl (its
+hunk's line numbers were moved), and after ``make layout`` the LVS of ``signoff run signoff/pa.toml --only lvs``
 fails with five cap_rfcmim against four. tests/faults/driver_emitters.patch
 was made again against the new driver schematic and still enters Qcep1 and
 Qcen1 with Nx=2.

@@ -232,8 +232,10 @@ proc draw_clamp {name x y rail} {
 # ------------------------------------------------------------------------------
 # Both CE emitters of an arm lie under one sheet, Metal3 to Metal5, which
 # faces the other arm's sheet across the centre line and leaves the cell as
-# the emitter pin. The arm's gnd (substrate ties, clamps) lies apart from it
-# at the bottom, so LVS keeps the two nets apart.
+# the emitter pin, so the bus between the arms stays an estimate outside the
+# cell. Magic joins every substrate tie into one net, so the ties, the clamp
+# sources and the emitter resistors sit on a gnd rail of their own at the
+# bottom, away from both sheets.
 
 proc draw_arm {} {
     global arm flip ce_x cb_y pair_gap riser_x strip_x clamp_y rail_y
@@ -278,7 +280,9 @@ proc draw_arm {} {
     draw_clamp Mcas 19.0 $clamp_y [dict get $rail_y pdcas]
     draw_clamp Mclamp 26.0 $clamp_y [dict get $rail_y pd]
 
-    # gnd rail with the substrate ties, under the clamps
+    # gnd rail with the substrate ties, under the clamps. The ties reach
+    # Metal3 through one row of cuts below them. A via box much thinner than
+    # this gets no cut, which left the ties off gnd.
     set gnd [dict get $rail_y gnd]
     rect psd 1.0 [expr {$gnd + 0.65}] 27.0 [expr {$gnd + 1.45}]
     rect psc 1.2 [expr {$gnd + 0.75}] 26.8 [expr {$gnd + 1.35}]
