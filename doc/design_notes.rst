@@ -775,7 +775,7 @@ Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      619.0
+pa.wiring_fF (extracted, "c")      601.6
 k_min, extracted layout            5.070       6.657       3.886
 k_cm_min, extracted layout         2.067       2.303       1.868
 k_min, schematic                   12.33       15.28       10.25
