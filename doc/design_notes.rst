@@ -1675,21 +1675,20 @@ lemit_drv_p, _n    driver bus, planned           11.1      4.0 + 3.53    1.76 pH
 lvia_emit_drv      driver via field, planned     8.14      5.55 + 4.0    1.68 pH
 =================  ============================  ========  ============  ============
 
-The lower CB devices reach the cb spine through a 2 um Metal3 riser about
-30 um long beside the devices (about 22 pH by the same formula), which no
-extraction returns. The upper ones already reach the plates along the spine,
-so the base network is no more inductive in kind than before, but the
-estimate is not carried.
+Note that the lower CB devices reach the cb spine through a 2 um Metal3
+riser, 30 um long, beside the devices (22 pH by the same formula), which no
+extraction returns and no estimate carries. The path from the upper CB
+bases along the spine to the plates was not carried before either.
 
 9.2 Gain and stability with the estimates
 -----------------------------------------
 
 The table below gives gain_min_db of ``signoff sim signoff/ondavo.toml
 sparam --corner CORNER`` (the 125 C rows with ``--at temp=125``) with every
-estimate as drawn and doubled, before this change (9ff0ec3) and after it.
-Before it, est_scale moved the gain by 0.1 dB or less, because the emitters
-were shorted to gnd inside pa. After it, doubling the estimates costs 2.0 to
-3.2 dB, so the estimates are live.
+estimate as drawn and doubled, on a copy of 9ff0ec3 before this change and
+after it. Before it, est_scale moved the gain by 0.1 dB or less, because the
+emitters were shorted to gnd inside pa. After it, doubling the estimates
+costs 1.5 to 3.2 dB, so the estimates are live.
 
 ============  ==========  ==========  ==========  ==========
 Corner        Before      Before,     After       After,
@@ -1724,8 +1723,9 @@ and 1.544 at fast.
 
 The planted faults were checked on copies of the worktree.
 tests/faults/layout_decap_open.patch still applies to layout/pa.tcl (its
-hunk's line numbers were moved), and after ``make layout`` the LVS of ``signoff run signoff/pa.toml --only lvs``
-fails with five cap_rfcmim against four. tests/faults/driver_emitters.patch
+hunk's line numbers were moved), and after ``make layout`` the LVS of
+``signoff run signoff/pa.toml --only lvs`` fails with five cap_rfcmim
+against four. tests/faults/driver_emitters.patch
 was made again against the new driver schematic and still enters Qcep1 and
 Qcen1 with Nx=2.
 

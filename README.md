@@ -114,7 +114,7 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 
 match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.88 dBm from this run's power bench of 7 levels (design notes 7.15), and 6.94 dBm from the 14-level bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The stages bench shows why: there the driver's 1 dB point sits only 0.29 dB above the PA's input 1 dB point, so both stages compress together (`signoff sim signoff/ondavo.toml stages --corner slow --at temp=125`, block runs of the extracted pa and schematic driver; design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
 
-The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 3.42 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
+The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 5.07 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the host's requirements, the power-down and wake-up sequence, the trim procedure and the model. Its tables and plots are generated from a sign-off run's folder (tcl/datasheet_tables.tcl, `make plots`), as is the table of mismatch samples in the design notes (tcl/mismatch_table.tcl).
 
