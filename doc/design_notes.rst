@@ -1729,7 +1729,31 @@ against four. tests/faults/driver_emitters.patch
 was made again against the new driver schematic and still enters Qcep1 and
 Qcen1 with Nx=2.
 
-9.3 Emitter centroids further apart than planned
+9.3 Power sweep with the estimates
+----------------------------------
+
+The power bench was run once at tt and once at slow process and 125 C
+(``signoff sim signoff/ondavo.toml power --corner tt`` and ``--corner slow
+--at temp=125``) with the estimates as drawn. Its figures are listed below
+against the clean-clone CI run of fb1e6a4 (README). The matching networks
+were not tuned again for the emitter estimates, so these are figures of the
+old match on the new stage.
+
+==============  ==========  ==========  ==============  ==============
+Figure          tt, before  tt          slow, 125 C,    slow, 125 C
+                                        before
+==============  ==========  ==========  ==============  ==============
+op1db_dbm       10.08       9.77        6.88            5.93
+psat_dbm        15.78       15.44                       10.34
+pae_peak_pct    20.39       19.83       10.94           8.96
+gain_ss_db                  26.11                       18.45
+==============  ==========  ==========  ==============  ==============
+
+op1db_slow_hot was already missed (pending) and falls a further 0.96 dB, and
+pae_slow_hot keeps 0.96 points over its 8% limit. Psat at slow process and
+125 C is under the 12 dBm stretch aim.
+
+9.4 Emitter centroids further apart than planned
 ------------------------------------------------
 
 The plan put the arms' emitter centroids about 17 um apart, near 2 pH an
@@ -1739,7 +1763,7 @@ each side, so with the cell outlines 0.7 um apart the centroids are
 carries the drawn value. With it the macro keeps 4.0 dB over the 14 dB limit
 at slow process and 125 C, and 2.5 dB with every estimate doubled.
 
-9.4 Substrate ties off gnd
+9.5 Substrate ties off gnd
 --------------------------
 
 The first LVS of the redrawn core put every device's substrate on a net of
@@ -1749,7 +1773,7 @@ cut, so the ties and the clamp sources sat on a Metal1 island without the
 gnd label. The rail now has one row of cuts in a 0.55 um strip below the
 ties.
 
-9.5 mid of the two pairs apart
+9.6 mid of the two pairs apart
 ------------------------------
 
 The same LVS found 12 npn13g2 where the schematic has 8 once parallel
@@ -1758,14 +1782,14 @@ arm had two mid nets, as in 6.3. A 0.6 um Metal2 link on the inner side of
 each arm now joins the two CE collector sheets. It carries only the
 difference of the two pairs' currents.
 
-9.6 TopMetal1 bar under width
+9.7 TopMetal1 bar under width
 -----------------------------
 
 The vcc bar that joined the beta helpers across the upper CE row would have
 crossed the new out strips, so vcc now crosses the centre line under the
 clamps. DRC found it 1.6 um wide (TM1.a, 1.64 um). It is 2.0 um now.
 
-9.7 Load pull bench behind its cell
+9.8 Load pull bench behind its cell
 -----------------------------------
 
 benches/loadpull.sp still placed the first cut's pa, with 12 nodes and a
