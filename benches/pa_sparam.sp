@@ -52,9 +52,10 @@ xtrim   0 0 0 0 0 0 0 0 0 0
 
 xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 +           vcc 0                                                        match_mid
-xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n plate_gnd_pa
-+           emitter_pa_p emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n
-+           vcas_pa pd pdcas vcc 0                                       pa
+xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n cb_lower_pa_p
++           cb_lower_pa_n plate_gnd_pa plate_gnd_lower_pa emitter_pa_p
++           emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd
++           pdcas vcc 0                                                  pa
 xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 +           vcc 0                                                        match_out
 
@@ -62,11 +63,14 @@ xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 * Estimates between cells, as the macro places them
 * ------------------------------------------------------------------------------
 
-lstrap_pa     cb_pa_p       cb_pa_n     {est_scale*22p}
-lvia_pa       plate_gnd_pa  0           {est_scale*0.5p}
-lemit_pa_p    emitter_pa_p  emitter_pa  {est_scale*3.35p}
-lemit_pa_n    emitter_pa_n  emitter_pa  {est_scale*3.35p}
-lvia_emit_pa  emitter_pa    0           {est_scale*0.95p}
+lstrap_pa      cb_pa_p             cb_pa_n        {est_scale*22p}
+lriser_pa_p    cb_pa_p             cb_lower_pa_p  {est_scale*10.9p}
+lriser_pa_n    cb_pa_n             cb_lower_pa_n  {est_scale*10.9p}
+lvia_pa        plate_gnd_pa        0              {est_scale*0.95p}
+lvia_lower_pa  plate_gnd_lower_pa  0              {est_scale*0.95p}
+lemit_pa_p     emitter_pa_p        emitter_pa     {est_scale*3.35p}
+lemit_pa_n     emitter_pa_n        emitter_pa     {est_scale*3.35p}
+lvia_emit_pa   emitter_pa          0              {est_scale*0.95p}
 
 xw_pa_in_p    pa_in_p      0  cparasitic c=4f
 xw_pa_in_n    pa_in_n      0  cparasitic c=4f

@@ -22,11 +22,11 @@ set devices {
     Mclamp  1  nmosHV   {w=1u l=0.45u}
     Rcas    1  rsil     {w=4u l=9.2u}
     Mcas    1  nmosHV   {w=1u l=0.45u}
-    Cdec    4  rfcmim   {w=14u l=14u wfeed=8u}
-    Rdamp   1  rsil     {w=10u l=5.9u}
-    Cdamp   1  rfcmim   {w=40u l=40u wfeed=5u}
-    Rplate  1  rsil     {w=10u l=5.9u}
-    Rbridge 1  rsil     {w=2.5u l=0.5u}
+    Cdec    2  rfcmim   {w=14u l=14u wfeed=10u}
+    Rdamp   2  rsil     {w=10u l=5.9u}
+    Cdamp   2  rfcmim   {w=28u l=28u wfeed=5u}
+    Rplate  2  rsil     {w=5u l=5.9u}
+    Rbridge 2  rsil     {w=2.5u l=0.5u}
     Cneut   1  cmim     {w=2.78u l=2.78u}
     Cmiller 1  cmim     {w=8.1u l=8.1u}
 }
@@ -44,15 +44,17 @@ set cb_y        9.0
 set pair_gap    7.4
 set riser_x     {18.3 20.3}
 set strip_x     {21.3 24.3}
-set clamp_y     -26.0
-set rail_y      {pd -22.1 pdcas -23.3 gnd -29.0}
+set ring_y      17.0
+set clamp_x     26.0
+set clamp_y     {pdcas 4.2 pd -10.0}
+set tie_y       {pdcas 1.8 pd -12.6}
+set gnd_y       -127.5
 set ref_x       52.5
 set help_x      60.5
 set unit_x0     30.0
 set unit_pitch  2.0
 set unit_y      -27.0
-set remit_y     {n -33.0 p -36.0}
-set decap_y     26.63
+set remit_y     {n -120.0 p -123.0}
 
 set build build/layout
 file mkdir $build
@@ -128,15 +130,26 @@ proc stack {low high x1 y1 x2 y2} {
 proc place {name x y {orient 0}} {
     global side flip
     if {$flip} {
-        set orient [dict get {0 v} $orient]
+        set orient [dict get {0 v h 180} $orient]
     }
     if {$side < 0} {
-        set orient [dict get {0 h 270 90v v 180} $orient]
+        set orient [dict get {0 h 270 90v v 180 h 0 180 v} $orient]
     }
     set px [expr {$side * $x}]
     set py [fy $y]
     box values $px $py $px $py
     getcell [string tolower $name] $orient child 0 0 parent $px $py
+}
+
+# A cell that is its own mirror image about its mid-height, turned by 270,
+# keeps its orientation in the lower pair and moves by its height instead
+proc place_turned {name x y height} {
+    global flip
+    set saved $flip
+    set y0 [fy [expr {$flip ? $y + $height : $y}]]
+    set flip 0
+    place $name $x $y0 270
+    set flip $saved
 }
 
 proc pin {net layer x y} {
@@ -213,18 +226,30 @@ proc draw_pair {} {
     stack 1 3 [expr {$riser + 0.1}] [expr {$base_y - 0.25}] $riser_edge [expr {$base_y + 0.49}]
 }
 
-# Clamp device at x y, the clamped node on its left contact and gnd on its
-# right one, gate up to the Metal2 rail whose lower edge is at rail
-proc draw_clamp {name x y rail} {
-    global rail_y
+# Clamp device at clamp_x and the y of its row, the clamped node on its left
+# contact and gnd on its right one. The gate rises to a Metal2 rail above the
+# device, and the source falls to a gnd strip of its own with substrate ties.
+proc draw_clamp {name gate} {
+    global clamp_x clamp_y tie_y
+    set x $clamp_x
+    set y [dict get $clamp_y $gate]
+    set tie [dict get $tie_y $gate]
+    set rail [expr {$y + 2.6}]
     place $name $x $y
     rect poly [expr {$x + 0.34}] [expr {$y + 1.1}] [expr {$x + 0.79}] [expr {$y + 2.3}]
     rect poly [expr {$x + 0.2}] [expr {$y + 1.6}] [expr {$x + 0.93}] [expr {$y + 2.3}]
     rect pc [expr {$x + 0.2}] [expr {$y + 1.6}] [expr {$x + 0.93}] [expr {$y + 2.3}]
     rect metal1 [expr {$x + 0.2}] [expr {$y + 1.6}] [expr {$x + 0.93}] [expr {$rail + 0.7}]
     stack 1 2 [expr {$x + 0.2}] $rail [expr {$x + 0.93}] [expr {$rail + 0.7}]
-    rect metal1 [expr {$x + 0.9}] [expr {[dict get $rail_y gnd] + 1.5}] [expr {$x + 1.06}] [expr {$y + 1.0}]
+    rect metal2 [expr {$x + 0.2}] $rail [expr {$x + 3.5}] [expr {$rail + 0.7}]
+    pin $gate metal2 [expr {$x + 2.5}] [expr {$rail + 0.35}]
+    rect metal1 [expr {$x + 0.9}] [expr {$tie + 1.5}] [expr {$x + 1.06}] [expr {$y + 1.0}]
     stack 1 3 [expr {$x - 0.7}] [expr {$y + 0.2}] [expr {$x + 0.23}] [expr {$y + 0.94}]
+
+    rect psd [expr {$x - 1.3}] [expr {$tie + 0.65}] [expr {$x + 3.3}] [expr {$tie + 1.45}]
+    rect psc [expr {$x - 1.1}] [expr {$tie + 0.75}] [expr {$x + 3.1}] [expr {$tie + 1.35}]
+    rect metal1 [expr {$x - 1.5}] $tie [expr {$x + 3.5}] [expr {$tie + 1.5}]
+    pin gnd metal1 [expr {$x + 2.5}] [expr {$tie + 0.3}]
 }
 
 # ------------------------------------------------------------------------------
@@ -234,11 +259,11 @@ proc draw_clamp {name x y rail} {
 # faces the other arm's sheet across the centre line and leaves the cell as
 # the emitter pin, so the bus between the arms stays an estimate outside the
 # cell. Magic joins every substrate tie into one net, so the ties, the clamp
-# sources and the emitter resistors sit on a gnd rail of their own at the
-# bottom, away from both sheets.
+# sources and the emitter resistors sit on gnd strips of their own, away from
+# both sheets.
 
 proc draw_arm {} {
-    global arm flip ce_x cb_y pair_gap riser_x strip_x clamp_y rail_y
+    global arm flip ce_x cb_y pair_gap riser_x strip_x clamp_x clamp_y
     set x0 $ce_x
     set left [expr {$x0 - 0.925}]
     set right [expr {$x0 + 13.875}]
@@ -248,6 +273,7 @@ proc draw_arm {} {
 
     foreach flip {0 1} {
         draw_pair
+        draw_group
     }
     set flip 0
 
@@ -260,49 +286,131 @@ proc draw_arm {} {
     rect metal2 [expr {$x0 - 1.75}] [expr {-$pair_gap - 2.3}] [expr {$x0 - 1.15}] 2.3
 
     # in, CE bases joined between the devices and taken to R_B and the clamp
+    set clamp_drain [expr {[dict get $clamp_y pd] + 0.2}]
     rect metal1 [expr {$x0 - 0.975}] [expr {1.02 - $pair_gap}] [expr {$x0 + 13.925}] -1.02
     rect metal1 [expr {$x0 + 13.925}] -4.07 48.74 -3.33
     stack 1 2 48.0 -4.07 48.74 -3.33
-    stack 1 3 25.3 -4.07 26.23 -3.33
-    rect metal3 25.3 [expr {$clamp_y + 0.2}] 26.23 -3.33
+    stack 1 3 [expr {$clamp_x - 0.7}] -4.07 [expr {$clamp_x + 0.23}] -3.33
+    rect metal3 [expr {$clamp_x - 0.7}] $clamp_drain [expr {$clamp_x + 0.23}] -3.33
     pin in_$arm metal1 [expr {$x0 + 12.0}] $middle
 
     # out, TopMetal1 strip joining both CB collector bars
     rect metal6 $strip [expr {-$pair_gap - $cb_y - 6.3}] $strip_edge [expr {$cb_y + 6.3}]
     pin out_$arm metal6 [expr {($strip + $strip_edge) / 2.0}] $middle
 
-    # cb, riser from the lower CB base past the upper one to the spine, and
-    # down to the cascode clamp
-    rect metal3 $riser [expr {$clamp_y + 0.2}] $riser_edge 14.7
-    stack 2 3 $riser 13.5 $riser_edge 14.7
+    # Clamps, in and the upper CB base to gnd. cb reaches its clamp on
+    # Metal3 under the out strip.
+    draw_clamp Mcas pdcas
+    draw_clamp Mclamp pd
+    set cas_drain [expr {[dict get $clamp_y pdcas] + 0.2}]
+    rect metal3 $riser $cas_drain [expr {$clamp_x + 0.23}] [expr {$cas_drain + 0.74}]
+    rect metal3 $riser $cas_drain $riser_edge [expr {$cb_y - 1.26}]
 
-    # Clamps, in and cb to gnd
-    draw_clamp Mcas 19.0 $clamp_y [dict get $rail_y pdcas]
-    draw_clamp Mclamp 26.0 $clamp_y [dict get $rail_y pd]
+    # Cascode feed resistor, vcas to the upper CB base, beside the plate
+    set cas_x 26.4
+    set cas_y 15.5
+    set cas_top [expr {$cas_y + [size Rcas l]}]
+    set cas_edge [expr {$cas_x + [size Rcas w] - 0.02}]
+    place Rcas $cas_x $cas_y
+    rect metal1 [expr {$cas_x + 0.02}] 14.5 $cas_edge [expr {$cas_y - 0.07}]
+    stack 1 2 [expr {$cas_x + 0.02}] 14.5 $cas_edge 15.2
+    pin vcas metal2 [expr {$cas_x + 2.0}] 14.85
+    rect metal1 [expr {$cas_x + 0.02}] [expr {$cas_top + 0.07}] $cas_edge 26.0
+    stack 1 3 [expr {$cas_x + 0.02}] 25.0 $cas_edge 26.0
+}
 
-    # gnd rail with the substrate ties, under the clamps. The ties reach
-    # Metal3 through one row of cuts below them. A via box much thinner than
-    # this gets no cut, which left the ties off gnd.
-    set gnd [dict get $rail_y gnd]
-    rect psd 1.0 [expr {$gnd + 0.65}] 27.0 [expr {$gnd + 1.45}]
-    rect psc 1.2 [expr {$gnd + 0.75}] 26.8 [expr {$gnd + 1.35}]
-    rect metal1 0 $gnd 28.0 [expr {$gnd + 1.5}]
-    stack 1 3 1.2 $gnd 26.8 [expr {$gnd + 0.55}]
-    rect metal3 0 $gnd 46.0 [expr {$gnd + 1.5}]
+# ------------------------------------------------------------------------------
+# CB base groups
+# ------------------------------------------------------------------------------
+# Each CB device has its own base network beyond it: one plate against the
+# centre line with its feed outward, over the riser from the base rail, and
+# its bottom plate inward, where it meets the other arm's across the centre
+# line. The damping plate stands beyond it in the same way, fed through Rdamp
+# beside the riser. The upper group's base is cb and the lower group's is
+# cb_lower, each a pin of its own, so the riser between them is an estimate
+# outside the cell. A plate mirrored about x has its origin at the plate's
+# feed edge, and its ring reaches 5.63 um past the plate.
 
-    # Cascode feed resistor, vcas to cb, above the CB devices. The vcas ends
-    # of both arms are joined across the centre line.
-    set cas_w [size Rcas w]
-    set cas_l [size Rcas l]
-    set cas_x 14.2
-    set cas_y 15.6
-    place Rcas $cas_x $cas_y 270
-    rect metal1 [expr {$cas_x + 0.07}] [expr {$cas_y + 0.02}] [expr {$cas_x + 1.6}] [expr {$cas_y + $cas_w - 0.02}]
-    stack 1 2 [expr {$cas_x + 0.8}] [expr {$cas_y + 0.02}] [expr {$cas_x + 1.6}] [expr {$cas_y + 0.76}]
-    rect metal2 [expr {$cas_x + 0.8}] 13.5 [expr {$cas_x + 1.6}] [expr {$cas_y + 0.76}]
-    set end [expr {$cas_x - $cas_l}]
-    rect metal1 [expr {$end - 1.6}] [expr {$cas_y + 0.02}] [expr {$end - 0.07}] [expr {$cas_y + $cas_w - 0.02}]
-    rect metal1 0 [expr {$cas_y + 0.02}] [expr {$end - 0.07}] [expr {$cas_y + 0.76}]
+proc draw_group {} {
+    global arm flip cb_y riser_x ring_y
+    lassign $riser_x riser riser_edge
+    set margin 5.63
+    set inner [expr {0.37 + $margin}]
+    set dec_x [expr {$inner + [size Cdec l]}]
+    set dec_y [expr {$ring_y + $margin}]
+    set dec_f0 [expr {$dec_y + ([size Cdec w] - [size Cdec wfeed]) / 2.0}]
+    set dec_f1 [expr {$dec_f0 + [size Cdec wfeed]}]
+    set damp_x [expr {$inner + [size Cdamp l]}]
+    set damp_y [expr {$dec_y + [size Cdec w] + 2 * $margin + 0.74}]
+    set damp_f0 [expr {$damp_y + ([size Cdamp w] - [size Cdamp wfeed]) / 2.0}]
+    set damp_f1 [expr {$damp_f0 + [size Cdamp wfeed]}]
+    set feed_edge [expr {$dec_x + 5.6}]
+    set group [expr {$flip ? "cb_lower" : "cb"}]
+
+    place Cdec $dec_x $dec_y h
+    place Cdamp $damp_x $damp_y h
+
+    # cb riser, base rail up past the out bar into the plate feed. TopMetal1
+    # keeps 1.64 um from the out bar and from the plate's top plate.
+    set base_y [expr {$cb_y - 1.26}]
+    rect metal3 $riser [expr {$base_y - 0.25}] $riser_edge 16.0
+    stack 3 4 $riser 15.6 $feed_edge 26.0
+    stack 4 5 [expr {$dec_x + 1.0}] 15.6 $feed_edge 26.0
+    rect metal6 [expr {$dec_x + 1.3}] 16.94 $feed_edge 26.0
+    rect via5 [expr {$dec_x + 1.75}] 17.39 [expr {$feed_edge - 0.45}] 25.55
+    pin ${group}_$arm metal3 [expr {($riser + $riser_edge) / 2.0}] 12.0
+
+    # Damping branch, Rdamp beside the riser and its far end up to the
+    # damping plate's feed on TopMetal2
+    set damp_r [size Rdamp l]
+    set r_x [expr {$feed_edge + 11.4}]
+    set r_y 26.5
+    set r_in [expr {$r_x - $damp_r - 0.07}]
+    set r_out [expr {$r_x + 6.0}]
+    set wire [expr {$damp_x + 0.5}]
+    place_turned Rdamp $r_x $r_y [size Rdamp w]
+    set r_top [expr {$r_y + [size Rdamp w]}]
+    rect metal3 $riser 25.0 $r_in 26.0
+    stack 1 3 [expr {$r_in - 0.63}] [expr {$r_y + 0.5}] $r_in [expr {$r_top - 0.5}]
+    rect metal3 [expr {$r_in - 0.63}] 25.0 $r_in [expr {$r_top - 0.5}]
+    rect metal1 [expr {$r_x + 0.07}] [expr {$r_y + 0.5}] $r_out [expr {$r_top - 0.5}]
+    stack 1 7 [expr {$r_x + 1.0}] [expr {$r_y + 1.0}] $r_out [expr {$r_top - 1.0}]
+    rect metal7 $wire [expr {$r_y + 1.0}] $r_out [expr {$damp_f0 + 5.0}]
+    stack 6 7 $wire [expr {$damp_f0 + 0.2}] [expr {$damp_x + 5.1}] [expr {$damp_f0 + 5.0}]
+
+    # Bottom plates out to the centre spine
+    rect metal5 0 $dec_f0 5.4 $dec_f1
+    rect metal5 0 $damp_f0 5.4 $damp_f1
+}
+
+# Plate return of one group on the centre line. The spine joins the bottom
+# plates of both arms and rises to Rplate, whose head is a 10 by 5 um Metal5
+# landing for the macro's via field and the group's plate_gnd pin. The
+# fillers stand clear of the plates' own Metal5, so a plate whose own strap
+# is missing stays open.
+proc draw_plate_return {} {
+    global flip ring_y
+    set margin 5.63
+    set dec_y [expr {$ring_y + $margin}]
+    set dec_f0 [expr {$dec_y + ([size Cdec w] - [size Cdec wfeed]) / 2.0}]
+    set dec_f1 [expr {$dec_f0 + [size Cdec wfeed]}]
+    set damp_y [expr {$dec_y + [size Cdec w] + 2 * $margin + 0.74}]
+    set damp_f0 [expr {$damp_y + ([size Cdamp w] - [size Cdamp wfeed]) / 2.0}]
+    set damp_f1 [expr {$damp_f0 + [size Cdamp wfeed]}]
+    set plate_w [size Rplate w]
+    set plate_y [expr {$damp_y + [size Cdamp w] + $margin + 1.7}]
+    set head [expr {$plate_y + [size Rplate l] + 0.07}]
+    set edge [expr {$plate_w / 2.0 - 0.02}]
+    set net [expr {$flip ? "plate_gnd_lower" : "plate_gnd"}]
+
+    rect metal5 -0.25 $dec_f0 0.25 [expr {$plate_y - 0.07}]
+    rect metal5 -4.8 [expr {$dec_f1 + 0.6}] 4.8 [expr {$damp_f0 - 0.6}]
+    rect metal5 -2.5 [expr {$damp_f1 + 0.6}] 2.5 [expr {$plate_y - 0.07}]
+    place Rplate [expr {-$plate_w / 2.0}] $plate_y
+    stack 1 5 -$edge [expr {$plate_y - 1.06}] $edge [expr {$plate_y - 0.07}]
+    stack 1 5 -$edge $head $edge [expr {$head + 1.5}]
+    rect metal5 -5.0 $head 5.0 [expr {$head + 5.0}]
+    pin $net metal5 0.0 [expr {$head + 2.5}]
 }
 
 # ------------------------------------------------------------------------------
@@ -313,7 +421,7 @@ proc draw_arm {} {
 # resistor (series units) are one array of the same rppd unit, interleaved.
 
 proc draw_reference {} {
-    global arm ref_x help_x unit_x0 unit_pitch unit_y remit_y rail_y
+    global arm ref_x help_x unit_x0 unit_pitch unit_y remit_y gnd_y
 
     place Qref $ref_x 0
     place Qhelp $help_x 0
@@ -402,15 +510,14 @@ proc draw_reference {} {
     rect metal6 55.8 5.0 [expr {$miller_x + $miller}] 7.0
     rect metal6 $miller_x [expr {$miller_y + $miller - 1.0}] [expr {$miller_x + $miller}] 7.0
 
-    # vcc, helper collector up to TopMetal1, over to Ccanc and down to the
-    # bar that joins the arms under the cascode
+    # vcc, helper collector up to TopMetal1 and over to Ccanc
     rect metal1 [expr {$help_x - 0.9}] 1.01 [expr {$help_x + 0.9}] 3.1
     stack 1 6 [expr {$help_x - 0.9}] 1.3 [expr {$help_x + 0.9}] 3.1
-    rect metal6 [expr {$help_x - 0.82}] -26.9 [expr {$help_x + 0.82}] 3.1
-    rect metal6 0 -26.9 [expr {$help_x + 0.82}] -24.9
+    rect metal6 [expr {$help_x - 0.82}] -6.93 [expr {$help_x + 0.82}] 3.1
     pin vcc metal6 $help_x 2.2
 
-    # Remit, emit to gnd, rows of both arms centred on the centre line
+    # Remit, emit to gnd, rows of both arms centred on the centre line under
+    # the lower plate return
     set y0 [dict get $remit_y $arm]
     set half [expr {[size Remit l] / 2.0}]
     place Remit $half $y0 270
@@ -421,89 +528,13 @@ proc draw_reference {} {
     stack 2 3 [expr {$ref_x - 0.6}] -0.7 [expr {$ref_x + 0.6}] 0.7
 
     # The gnd end lies under the other arm's emit end, so it turns back
-    # inside the row before it rises to the gnd rail
+    # inside the row before it falls to the gnd rail
     set end [expr {-$half}]
     rect metal1 [expr {$end - 1.6}] [expr {$y0 + 0.02}] [expr {$end - 0.07}] [expr {$y0 + 1.98}]
     stack 1 2 [expr {$end - 1.6}] [expr {$y0 + 0.2}] [expr {$end - 0.8}] [expr {$y0 + 1.8}]
     rect metal2 [expr {$end - 1.6}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$y0 + 1.8}]
     stack 2 3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$y0 + 1.8}]
-    rect metal3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {[dict get $rail_y gnd] + 1.0}]
-}
-
-# ------------------------------------------------------------------------------
-# CB base network
-# ------------------------------------------------------------------------------
-# Two rows of plates above the CB devices, top plates (cb) fed from below on
-# TopMetal2 and bottom plates (plate_gnd) taken up on Metal5. The damping
-# plate sits beside them. cb and plate_gnd leave the cell as pins. A plate
-# turned by 270 has its origin at the plate's lower right corner, and its
-# ring reaches 5.63 um past the plate.
-
-proc draw_decaps {} {
-    global arm decap_y plate_top
-    set plate [size Cdec w]
-    set feed [size Cdec wfeed]
-    set damp [size Cdamp w]
-    set damp_feed [size Cdamp wfeed]
-    set columns [expr {[count Cdec] / 2}]
-    set pitch [expr {$plate + 12.0}]
-    set x0 [expr {1.87 + $plate + 5.63}]
-    set right [expr {$x0 + ($columns - 1) * $pitch + 5.63}]
-    set damp_w [size Rdamp w]
-    set damp_l [size Rdamp l]
-    set damp_top [expr {14.9 + $damp_l + 0.33}]
-    set row1 [expr {max($decap_y, $damp_top + 8.73)}]
-    set row2 [expr {$row1 + $plate + 18.0}]
-    set bus1 [expr {$row1 + $plate + 5.87}]
-    set bus2 [expr {max($row2 + $plate + 7.87, $row1 + $damp + 5.87)}]
-    set strap [expr {$right + 0.4}]
-
-    # cb spine on Metal2 under the plates, rising to TopMetal2 beyond the
-    # out strip, because the out bars take TopMetal1 over the CB devices
-    set damp_x [expr {$strap + 3.0 + $damp + 5.63}]
-    set damp_in [expr {$damp_x - $damp / 2.0}]
-    rect metal2 15.0 13.5 [expr {$damp_in + 0.8}] 14.7
-    pin cb_$arm metal2 25.0 14.1
-    stack 2 7 26.5 13.5 31.5 20.0
-    rect metal7 1.87 17.0 $right 20.0
-
-    for {set j 0} {$j < $columns} {incr j} {
-        set x [expr {$x0 + $j * $pitch}]
-        set left [expr {$x - $plate / 2.0 - $feed / 2.0}]
-        set edge [expr {$left + $feed}]
-        place Cdec $x $row1 270
-        place Cdec $x $row2 270
-
-        # top plates, row 1 from the TopMetal2 bus and row 2 over row 1
-        stack 6 7 $left 17.0 $edge 20.0
-        rect metal6 $left 17.0 $edge [expr {$row1 - 4.0}]
-        rect metal7 $left 17.0 $edge [expr {$row2 - 6.63}]
-        stack 6 7 $left [expr {$row2 - 11.13}] $edge [expr {$row2 - 6.63}]
-        rect metal6 $left [expr {$row2 - 11.13}] $edge [expr {$row2 - 4.0}]
-
-        # bottom plates up to the Metal5 buses
-        rect metal5 $left [expr {$row1 + $plate + 3.6}] $edge [expr {$bus1 + 2.0}]
-        rect metal5 $left [expr {$row2 + $plate + 3.6}] $edge [expr {$bus2 + 2.0}]
-    }
-    rect metal7 1.87 [expr {$row2 - 11.13}] $right [expr {$row2 - 6.63}]
-    rect metal5 1.87 $bus1 [expr {$strap + 1.1}] [expr {$bus1 + 2.0}]
-    rect metal5 $strap $bus1 [expr {$strap + 1.1}] [expr {$bus2 + 2.0}]
-    rect metal5 0 $bus2 [expr {$damp_x + 5.63}] [expr {$bus2 + 2.0}]
-    set plate_top [expr {$bus2 + 2.0}]
-
-    # Damping branch, Rdamp from the spine up to the plate's feed. The plates
-    # stand higher when Rdamp is too long to fit under them.
-    set half [expr {$damp_feed / 2.0}]
-    set left [expr {$damp_in - $damp_w / 2.0 + 0.02}]
-    set edge [expr {$damp_in + $damp_w / 2.0 - 0.02}]
-    place Cdamp $damp_x $row1 270
-    place Rdamp [expr {$damp_in - $damp_w / 2.0}] 14.9
-    rect metal1 $left 14.0 $edge 14.83
-    stack 1 2 $left 14.0 $edge 14.79
-    rect metal1 $left [expr {$damp_top - 0.26}] $edge [expr {$damp_top + 2.6}]
-    stack 1 6 [expr {$damp_in - $half}] [expr {$damp_top + 0.1}] [expr {$damp_in + $half}] [expr {$damp_top + 2.6}]
-    rect metal6 [expr {$damp_in - $half}] [expr {$damp_top + 0.1}] [expr {$damp_in + $half}] [expr {$row1 - 4.0}]
-    rect metal5 [expr {$damp_in - $half}] [expr {$row1 + $damp + 3.6}] [expr {$damp_in + $half}] [expr {$bus2 + 2.0}]
+    rect metal3 [expr {$end + 1.2}] [expr {$y0 + 0.2}] [expr {$end + 2.4}] [expr {$gnd_y + 1.0}]
 }
 
 # ------------------------------------------------------------------------------
@@ -513,9 +544,12 @@ proc draw_decaps {} {
 foreach {side arm} {1 n -1 p} {
     draw_arm
     draw_reference
-    draw_decaps
 }
 set side 1
+foreach flip {0 1} {
+    draw_plate_return
+}
+set flip 0
 
 # Neutralising capacitors, each arm's out (top plate, TopMetal1) to the other
 # arm's mid. Cneut_p sits over the upper CB devices and reaches mid_n at the
@@ -533,42 +567,36 @@ foreach {flip side} {0 1 1 -1} {
 set flip 0
 set side 1
 
-# Bridge resistor across the CB bases, above the cascode feed resistors,
-# each end up to the cb spine on TopMetal2
+# Bridge resistor across the CB bases of each group, between the CB devices
+# and the plates, each end out to its riser on Metal2
 set bridge_w [size Rbridge w]
 set bridge_l [size Rbridge l]
-place Rbridge [expr {$bridge_l / 2.0}] 20.8 270
+set bridge_y 13.5
+lassign $riser_x riser riser_edge
+foreach flip {0 1} {
+    place_turned Rbridge [expr {$bridge_l / 2.0}] $bridge_y $bridge_w
+    foreach side {1 -1} {
+        rect metal1 [expr {$bridge_l / 2.0 + 0.02}] [expr {$bridge_y + 0.02}] 1.0 [expr {$bridge_y + 0.7}]
+        stack 1 2 0.3 [expr {$bridge_y + 0.02}] 1.0 [expr {$bridge_y + 0.7}]
+        rect metal2 0.3 [expr {$bridge_y + 0.02}] $riser_edge [expr {$bridge_y + 0.7}]
+        stack 2 3 $riser [expr {$bridge_y + 0.02}] $riser_edge [expr {$bridge_y + 0.7}]
+    }
+    set side 1
+}
+set flip 0
+
+# gnd rail with the substrate ties under the emitter resistor rows. The ties
+# reach Metal3 through one row of cuts below them. A via box much thinner
+# than this gets no cut, which left the ties off gnd.
 foreach side {1 -1} {
-    rect metal1 [expr {$bridge_l / 2.0 + 0.02}] 20.82 4.4 [expr {20.8 + $bridge_w - 0.02}]
-    stack 1 7 1.9 20.82 4.4 23.3
-    rect metal7 1.9 17.0 4.4 23.3
+    rect psd 1.0 [expr {$gnd_y + 0.65}] 27.0 [expr {$gnd_y + 1.45}]
+    rect psc 1.2 [expr {$gnd_y + 0.75}] 26.8 [expr {$gnd_y + 1.35}]
+    rect metal1 0 $gnd_y 28.0 [expr {$gnd_y + 1.5}]
+    stack 1 3 1.2 $gnd_y 26.8 [expr {$gnd_y + 0.55}]
+    rect metal3 0 $gnd_y 46.0 [expr {$gnd_y + 1.5}]
 }
 set side 1
-
-# Plate return resistor on the centre line, from the plate bus up to the
-# plate_gnd pin. Differential plate currents cancel on the bus, so only the
-# common-mode current flows through it.
-set plate_w [size Rplate w]
-set plate_l [size Rplate l]
-set plate_y [expr {$plate_top + 1.5}]
-set left [expr {-$plate_w / 2.0 + 0.02}]
-set right [expr {$plate_w / 2.0 - 0.02}]
-place Rplate [expr {-$plate_w / 2.0}] $plate_y
-stack 1 5 $left [expr {$plate_top - 2.0}] $right [expr {$plate_y - 0.07}]
-set head [expr {$plate_y + $plate_l + 0.07}]
-stack 1 5 $left $head $right [expr {$head + 1.5}]
-pin plate_gnd metal5 0.0 [expr {$head + 0.75}]
-
-# Clamp gate rails across the centre line
-set pd [dict get $rail_y pd]
-set pdcas [dict get $rail_y pdcas]
-rect metal2 -26.93 $pd 26.93 [expr {$pd + 0.7}]
-rect metal2 -19.93 $pdcas 19.93 [expr {$pdcas + 0.7}]
-
-pin gnd       metal3  0.0 [expr {[dict get $rail_y gnd] + 0.75}]
-pin pd        metal2  0.0 [expr {$pd + 0.35}]
-pin pdcas     metal2  0.0 [expr {$pdcas + 0.35}]
-pin vcas      metal1  0.0 16.0
+pin gnd metal3 0.0 [expr {$gnd_y + 0.75}]
 
 # ------------------------------------------------------------------------------
 # Output

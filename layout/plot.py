@@ -38,6 +38,12 @@ while not layer.at_end():
 # Picture
 # ------------------------------------------------------------------------------
 
+# 1000 pixels on the longer side of the cell
+box = view.cellview(0).layout().top_cell().dbbox()
+scale = 1000 / max(box.width(), box.height())
+width = int(box.width() * scale) + 40
+height = int(box.height() * scale) + 40
+
 view.zoom_fit()
 view.max_hier()
-view.save_image_with_options(png_file, 1000, 440, 0, 2, 0, pya.DBox(), False)
+view.save_image_with_options(png_file, width, height, 0, 2, 0, pya.DBox(), False)

@@ -50,9 +50,10 @@ xdriver     drv_in_p drv_in_n drv_out_p drv_out_n cb_drv_p cb_drv_n
 +           vcas_drv pd pdcas gnd                                          driver
 xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 +           vcc gnd                                                        match_mid
-xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n plate_gnd_pa
-+           emitter_pa_p emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n
-+           vcas_pa pd pdcas vcc gnd                                       pa
+xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n cb_lower_pa_p
++           cb_lower_pa_n plate_gnd_pa plate_gnd_lower_pa emitter_pa_p
++           emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd
++           pdcas vcc gnd                                                  pa
 xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 +           vcc gnd                                                        match_out
 
@@ -94,10 +95,18 @@ xw_follow_pa_n follow_pa_n gnd  cparasitic c=15f
 lstrap_pa   cb_pa_p   cb_pa_n   {est_scale*22p}
 lstrap_drv  cb_drv_p  cb_drv_n  {est_scale*22p}
 
-* Plate return of each stage, a 10 um by 20 um Metal5 run from the plate
-* row to a via field at each arm, 0.95 pH each and two in parallel
-lvia_pa     plate_gnd_pa   gnd  {est_scale*0.5p}
-lvia_drv    plate_gnd_drv  gnd  {est_scale*0.5p}
+* Riser from each pa arm's upper CB base to its lower one, a 4 um TopMetal2
+* strap (3 um thick) over the 22.9 um between the two base rail ends
+lriser_pa_p  cb_pa_p  cb_lower_pa_p  {est_scale*10.9p}
+lriser_pa_n  cb_pa_n  cb_lower_pa_n  {est_scale*10.9p}
+
+* Plate return of each pa plate group, a via field from the 10 um by 5 um
+* Metal5 head of its Rplate up to the TopMetal2 ground plane 8.14 um above.
+* The driver's is a 10 um by 20 um Metal5 run from the plate row to a via
+* field at each arm, 0.95 pH each and two in parallel.
+lvia_pa        plate_gnd_pa        gnd  {est_scale*0.95p}
+lvia_lower_pa  plate_gnd_lower_pa  gnd  {est_scale*0.95p}
+lvia_drv       plate_gnd_drv       gnd  {est_scale*0.5p}
 
 * CE emitter bus of each stage, split at the centre line. In pa the two arms'
 * emitter sheets (Metal3 to Metal5, 3.53 um thick, 9.4 um wide) face each

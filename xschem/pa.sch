@@ -27,7 +27,7 @@ C {lab_pin.sym} 1980 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 160 0 1 {name=l5 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1980 160 0 1 {name=l6 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1780 0 0 0 {name=l7 sig_type=std_logic lab=cb_p}
-C {lab_pin.sym} 1940 0 0 0 {name=l8 sig_type=std_logic lab=cb_p}
+C {lab_pin.sym} 1940 0 0 0 {name=l8 sig_type=std_logic lab=cb_lower_p}
 N 1820 190 1820 220 {}
 C {lab_pin.sym} 1820 220 0 1 {name=l9 sig_type=std_logic lab=emitter_p}
 N 1980 190 1980 220 {}
@@ -154,48 +154,45 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2300 70 0 0 {name=Mcasp w=1u l=0.45u ng=1 m=1 mod
 C {lab_pin.sym} 2280 70 0 0 {name=l26 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 2320 100 0 1 {name=l27 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2320 70 0 1 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2440 100 0 0 {name=Cdecp1 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2440 100 0 0 {name=Cdecp1 model=cap_rfcmim w=14u l=14u wfeed=10u spiceprefix=X}
 N 2440 70 2440 40 {}
 N 2440 130 2440 160 {}
 C {lab_pin.sym} 2410 100 0 0 {name=l29 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2520 100 0 0 {name=Cdecp2 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
-N 2520 70 2520 40 {}
-N 2520 130 2520 160 {}
-C {lab_pin.sym} 2490 100 0 0 {name=l30 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2600 100 0 0 {name=Cdecp3 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
-N 2600 70 2600 40 {}
-N 2600 130 2600 160 {}
-C {lab_pin.sym} 2570 100 0 0 {name=l31 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2680 100 0 0 {name=Cdecp4 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
-N 2680 70 2680 40 {}
-N 2680 130 2680 160 {}
-C {lab_pin.sym} 2650 100 0 0 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 2780 70 0 0 {name=Rdampp w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_rfcmim.sym} 2780 130 0 0 {name=Cdampp model=cap_rfcmim w=40u l=40u wfeed=5u spiceprefix=X}
-C {lab_pin.sym} 2750 130 0 0 {name=l33 sig_type=std_logic lab=gnd}
-C {lab_wire.sym} 2780 100 0 0 {name=l34 sig_type=std_logic lab=damp_p}
+C {sg13g2_pr/rsil.sym} 2520 70 0 0 {name=Rdampp w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 2520 130 0 0 {name=Cdampp model=cap_rfcmim w=28u l=28u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2490 130 0 0 {name=l30 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 2520 100 0 0 {name=l31 sig_type=std_logic lab=damp_p}
 N 2220 40 2320 40 {}
 N 2320 40 2440 40 {}
 N 2440 40 2520 40 {}
-N 2520 40 2600 40 {}
-N 2600 40 2680 40 {}
-N 2680 40 2780 40 {}
-N 2780 40 2840 40 {}
-C {lab_pin.sym} 2840 40 0 1 {name=l35 sig_type=std_logic lab=cb_p}
+N 2520 40 2580 40 {}
+C {lab_pin.sym} 2580 40 0 1 {name=l32 sig_type=std_logic lab=cb_p}
 N 2440 160 2520 160 {}
-N 2520 160 2600 160 {}
-N 2600 160 2680 160 {}
-N 2680 160 2780 160 {}
-N 2780 160 2840 160 {}
-C {lab_pin.sym} 2840 160 0 1 {name=l36 sig_type=std_logic lab=plate_bus}
+N 2520 160 2580 160 {}
+C {lab_pin.sym} 2580 160 0 1 {name=l33 sig_type=std_logic lab=plate_bus}
+C {sg13g2_pr/cap_rfcmim.sym} 2680 100 0 0 {name=Cdecp2 model=cap_rfcmim w=14u l=14u wfeed=10u spiceprefix=X}
+N 2680 70 2680 40 {}
+N 2680 130 2680 160 {}
+C {lab_pin.sym} 2650 100 0 0 {name=l34 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 2760 70 0 0 {name=Rdamp_lower_p w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 2760 130 0 0 {name=Cdamp_lower_p model=cap_rfcmim w=28u l=28u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2730 130 0 0 {name=l35 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 2760 100 0 0 {name=l36 sig_type=std_logic lab=damp_lower_p}
+N 2680 40 2760 40 {}
+N 2760 40 2840 40 {}
+C {lab_pin.sym} 2840 40 0 1 {name=l92 sig_type=std_logic lab=cb_lower_p}
+N 2680 160 2760 160 {}
+N 2760 160 2840 160 {}
+C {lab_pin.sym} 2840 160 0 1 {name=l93 sig_type=std_logic lab=plate_bus_lower}
 T {18 ohm: keeps the vcas line off the plates,
 4 um wide for its RF current} 2260 -80 0 0 0.2 0.2 {}
 T {cascode
 clamp} 2360 100 0 0 0.2 0.2 {}
-T {0.29 pF plates with their own feed, self-resonant
-near 100 GHz, so the base stays capacitive in band} 2440 190 0 0 0.2 0.2 {}
-T {5 ohm with 2.4 pF: damps the strap and plate
-resonance, 10 um wide for the RF current} 2800 50 0 0 0.2 0.2 {}
+T {0.29 pF plate at each CB device, 8.3 pH with its 10 um
+feed, self-resonant near 100 GHz, so the base stays
+capacitive in band} 2440 190 0 0 0.2 0.2 {}
+T {5 ohm with 1.2 pF at each CB device: damps the strap,
+riser and plate resonances, 10 um wide for the RF current} 2600 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 800 0 0 {name=Qcbn1 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} 1960 800 0 0 {name=Qcbn2 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} 1800 960 0 0 {name=Qcen1 model=npn13G2 spiceprefix=X Nx=8}
@@ -216,7 +213,7 @@ C {lab_pin.sym} 1980 800 0 1 {name=l40 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 960 0 1 {name=l41 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1980 960 0 1 {name=l42 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1780 800 0 0 {name=l43 sig_type=std_logic lab=cb_n}
-C {lab_pin.sym} 1940 800 0 0 {name=l44 sig_type=std_logic lab=cb_n}
+C {lab_pin.sym} 1940 800 0 0 {name=l44 sig_type=std_logic lab=cb_lower_n}
 N 1820 990 1820 1020 {}
 C {lab_pin.sym} 1820 1020 0 1 {name=l45 sig_type=std_logic lab=emitter_n}
 N 1980 990 1980 1020 {}
@@ -326,51 +323,54 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2300 870 0 0 {name=Mcasn w=1u l=0.45u ng=1 m=1 mo
 C {lab_pin.sym} 2280 870 0 0 {name=l62 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 2320 900 0 1 {name=l63 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2320 870 0 1 {name=l64 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2440 900 0 0 {name=Cdecn1 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2440 900 0 0 {name=Cdecn1 model=cap_rfcmim w=14u l=14u wfeed=10u spiceprefix=X}
 N 2440 870 2440 840 {}
 N 2440 930 2440 960 {}
 C {lab_pin.sym} 2410 900 0 0 {name=l65 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2520 900 0 0 {name=Cdecn2 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
-N 2520 870 2520 840 {}
-N 2520 930 2520 960 {}
-C {lab_pin.sym} 2490 900 0 0 {name=l66 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2600 900 0 0 {name=Cdecn3 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
-N 2600 870 2600 840 {}
-N 2600 930 2600 960 {}
-C {lab_pin.sym} 2570 900 0 0 {name=l67 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2680 900 0 0 {name=Cdecn4 model=cap_rfcmim w=14u l=14u wfeed=8u spiceprefix=X}
-N 2680 870 2680 840 {}
-N 2680 930 2680 960 {}
-C {lab_pin.sym} 2650 900 0 0 {name=l68 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 2780 870 0 0 {name=Rdampn w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_rfcmim.sym} 2780 930 0 0 {name=Cdampn model=cap_rfcmim w=40u l=40u wfeed=5u spiceprefix=X}
-C {lab_pin.sym} 2750 930 0 0 {name=l69 sig_type=std_logic lab=gnd}
-C {lab_wire.sym} 2780 900 0 0 {name=l70 sig_type=std_logic lab=damp_n}
+C {sg13g2_pr/rsil.sym} 2520 870 0 0 {name=Rdampn w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 2520 930 0 0 {name=Cdampn model=cap_rfcmim w=28u l=28u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2490 930 0 0 {name=l66 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 2520 900 0 0 {name=l67 sig_type=std_logic lab=damp_n}
 N 2220 840 2320 840 {}
 N 2320 840 2440 840 {}
 N 2440 840 2520 840 {}
-N 2520 840 2600 840 {}
-N 2600 840 2680 840 {}
-N 2680 840 2780 840 {}
-N 2780 840 2840 840 {}
-C {lab_pin.sym} 2840 840 0 1 {name=l71 sig_type=std_logic lab=cb_n}
+N 2520 840 2580 840 {}
+C {lab_pin.sym} 2580 840 0 1 {name=l68 sig_type=std_logic lab=cb_n}
 N 2440 960 2520 960 {}
-N 2520 960 2600 960 {}
-N 2600 960 2680 960 {}
-N 2680 960 2780 960 {}
-N 2780 960 2840 960 {}
-C {lab_pin.sym} 2840 960 0 1 {name=l72 sig_type=std_logic lab=plate_bus}
-C {sg13g2_pr/rsil.sym} 2960 560 0 0 {name=Rplate w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+N 2520 960 2580 960 {}
+C {lab_pin.sym} 2580 960 0 1 {name=l69 sig_type=std_logic lab=plate_bus}
+C {sg13g2_pr/cap_rfcmim.sym} 2680 900 0 0 {name=Cdecn2 model=cap_rfcmim w=14u l=14u wfeed=10u spiceprefix=X}
+N 2680 870 2680 840 {}
+N 2680 930 2680 960 {}
+C {lab_pin.sym} 2650 900 0 0 {name=l70 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 2760 870 0 0 {name=Rdamp_lower_n w=10u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_rfcmim.sym} 2760 930 0 0 {name=Cdamp_lower_n model=cap_rfcmim w=28u l=28u wfeed=5u spiceprefix=X}
+C {lab_pin.sym} 2730 930 0 0 {name=l71 sig_type=std_logic lab=gnd}
+C {lab_wire.sym} 2760 900 0 0 {name=l72 sig_type=std_logic lab=damp_lower_n}
+N 2680 840 2760 840 {}
+N 2760 840 2840 840 {}
+C {lab_pin.sym} 2840 840 0 1 {name=l95 sig_type=std_logic lab=cb_lower_n}
+N 2680 960 2760 960 {}
+N 2760 960 2840 960 {}
+C {lab_pin.sym} 2840 960 0 1 {name=l96 sig_type=std_logic lab=plate_bus_lower}
+C {sg13g2_pr/rsil.sym} 2960 560 0 0 {name=Rplate w=5u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2960 530 0 0 {name=l80 sig_type=std_logic lab=plate_bus}
 C {lab_pin.sym} 2960 590 0 0 {name=l81 sig_type=std_logic lab=plate_gnd}
-T {5 ohm in the common plate return: carries only
-common-mode current, and damps the plates' inductance
-that drove the common-mode output resistance negative} 3000 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2960 640 0 0 {name=Rplate_lower w=5u l=5.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2960 610 0 0 {name=l98 sig_type=std_logic lab=plate_bus_lower}
+C {lab_pin.sym} 2960 670 0 0 {name=l99 sig_type=std_logic lab=plate_gnd_lower}
+T {10 ohm in each plate group's return, 5 ohm together:
+carries only common-mode current, and damps the plates'
+inductance that drove the common-mode output resistance negative} 3000 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2960 720 0 0 {name=Rbridge w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2960 690 0 0 {name=l82 sig_type=std_logic lab=cb_p}
 C {lab_pin.sym} 2960 750 0 0 {name=l83 sig_type=std_logic lab=cb_n}
-T {5 ohm across the CB bases: damps the differential
-base, inductive above 100 GHz through the strap and plates} 3000 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2960 800 0 0 {name=Rbridge_lower w=2.5u l=0.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2960 770 0 0 {name=l100 sig_type=std_logic lab=cb_lower_p}
+C {lab_pin.sym} 2960 830 0 0 {name=l101 sig_type=std_logic lab=cb_lower_n}
+T {5 ohm across the CB bases of each group: damps the
+differential base, inductive above 100 GHz through the
+strap, riser and plates} 3000 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2120 420 0 0 {name=Cneut_p w=2.78u l=2.78u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2120 390 0 0 {name=l84 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 2120 450 0 0 {name=l85 sig_type=std_logic lab=mid_n}
@@ -393,7 +393,10 @@ C {iopin.sym} -400 -240 0 0 {name=p3 lab=out_p}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=out_n}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=cb_p}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=cb_n}
+C {iopin.sym} -400 -135 0 0 {name=p19 lab=cb_lower_p}
+C {iopin.sym} -400 -128 0 0 {name=p20 lab=cb_lower_n}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=plate_gnd}
+C {iopin.sym} -400 -105 0 0 {name=p21 lab=plate_gnd_lower}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=emitter_p}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=emitter_n}
 C {ipin.sym} -400 -30 0 0 {name=p10 lab=vb_p}
