@@ -511,17 +511,19 @@ section 6 come from the RTL itself.
 =============
 
 pa is drawn by a short Magic Tcl script from the kit's KLayout PCells
-(layout/pa.tcl, ``make layout``) and measures 215.6 by 130.9 um (design
+(layout/pa.tcl, ``make layout``) and measures 151.4 by 222.4 um (design
 notes 6). The two arms mirror about the centre line. Each arm's two CE
 devices are stacked along the centre line, with their emitters under one
 sheet that faces the other arm's sheet across it, and each CB device stands
 beyond its CE device. The reference HBT and beta helper sit in the upper CE
 row beside the arm, so they share the arms' temperature, and R_B and the
-reference base resistor are one interleaved array of one rppd unit. The CB
-base plates and the damping plate lie above the devices. cb_p, cb_n,
-plate_gnd, emitter_p and emitter_n are pins, so the strap between the CB
-bases, the plates' ground via, and the emitter bus between the arms with its
-via field are inductance estimates at the ondavo level that survive
+reference base resistor are one interleaved array of one rppd unit. Each CB
+device has its own decoupling plate and damping plate beyond it, fed over a
+short riser from its base rail. cb_p, cb_n, cb_lower_p, cb_lower_n,
+plate_gnd, plate_gnd_lower, emitter_p and emitter_n are pins, so the strap
+between the CB bases, the riser between each arm's upper and lower CB
+bases, the plates' ground vias, and the emitter bus between the arms with
+its via field are inductance estimates at the ondavo level that survive
 extraction (design notes 9). signoff/pa.toml holds the core's
 DRC, its LVS and the stability of the extracted stage between its own
 networks (section 4.3), and signoff/ondavo.toml names its layout, so every

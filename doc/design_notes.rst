@@ -730,40 +730,49 @@ by SIGPIPE, so the bench reads the session to its end first.
 
 The PA core is drawn by ``make layout`` (layout/pa.tcl in Magic, with every
 device a kit KLayout PCell read after ``gds readonly true``). It measures
-215.6 by 130.9 um. The n arm is drawn right of the centre line and the p arm
+151.4 by 222.4 um. The n arm is drawn right of the centre line and the p arm
 is its mirror image. Each arm is one Nx=8 device wide. Its two CE devices are
 stacked along the centre line with their emitter rails side by side, each
 with its CB device beyond it, so the lower pair is the mirror image of the
 upper one. Both CE emitters of an arm lie under one Metal3 to Metal5 sheet,
 which faces the other arm's sheet across the centre line and leaves the cell
-as the pin emitter_p or emitter_n (section 9). Outward of the devices run
-the cb riser on Metal3, which joins both CB bases to the cb spine, and the
-TopMetal1 out strip, which joins both CB collector bars. The reference HBT
-and the beta helper sit in the upper CE row beyond them, with the rppd unit
-array below. The 8 R_B units and the 9 reference base resistor units of an
-arm are one array of the same rppd unit, interleaved with a reference unit
-at each end, and each reference line's Miller capacitor lies beyond its beta
-helper. Under the lower CB devices lie the pd and pdcas rails, the base and
-cascode clamps, and pa's own gnd rail with the substrate ties, and below
-them the emitter resistor rows of both arms, centred on the centre line so
-that both share one centroid. The cascode feed resistors lie above the
-upper CB devices, under the cb spine and two rows of CB plates, with the
-damping plate at the outer edge. Cneut_p sits at the centre line over the
-upper CB devices and Cneut_n over the lower ones. The bridge resistor across
-the CB bases sits above the feed resistors, and the plate return resistor
-sits on the centre line above the plate bus. The kit's rules ask for no
-dummy devices here, and none are drawn. cb_p and cb_n are not strapped, and
-plate_gnd is not joined to gnd inside the cell. The bottom plates of both
-arms share one Metal5 bus (plate_bus), which reaches the plate_gnd pin only
-through the plate return resistor. The picture below is drawn from
-build/layout/pa.gds by ``make layout-plot``.
+as the pin emitter_p or emitter_n (section 9).
+
+Each CB device has its own base network beyond it (section 9.9). A 14 um
+cap_rfcmim plate stands against the centre line, fed from the device's base
+rail by a riser outward of the device, and the damping plate stands beyond
+it, fed through its damping resistor. The upper group's base leaves the cell
+as cb_p or cb_n and the lower group's as cb_lower_p or cb_lower_n, and no
+conductor inside the cell joins them. The bottom plates of each group meet
+those of the other arm on a Metal5 spine on the centre line, which reaches
+the group's own pin (plate_gnd above, plate_gnd_lower below) only through
+the group's plate return resistor. A bridge resistor joins the CB bases of
+each group across the centre line between the CB devices and the plates.
+Cneut_p sits at the centre line over the upper CB devices and Cneut_n over
+the lower ones.
+
+Outward of the devices run the risers and the TopMetal1 out strip, which
+joins both CB collector bars. The cascode feed resistor and the damping
+resistors lie beside the plates, and the cascode and base clamps sit beyond
+the out strip on gnd strips of their own with substrate ties. The reference
+HBT and the beta helper sit in the upper CE row beyond them, with the rppd
+unit array below. The 8 R_B units and the 9 reference base resistor units of
+an arm are one array of the same rppd unit, interleaved with a reference
+unit at each end, and each reference line's Miller capacitor lies beyond its
+beta helper. The emitter resistor rows of both arms lie at the bottom of the
+cell on pa's gnd rail, centred on the centre line so that both share one
+centroid. gnd, vcc, vcas, pd and pdcas are drawn in one piece for each arm
+and are joined by the macro (``joined`` in signoff/pa.toml and
+signoff/ondavo.toml). The kit's rules ask for no dummy devices here, and
+none are drawn. The picture below is drawn from build/layout/pa.gds by
+``make layout-plot``.
 
 .. figure:: plots/pa_layout.png
 
    Drawn PA core, n arm on the right (layout/pa.tcl, ``make layout``)
 
-The sign-off figures of the drawn core with its stacked CE devices are
-listed below. The k figures are printed by ``make pa-stability``
+The sign-off figures of the drawn core with its CB groups decoupled at their
+devices are listed below. The k figures are printed by ``make pa-stability``
 (runs/pa_stability.txt), which runs ``signoff sim signoff/pa.toml pa_sparam
 --corner CORNER`` on the extracted layout and again with ``--schematic``,
 with the emitter estimates of section 9 in the bench. The DRC, LVS and
@@ -775,11 +784,11 @@ Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      601.6
-k_min, extracted layout            5.070       6.657       3.886
-k_cm_min, extracted layout         2.067       2.303       1.868
-k_min, schematic                   12.33       15.28       10.25
-k_cm_min, schematic                2.511       2.526       2.608
+pa.wiring_fF (extracted, "c")      582.0
+k_min, extracted layout            5.131       6.703       4.001
+k_cm_min, extracted layout         2.381       2.533       2.293
+k_min, schematic                   11.87       14.21       10.23
+k_cm_min, schematic                2.472       2.487       2.572
 =================================  ==========  ==========  ==========
 
 6.1 Vias at the edge of their metal
@@ -1678,7 +1687,8 @@ lvia_emit_drv      driver via field, planned     8.14      5.55 + 4.0    1.68 pH
 Note that the lower CB devices reach the cb spine through a 2 um Metal3
 riser, 30 um long, beside the devices (22 pH by the same formula), which no
 extraction returns and no estimate carries. The path from the upper CB
-bases along the spine to the plates was not carried before either.
+bases along the spine to the plates was not carried before either. Section
+9.9 removes both.
 
 9.2 Gain and stability with the estimates
 -----------------------------------------
@@ -1717,9 +1727,8 @@ slow, 125 C   439.1 (624.9)    1649 (1014)      9.227 (9.271)    80.86 (71.75)
 ``make decap`` (runs/decap.txt) was run again. With the matching inductors'
 resistance at its DC estimate, k_min is at least 23.0 (fast, estimates at
 zero) and k_cm_min at least 210. The extracted stage alone (``make
-pa-stability``, table of section 6) keeps k_min of 3.886 and k_cm_min of
-1.868 at fast, and with ``--at est_scale=2`` 4.539 and 1.746 at tt and 3.346
-and 1.544 at fast.
+pa-stability``) kept k_min of 3.886 and k_cm_min of 1.868 at fast, and with
+``--at est_scale=2`` 4.539 and 1.746 at tt and 3.346 and 1.544 at fast.
 
 The planted faults were checked on copies of the worktree.
 tests/faults/layout_decap_open.patch still applies to layout/pa.tcl (its
@@ -1800,3 +1809,168 @@ grounded, the transient stopped at its first point with "timestep too small"
 in Qref_pa_p, which sat saturated with its collector at 0 V. The reference
 collectors are tied to vb now, and a 0.5 ns hand run of the deck at tt
 starts cleanly with 16.6 mA an arm. The load pull itself was not run again.
+
+9.9 CB base groups
+------------------
+
+Each CB device of pa now has its own base network at the device, so no CB
+base reaches its plates through a long rail inside the cell. The upper CB
+devices of both arms form the upper group and the lower ones the lower
+group. Each group has, for each arm, a decoupling plate against the centre
+line with its feed outward, over a riser from the device's base rail, and a
+damping plate beyond it with its own damping resistor. The bottom plates of
+both arms meet on a Metal5 spine on the centre line, and each group has its
+own plate return resistor, bridge resistor and pins. The upper group keeps
+cb_p, cb_n and plate_gnd with the cascode feed and clamp, and the lower
+group brings out cb_lower_p, cb_lower_n and plate_gnd_lower. The 40 by 40 um
+damping plate of each arm is split into two plates and the 5 ohm plate
+return into two of 10 ohm, so both groups together keep the values of 6.8.
+The drawn parts of each group are listed below.
+
+=========================================  ====================================
+Part                                       Value
+=========================================  ====================================
+Decoupling plate, each CB device           cap_rfcmim 14 by 14 um, 10 um feed,
+                                           0.30 pF, 8.3 pH, resonant near
+                                           100 GHz
+Damping branch, each CB device             5 ohm rsil (10 by 5.9 um) and
+                                           cap_rfcmim 28 by 28 um, 1.18 pF
+Plate return, each group                   10 ohm rsil (5 by 5.9 um)
+Bridge, each group                         5 ohm rsil (2.5 by 0.5 um)
+Riser, base rail end to the plate feed     2 um Metal3 for 7.9 um, then a
+                                           Metal3 to TopMetal1 stack, 17 um
+                                           in all
+Bottom plates of the two arms              0.8 um apart, joined on the spine
+Upper to lower CB base rail end            22.9 um, outside the cell
+=========================================  ====================================
+
+The riser inside each group is about the length of the Nx=8 cell (19.7 um)
+and is not carried. The conductor between an arm's upper and lower CB bases
+is an estimate in spice/ondavo.spice and benches/pa_sparam.sp, as is the via
+field at each plate return, by the strap formula of 9.1.
+
+==============================  ==================================  ==========  ==========  ============
+Element                         Path                                l (um)      w + t (um)  Value
+==============================  ==================================  ==========  ==========  ============
+lriser_pa_p, _n                 upper to lower CB base of an arm,   22.9        4 + 3       10.9 pH each
+                                TopMetal2
+lvia_pa, lvia_lower_pa          Rplate head (10 by 5 um Metal5) to  8.14        10 + 5      0.95 pH each
+                                the TopMetal2 ground plane
+==============================  ==================================  ==========  ==========  ============
+
+The figures below come from ``signoff sim signoff/ondavo.toml sparam
+--corner CORNER`` with ``--at est_scale=1`` and ``--at est_scale=2`` (the
+125 C rows with ``--corner slow --at temp=125``), extracted pa, against the
+after columns of 9.2. Gain moves by at most 0.36 dB, and doubling every
+estimate still costs 1.5 to 3.3 dB.
+
+============  ==========  ==========  ==========  ==========
+Corner        gain 9.2    gain 9.2,   gain        gain,
+                          doubled                 doubled
+============  ==========  ==========  ==========  ==========
+tt            25.87       23.37       25.97       23.41
+slow          23.78       21.74       23.78       21.70
+fast          26.99       23.76       27.35       24.01
+slow, 125 C   17.98       16.48       17.83       16.33
+============  ==========  ==========  ==========  ==========
+
+The least k of the same runs is listed below, with the doubled figure in
+parentheses.
+
+============  ===============  ===============  ===============  ===============
+Corner        k_min 9.2        k_min            k_cm_min 9.2     k_cm_min
+============  ===============  ===============  ===============  ===============
+tt            271.0 (446.0)    233.4 (394.4)    465.2 (364.1)    664.1 (316.5)
+slow          309.2 (482.6)    279.7 (446.7)    626.0 (338.5)    676.2 (328.8)
+fast          246.5 (429.0)    201.7 (362.3)    385.3 (479.4)    725.1 (341.1)
+slow, 125 C   439.1 (624.9)    377.6 (567.8)    1649 (1014)      1797 (956.3)
+============  ===============  ===============  ===============  ===============
+
+The extracted stage alone (``signoff sim signoff/pa.toml pa_sparam --corner
+CORNER``, as drawn and with ``--at est_scale=2``) is listed below. Before
+this change it gave k_min of 5.070 (4.539) at tt and 3.886 (3.346) at fast,
+and k_cm_min of 2.067 (1.746) and 1.868 (1.544).
+
+============  ===============  ===============
+Corner        k_min            k_cm_min
+============  ===============  ===============
+tt            5.131 (4.996)    2.381 (2.080)
+slow          6.703 (6.670)    2.533 (2.279)
+fast          4.001 (3.817)    2.293 (1.923)
+============  ===============  ===============
+
+The new estimates are live but carry little current, because each group has
+its own plate and bridge. Hand runs on the deck of ``signoff sim
+signoff/pa.toml pa_sparam --corner fast`` with only the riser estimates at
+0, 2 and 4 times their value gave k_cm_min of 2.272, 2.307 and 2.302
+against 2.293, and with only the plate via estimates at 2 and 4 times 2.362
+and 2.491. On the deck of ``signoff sim signoff/ondavo.toml sparam --corner
+slow --at temp=125`` the riser at 0, 2 and 4 times gave gain_min_db of
+17.822, 17.828 and 17.827 against 17.829, and k_min of 372.3, 376.3 and
+375.2 against 377.6.
+
+The conductors drawn inside each group were tried as inductors added to the
+extracted deck of ``signoff sim signoff/pa.toml pa_sparam`` (strap formula,
+rounded up). The table gives the least k at tt and fast.
+
+================================================  =========  =========  =========  =========
+Added to the extracted core                       k_min tt   k_cm tt    k_min      k_cm
+                                                                        fast       fast
+================================================  =========  =========  =========  =========
+Nothing                                           5.131      2.381      4.001      2.293
+7 pH in series with each plate (riser)            4.350      2.413      3.364      2.353
+14 pH in series with each plate                   4.222      2.456      3.270      2.413
+22 pH in each damping branch                      4.959      2.364      3.838      2.269
+20 pH between each spine and its Rplate           5.131      2.628      4.001      2.462
+All three doubled, every estimate doubled         4.337      1.545      3.356      1.412
+================================================  =========  =========  =========  =========
+
+``make decap`` (runs/decap.txt) was run again. With the matching inductors'
+resistance at its DC estimate, k_min is at least 27.26 (fast, estimates at
+zero) and k_cm_min at least 282.9 (tt, doubled). ``signoff sim
+signoff/ondavo.toml drv_sparam`` gives the figures of 9.2 to the last digit
+at every corner and scale. ``signoff run signoff/pa.toml --only
+pex,drc,lvs`` finds no DRC error and an LVS match, and ``make pa-stability``
+was recorded again (table of section 6). A quiescent run at tt reads
+icb_pa_ua of 57.86 from the feed drop. The power, load pull, model and
+ripple benches were not run. tcl/model.tcl lists the elements of each stage
+and fails on any element of ondavo it does not know, so the model bench
+will stop at lriser_pa_p until lriser_pa_p, lriser_pa_n and lvia_lower_pa
+join its list of pa elements. benches/loadpull.sp places the new ports with
+all four CB bases on one node.
+
+tests/faults/layout_decap_open.patch now leaves out the strap from the upper
+n plate's bottom plate to the spine. On a copy of the worktree, after ``git
+apply`` and ``make layout``, ``signoff run signoff/pa.toml --only lvs``
+fails with 36 nets in the layout against 35, that bottom plate on a net of
+its own.
+
+9.10 Plate sides read the other way by the extraction
+-----------------------------------------------------
+
+The first cut drew each decoupling plate 28 um along its feed and 10 um from
+it (0.42 pF, 6 pH, resonant near 100 GHz). LVS matched, but the extracted
+netlist named every such plate l=28u w=10u in either orientation, which the
+kit's model takes as 12 pH. Extracted k_min at fast was 3.634 where a hand
+run with the plates as drawn gave 4.286. The plates are square now, which
+the extraction cannot read the other way. Note that any cap_rfcmim that is
+not square is simulated in the extracted core with its longer side as l.
+
+9.11 One bridge for two groups
+------------------------------
+
+With the bridge resistor across the upper group only, extracted k_min was
+1.970 at fast (1.211 with every estimate doubled), because the lower group's
+differential base had no damping. Hand runs on that deck gave 4.007 with
+5 ohm across the lower bases as well, and 3.426 with 4 fF more cross
+capacitance instead. Each group now has its own bridge.
+
+9.12 Spacings of the first group layout
+---------------------------------------
+
+The first DRC of the new floorplan broke four rules. TGO.b: the cascode
+clamp's thick oxide was 0.03 um from the ties of its gnd strip, which moved
+0.4 um down. MIM.e and TM1.b: the riser's TopMetal1 touched the plate's MIM
+edge and came 0.36 um from its top plate, and it now starts 1.3 um from the
+plate. M5.f: the spine's fillers stood 0.37 um from the plates' Metal5 over
+more than 10 um, and they stand 0.6 um from it now.

@@ -44,7 +44,7 @@ The sequencer is the module `sequencer` in [rtl/sequencer.sv](rtl/sequencer.sv).
  clk, rst_n, en ─ sequencer ─ en_bias, en_cas, ready, trim codes
 ```
 
-The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature. Each arm's CB base has its own cap_rfcmim plates and a series-RC damping branch. The strap between the two CB bases, the plates' ground vias, and each stage's CE emitter bus between its arms with its via field to ground are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
+The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature. In the driver each arm's CB base has its own cap_rfcmim plate and a series-RC damping branch, and in pa each CB device has its own. The strap between the arms' CB bases, the riser between each pa arm's upper and lower CB bases, the plates' ground vias, and each stage's CE emitter bus between its arms with its via field to ground are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
 
 | Cell | View | File |
 |---|---|---|
@@ -61,7 +61,7 @@ The PA's reference HBTs, beta helpers and their resistors sit inside pa beside t
 
 ## Drawn core
 
-pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line. Each arm is one Nx=8 device wide, with its two CE devices stacked along the centre line and their emitters under one sheet that faces the other arm's sheet across it, 20.35 um between the arms' emitter centroids. The sheets leave the cell as the pins emitter_p and emitter_n, and pa's own gnd rail with the substrate ties lies apart from them under the cascode, so the emitter bus between the arms stays an estimate outside the cell. The reference HBT and beta helper sit in the upper CE row beside the arm, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa.
+pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line. Each arm is one Nx=8 device wide, with its two CE devices stacked along the centre line and their emitters under one sheet that faces the other arm's sheet across it, 20.35 um between the arms' emitter centroids. The sheets leave the cell as the pins emitter_p and emitter_n, and the substrate ties lie apart from them on gnd strips of their own, so the emitter bus between the arms stays an estimate outside the cell. Each CB device has its own 14 um decoupling plate against the centre line, fed over a riser from its base rail, with its damping plate beyond it. The upper and lower CB bases of an arm leave the cell as separate pins (cb_p and cb_lower_p), so the conductor between them is an estimate too, and each group of plates returns through its own resistor to its own pin (design notes 9.9). The reference HBT and beta helper sit in the upper CE row beside the arm, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa.
 
 ![Drawn PA core](doc/plots/pa_layout.png)
 
