@@ -326,7 +326,7 @@ proc draw_arm {} {
 # centre line with its feed outward, over the riser from the base rail, and
 # its bottom plate inward, where it meets the other arm's across the centre
 # line. The damping plate stands beyond it in the same way, fed through Rdamp
-# beside the riser. The upper group's base is cb and the lower group's is
+# beside the plate. The upper group's base is cb and the lower group's is
 # cb_lower, each a pin of its own, so the riser between them is an estimate
 # outside the cell. A plate mirrored about x has its origin at the plate's
 # feed edge, and its ring reaches 5.63 um past the plate.
@@ -360,7 +360,7 @@ proc draw_group {} {
     rect via5 [expr {$dec_x + 1.75}] 17.39 [expr {$feed_edge - 0.45}] 25.55
     pin ${group}_$arm metal3 [expr {($riser + $riser_edge) / 2.0}] 12.0
 
-    # Damping branch, Rdamp beside the riser and its far end up to the
+    # Damping branch, Rdamp beside the plate and its far end up to the
     # damping plate's feed on TopMetal2
     set damp_r [size Rdamp l]
     set r_x [expr {$feed_edge + 11.4}]
