@@ -12,8 +12,8 @@ run of that bench's deck), at the typical corner unless the note names
 another, and at the revision where the failure was met. Sections 1 to 5 use
 the schematic netlists. Section 6 says for each figure whether it comes from
 the extracted pa or its schematic, and section 7 uses the extracted pa inside
-the macro, with every other block as a schematic. Section 8 gives figures of
-the real-number model, marked as such.
+the macro, with every other block as a schematic, as section 9 does. Section
+8 gives figures of the real-number model, marked as such.
 
 1 Amplifier chain
 =================
@@ -730,46 +730,65 @@ by SIGPIPE, so the bench reads the session to its end first.
 
 The PA core is drawn by ``make layout`` (layout/pa.tcl in Magic, with every
 device a kit KLayout PCell read after ``gds readonly true``). It measures
-215.6 by 130.9 um. The n arm is drawn right of the centre line and the p arm
-is its mirror image. At the bottom lie the emitter resistor rows of both
-arms, centred on the centre line so that both share one centroid. Above them
-each arm holds its rppd unit array, the gnd bus with its substrate ties, the
-two Nx=8 CE devices side by side with the reference HBT and the beta helper
-in the same row, the two CB devices above them, the cb spine and two rows of
-CB plates, with the damping plate at the outer edge. The base clamps,
-cascode clamps and cascode feed resistors of both arms sit in a centre
-column, each feed resistor standing under its cb spine. The two neutralising capacitors sit either
-side of the centre line beside the feed resistors, the
-bridge resistor across the CB bases sits above the cascode clamps, and the
-plate return resistor sits on the centre line above the plate bus. Each
-reference line's Miller capacitor lies beyond its beta helper. The 8 R_B units and the 9 reference base resistor units of an arm are
-one array of the same rppd unit, interleaved with a reference unit at each
-end. The kit's rules ask for no dummy devices here, and none are drawn. cb_p
-and cb_n are not strapped, and plate_gnd is not joined to gnd inside the
-cell. The bottom plates of both arms share one Metal5 bus (plate_bus),
-which reaches the plate_gnd pin only through the plate return resistor. The picture below is drawn from
-build/layout/pa.gds by ``make layout-plot``.
+151.4 by 222.4 um. The n arm is drawn right of the centre line and the p arm
+is its mirror image. Each arm is one Nx=8 device wide. Its two CE devices are
+stacked along the centre line with their emitter rails side by side, each
+with its CB device beyond it, so the lower pair is the mirror image of the
+upper one. Both CE emitters of an arm lie under one Metal3 to Metal5 sheet,
+which faces the other arm's sheet across the centre line and leaves the cell
+as the pin emitter_p or emitter_n (section 9).
+
+Each CB device has its own base network beyond it (section 9.9). A 14 um
+cap_rfcmim plate stands against the centre line, fed from the device's base
+rail by a riser outward of the device, and the damping plate stands beyond
+it, fed through its damping resistor. The upper group's base leaves the cell
+as cb_p or cb_n and the lower group's as cb_lower_p or cb_lower_n, and no
+conductor inside the cell joins them. The bottom plates of each group meet
+those of the other arm on a Metal5 spine on the centre line, which reaches
+the group's own pin (plate_gnd above, plate_gnd_lower below) only through
+the group's plate return resistor. A bridge resistor joins the CB bases of
+each group across the centre line between the CB devices and the plates.
+Cneut_p sits at the centre line over the upper CB devices and Cneut_n over
+the lower ones.
+
+Outward of the devices run the risers and the TopMetal1 out strip, which
+joins both CB collector bars. The cascode feed resistor and the damping
+resistors lie beside the plates, and the cascode and base clamps sit beyond
+the out strip on gnd strips of their own with substrate ties. The reference
+HBT and the beta helper sit in the upper CE row beyond them, with the rppd
+unit array below. The 8 R_B units and the 9 reference base resistor units of
+an arm are one array of the same rppd unit, interleaved with a reference
+unit at each end, and each reference line's Miller capacitor lies beyond its
+beta helper. The emitter resistor rows of both arms lie at the bottom of the
+cell on pa's gnd rail, centred on the centre line so that both share one
+centroid. gnd, vcc, vcas, pd and pdcas are drawn in one piece for each arm
+and are joined by the macro (``joined`` in signoff/pa.toml and
+signoff/ondavo.toml). The kit's rules ask for no dummy devices here, and
+none are drawn. The picture below is drawn from build/layout/pa.gds by
+``make layout-plot``.
 
 .. figure:: plots/pa_layout.png
 
    Drawn PA core, n arm on the right (layout/pa.tcl, ``make layout``)
 
-The sign-off figures of the drawn core are listed below. The k figures are
-printed by ``make pa-stability`` (runs/pa_stability.txt), which runs
-``signoff sim signoff/pa.toml pa_sparam --corner CORNER`` on the extracted
-layout and again with ``--schematic``. The DRC, LVS and wiring figures come
-from ``signoff run signoff/pa.toml --only pex,drc,lvs``.
+The sign-off figures of the drawn core with its CB groups decoupled at their
+devices are listed below. The k figures are printed by ``make pa-stability``
+(runs/pa_stability.txt), which runs ``signoff sim signoff/pa.toml pa_sparam
+--corner CORNER`` on the extracted layout and again with ``--schematic``,
+with the emitter estimates of section 9 in the bench. The DRC, LVS and
+wiring figures come from ``signoff run signoff/pa.toml --only
+pex,drc,lvs``.
 
 =================================  ==========  ==========  ==========
 Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
 LVS                                match
-pa.wiring_fF (extracted, "c")      563.1
-k_min, extracted layout            3.061       4.634       2.002
-k_cm_min, extracted layout         1.331       1.316       1.402
-k_min, schematic                   5.886       7.142       5.151
-k_cm_min, schematic                1.092       1.077       1.188
+pa.wiring_fF (extracted, "c")      582.0
+k_min, extracted layout            5.131       6.703       4.001
+k_cm_min, extracted layout         2.381       2.533       2.293
+k_min, schematic                   11.87       14.21       10.23
+k_cm_min, schematic                2.472       2.487       2.572
 =================================  ==========  ==========  ==========
 
 6.1 Vias at the edge of their metal
@@ -924,9 +943,10 @@ resistor. With 8 fF cross capacitors drawn, the extracted core gave k_min of
 removed, it gave 1.251, 1.974 and 0.664. Hand runs at fast on that core
 gave 1.299 with 2 fF more cross capacitance, 0.891 with 7.5 ohm more across
 the bases, 1.599 with both, and 2.153 with 4 fF more (k_cm_min 1.375). The
-cross capacitors are now 12 fF, which gives the figures in the table of
-section 6. With every estimate doubled (``--at est_scale=2``) the extracted
-core gives k_min of 2.915 (tt) and 1.877 (fast), and k_cm_min of 1.342 and
+cross capacitors are now 12 fF, which gave k_min of 3.061 (tt), 4.634 (slow)
+and 2.002 (fast) and k_cm_min of 1.331, 1.316 and 1.402 on the core with the
+CE devices side by side. With every estimate doubled (``--at est_scale=2``)
+that core gave k_min of 2.915 (tt) and 1.877 (fast), and k_cm_min of 1.342 and
 1.422.
 
 The macro figures with the extracted core are listed below, from
@@ -1675,3 +1695,347 @@ In the clean-clone CI run of 3013493 the planted fault gave 2.81, 0.35 and
 the fault the stages bench gives 0.29 dB at slow_hot (``signoff sim
 signoff/ondavo.toml stages --corner slow --at temp=125`` on 3013493), where
 the model bench gave 0.43 dB above with straight-line readings and trtol 40.
+
+9 Emitter returns
+=================
+
+The CE emitters of both stages leave their cells as pins (emitter_p and
+emitter_n on pa and on the driver), and their return to ground is an
+inductance estimate in spice/ondavo.spice under est_scale, as the CB strap
+and the plate vias are. Each stage gets a bus inductance between its two
+emitter pins, split at the centre line into two halves that meet at a node
+of their own, and a via field from that node to gnd. Differential current
+sees only the bus, and only the common mode flows in the via field.
+benches/pa_sparam.sp and benches/drv_sparam.sp carry the same estimates
+outside their stage. Every figure in this section is from the extracted pa
+in the macro, with every other block as its schematic, unless it says
+otherwise.
+
+9.1 Drawn emitter sheets
+------------------------
+
+Each arm of pa is one Nx=8 device wide. Its two CE devices are stacked
+along the centre line with their emitter rails 7.4 um apart, the lower one
+mirrored, and both rails lie under one Metal3 to Metal5 sheet. The two arms'
+sheets face each other across the centre line and carry the emitter pins. No
+emitter rail inside pa is longer than a device, and no substrate tie, clamp
+source or emitter resistor touches a sheet. Those sit on pa's own gnd rail
+under the lower CB devices. The drawn geometry is listed below.
+
+=========================================  ================================
+Quantity                                   Value
+=========================================  ================================
+Emitter sheet, each arm                    14.8 by 9.4 um, Metal3 to Metal5
+Sheet thickness, Metal3 to Metal5          3.53 um
+Gap between the arms' kit cell outlines    0.7 um
+Gap between the two sheets                 5.55 um
+Emitter centroid to centroid               20.35 um
+=========================================  ================================
+
+The estimates below use the strap formula 0.2 l (ln(2 l / (w + t)) + 0.5)
+nH, with l in mm. The bus runs from centroid to centroid. The via field is
+taken as a bar from Metal5 up to a TopMetal2 ground plane of the macro
+(8.14 um), whose cross-section is the gap between the sheets by the sheet
+width. The driver is not drawn. Its plan follows pa with one Nx=3 device an
+arm (centroids 5.55 um from the centre line) and a 4 um sheet over its
+emitter and base rails.
+
+=================  ============================  ========  ============  ============
+Element            Path                          l (um)    w + t (um)    Value
+=================  ============================  ========  ============  ============
+lemit_pa_p, _n     pa bus, split at the centre   20.35     9.4 + 3.53    3.35 pH each
+lvia_emit_pa       pa via field                  8.14      5.55 + 9.4    0.95 pH
+lemit_drv_p, _n    driver bus, planned           11.1      4.0 + 3.53    1.76 pH each
+lvia_emit_drv      driver via field, planned     8.14      5.55 + 4.0    1.68 pH
+=================  ============================  ========  ============  ============
+
+Note that the lower CB devices reach the cb spine through a 2 um Metal3
+riser, 30 um long, beside the devices (22 pH by the same formula), which no
+extraction returns and no estimate carries. The path from the upper CB
+bases along the spine to the plates was not carried before either. Section
+9.9 removes both.
+
+9.2 Gain and stability with the estimates
+-----------------------------------------
+
+The table below gives gain_min_db of ``signoff sim signoff/ondavo.toml
+sparam --corner CORNER`` (the 125 C rows with ``--at temp=125``) with every
+estimate as drawn and doubled, on a copy of 9ff0ec3 before this change and
+after it. Before it, est_scale moved the gain by 0.1 dB or less, because the
+emitters were shorted to gnd inside pa. After it, doubling the estimates
+costs 1.5 to 3.2 dB, so the estimates are live.
+
+============  ==========  ==========  ==========  ==========
+Corner        Before      Before,     After       After,
+                          doubled                 doubled
+============  ==========  ==========  ==========  ==========
+tt            29.76       29.77       25.87       23.37
+slow          26.92       26.93       23.78       21.74
+fast          31.27       31.19       26.99       23.76
+slow, 125 C   20.16       20.16       17.98       16.48
+============  ==========  ==========  ==========  ==========
+
+The least k of the same runs and of the driver stage bench
+(``signoff sim signoff/ondavo.toml drv_sparam``, doubled with ``--at
+est_scale=2``) is listed below. Emitter degeneration raises the macro's k.
+
+============  ===============  ===============  ===============  ===============
+Corner        sparam k_min     sparam k_cm_min  drv_sparam       drv_sparam
+              (doubled)        (doubled)        k_min (doubled)  k_cm_min (doubled)
+============  ===============  ===============  ===============  ===============
+tt            271.0 (446.0)    465.2 (364.1)    5.325 (5.313)    41.73 (36.18)
+slow          309.2 (482.6)    626.0 (338.5)    6.044 (6.040)    36.44 (31.59)
+fast          246.5 (429.0)    385.3 (479.4)    4.742 (4.718)    51.45 (45.09)
+slow, 125 C   439.1 (624.9)    1649 (1014)      9.227 (9.271)    80.86 (71.75)
+============  ===============  ===============  ===============  ===============
+
+``make decap`` (runs/decap.txt) was run again. With the matching inductors'
+resistance at its DC estimate, k_min is at least 23.0 (fast, estimates at
+zero) and k_cm_min at least 210. The extracted stage alone (``make
+pa-stability``) kept k_min of 3.886 and k_cm_min of 1.868 at fast, and with
+``--at est_scale=2`` 4.539 and 1.746 at tt and 3.346 and 1.544 at fast.
+
+The planted faults were checked on copies of the worktree.
+tests/faults/layout_decap_open.patch still applies to layout/pa.tcl (its
+hunk's line numbers were moved), and after ``make layout`` the LVS of
+``signoff run signoff/pa.toml --only lvs`` fails with five cap_rfcmim
+against four. tests/faults/driver_emitters.patch
+was made again against the new driver schematic and still enters Qcep1 and
+Qcen1 with Nx=2.
+
+9.3 Power sweep with the estimates
+----------------------------------
+
+The power bench was run once at tt and once at slow process and 125 C
+(``signoff sim signoff/ondavo.toml power --corner tt`` and ``--corner slow
+--at temp=125``) with the estimates as drawn. Its figures are listed below
+against the clean-clone CI run of fb1e6a4 (README). The matching networks
+were not tuned again for the emitter estimates, so these are figures of the
+old match on the new stage.
+
+==============  ==========  ==========  ==============  ==============
+Figure          tt, before  tt          slow, 125 C,    slow, 125 C
+                                        before
+==============  ==========  ==========  ==============  ==============
+op1db_dbm       10.08       9.77        6.88            5.93
+psat_dbm        15.78       15.44                       10.34
+pae_peak_pct    20.39       19.83       10.94           8.96
+gain_ss_db                  26.11                       18.45
+==============  ==========  ==========  ==============  ==============
+
+op1db_slow_hot was already missed (pending) and falls a further 0.96 dB, and
+pae_slow_hot keeps 0.96 points over its 8% limit. Psat at slow process and
+125 C is under the 12 dBm stretch aim.
+
+9.4 Emitter centroids further apart than planned
+------------------------------------------------
+
+The plan put the arms' emitter centroids about 17 um apart, near 2 pH an
+arm. The kit's Nx=8 cell reaches 3.35 um past its outer emitter fingers on
+each side, so with the cell outlines 0.7 um apart the centroids are
+20.35 um apart, and the drawn sheets give 3.35 pH an arm. The estimate
+carries the drawn value. With it the macro keeps 4.0 dB over the 14 dB limit
+at slow process and 125 C, and 2.5 dB with every estimate doubled.
+
+9.5 Substrate ties off gnd
+--------------------------
+
+The first LVS of the redrawn core put every device's substrate on a net of
+its own (untied_substrate). The via stacks from the tie Metal1 up to the
+Metal3 gnd rail were boxes 0.2 and 0.3 um high, in which Magic places no
+cut, so the ties and the clamp sources sat on a Metal1 island without the
+gnd label. The rail now has one row of cuts in a 0.55 um strip below the
+ties.
+
+9.6 mid of the two pairs apart
+------------------------------
+
+The same LVS found 12 npn13g2 where the schematic has 8 once parallel
+devices are merged. Each CE collector met only its own CB emitter, so each
+arm had two mid nets, as in 6.3. A 0.6 um Metal2 link on the inner side of
+each arm now joins the two CE collector sheets. It carries only the
+difference of the two pairs' currents.
+
+9.7 TopMetal1 bar under width
+-----------------------------
+
+The vcc bar that joined the beta helpers across the upper CE row would have
+crossed the new out strips, so vcc now crosses the centre line under the
+clamps. DRC found it 1.6 um wide (TM1.a, 1.64 um). It is 2.0 um now.
+
+9.8 Load pull bench behind its cell
+-----------------------------------
+
+benches/loadpull.sp still placed the first cut's pa, with 12 nodes and a
+single cb node inside the cell, so ``make loadpull`` could not have run
+against the present pa. It now places the present ports with both CB bases
+on one node and the emitter estimates of 9.1. With the reference lines
+grounded, the transient stopped at its first point with "timestep too small"
+in Qref_pa_p, which sat saturated with its collector at 0 V. The reference
+collectors are tied to vb now, and a 0.5 ns hand run of the deck at tt
+starts cleanly with 16.6 mA an arm. The load pull itself was not run again.
+
+9.9 CB base groups
+------------------
+
+Each CB device of pa now has its own base network at the device, so no CB
+base reaches its plates through a long rail inside the cell. The upper CB
+devices of both arms form the upper group and the lower ones the lower
+group. Each group has, for each arm, a decoupling plate against the centre
+line with its feed outward, over a riser from the device's base rail, and a
+damping plate beyond it with its own damping resistor. The bottom plates of
+both arms meet on a Metal5 spine on the centre line, and each group has its
+own plate return resistor, bridge resistor and pins. The upper group keeps
+cb_p, cb_n and plate_gnd with the cascode feed and clamp, and the lower
+group brings out cb_lower_p, cb_lower_n and plate_gnd_lower. The 40 by 40 um
+damping plate of each arm is split into two plates and the 5 ohm plate
+return into two of 10 ohm, so both groups together keep the values of 6.8.
+The drawn parts of each group are listed below.
+
+=========================================  ====================================
+Part                                       Value
+=========================================  ====================================
+Decoupling plate, each CB device           cap_rfcmim 14 by 14 um, 10 um feed,
+                                           0.30 pF, 8.3 pH, resonant near
+                                           100 GHz
+Damping branch, each CB device             5 ohm rsil (10 by 5.9 um) and
+                                           cap_rfcmim 28 by 28 um, 1.18 pF
+Plate return, each group                   10 ohm rsil (5 by 5.9 um)
+Bridge, each group                         5 ohm rsil (2.5 by 0.5 um)
+Riser, base rail end to the plate feed     2 um Metal3 for 7.9 um, then a
+                                           Metal3 to TopMetal1 stack, 17 um
+                                           in all
+Bottom plates of the two arms              0.8 um apart, joined on the spine
+Upper to lower CB base rail end            22.9 um, outside the cell
+=========================================  ====================================
+
+The riser inside each group is about the length of the Nx=8 cell (19.7 um)
+and is not carried. The conductor between an arm's upper and lower CB bases
+is an estimate in spice/ondavo.spice and benches/pa_sparam.sp, as is the via
+field at each plate return, by the strap formula of 9.1.
+
+==============================  ==================================  ==========  ==========  ============
+Element                         Path                                l (um)      w + t (um)  Value
+==============================  ==================================  ==========  ==========  ============
+lriser_pa_p, _n                 upper to lower CB base of an arm,   22.9        4 + 3       10.9 pH each
+                                TopMetal2
+lvia_pa, lvia_lower_pa          Rplate head (10 by 5 um Metal5) to  8.14        10 + 5      0.95 pH each
+                                the TopMetal2 ground plane
+==============================  ==================================  ==========  ==========  ============
+
+The figures below come from ``signoff sim signoff/ondavo.toml sparam
+--corner CORNER`` with ``--at est_scale=1`` and ``--at est_scale=2`` (the
+125 C rows with ``--corner slow --at temp=125``), extracted pa, against the
+after columns of 9.2. Gain moves by at most 0.36 dB, and doubling every
+estimate still costs 1.5 to 3.3 dB.
+
+============  ==========  ==========  ==========  ==========
+Corner        gain 9.2    gain 9.2,   gain        gain,
+                          doubled                 doubled
+============  ==========  ==========  ==========  ==========
+tt            25.87       23.37       25.97       23.41
+slow          23.78       21.74       23.78       21.70
+fast          26.99       23.76       27.35       24.01
+slow, 125 C   17.98       16.48       17.83       16.33
+============  ==========  ==========  ==========  ==========
+
+The least k of the same runs is listed below, with the doubled figure in
+parentheses.
+
+============  ===============  ===============  ===============  ===============
+Corner        k_min 9.2        k_min            k_cm_min 9.2     k_cm_min
+============  ===============  ===============  ===============  ===============
+tt            271.0 (446.0)    233.4 (394.4)    465.2 (364.1)    664.1 (316.5)
+slow          309.2 (482.6)    279.7 (446.7)    626.0 (338.5)    676.2 (328.8)
+fast          246.5 (429.0)    201.7 (362.3)    385.3 (479.4)    725.1 (341.1)
+slow, 125 C   439.1 (624.9)    377.6 (567.8)    1649 (1014)      1797 (956.3)
+============  ===============  ===============  ===============  ===============
+
+The extracted stage alone (``signoff sim signoff/pa.toml pa_sparam --corner
+CORNER``, as drawn and with ``--at est_scale=2``) is listed below. Before
+this change it gave k_min of 5.070 (4.539) at tt and 3.886 (3.346) at fast,
+and k_cm_min of 2.067 (1.746) and 1.868 (1.544).
+
+============  ===============  ===============
+Corner        k_min            k_cm_min
+============  ===============  ===============
+tt            5.131 (4.996)    2.381 (2.080)
+slow          6.703 (6.670)    2.533 (2.279)
+fast          4.001 (3.817)    2.293 (1.923)
+============  ===============  ===============
+
+The new estimates are live but carry little current, because each group has
+its own plate and bridge. Hand runs on the deck of ``signoff sim
+signoff/pa.toml pa_sparam --corner fast`` with only the riser estimates at
+0, 2 and 4 times their value gave k_cm_min of 2.272, 2.307 and 2.302
+against 2.293, and with only the plate via estimates at 2 and 4 times 2.362
+and 2.491. On the deck of ``signoff sim signoff/ondavo.toml sparam --corner
+slow --at temp=125`` the riser at 0, 2 and 4 times gave gain_min_db of
+17.822, 17.828 and 17.827 against 17.829, and k_min of 372.3, 376.3 and
+375.2 against 377.6.
+
+The conductors drawn inside each group were tried as inductors added to the
+extracted deck of ``signoff sim signoff/pa.toml pa_sparam`` (strap formula,
+rounded up). The table gives the least k at tt and fast.
+
+================================================  =========  =========  =========  =========
+Added to the extracted core                       k_min tt   k_cm tt    k_min      k_cm
+                                                                        fast       fast
+================================================  =========  =========  =========  =========
+Nothing                                           5.131      2.381      4.001      2.293
+7 pH in series with each plate (riser)            4.350      2.413      3.364      2.353
+14 pH in series with each plate                   4.222      2.456      3.270      2.413
+22 pH in each damping branch                      4.959      2.364      3.838      2.269
+20 pH between each spine and its Rplate           5.131      2.628      4.001      2.462
+All three doubled, every estimate doubled         4.337      1.545      3.356      1.412
+================================================  =========  =========  =========  =========
+
+``make decap`` (runs/decap.txt) was run again. With the matching inductors'
+resistance at its DC estimate, k_min is at least 27.26 (fast, estimates at
+zero) and k_cm_min at least 282.9 (tt, doubled). ``signoff sim
+signoff/ondavo.toml drv_sparam`` gives the figures of 9.2 to the last digit
+at every corner and scale. ``signoff run signoff/pa.toml --only
+pex,drc,lvs`` finds no DRC error and an LVS match, and ``make pa-stability``
+was recorded again (table of section 6). A quiescent run at tt reads
+icb_pa_ua of 57.86 from the feed drop. The power, load pull, model and
+ripple benches were not run. tcl/model.tcl lists the elements of each stage
+and fails on any element of ondavo it does not know, so the model bench
+will stop at lriser_pa_p until lriser_pa_p, lriser_pa_n and lvia_lower_pa
+join its list of pa elements. benches/loadpull.sp places the new ports with
+all four CB bases on one node.
+
+tests/faults/layout_decap_open.patch now leaves out the strap from the upper
+n plate's bottom plate to the spine. On a copy of the worktree, after ``git
+apply`` and ``make layout``, ``signoff run signoff/pa.toml --only lvs``
+fails with 36 nets in the layout against 35, that bottom plate on a net of
+its own.
+
+9.10 Plate sides read the other way by the extraction
+-----------------------------------------------------
+
+The first cut drew each decoupling plate 28 um along its feed and 10 um from
+it (0.42 pF, 6 pH, resonant near 100 GHz). LVS matched, but the extracted
+netlist named every such plate l=28u w=10u in either orientation, which the
+kit's model takes as 12 pH. Extracted k_min at fast was 3.634 where a hand
+run with the plates as drawn gave 4.286. The plates are square now, which
+the extraction cannot read the other way. Note that any cap_rfcmim that is
+not square is simulated in the extracted core with its longer side as l.
+
+9.11 One bridge for two groups
+------------------------------
+
+With the bridge resistor across the upper group only, extracted k_min was
+1.970 at fast (1.211 with every estimate doubled), because the lower group's
+differential base had no damping. Hand runs on that deck gave 4.007 with
+5 ohm across the lower bases as well, and 3.426 with 4 fF more cross
+capacitance instead. Each group now has its own bridge.
+
+9.12 Spacings of the first group layout
+---------------------------------------
+
+The first DRC of the new floorplan broke four rules. TGO.b: the cascode
+clamp's thick oxide was 0.03 um from the ties of its gnd strip, which moved
+0.4 um down. MIM.e and TM1.b: the riser's TopMetal1 touched the plate's MIM
+edge and came 0.36 um from its top plate, and it now starts 1.3 um from the
+plate. M5.f: the spine's fillers stood 0.37 um from the plates' Metal5 over
+more than 10 um, and they stand 0.6 um from it now.

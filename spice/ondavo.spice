@@ -46,11 +46,14 @@ xtrim   trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
 
 xmatch_in   rfin_p rfin_n drv_in_p drv_in_n gnd                            match_in
 xdriver     drv_in_p drv_in_n drv_out_p drv_out_n cb_drv_p cb_drv_n
-+           plate_gnd_drv vb_drv_p vb_drv_n vcas_drv pd pdcas gnd         driver
++           plate_gnd_drv emitter_drv_p emitter_drv_n vb_drv_p vb_drv_n
++           vcas_drv pd pdcas gnd                                          driver
 xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 +           vcc gnd                                                        match_mid
-xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n plate_gnd_pa
-+           vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd pdcas vcc gnd pa
+xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n cb_lower_pa_p
++           cb_lower_pa_n plate_gnd_pa plate_gnd_lower_pa emitter_pa_p
++           emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd
++           pdcas vcc gnd                                                  pa
 xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 +           vcc gnd                                                        match_out
 
@@ -92,9 +95,33 @@ xw_follow_pa_n follow_pa_n gnd  cparasitic c=15f
 lstrap_pa   cb_pa_p   cb_pa_n   {est_scale*22p}
 lstrap_drv  cb_drv_p  cb_drv_n  {est_scale*22p}
 
-* Plate return of each stage, a 10 um by 20 um Metal5 run from the plate
-* row to a via field at each arm, 0.95 pH each and two in parallel
-lvia_pa     plate_gnd_pa   gnd  {est_scale*0.5p}
-lvia_drv    plate_gnd_drv  gnd  {est_scale*0.5p}
+* Riser from each pa arm's upper CB base to its lower one, a 4 um TopMetal2
+* strap (3 um thick) over the 22.9 um between the two base rail ends
+lriser_pa_p  cb_pa_p  cb_lower_pa_p  {est_scale*10.9p}
+lriser_pa_n  cb_pa_n  cb_lower_pa_n  {est_scale*10.9p}
+
+* Plate return of each pa plate group, a via field from the 10 um by 5 um
+* Metal5 head of its Rplate up to the TopMetal2 ground plane 8.14 um above.
+* The driver's is a 10 um by 20 um Metal5 run from the plate row to a via
+* field at each arm, 0.95 pH each and two in parallel.
+lvia_pa        plate_gnd_pa        gnd  {est_scale*0.95p}
+lvia_lower_pa  plate_gnd_lower_pa  gnd  {est_scale*0.95p}
+lvia_drv       plate_gnd_drv       gnd  {est_scale*0.5p}
+
+* CE emitter bus of each stage, split at the centre line. In pa the two arms'
+* emitter sheets (Metal3 to Metal5, 3.53 um thick, 9.4 um wide) face each
+* other with 20.35 um between emitter centroids, which gives 6.70 pH. The
+* driver is planned the same way with one Nx=3 device an arm, sheets 4 um
+* wide and 11.1 um between centroids, which gives 3.51 pH.
+lemit_pa_p   emitter_pa_p   emitter_pa   {est_scale*3.35p}
+lemit_pa_n   emitter_pa_n   emitter_pa   {est_scale*3.35p}
+lemit_drv_p  emitter_drv_p  emitter_drv  {est_scale*1.76p}
+lemit_drv_n  emitter_drv_n  emitter_drv  {est_scale*1.76p}
+
+* Via field from each bus centre up to the TopMetal2 ground plane, 8.14 um
+* above Metal5, filling the 5.55 um gap between the sheets (by 9.4 um in pa,
+* 4 um in the driver). Only the common mode flows in it.
+lvia_emit_pa   emitter_pa   gnd  {est_scale*0.95p}
+lvia_emit_drv  emitter_drv  gnd  {est_scale*1.68p}
 
 .ends ondavo

@@ -44,7 +44,7 @@ The sequencer is the module `sequencer` in [rtl/sequencer.sv](rtl/sequencer.sv).
  clk, rst_n, en ─ sequencer ─ en_bias, en_cas, ready, trim codes
 ```
 
-The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature. Each arm's CB base has its own cap_rfcmim plates and a series-RC damping branch. The strap between the two CB bases and the plates' ground vias are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
+The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature. In the driver each arm's CB base has its own cap_rfcmim plate and a series-RC damping branch, and in pa each CB device has its own. The strap between the arms' CB bases, the riser between each pa arm's upper and lower CB bases, the plates' ground vias, and each stage's CE emitter bus between its arms with its via field to ground are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
 
 | Cell | View | File |
 |---|---|---|
@@ -61,7 +61,7 @@ The PA's reference HBTs, beta helpers and their resistors sit inside pa beside t
 
 ## Drawn core
 
-pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line, each arm's two CE devices sit side by side with its reference HBT and beta helper in the same row, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa.
+pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line. Each arm is one Nx=8 device wide, with its two CE devices stacked along the centre line and their emitters under one sheet that faces the other arm's sheet across it, 20.35 um between the arms' emitter centroids. The sheets leave the cell as the pins emitter_p and emitter_n, and the substrate ties lie apart from them on gnd strips of their own, so the emitter bus between the arms stays an estimate outside the cell. Each CB device has its own 14 um decoupling plate against the centre line, fed over a riser from its base rail, with its damping plate beyond it. The upper and lower CB bases of an arm leave the cell as separate pins (cb_p and cb_lower_p), so the conductor between them is an estimate too, and each group of plates returns through its own resistor to its own pin (design notes 9.9). The reference HBT and beta helper sit in the upper CE row beside the arm, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa.
 
 ![Drawn PA core](doc/plots/pa_layout.png)
 
@@ -114,7 +114,7 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 
 match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.88 dBm from this run's power bench of 7 levels (design notes 7.15), and 6.94 dBm from the 14-level bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The stages bench shows why: there the driver's 1 dB point sits only 0.29 dB above the PA's input 1 dB point, so both stages compress together (`signoff sim signoff/ondavo.toml stages --corner slow --at temp=125`, block runs of the extracted pa and schematic driver; design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
 
-The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 3.42 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
+The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 5.07 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the host's requirements, the power-down and wake-up sequence, the trim procedure and the model. Its tables and plots are generated from a sign-off run's folder (tcl/datasheet_tables.tcl, `make plots`), as is the table of mismatch samples in the design notes (tcl/mismatch_table.tcl).
 
