@@ -211,7 +211,7 @@ C {lab_pin.sym} 2800 1530 0 0 {name=l138 sig_type=std_logic lab=gnd}
 T {------------------------------------------------------------
 Cascode line vcas_drv
 ------------------------------------------------------------} -400 1650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=Mcsrc_drv w=140u l=0.5u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=Mcsrc_drv w=280u l=0.5u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l141 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 1800 0 0 {name=l142 sig_type=std_logic lab=vsrc_gate}
 C {lab_pin.sym} 20 1830 0 1 {name=l143 sig_type=std_logic lab=cfeed_drv}
@@ -233,14 +233,14 @@ T {takes the source current while the
 cascodes are held off, so Mcsrc
 never leaves saturation and kicks
 no charge into vsrc_gate at en_cas} 840 1664 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 1800 0 0 {name=Qshunt_drv Nx=2 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l153 sig_type=std_logic lab=vcas_drv}
+C {sg13g2_pr/npn13G2.sym} 1200 1800 0 0 {name=Qsense_drv Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l153 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 1180 1800 0 0 {name=l154 sig_type=std_logic lab=cbase_drv}
 C {lab_pin.sym} 1220 1830 0 1 {name=l155 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1220 1800 0 1 {name=l156 sig_type=std_logic lab=gnd}
 T {shunt, sinks what the CB bases
 return} 1240 1708 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1600 1800 0 0 {name=Rcsil_drv w=0.5u l=594u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 1800 0 0 {name=Rcsil_drv w=1.5u l=757u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l157 sig_type=std_logic lab=vcas_drv}
 C {lab_pin.sym} 1600 1830 0 0 {name=l158 sig_type=std_logic lab=cbase_drv}
 T {8.3 kohm rsil: 105 uA sets vcas to 1.72 V.
@@ -258,17 +258,44 @@ C {lab_pin.sym} 2420 1830 0 1 {name=l163 sig_type=std_logic lab=csink_drv}
 C {lab_pin.sym} 2420 1800 0 1 {name=l164 sig_type=std_logic lab=gnd}
 T {no cascode on the sink, so no gate
 load on iref} 2440 1708 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1800 0 0 {name=Msink_drv w=20u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1800 0 0 {name=Msink_drv w=5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1770 0 1 {name=l165 sig_type=std_logic lab=csink_drv}
 C {lab_pin.sym} 2780 1800 0 0 {name=l166 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 2820 1830 0 1 {name=l167 sig_type=std_logic lab=ref_ground}
 C {lab_pin.sym} 2820 1800 0 1 {name=l168 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 3200 1800 0 0 {name=Rcbe_drv w=1.5u l=100u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 1770 0 0 {name=l300 sig_type=std_logic lab=cbase_drv}
+C {lab_pin.sym} 3200 1830 0 0 {name=l301 sig_type=std_logic lab=cfoot_drv}
+C {sg13g2_pr/rppd.sym} 3600 1800 0 0 {name=Rcbep_drv w=1u l=9.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1770 0 0 {name=l302 sig_type=std_logic lab=cfoot_drv}
+C {lab_pin.sym} 3600 1830 0 0 {name=l303 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1800 0 0 {name=Mpull_drv w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 1770 0 1 {name=l310 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3980 1800 0 0 {name=l311 sig_type=std_logic lab=vsrc_gate}
+C {lab_pin.sym} 4020 1830 0 1 {name=l312 sig_type=std_logic lab=cgate_drv}
+C {lab_pin.sym} 4020 1800 0 1 {name=l313 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1800 0 0 {name=Mshunt_drv w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 1770 0 1 {name=l314 sig_type=std_logic lab=vcas_drv}
+C {lab_pin.sym} 4380 1800 0 0 {name=l315 sig_type=std_logic lab=cgate_drv}
+C {lab_pin.sym} 4420 1830 0 1 {name=l316 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4420 1800 0 1 {name=l317 sig_type=std_logic lab=vcas_drv}
+C {sg13g2_pr/rhigh.sym} 4800 1800 0 0 {name=Rgate_drv w=0.5u l=36.8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 1770 0 0 {name=l350 sig_type=std_logic lab=cgate_drv}
+C {lab_pin.sym} 4800 1830 0 0 {name=l351 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 5200 1800 0 0 {name=Cmill_drv w=37u l=37u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 5200 1770 0 0 {name=l370 sig_type=std_logic lab=cgate_drv}
+C {lab_pin.sym} 5200 1830 0 0 {name=l371 sig_type=std_logic lab=cbase_drv}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 1800 0 0 {name=Mcgate_drv w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1770 0 1 {name=l390 sig_type=std_logic lab=cgate_drv}
+C {lab_pin.sym} 5580 1800 0 0 {name=l391 sig_type=std_logic lab=pdcas}
+C {lab_pin.sym} 5620 1830 0 1 {name=l392 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5620 1800 0 1 {name=l393 sig_type=std_logic lab=gnd}
 T {about 105 uA, as its Vds is 0.85 V
 against 0.28 V in Mref} 2840 1708 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Cascode line vcas_pa
 ------------------------------------------------------------} -400 1950 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=Mcsrc_pa w=140u l=0.5u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=Mcsrc_pa w=280u l=0.5u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l169 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 2100 0 0 {name=l170 sig_type=std_logic lab=vsrc_gate}
 C {lab_pin.sym} 20 2130 0 1 {name=l171 sig_type=std_logic lab=cfeed_pa}
@@ -283,12 +310,12 @@ C {lab_pin.sym} 820 2070 0 1 {name=l177 sig_type=std_logic lab=cfeed_pa}
 C {lab_pin.sym} 780 2100 0 0 {name=l178 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 820 2130 0 1 {name=l179 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 820 2100 0 1 {name=l180 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1200 2100 0 0 {name=Qshunt_pa Nx=2 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1220 2070 0 1 {name=l181 sig_type=std_logic lab=vcas_pa}
+C {sg13g2_pr/npn13G2.sym} 1200 2100 0 0 {name=Qsense_pa Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l181 sig_type=std_logic lab=cgate_pa}
 C {lab_pin.sym} 1180 2100 0 0 {name=l182 sig_type=std_logic lab=cbase_pa}
 C {lab_pin.sym} 1220 2130 0 1 {name=l183 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1220 2100 0 1 {name=l184 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1600 2100 0 0 {name=Rcsil_pa w=0.5u l=594u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 2100 0 0 {name=Rcsil_pa w=1.5u l=757u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2070 0 0 {name=l185 sig_type=std_logic lab=vcas_pa}
 C {lab_pin.sym} 1600 2130 0 0 {name=l186 sig_type=std_logic lab=cbase_pa}
 C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=Cbyp_pa w=10u l=10u model=cap_cmim spiceprefix=X m=1}
@@ -299,11 +326,38 @@ C {lab_pin.sym} 2420 2070 0 1 {name=l189 sig_type=std_logic lab=cbase_pa}
 C {lab_pin.sym} 2380 2100 0 0 {name=l190 sig_type=std_logic lab=cas_on}
 C {lab_pin.sym} 2420 2130 0 1 {name=l191 sig_type=std_logic lab=csink_pa}
 C {lab_pin.sym} 2420 2100 0 1 {name=l192 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2100 0 0 {name=Msink_pa w=20u l=0.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2100 0 0 {name=Msink_pa w=5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 2070 0 1 {name=l193 sig_type=std_logic lab=csink_pa}
 C {lab_pin.sym} 2780 2100 0 0 {name=l194 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 2820 2130 0 1 {name=l195 sig_type=std_logic lab=ref_ground}
 C {lab_pin.sym} 2820 2100 0 1 {name=l196 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 3200 2100 0 0 {name=Rcbe_pa w=1.5u l=100u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 2070 0 0 {name=l320 sig_type=std_logic lab=cbase_pa}
+C {lab_pin.sym} 3200 2130 0 0 {name=l321 sig_type=std_logic lab=cfoot_pa}
+C {sg13g2_pr/rppd.sym} 3600 2100 0 0 {name=Rcbep_pa w=1u l=9.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 2070 0 0 {name=l322 sig_type=std_logic lab=cfoot_pa}
+C {lab_pin.sym} 3600 2130 0 0 {name=l323 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 2100 0 0 {name=Mpull_pa w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 2070 0 1 {name=l330 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3980 2100 0 0 {name=l331 sig_type=std_logic lab=vsrc_gate}
+C {lab_pin.sym} 4020 2130 0 1 {name=l332 sig_type=std_logic lab=cgate_pa}
+C {lab_pin.sym} 4020 2100 0 1 {name=l333 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 2100 0 0 {name=Mshunt_pa w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 2070 0 1 {name=l334 sig_type=std_logic lab=vcas_pa}
+C {lab_pin.sym} 4380 2100 0 0 {name=l335 sig_type=std_logic lab=cgate_pa}
+C {lab_pin.sym} 4420 2130 0 1 {name=l336 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4420 2100 0 1 {name=l337 sig_type=std_logic lab=vcas_pa}
+C {sg13g2_pr/rhigh.sym} 4800 2100 0 0 {name=Rgate_pa w=0.5u l=36.8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 2070 0 0 {name=l360 sig_type=std_logic lab=cgate_pa}
+C {lab_pin.sym} 4800 2130 0 0 {name=l361 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 5200 2100 0 0 {name=Cmill_pa w=37u l=37u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 5200 2070 0 0 {name=l380 sig_type=std_logic lab=cgate_pa}
+C {lab_pin.sym} 5200 2130 0 0 {name=l381 sig_type=std_logic lab=cbase_pa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 2100 0 0 {name=Mcgate_pa w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 2070 0 1 {name=l396 sig_type=std_logic lab=cgate_pa}
+C {lab_pin.sym} 5580 2100 0 0 {name=l397 sig_type=std_logic lab=pdcas}
+C {lab_pin.sym} 5620 2130 0 1 {name=l398 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 5620 2100 0 1 {name=l399 sig_type=std_logic lab=gnd}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=pdcas}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=cas_on}
