@@ -11,7 +11,7 @@ T {------------------------------------------------------------
 Unit current
 ------------------------------------------------------------} -400 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Msrc w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=src_top}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vcc}
@@ -34,6 +34,39 @@ The leg current follows rsil / rhigh,
 0.68 at -40 C and 1.64 at 125 C, which
 is how the line sensitivity of an arm
 moves against its area mismatch} 840 -158 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Msrcc w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l300 sig_type=std_logic lab=src_top}
+C {lab_pin.sym} 1180 0 0 0 {name=l301 sig_type=std_logic lab=cas_gate}
+C {lab_pin.sym} 1220 30 0 1 {name=l302 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 1220 0 0 1 {name=l303 sig_type=std_logic lab=src_top}
+T {cascode in its own well, so the
+unit current no longer follows
+the rail through Msrc} 1240 -114 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=Mcasdio w=1.5u l=1.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l304 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1580 0 0 0 {name=l305 sig_type=std_logic lab=cas_gate}
+C {lab_pin.sym} 1620 30 0 1 {name=l306 sig_type=std_logic lab=cas_gate}
+C {lab_pin.sym} 1620 0 0 1 {name=l307 sig_type=std_logic lab=vcc}
+T {weak diode, 1.6 V under vcc at 11 uA,
+leaves Msrc 0.5 to 0.9 V of Vsd} 1640 -92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=Mcasfeed w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l308 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1980 0 0 0 {name=l309 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 2020 30 0 1 {name=l310 sig_type=std_logic lab=cas_feed}
+C {lab_pin.sym} 2020 0 0 1 {name=l311 sig_type=std_logic lab=vcc}
+T {10 uA from the reference, off with
+mirror_gate in power-down} 2040 -92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=Mcasn1 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l312 sig_type=std_logic lab=cas_feed}
+C {lab_pin.sym} 2380 0 0 0 {name=l313 sig_type=std_logic lab=cas_feed}
+C {lab_pin.sym} 2420 30 0 1 {name=l314 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2420 0 0 1 {name=l315 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=Mcasn2 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l316 sig_type=std_logic lab=cas_gate}
+C {lab_pin.sym} 2780 0 0 0 {name=l317 sig_type=std_logic lab=cas_feed}
+C {lab_pin.sym} 2820 30 0 1 {name=l318 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2820 0 0 1 {name=l319 sig_type=std_logic lab=gnd}
+T {sinks the feed from Mcasdio} 2840 -70 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Legs of the driver, p arm
 ------------------------------------------------------------} -400 150 0 0 0.3 0.3 {}
