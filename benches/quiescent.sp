@@ -1,6 +1,6 @@
 Ondavo quiescent power and bias state after wake-up
 * ------------------------------------------------------------------------------
-* quiescent.sp    Idle power, reference pin and cascode base current
+* quiescent.sp    Idle power, reference pin, cascode base current, headroom
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/ondavo.spice
@@ -47,7 +47,9 @@ xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
 set num_threads=1
 
 save v(dut_vcc) v(iref) i(vsense_vcc) i(vsense_iref)
-save v(xdut.vcas_pa) v(xdut.cb_pa_p) v(xdut.cb_pa_n)
+save v(xdut.vcas_pa) v(xdut.cb_pa_p) v(xdut.cb_pa_n) v(xdut.vcas_drv) v(xdut.cb_drv_p) v(xdut.cb_drv_n)
+save v(xdut.drv_out_p) v(xdut.drv_out_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.drv_in_p) v(xdut.drv_in_n)
+save v(xdut.pa_out_p) v(xdut.pa_out_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.pa_in_p) v(xdut.pa_in_n)
 save @q.xdut.xdriver.xqcbp1.qnpn13g2[ib] @q.xdut.xdriver.xqcbn1.qnpn13g2[ib]
 tran 0.1n 1u
 
@@ -69,6 +71,50 @@ if icb_drv_ua < icb_pa_ua
   let icb_least = icb_drv_ua
 end
 echo "icb_net_ua = $&icb_least"
+
+* collector-base voltage at rest of each arm's CB and CE, read on nets
+* because the drawn pa's devices lose their names in extraction
+let vcb_cb_drv_p = v(xdut.drv_out_p) - v(xdut.cb_drv_p)
+let vcb_cb_drv_n = v(xdut.drv_out_n) - v(xdut.cb_drv_n)
+let vcb_cb_pa_p  = v(xdut.pa_out_p) - v(xdut.cb_pa_p)
+let vcb_cb_pa_n  = v(xdut.pa_out_n) - v(xdut.cb_pa_n)
+let vcb_ce_drv_p = v(xdut.xdriver.mid_p) - v(xdut.drv_in_p)
+let vcb_ce_drv_n = v(xdut.xdriver.mid_n) - v(xdut.drv_in_n)
+let vcb_ce_pa_p  = v(xdut.xpa.mid_p) - v(xdut.pa_in_p)
+let vcb_ce_pa_n  = v(xdut.xpa.mid_n) - v(xdut.pa_in_n)
+meas tran cb_drv_p_v avg vcb_cb_drv_p from=900n to=1u
+meas tran cb_drv_n_v avg vcb_cb_drv_n from=900n to=1u
+meas tran cb_pa_p_v  avg vcb_cb_pa_p  from=900n to=1u
+meas tran cb_pa_n_v  avg vcb_cb_pa_n  from=900n to=1u
+meas tran ce_drv_p_v avg vcb_ce_drv_p from=900n to=1u
+meas tran ce_drv_n_v avg vcb_ce_drv_n from=900n to=1u
+meas tran ce_pa_p_v  avg vcb_ce_pa_p  from=900n to=1u
+meas tran ce_pa_n_v  avg vcb_ce_pa_n  from=900n to=1u
+meas tran vcas_drv_v avg v(xdut.vcas_drv) from=900n to=1u
+meas tran vcas_pa_v  avg v(xdut.vcas_pa)  from=900n to=1u
+
+let cb_least = cb_drv_p_v
+if cb_drv_n_v < cb_least
+  let cb_least = cb_drv_n_v
+end
+if cb_pa_p_v < cb_least
+  let cb_least = cb_pa_p_v
+end
+if cb_pa_n_v < cb_least
+  let cb_least = cb_pa_n_v
+end
+let ce_least = ce_drv_p_v
+if ce_drv_n_v < ce_least
+  let ce_least = ce_drv_n_v
+end
+if ce_pa_p_v < ce_least
+  let ce_least = ce_pa_p_v
+end
+if ce_pa_n_v < ce_least
+  let ce_least = ce_pa_n_v
+end
+echo "cb_headroom_v = $&cb_least"
+echo "ce_headroom_v = $&ce_least"
 .endc
 
 .end

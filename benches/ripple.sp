@@ -1,4 +1,4 @@
-Ondavo PA current under 1 MHz rail ripple
+Ondavo PA current under 1 MHz rail ripple, trim at zero and full scale
 * ------------------------------------------------------------------------------
 * ripple.sp    PA current and cascode line under rail ripple
 * ------------------------------------------------------------------------------
@@ -40,33 +40,69 @@ xen_bias  en_bias  en_bias_src  vddl  0  host_drive
 xen_cas   en_cas   en_cas_src   vddl  0  host_drive
 
 * ------------------------------------------------------------------------------
+* Trim codes
+* ------------------------------------------------------------------------------
+* trim_full sets magnitude 15 on both stages. Sign 1 (the n arms) is the
+* worse of the two signs at fast (design notes 10.4), so the full-scale case
+* runs with it.
+
+.param trim_full=0 trim_sign=1
+
+vtrim_mag   trim_mag_src   0  {vddl*trim_full}
+vtrim_sign  trim_sign_src  0  {vddl*trim_full*trim_sign}
+
+xtrim_drv0  trim_drv0  trim_mag_src   vddl  0  host_drive
+xtrim_drv1  trim_drv1  trim_mag_src   vddl  0  host_drive
+xtrim_drv2  trim_drv2  trim_mag_src   vddl  0  host_drive
+xtrim_drv3  trim_drv3  trim_mag_src   vddl  0  host_drive
+xtrim_drv4  trim_drv4  trim_sign_src  vddl  0  host_drive
+xtrim_pa0   trim_pa0   trim_mag_src   vddl  0  host_drive
+xtrim_pa1   trim_pa1   trim_mag_src   vddl  0  host_drive
+xtrim_pa2   trim_pa2   trim_mag_src   vddl  0  host_drive
+xtrim_pa3   trim_pa3   trim_mag_src   vddl  0  host_drive
+xtrim_pa4   trim_pa4   trim_sign_src  vddl  0  host_drive
+
+* ------------------------------------------------------------------------------
 * Macro
 * ------------------------------------------------------------------------------
 
 xdut rfin_p rfin_n rfout_p rfout_n iref en_bias en_cas
-+ 0 0 0 0 0 0 0 0 0 0 sense_drv_p sense_drv_n sense_pa_p sense_pa_n vcc vddl 0 ondavo
++ trim_drv0 trim_drv1 trim_drv2 trim_drv3 trim_drv4
++ trim_pa0 trim_pa1 trim_pa2 trim_pa3 trim_pa4
++ sense_drv_p sense_drv_n sense_pa_p sense_pa_n vcc vddl 0 ondavo
 
 * ------------------------------------------------------------------------------
 * Record
 * ------------------------------------------------------------------------------
 * The PA current is read in the two feed inductors of match_out, whose series
 * capacitors block DC, so the figure does not depend on device names in pa.
+* Each case writes its own files, and linearize gives the tone its uniform
+* steps.
 
 .control
 set num_threads=1
-
-save v(xdut.vcas_pa) l.xdut.xmatch_out.xlfeedp.lcoil#branch l.xdut.xmatch_out.xlfeedn.lcoil#branch
-tran $&ripple_step $&ripple_stop 0 $&ripple_step
-
-let ipa = l.xdut.xmatch_out.xlfeedp.lcoil#branch + l.xdut.xmatch_out.xlfeedn.lcoil#branch
-let vcas = v(xdut.vcas_pa)
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.dat ipa vcas
 
-* uniform steps for the split into in-phase and quadrature parts
+save v(xdut.vcas_pa) l.xdut.xmatch_out.xlfeedp.lcoil#branch l.xdut.xmatch_out.xlfeedn.lcoil#branch
+
+* code zero
+tran $&ripple_step $&ripple_stop 0 $&ripple_step
+let ipa = l.xdut.xmatch_out.xlfeedp.lcoil#branch + l.xdut.xmatch_out.xlfeedn.lcoil#branch
+let vcas = v(xdut.vcas_pa)
+wrdata ripple_zero.dat ipa vcas
 linearize ipa
-wrdata ripple_tone.dat ipa
+wrdata ripple_zero_tone.dat ipa
+
+* both stages at full scale
+alterparam trim_full=1
+reset
+tran $&ripple_step $&ripple_stop 0 $&ripple_step
+let ipa = l.xdut.xmatch_out.xlfeedp.lcoil#branch + l.xdut.xmatch_out.xlfeedn.lcoil#branch
+let vcas = v(xdut.vcas_pa)
+wrdata ripple_full.dat ipa vcas
+linearize ipa
+wrdata ripple_full_tone.dat ipa
 .endc
 
 .end

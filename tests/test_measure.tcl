@@ -291,16 +291,64 @@ test ripple-1 {relative excursion, positive and negative} -body {
          [near [measure::ripple_shift $time $down 1e-6 3] 0.003 1e-6]
 } -result {1 1}
 
-test ripple-2 {post script: shift and cascode ripple} -body {
-    set rows {}
-    for {set i 0} {$i <= 5000} {incr i} {
-        set t [expr {$i * 1e-9}]
-        set s [expr {sin(2 * $pi * 1e6 * $t)}]
-        lappend rows "$t [expr {0.032 * (1 + 0.0015 * $s)}] [expr {1.7 + 0.002 * $s}]"
+# A folder of the ripple deck's four files, the PA current of each case moving
+# by the given fraction of its mean, in phase with the rail
+proc ripple_folder {name zero full} {
+    global scratch pi
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    foreach case {zero full} fraction [list $zero $full] {
+        set rows {}
+        set tone {}
+        for {set i 0} {$i <= 5000} {incr i} {
+            set t [expr {$i * 1e-9}]
+            set s [expr {sin(2 * $pi * 1e6 * $t)}]
+            lappend rows "$t [expr {0.032 * (1 + $fraction * $s)}] [expr {1.8 + 0.002 * $s}]"
+            lappend tone "$t [expr {0.032 * (1 + $fraction * $s)}]"
+        }
+        foreach {file header lines} [list ripple_$case.dat "time ipa vcas" $rows \
+                ripple_${case}_tone.dat "time ipa" $tone] {
+            set handle [open [file join $folder $file] w]
+            puts $handle $header
+            puts $handle [join $lines \n]
+            close $handle
+        }
     }
-    set figures [run_post post_ripple.tcl [write_table ripple.dat "time ipa vcas" $rows]]
-    list [near [dict get $figures ic_shift_pct] 0.15 1e-4] [near [dict get $figures vcas_ripple_mv] 2.0 1e-3]
+    return $folder
+}
+
+test ripple-2 {post script: each case and the worst, zero code worse} -body {
+    set figures [run_post post_ripple.tcl [ripple_folder ripple_a 0.0015 0.0006]]
+    list [near [dict get $figures ic_shift_pct] 0.15 1e-4] \
+         [near [dict get $figures ic_shift_zero_pct] 0.15 1e-4] \
+         [near [dict get $figures ic_shift_full_pct] 0.06 1e-4] \
+         [near [dict get $figures ic_inphase_full_pct] 0.06 1e-3] \
+         [near [dict get $figures vcas_ripple_zero_mv] 2.0 1e-3]
+} -result {1 1 1 1 1}
+
+test ripple-2b {post script: full scale worse} -body {
+    set figures [run_post post_ripple.tcl [ripple_folder ripple_b 0.0006 0.0015]]
+    list [near [dict get $figures ic_shift_pct] 0.15 1e-4] \
+         [near [dict get $figures ic_shift_zero_pct] 0.06 1e-4]
 } -result {1 1}
+
+test ripple-2c {post script: a falling current is in antiphase} -body {
+    set figures [run_post post_ripple.tcl [ripple_folder ripple_c -0.002 0.0006]]
+    list [near [dict get $figures ic_shift_pct] 0.2 1e-4] \
+         [near [dict get $figures ic_inphase_zero_pct] -0.2 1e-3]
+} -result {1 1}
+
+test ripple-2d {post script fails without the full-scale case} -body {
+    set folder [ripple_folder ripple_d 0.001 0.001]
+    file delete [file join $folder ripple_full.dat]
+    post_fails post_ripple.tcl $folder
+} -result 1
+
+test ripple-2e {post script fails on a garbled case} -body {
+    set folder [ripple_folder ripple_e 0.001 0.001]
+    file copy -force [file join $cases power_nan.dat] [file join $folder ripple_zero.dat]
+    post_fails post_ripple.tcl $folder
+} -result 1
 
 test ripple-3 {record shorter than three periods fails} -body {
     measure::ripple_shift {0 1e-6 2e-6} {1 1 1} 1e-6 3
