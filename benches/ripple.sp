@@ -42,11 +42,11 @@ xen_cas   en_cas   en_cas_src   vddl  0  host_drive
 * ------------------------------------------------------------------------------
 * Trim codes
 * ------------------------------------------------------------------------------
-* trim_full sets magnitude 15 on both stages. Sign 1 (the n arms) is the
-* worse of the two signs at fast (design notes 10.4), so the full-scale case
-* runs with it.
+* trim_full sets magnitude 15 on both stages. Both signs read alike at fast
+* (design notes 10.4), and sign 0 (the p arms) reads 10 ppm worse, so the
+* full-scale case runs with it.
 
-.param trim_full=0 trim_sign=1
+.param trim_full=0 trim_sign=0
 
 vtrim_mag   trim_mag_src   0  {vddl*trim_full}
 vtrim_sign  trim_sign_src  0  {vddl*trim_full*trim_sign}
