@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 VIEWS   := extracted pa, other blocks schematic
 
 .PHONY: all netlist logic characterise test unit signoff pending loadpull crossings \
-        powerdown-states decap iref-line plot-tools ripple-sweep op1db-band clean \
+        powerdown-states decap iref-line plot-tools ripple-sweep op1db-band trim-curve clean \
         model-params model-band model-chirp
 
 all: netlist logic characterise
@@ -151,6 +151,21 @@ ripple-sweep: netlist layout
 	for corner in tt fast; do for freq in $(RIPPLE_FREQS); do \
 	  signoff sim signoff/ondavo.toml ripple --corner $$corner --at ripple_freq=$$freq 2>&1 | head -1; \
 	done; done; } | tee runs/ripple_sweep.txt
+
+# Reading change of every trim code at tt on a nominal part, in the folder of a
+# --samples 0 mismatch run
+TRIM_RUN := build/signoff/ondavo.sim.mismatch/spec/mismatch/tt
+
+trim-curve: netlist layout
+	@signoff sim signoff/ondavo.toml mismatch --corner tt --samples 0 > build/trim_curve_run.log 2>&1 \
+	  || { cat build/trim_curve_run.log; exit 1; }
+	@SIGNOFF_HEADER=$(TRIM_RUN)/header.spice SIGNOFF_NETLIST=$(TRIM_RUN)/cells.spice \
+	  SIGNOFF_DIR=$(CURDIR)/$(TRIM_RUN) SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/ondavo.sim.mismatch/spice \
+	  tclsh tcl/mismatch.tcl curve > build/trim_curve.log
+	@tclsh tcl/trim_curve.tcl build/trim_curve.log \
+	  "make trim-curve: tclsh tcl/mismatch.tcl curve in the folder of signoff sim mismatch --corner tt --samples 0, $(VIEWS)" \
+	  > runs/trim_curve.txt.tmp && mv runs/trim_curve.txt.tmp runs/trim_curve.txt
+	@cat runs/trim_curve.txt
 
 # OP1dB across the band at slow process, 125 C and 2.375 V
 op1db-band: netlist layout

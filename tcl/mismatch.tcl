@@ -10,11 +10,13 @@ source [file join [file dirname [info script]] trim.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Known reading change against code at tt and 27 C, from the schematic
-# (nominal part, "curve" run of doc/design_notes.rst section 5.2)
+# Known reading change against code at tt and 27 C on a nominal part, from
+# runs/trim_curve.txt (make trim-curve, extracted pa, other blocks schematic)
 set curve [dict create \
-    drv {0 0.0 1 2.98 4 9.18 15 28.12} \
-    pa  {0 0.0 1 1.56 4 6.17 15 21.97}]
+    drv {0 0.0 1 3.06 2 5.43 3 7.39 4 9.47 5 11.25 6 13.10 7 14.82 8 16.86
+         9 18.55 10 20.36 11 22.06 12 23.99 13 25.70 14 27.53 15 29.26} \
+    pa  {0 0.0 1 1.50 2 3.04 3 4.45 4 6.02 5 7.38 6 8.83 7 10.19 8 11.82
+         9 13.17 10 14.62 11 15.99 12 17.54 13 18.92 14 20.40 15 21.79}]
 
 set stages {drv pa}
 set temperatures {-40 27 125}
@@ -188,8 +190,9 @@ proc search {} {
     puts [format "arm_imbalance_pct = %.4f" [trim::worst $trimmed]]
 }
 
-# Reading change against code on a nominal part, for the known curve. Run by
-# hand in the folder of a --samples 0 run, with "curve" as the argument.
+# Reading change against every code on a nominal part, for the known curve
+# and the trim curve of runs/. Run by hand in the folder of a --samples 0 run,
+# with "curve" as the argument (make trim-curve).
 proc measure_curve {} {
     global stages temperatures
     foreach temperature $temperatures {
@@ -197,17 +200,20 @@ proc measure_curve {} {
         set zero [sense_readings]
         set supply [value_of v(vcc)]
         foreach pin {drv_p drv_n pa_p pa_n} {
-            puts [format "drop_%s_%s_mv = %.3f" $pin [string map {- m} $temperature] \
+            puts [format "drop %s %s %.3f" $pin $temperature \
                 [expr {1e3 * ($supply - [value_of v(sense_$pin)])}]]
         }
-        foreach code {1 4 15} {
+        for {set code -15} {$code <= 15} {incr code} {
+            if {$code == 0} {
+                continue
+            }
             run_at $temperature [dict create drv $code pa $code]
             set reading [sense_readings]
             set arms [arm_imbalance]
             foreach stage $stages {
-                set tag ${stage}_[string map {- m} $temperature]_code$code
-                puts [format "curve_%s_pct = %.4f" $tag [expr {[dict get $zero $stage] - [dict get $reading $stage]}]]
-                puts [format "arm_%s_pct = %.4f" $tag [expr {-[dict get $arms $stage]}]]
+                puts [format "curve %s %s %d %.4f %.4f" $stage $temperature $code \
+                    [expr {[dict get $zero $stage] - [dict get $reading $stage]}] \
+                    [expr {-[dict get $arms $stage]}]]
             }
         }
     }

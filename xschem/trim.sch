@@ -10,13 +10,13 @@ trim.sch    Signed 5-bit arm trim of both stages
 T {------------------------------------------------------------
 Unit current
 ------------------------------------------------------------} -400 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Msrc w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Msrc w=44u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=src_top}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vcc}
-T {0.4 x the bias diode, 100 uA and a
-little more from its larger Vds. Off in
+T {0.44 x the bias diode, 110 uA with
+its Vds held by Msrcc. Off in
 power-down with mirror_gate at vcc} 40 -114 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mdiode w=36u l=1u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=ref_gate}
@@ -34,7 +34,7 @@ The leg current follows rsil / rhigh,
 0.68 at -40 C and 1.64 at 125 C, which
 is how the line sensitivity of an arm
 moves against its area mismatch} 840 -158 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Msrcc w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Msrcc w=44u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l300 sig_type=std_logic lab=src_top}
 C {lab_pin.sym} 1180 0 0 0 {name=l301 sig_type=std_logic lab=cas_gate}
 C {lab_pin.sym} 1220 30 0 1 {name=l302 sig_type=std_logic lab=ref_gate}
