@@ -193,7 +193,7 @@ measure::guard {
     }
 
     # The bias must have started, or every loop gain is of a dead circuit.
-    # The cascode lines sit near 1.7 V at tt and rise to 2.0 V at 125 C.
+    # The cascode lines sit between 1.7 and 1.9 V at every corner.
     foreach line {vcas_drv vcas_pa} {
         if {![regexp "v\\(xdut.$line\\) = (\\S+)" $log -> voltage]
             || ![string is double -strict $voltage] || $voltage < 1.5 || $voltage > 2.1} {

@@ -224,7 +224,7 @@ C {lab_pin.sym} 380 1800 0 0 {name=l146 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 420 1830 0 1 {name=l147 sig_type=std_logic lab=vcas_drv}
 C {lab_pin.sym} 420 1800 0 1 {name=l148 sig_type=std_logic lab=vcc}
 T {opens while pdcas is high} 440 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=Mcdiv_drv w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=Mcdiv_drv w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l149 sig_type=std_logic lab=cfeed_drv}
 C {lab_pin.sym} 780 1800 0 0 {name=l150 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 820 1830 0 1 {name=l151 sig_type=std_logic lab=gnd}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 4020 1770 0 1 {name=l310 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 3980 1800 0 0 {name=l311 sig_type=std_logic lab=vsrc_gate}
 C {lab_pin.sym} 4020 1830 0 1 {name=l312 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 4020 1800 0 1 {name=l313 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1800 0 0 {name=Mshunt_drv w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1800 0 0 {name=Mshunt_drv w=200u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 1770 0 1 {name=l314 sig_type=std_logic lab=vcas_drv}
 C {lab_pin.sym} 4380 1800 0 0 {name=l315 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 4420 1830 0 1 {name=l316 sig_type=std_logic lab=gnd}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 4420 1800 0 1 {name=l317 sig_type=std_logic lab=vcas_drv}
 C {sg13g2_pr/rhigh.sym} 4800 1800 0 0 {name=Rgate_drv w=0.5u l=36.8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 1770 0 0 {name=l350 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 4800 1830 0 0 {name=l351 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 5200 1800 0 0 {name=Cmill_drv w=37u l=37u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 5200 1800 0 0 {name=Ccomp_drv w=37u l=37u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 5200 1770 0 0 {name=l370 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 5200 1830 0 0 {name=l371 sig_type=std_logic lab=cbase_drv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 1800 0 0 {name=Mcgate_drv w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 420 2070 0 1 {name=l173 sig_type=std_logic lab=cfeed_pa}
 C {lab_pin.sym} 380 2100 0 0 {name=l174 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 420 2130 0 1 {name=l175 sig_type=std_logic lab=vcas_pa}
 C {lab_pin.sym} 420 2100 0 1 {name=l176 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2100 0 0 {name=Mcdiv_pa w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2100 0 0 {name=Mcdiv_pa w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 1 {name=l177 sig_type=std_logic lab=cfeed_pa}
 C {lab_pin.sym} 780 2100 0 0 {name=l178 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 820 2130 0 1 {name=l179 sig_type=std_logic lab=gnd}
@@ -342,7 +342,7 @@ C {lab_pin.sym} 4020 2070 0 1 {name=l330 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 3980 2100 0 0 {name=l331 sig_type=std_logic lab=vsrc_gate}
 C {lab_pin.sym} 4020 2130 0 1 {name=l332 sig_type=std_logic lab=cgate_pa}
 C {lab_pin.sym} 4020 2100 0 1 {name=l333 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 2100 0 0 {name=Mshunt_pa w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 2100 0 0 {name=Mshunt_pa w=200u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 2070 0 1 {name=l334 sig_type=std_logic lab=vcas_pa}
 C {lab_pin.sym} 4380 2100 0 0 {name=l335 sig_type=std_logic lab=cgate_pa}
 C {lab_pin.sym} 4420 2130 0 1 {name=l336 sig_type=std_logic lab=gnd}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 4420 2100 0 1 {name=l337 sig_type=std_logic lab=vcas_pa}
 C {sg13g2_pr/rhigh.sym} 4800 2100 0 0 {name=Rgate_pa w=0.5u l=36.8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 2070 0 0 {name=l360 sig_type=std_logic lab=cgate_pa}
 C {lab_pin.sym} 4800 2130 0 0 {name=l361 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 5200 2100 0 0 {name=Cmill_pa w=37u l=37u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 5200 2100 0 0 {name=Ccomp_pa w=37u l=37u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 5200 2070 0 0 {name=l380 sig_type=std_logic lab=cgate_pa}
 C {lab_pin.sym} 5200 2130 0 0 {name=l381 sig_type=std_logic lab=cbase_pa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 2100 0 0 {name=Mcgate_pa w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
