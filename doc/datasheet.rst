@@ -391,19 +391,47 @@ sense pin, and the reading of a stage is the difference of its two drops
 over their mean, in percent, positive when the p arm carries more. A 10 Mohm
 meter reads both pins of a stage 0.25 mV low, which cancels in the reading.
 
-The reading change of each code on a nominal part is listed below in percent
-(design notes 5.2, schematic, tt). The steps shrink as the code grows, so
-the 27 C column is used as a curve and interpolated.
+The reading change of every code on a nominal part is listed below in
+percent. It comes from runs/trim_curve.txt, written by ``make trim-curve``
+(``tclsh tcl/mismatch.tcl curve`` in the folder of ``signoff sim
+signoff/ondavo.toml mismatch --corner tt --samples 0``, extracted pa, other
+blocks schematic). A negative code gives the same change with its sign
+turned. The steps shrink as the code grows, so the 27 C column is used as a
+curve and interpolated.
 
 =======  ====  =========  =========  ==========
 Stage    Code  -40 C (%)  27 C (%)   125 C (%)
 =======  ====  =========  =========  ==========
-Driver   1     4.09       2.98       2.16
-Driver   4     11.16      9.18       7.46
-Driver   15    31.69      28.12      24.89
-PA       1     2.00       1.56       1.31
-PA       4     7.35       6.17       5.36
-PA       15    24.50      21.97      20.07
+Driver   1     4.15       3.06       2.29
+Driver   2     6.89       5.43       4.28
+Driver   3     9.09       7.39       6.02
+Driver   4     11.39      9.47       7.88
+Driver   5     13.33      11.25      9.51
+Driver   6     15.35      13.10      11.21
+Driver   7     17.20      14.82      12.81
+Driver   8     19.41      16.86      14.69
+Driver   9     21.23      18.55      16.29
+Driver   10    23.17      20.36      17.99
+Driver   11    24.99      22.06      19.61
+Driver   12    27.05      23.99      21.43
+Driver   13    28.87      25.70      23.06
+Driver   14    30.82      27.53      24.81
+Driver   15    32.65      29.26      26.47
+PA       1     1.85       1.50       1.32
+PA       2     3.64       3.04       2.70
+PA       3     5.22       4.45       3.99
+PA       4     6.96       6.02       5.44
+PA       5     8.45       7.38       6.72
+PA       6     10.03      8.83       8.08
+PA       7     11.48      10.19      9.37
+PA       8     13.23      11.82      10.91
+PA       9     14.68      13.17      12.21
+PA       10    16.22      14.62      13.61
+PA       11    17.66      15.99      14.93
+PA       12    19.31      17.54      16.43
+PA       13    20.76      18.92      17.77
+PA       14    22.31      20.40      19.21
+PA       15    23.77      21.79      20.57
 =======  ====  =========  =========  ==========
 
 The code of each stage is found once, at 27 C, in the steps below.

@@ -464,8 +464,11 @@ The ports of ``trim`` are listed below.
      - supply
      - 2.5 V rail, 1.2 V logic supply of the sign inverters, ground
 
-An sg13_hv PMOS on mirror_gate (40/0.5 um) draws 100 uA from the reference,
-and a little more because of its larger Vds, into an sg13_lv NMOS diode (36/1 um) over a 2.5 kohm rsil resistor.
+An sg13_hv PMOS on mirror_gate (44/0.5 um) draws 110 uA from the reference
+through a cascode of the same size into an sg13_lv NMOS diode (36/1 um) over
+a 2.5 kohm rsil resistor. The cascode gate sits on a weak PMOS diode (1.5/1.3
+um) that a 10 uA copy of the reference pulls 1.6 V under vcc, so Msrc keeps
+0.5 to 0.9 V of Vds at every corner (section 10).
 Every leg is an sg13_lv NMOS on that gate (3 um wide a unit, 1 um long) over
 an rhigh resistor, with the bit switch and the sign switch below it (4 um a
 unit, 0.13 um long). Each stage has its own legs for either arm, four a side,
@@ -485,11 +488,14 @@ cold.
 5.2 Step and range
 ------------------
 
-The reading change of each code on a nominal part is given below, in percent of
-the stage's mean arm current, as the change of the sense pin imbalance. It
-comes from the curve run of the trim bench, made in the folder of
-``signoff sim signoff/ondavo.toml mismatch --corner tt --samples 0`` with
-``tclsh tcl/mismatch.tcl curve`` (section 5.4).
+The reading change of each code on a nominal part is written to
+runs/trim_curve.txt by ``make trim-curve``, which runs ``tclsh tcl/mismatch.tcl
+curve`` in the folder of ``signoff sim signoff/ondavo.toml mismatch --corner tt
+--samples 0`` for every code of both stages at -40, 27 and 125 C and writes
+the table with tcl/trim_curve.tcl (extracted pa, other blocks schematic). A
+few codes of that run are given below, in percent of the stage's mean arm
+current, as the change of the sense pin imbalance. Negative codes give the
+same figures with the sign turned.
 
 .. list-table::
    :header-rows: 1
@@ -501,40 +507,43 @@ comes from the curve run of the trim bench, made in the folder of
      - 125 C (%)
    * - Driver
      - 1
-     - 4.09
-     - 2.98
-     - 2.16
+     - 4.15
+     - 3.06
+     - 2.29
    * - Driver
      - 4
-     - 11.16
-     - 9.18
-     - 7.46
+     - 11.39
+     - 9.47
+     - 7.88
    * - Driver
      - 15
-     - 31.69
-     - 28.12
-     - 24.89
+     - 32.65
+     - 29.26
+     - 26.47
    * - PA
      - 1
-     - 2.00
-     - 1.56
-     - 1.31
+     - 1.85
+     - 1.50
+     - 1.32
    * - PA
      - 4
-     - 7.35
-     - 6.17
-     - 5.36
+     - 6.96
+     - 6.02
+     - 5.44
    * - PA
      - 15
-     - 24.50
-     - 21.97
-     - 20.07
+     - 23.77
+     - 21.79
+     - 20.57
 
-The steps shrink as the code grows. Part of each line's source resistance is
-the beta helper's emitter resistance, which falls as the legs draw more from
-it, and the driver's helper emitter moves about three times as much as the
-PA's for the same current. The trim bench therefore holds the 27 C column as its
-known curve and interpolates between its points.
+At 27 C the driver's first two steps are 3.06% and 2.36%, its later steps lie
+between 1.70 and 2.08%, and its range is 29.3% (1.95% a code on average). The
+PA's steps lie between 1.36 and 1.63%, and its range is 21.8% (1.45% a code). The steps shrink as the code
+grows. Part of each line's source resistance is the beta helper's emitter
+resistance, which falls as the legs draw more from it, and the driver's
+helper emitter moves about three times as much as the PA's for the same
+current. The trim bench therefore holds every code of the 27 C column as its
+known curve and interpolates between them.
 
 5.3 Sense pins
 --------------
@@ -1610,3 +1619,213 @@ In the clean-clone CI run of 3013493 the planted fault gave 2.81, 0.35 and
 the fault the stages bench gives 0.29 dB at slow_hot (``signoff sim
 signoff/ondavo.toml stages --corner slow --at temp=125`` on 3013493), where
 the model bench gave 0.43 dB above with straight-line readings and trtol 40.
+
+10 Cascode lines and trim reference
+===================================
+
+Each cascode line (vcas_drv, vcas_pa) is a shunt regulator fed from the
+reference. A PMOS source of 1.4 mA (Mcsrc, 14 units of the switched-source
+diode) drives the line, and a PMOS shunt (Mshunt, 200/0.5 um) returns what the
+line does not use to ground. The shunt's gate is driven by the collector of a
+sense HBT (Qsense, Nx=1), biased at 100 uA by a PMOS copy of the same diode
+(Mpull) and loaded by 100 kohm of rhigh (Rgate). The sense base sits on a
+divider from the line, R2 of rsil (Rcsil, 3.5 kohm) to the base and R1 of rsil
+and rppd in series (Rcbe and Rcbep, 3.1 kohm) to ground, and a 27 uA sink
+from ref_gate (Msink) draws on the base through its cas_on switch. The line
+therefore sits at VBE (1 + R2/R1) plus 27 uA times R2, about 0.1 V of it from
+the reference current. R2 over R1 is rsil over a mix of rsil and rppd, so the
+ratio rises with temperature and cancels most of the VBE drift. A 2 pF Miller
+capacitor (Ccomp) across the sense HBT sets the loop's dominant pole, and the
+150 fF across R2 (Cbyp) is kept. While pdcas is high, Mcgate holds the shunt
+gate at ground and Mcdiv, widened to 10/0.45 um, takes the whole source
+current, so Mcsrc stays in saturation.
+
+The line voltages and the rest collector-base voltages of both stages are
+given below, from ``signoff sim signoff/ondavo.toml quiescent`` at each
+condition (extracted pa, other blocks schematic). The CB figure is the least
+of the four CB arms and the CE figure the least of the four CE arms. Both
+arms of a stage read alike within 0.1 mV.
+
+=======================  ========  ========  ======  ======  ======  ======  ========
+Condition                vcas_drv  vcas_pa   CB drv  CB pa   CE drv  CE pa   Power
+                         (V)       (V)       (V)     (V)     (V)     (V)     (mW)
+=======================  ========  ========  ======  ======  ======  ======  ========
+tt, -40 C                1.752     1.752     0.680   0.664   -0.088  -0.091  102.8
+tt                       1.801     1.801     0.603   0.586   0.049   0.046   115.3
+tt, 125 C                1.790     1.790     0.575   0.558   0.184   0.179   125.8
+slow                     1.806     1.806     0.492   0.477   -0.065  -0.069  98.3
+fast                     1.712     1.711     0.795   0.774   0.140   0.136   134.0
+slow, 125 C              1.866     1.865     0.367   0.355   0.228   0.222   111.1
+fast, 2.375 V            1.710     1.710     0.547   0.526   0.137   0.131   120.2
+=======================  ========  ========  ======  ======  ======  ======  ========
+
+At slow process, 125 C and 2.375 V the rows cb_headroom_slow_hot and
+ce_headroom_slow_hot read 0.355 V and 0.222 V against 0.3 V and 0.2 V. The
+lines move 50 mV from -40 to 125 C at tt and 155 mV over all seven
+conditions, so the aim of about 0.1 V is met over temperature and missed over
+process (note 10.6). At fast the internal collector-base voltage at rest (the VBIC
+junction, from the operating point of the hand-run deck below) is 0.68 V on
+the driver's CB and 0.65 V on the PA's, under the 0.85 V where the kit's
+avalanche grows. Under compression the largest collector-base voltage is
+2.605 V at fast (power bench, vcb_max_v) against 4 V.
+
+The lines' own figures below come from a hand-run deck of the macro at its
+operating point (extracted pa), with 1 A of AC current injected into each line
+at 1 MHz, and then 0.5 mA of DC current pushed into each line. The loop phase
+margins come from ``signoff sim signoff/ondavo.toml loopgain`` at each corner.
+
+=========================  =========  =========  =========  =========
+Figure                     tt         slow       fast       slow, 125 C
+=========================  =========  =========  =========  =========
+vcas_drv at 1 MHz (ohm)    11.2       10.3       13.3       24.3
+vcas_pa at 1 MHz (ohm)     11.5       10.6       13.6       27.3
+vcas_pa, 0.5 mA in (mV)    0.9        0.6        1.8        1.8
+vcas_drv loop (deg)        88.6       89.3       88.8
+vcas_pa loop (deg)         99.4       98.4       101.5
+=========================  =========  =========  =========  =========
+
+The other rows that the bias and trim touch were run again at tt and at the
+corner that was worst before the change, and they hold.
+
+====================================  ===========  ===========  ===========
+Row (figure)                          tt           slow         fast
+====================================  ===========  ===========  ===========
+quiescent_power (mW)                  115.3
+powerdown_current at 125 C (uA)       0.984                     1.197
+wakeup settle_ns (ns)                 46.4         57.9         45.7
+ready_settled (%)                     0.165        0.329        0.061
+bias_time_constant (ns)               16.9         18.7         17.1
+bias_loop_stability (deg)             64.9         66.7         59.5
+arm_balance, 20 samples (%)           2.40
+====================================  ===========  ===========  ===========
+
+The power-down current at fast rose from 0.497 to 1.197 uA, mostly the
+off-state leakage of the doubled line sources, against a budget of 5 uA of
+sg13_hv leakage. tests/faults/bias_miller_small.patch still applies to
+xschem/bias.sch, and with it bias_loop_stability reads 33.0 degrees at fast on
+a copy (``make netlist``, then ``signoff sim signoff/ondavo.toml loopgain
+--corner fast``), so the fault is still caught.
+
+The trim's unit current now comes through a cascode (section 5.1), so it no
+longer follows the rail, and its 44/0.5 um source gives 110 uA, which keeps
+the steps and range of section 5.2. The ripple bench drives the ten trim pins
+from the host through kit buffers on vddl, like the enables, and runs two
+cases in one deck as alter runs: code zero, and both stages at code 15. Both
+signs of the full-scale case were run by hand at fast (``signoff sim
+signoff/ondavo.toml ripple --corner fast --at trim_sign=0`` and ``=1``), and
+they read 0.27812% and 0.27811%, so the deck runs sign 0. The figures of each
+case are given below (``signoff sim signoff/ondavo.toml ripple`` at 1 MHz,
+extracted pa, other blocks schematic). ic_shift_pct is the worse case.
+
+==========  ==================  ==================  ===============
+Corner      Code zero (%)       Full scale (%)      vcas_pa ripple
+                                                    (mV)
+==========  ==================  ==================  ===============
+tt          0.049               0.067               0.28
+slow        0.154               0.211               0.45
+fast        RF0                 RFF                 VF
+==========  ==================  ==================  ===============
+
+The 0.1% aim is met at tt only, and the full-scale case misses the 0.2% limit
+at slow and at fast (note 10.4). The slow figures come from ``signoff sim
+signoff/ondavo.toml ripple --corner slow``, the others from ``make
+ripple-sweep``.
+
+The rail-rejection budget at fast is given below. Each path's share was
+found on a hand-run deck of the macro at fast, as the change of the PA
+current's in-phase ripple at 1 MHz (.ac, 50 mV on the rail) when that path's
+node is held quiet by a large capacitor (ref_gate, iref, vcas_pa), or when the
+PA beta helpers' collectors are fed from a quiet supply. The shares of the
+small-signal run do not add up exactly and read about two thirds of the
+bench's transient figures, so the last column scales them to the bench.
+
+===========================================  ==========  ==========  ==========
+Path                                         Code zero   Full scale  Code zero,
+                                             (.ac, %)    (.ac, %)    bench (%)
+===========================================  ==========  ==========  ==========
+PA devices alone, with ref_gate held quiet   0.247       0.327
+Reference and mirrors through ref_gate       -0.128      -0.129
+Beta helpers' collectors on the rail         0.027       0.100
+Host reference through iref                  -0.015      -0.017
+Cascode line vcas_pa                         -0.003      -0.003
+Total                                        0.120       0.199       RF0
+===========================================  ==========  ==========  ==========
+
+The PA devices alone move 0.25% in phase at fast, and the reference path
+takes half of that back, so the figure rests on a cancellation that no limit
+guards. The cascode line, now stiff, contributes almost nothing.
+
+10.1 Line impedance above 50 ohm
+--------------------------------
+
+A first line with its drop on a VBE multiplier (R2 in rsil, R1 in rsil and
+rppd) and still one shunt HBT held its voltage, but showed 100 to 144 ohm at
+1 MHz (hand-run .ac deck, tt to slow
+process at 125 C), because the multiplier raises 1/gm by its ratio. The rsil
+line it replaced showed 82 to 113 ohm on the same deck, so it never met the
+50 ohm either. The shunt is now a PMOS driven by the sense HBT, with 11 to 27
+ohm at 1 MHz and at most 1.8 mV of change for 0.5 mA pushed into the line.
+
+10.2 Line loop with a negative return ratio
+-------------------------------------------
+
+The first two-stage line read "loop gain is not negative feedback at the
+lowest frequency" in the loopgain bench, although a transient with a kick
+settled. The sense HBT's output conductance is negative below its thermal
+pole (-0.43 uS at 100 uA, self-heating), so with a current-source load alone
+the sense collector showed a negative resistance and the return ratio at the
+base came out at -1557. A 100 kohm rhigh from the sense collector to ground
+outweighs it, and the return ratio is now positive. A resistor to the line
+instead did not help, because the PMOS follows its gate. A 2 pF Miller
+capacitor then took the phase margin from 28 to 97 degrees or more.
+
+10.3 Line overshoot at wake-up
+------------------------------
+
+With the shunt gate pulled to vcc while the cascodes were held off, the line
+rose to the rail at en_cas before the sense HBT pulled the gate down through
+the Miller capacitor, and wake-up took 76.6 ns at tt against 51.8 ns before.
+Mcgate now holds the gate at ground while pdcas is high, so the shunt starts
+conducting as the line rises. The line peaks at 2.16 V for about 15 ns, and
+wake-up takes 46.4 ns at tt and 57.9 ns at slow.
+
+10.4 Full-scale trim breaks the ripple row
+------------------------------------------
+
+The cascoded trim reference did not lower the ripple at full scale. With the
+trim legs' gate held quiet on the hand-run deck the full-scale figure stays,
+and with the PA beta helpers' collectors on a quiet supply it falls from
+0.199% to 0.099% (.ac at fast). The legs draw their current from the arm line
+through the beta helper, up to 230 uA at code 15 against the few uA the helper
+carries otherwise. The helper's collector sits on vcc, so its self-heating and
+Early voltage move its VBE with the rail, and that reaches the arm line
+outside the reference loop. The cascode even loses a small cancellation that
+the uncascoded source gave (0.183% without it on the same deck). The helper
+of the PA lies in pa, which this change leaves alone. The fix is to draw the
+trim current from the follow node (follow_pa_p, follow_pa_n), where it lowers
+the reference HBT's current and no helper carries it, with sg13_hv legs whose
+current does not follow rsil over rhigh, or to feed the helpers' collectors
+from a quiet node in pa. Neither is done, and ripple misses its limit at fast
+with full-scale codes.
+
+10.5 Trim steps 10% small with the cascode
+------------------------------------------
+
+With the cascode the trim source lost the extra current that its 1.8 V of Vds
+gave, and the range fell from 22.0% to 19.9% for the PA and from 28.1% to
+26.9% for the driver (``make trim-curve``). The source and its cascode are
+now 44/0.5 um, and the ranges are 21.8% and 29.3%.
+
+10.6 Line spread over process
+-----------------------------
+
+The line moves 50 mV over temperature at tt, but 155 mV from fast (1.71 V) to
+slow process at 125 C (1.87 V). R2 over R1 is rsil over mostly rppd, and the
+two resistors' corners differ by 8% between wcs and bcs, and the sense VBE
+differs by 21 mV between the HBT corners at 125 C. With R1 in rsil alone the
+ratio holds over process, but then only the reference current's drop in R2
+can cancel the VBE drift, and that drop spreads by 14% itself. The aim of
+about 0.1 V is therefore missed over process. At fast the lower line gives
+the CB 0.77 V at rest (internal junction 0.66 V for the PA and 0.68 V for
+the driver), as the rsil line did.
+

@@ -216,8 +216,8 @@ C {lab_pin.sym} 20 1770 0 1 {name=l141 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 1800 0 0 {name=l142 sig_type=std_logic lab=vsrc_gate}
 C {lab_pin.sym} 20 1830 0 1 {name=l143 sig_type=std_logic lab=cfeed_drv}
 C {lab_pin.sym} 20 1800 0 1 {name=l144 sig_type=std_logic lab=vcc}
-T {7 x Mvdio, 700 uA: 0.5 mA to
-source beyond the sink} 40 1708 0 0 0.2 0.2 {}
+T {14 x Mvdio, 1.4 mA: R2, the CB
+bases and at least 0.6 mA of shunt} 40 1708 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=Mcsw_drv w=40u l=0.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l145 sig_type=std_logic lab=cfeed_drv}
 C {lab_pin.sym} 380 1800 0 0 {name=l146 sig_type=std_logic lab=pdcas}
@@ -238,15 +238,16 @@ C {lab_pin.sym} 1220 1770 0 1 {name=l153 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 1180 1800 0 0 {name=l154 sig_type=std_logic lab=cbase_drv}
 C {lab_pin.sym} 1220 1830 0 1 {name=l155 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1220 1800 0 1 {name=l156 sig_type=std_logic lab=gnd}
-T {shunt, sinks what the CB bases
-return} 1240 1708 0 0 0.2 0.2 {}
+T {senses the line through R2 and R1,
+100 uA from Mpull} 1240 1708 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1600 1800 0 0 {name=Rcsil_drv w=1.5u l=757u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l157 sig_type=std_logic lab=vcas_drv}
 C {lab_pin.sym} 1600 1830 0 0 {name=l158 sig_type=std_logic lab=cbase_drv}
-T {8.3 kohm rsil: 105 uA sets vcas to 1.72 V.
-Its +3100 ppm/K lifts vcas with temperature
-(1.61 V at -40 C, 1.85 V at 125 C, tt), so the
-CE keeps its Vcb, and its fT, when hot} 1640 1686 0 0 0.2 0.2 {}
+T {R2, 3.5 kohm rsil: vcas = VBE (1 + R2/R1)
+plus the sink's 27 uA in R2. R2 over R1 rises
+with temperature and cancels the VBE drift:
+1.75, 1.80 and 1.79 V at -40, 27 and 125 C (tt),
+1.87 V at slow process and 125 C, 1.71 V at fast} 1640 1686 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=Cbyp_drv w=10u l=10u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2000 1770 0 0 {name=l159 sig_type=std_logic lab=vcas_drv}
 C {lab_pin.sym} 2000 1830 0 0 {name=l160 sig_type=std_logic lab=cbase_drv}
@@ -266,6 +267,8 @@ C {lab_pin.sym} 2820 1800 0 1 {name=l168 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rsil.sym} 3200 1800 0 0 {name=Rcbe_drv w=1.5u l=100u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 1770 0 0 {name=l300 sig_type=std_logic lab=cbase_drv}
 C {lab_pin.sym} 3200 1830 0 0 {name=l301 sig_type=std_logic lab=cfoot_drv}
+T {R1, rsil in series with rppd, 3.1 kohm
+in all. Its rsil share sets the slope} 3240 1686 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 1800 0 0 {name=Rcbep_drv w=1u l=9.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 1770 0 0 {name=l302 sig_type=std_logic lab=cfoot_drv}
 C {lab_pin.sym} 3600 1830 0 0 {name=l303 sig_type=std_logic lab=gnd}
@@ -274,24 +277,34 @@ C {lab_pin.sym} 4020 1770 0 1 {name=l310 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 3980 1800 0 0 {name=l311 sig_type=std_logic lab=vsrc_gate}
 C {lab_pin.sym} 4020 1830 0 1 {name=l312 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 4020 1800 0 1 {name=l313 sig_type=std_logic lab=vcc}
+T {copy of Mvdio, biases Qsense} 4040 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1800 0 0 {name=Mshunt_drv w=200u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 1770 0 1 {name=l314 sig_type=std_logic lab=vcas_drv}
 C {lab_pin.sym} 4380 1800 0 0 {name=l315 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 4420 1830 0 1 {name=l316 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 4420 1800 0 1 {name=l317 sig_type=std_logic lab=vcas_drv}
+T {shunt, returns the unused source
+current and what the CB bases return} 4440 1708 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 4800 1800 0 0 {name=Rgate_drv w=0.5u l=36.8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 1770 0 0 {name=l350 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 4800 1830 0 0 {name=l351 sig_type=std_logic lab=gnd}
+T {100 kohm: outweighs the negative output
+conductance that self-heating gives
+Qsense, which would turn the loop over} 4840 1664 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5200 1800 0 0 {name=Ccomp_drv w=37u l=37u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 5200 1770 0 0 {name=l370 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 5200 1830 0 0 {name=l371 sig_type=std_logic lab=cbase_drv}
+T {2 pF Miller: 88 deg or more} 5240 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 1800 0 0 {name=Mcgate_drv w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 1770 0 1 {name=l390 sig_type=std_logic lab=cgate_drv}
 C {lab_pin.sym} 5580 1800 0 0 {name=l391 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 5620 1830 0 1 {name=l392 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 5620 1800 0 1 {name=l393 sig_type=std_logic lab=gnd}
-T {about 105 uA, as its Vds is 0.85 V
-against 0.28 V in Mref} 2840 1708 0 0 0.2 0.2 {}
+T {holds the shunt gate low while pdcas
+is high, so the line cannot run to vcc
+at en_cas} 5640 1664 0 0 0.2 0.2 {}
+T {quarter of Mref, about 27 uA, so
+0.1 V of the line comes from iref} 2840 1708 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Cascode line vcas_pa
 ------------------------------------------------------------} -400 1950 0 0 0.3 0.3 {}
