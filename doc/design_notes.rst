@@ -371,15 +371,20 @@ it, although it cut the ripple of ``ref_ground`` tenfold. The helper's base
 current reverses at 125 C (-0.21 uA) and moves 51 nA in phase, the rest of the
 reference's share. The source is found, but it is not yet removed, and the 0.1%
 target is met only at tt (tt 0.063%, slow 0.173%, fast 0.190% with
-``signoff sim signoff/ondavo.toml ripple``).
+``signoff sim signoff/ondavo.toml ripple``). Section 10 gives the figures of
+the present bias with both trim cases.
 
 The sweep from 10 kHz to 10 MHz (``make ripple-sweep``,
-runs/ripple_sweep.txt) shows the figure flat up to 3 MHz (tt 0.063%, fast
-0.190%) and 0.060% at tt and 0.184% at fast at 10 MHz, where the quadrature
-part grows to 0.031% and 0.013%. The sweep started with the PA output
-resistor of 4.2, and its last two points at fast ran without it. That
-resistor carries no ripple current, because both collectors sit at the same
-DC level.
+runs/ripple_sweep.txt) is now made with the extracted pa, the cascode lines
+and the cascoded trim reference of section 10, and each point runs both trim
+cases. At tt the figure is flat up to 1 MHz, 0.049 to 0.054% at code zero and
+0.067 to 0.071% at full scale, and falls to 0.030% and 0.046% at 3 MHz. At
+fast it is FAST_FLAT. At 10 MHz it rises to 0.46% at tt and FAST_10M at fast,
+in antiphase with the rail. That rise comes with the extracted pa and not
+with the new lines: on a hand-run .ac deck at tt the former bias gives 0.45%
+at 10 MHz as well, and holding vcas_pa quiet still leaves 0.43%. The
+former sweep, made on the schematic pa, read 0.060% at tt and 0.184% at fast
+there. Only 1 MHz is a limit, and the cause at 10 MHz is not yet found.
 
 4.6 Current density
 -------------------
@@ -1706,6 +1711,15 @@ xschem/bias.sch, and with it bias_loop_stability reads 33.0 degrees at fast on
 a copy (``make netlist``, then ``signoff sim signoff/ondavo.toml loopgain
 --corner fast``), so the fault is still caught.
 
+The power bench at fast (``signoff sim signoff/ondavo.toml power --corner
+fast``) gives vcb_max_v of 2.605 V against 4 V, with OP1dB 10.64 dBm, psat
+16.71 dBm and a peak PAE of 20.6%. At slow process and 125 C the stages bench
+(``signoff sim signoff/ondavo.toml stages --corner slow --at temp=125``) gives
+driver_margin_db of -0.08 dB, against 0.29 dB before. The PA's CB now rests
+at 0.36 V instead of 0.25 V there, so the PA's input 1 dB point rose to
+-14.12 dBV, above the driver's output 1 dB point of -14.20 dBV. The driver
+itself is not changed here.
+
 The trim's unit current now comes through a cascode (section 5.1), so it no
 longer follows the rail, and its 44/0.5 um source gives 110 uA, which keeps
 the steps and range of section 5.2. The ripple bench drives the ten trim pins
@@ -1723,7 +1737,7 @@ Corner      Code zero (%)       Full scale (%)      vcas_pa ripple
 ==========  ==================  ==================  ===============
 tt          0.049               0.067               0.28
 slow        0.154               0.211               0.45
-fast        RF0                 RFF                 VF
+fast        0.180               0.287               0.38
 ==========  ==================  ==================  ===============
 
 The 0.1% aim is met at tt only, and the full-scale case misses the 0.2% limit
@@ -1736,8 +1750,9 @@ found on a hand-run deck of the macro at fast, as the change of the PA
 current's in-phase ripple at 1 MHz (.ac, 50 mV on the rail) when that path's
 node is held quiet by a large capacitor (ref_gate, iref, vcas_pa), or when the
 PA beta helpers' collectors are fed from a quiet supply. The shares of the
-small-signal run do not add up exactly and read about two thirds of the
-bench's transient figures, so the last column scales them to the bench.
+small-signal run do not add up exactly, and the total reads about two thirds
+of the bench's transient figure, which the last column gives (code zero at
+fast, ``make ripple-sweep`` at 1 MHz). The full-scale case reads 0.287% there.
 
 ===========================================  ==========  ==========  ==========
 Path                                         Code zero   Full scale  Code zero,
@@ -1746,14 +1761,16 @@ Path                                         Code zero   Full scale  Code zero,
 PA devices alone, with ref_gate held quiet   0.247       0.327
 Reference and mirrors through ref_gate       -0.128      -0.129
 Beta helpers' collectors on the rail         0.027       0.100
-Host reference through iref                  -0.015      -0.017
+Host reference through iref                  -0.015      -0.015
 Cascode line vcas_pa                         -0.003      -0.003
-Total                                        0.120       0.199       RF0
+Total                                        0.120       0.199       0.180
 ===========================================  ==========  ==========  ==========
 
 The PA devices alone move 0.25% in phase at fast, and the reference path
 takes half of that back, so the figure rests on a cancellation that no limit
-guards. The cascode line, now stiff, contributes almost nothing.
+guards. The cascode line, now stiff, contributes almost nothing. Against the
+0.2% limit, code zero leaves 0.02% at fast, and full scale goes 0.087% over
+it, about what the helpers add at full scale (0.073% on the .ac deck).
 
 10.1 Line impedance above 50 ohm
 --------------------------------

@@ -253,14 +253,14 @@ proc ripple_plot {} {
     set corners {}
     foreach line [split $text \n] {
         if {[string match "#*" $line] || [string trim $line] eq ""} { continue }
-        if {![regexp {^ripple (\S+) ripple_freq=(\S+): .*ic_shift_pct=([^,]+), .*ic_inphase_pct=([^,]+), ic_quadrature_pct=(\S+)$} \
-                  $line -> corner frequency shift inphase quadrature]} {
+        if {![regexp {^ripple (\S+) ripple_freq=([^:]+): .*ic_shift_zero_pct=([^,]+), .*ic_shift_full_pct=([^,]+),} \
+                  $line -> corner frequency zero full]} {
             error "$path: cannot read '$line'"
         }
         if {$corner ni $corners} { lappend corners $corner }
         dict lappend sweep($corner) frequency $frequency
-        dict lappend sweep($corner) shift $shift
-        dict lappend sweep($corner) inphase $inphase
+        dict lappend sweep($corner) full $full
+        dict lappend sweep($corner) zero $zero
     }
     if {[llength $corners] == 0} { error "$path holds no sweep" }
 
@@ -270,16 +270,16 @@ proc ripple_plot {} {
         "set format x '10^{%L}'" \
         "set xlabel 'Rail ripple frequency (Hz), 50 mV peak'" \
         "set ylabel 'PA current shift (%)'" \
-        "set yrange \[0:0.25\]" \
-        "set ytics 0.05" \
+        "set yrange \[0:0.5\]" \
+        "set ytics 0.1" \
         "set grid xtics ytics mxtics lt 1 lc rgb '#e0e0e0' lw 0.6" \
-        "set title 'PA quiescent current against rail ripple, largest (solid) and in phase (dashed)'" \
+        "set title 'PA quiescent current against rail ripple, full-scale trim (solid) and code zero (dashed)'" \
         "set label 1 'limit 0.2%' at 1.2e4,0.207 left" \
-        "set key bottom left box opaque spacing 1.1"]
+        "set key top left box opaque spacing 1.1"]
     set curves {"0.2 with lines dt 3 lc rgb '#808080' notitle"}
     foreach corner $corners {
         set file [write_columns ripple_$corner.dat [list [dict get $sweep($corner) frequency] \
-            [dict get $sweep($corner) shift] [dict get $sweep($corner) inphase]]]
+            [dict get $sweep($corner) full] [dict get $sweep($corner) zero]]]
         lappend curves "'$file' using 1:2 with linespoints pt 7 ps 0.5 [style $corner]"
         lappend curves "'$file' using 1:3 with lines dt 2 [style $corner 0]"
     }

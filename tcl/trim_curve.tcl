@@ -1,12 +1,10 @@
 # ------------------------------------------------------------------------------
 # trim_curve.tcl    Trim curve table from a curve run of mismatch.tcl
 # ------------------------------------------------------------------------------
-# Reads the "curve" and "drop" lines of tclsh tcl/mismatch.tcl curve and
-# prints, for each stage, the reading change and the true arm change at every
-# code and temperature, with the step of each code at 27 C.
 
 source [file join [file dirname [info script]] measure.tcl]
 
+# The "curve" and "drop" lines of tclsh tcl/mismatch.tcl curve
 proc read_curve {path} {
     set curve [dict create]
     set drops [dict create]
