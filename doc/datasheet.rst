@@ -242,9 +242,11 @@ of slow process at 125 C belong to the ``_slow_hot`` rows.
 4.7 Rail rejection
 ------------------
 
-The ripple row applies a 50 mV peak ripple at 1 MHz to vcc. The sweep below
-(runs/ripple_sweep.txt) shows the shift from 10 kHz to 10 MHz, and the part
-of it in phase with the ripple. Note that the ripple figures rest on the kit's
+The ripple row applies a 50 mV peak ripple at 1 MHz to vcc, with the trim at
+code zero and with both stages at code 15, and reads the worse case. The
+sweep below (runs/ripple_sweep.txt) shows both cases from 10 kHz to 10 MHz.
+With full-scale codes the row misses its limit at slow and fast (design
+notes 10.4). Note that the ripple figures rest on the kit's
 one-pole thermal model of the npn13G2, with no coupling between devices, so
 the arms' self-heating follows the ripple in full (design notes 2.5).
 

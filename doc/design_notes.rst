@@ -379,8 +379,9 @@ runs/ripple_sweep.txt) is now made with the extracted pa, the cascode lines
 and the cascoded trim reference of section 10, and each point runs both trim
 cases. At tt the figure is flat up to 1 MHz, 0.049 to 0.054% at code zero and
 0.067 to 0.071% at full scale, and falls to 0.030% and 0.046% at 3 MHz. At
-fast it is FAST_FLAT. At 10 MHz it rises to 0.46% at tt and FAST_10M at fast,
-in antiphase with the rail. That rise comes with the extracted pa and not
+fast it is 0.180 to 0.185% and 0.287 to 0.290% up to 1 MHz, and 0.146% and
+0.258% at 3 MHz. At 10 MHz the code-zero case rises to 0.46% at tt and 0.24% at fast, in
+antiphase with the rail. That rise comes with the extracted pa and not
 with the new lines: on a hand-run .ac deck at tt the former bias gives 0.45%
 at 10 MHz as well, and holding vcas_pa quiet still leaves 0.43%. The
 former sweep, made on the schematic pa, read 0.060% at tt and 0.184% at fast
