@@ -1727,8 +1727,9 @@ the steps and range of section 5.2. The ripple bench drives the ten trim pins
 from the host through kit buffers on vddl, like the enables, and runs two
 cases in one deck as alter runs: code zero, and both stages at code 15. Both
 signs of the full-scale case were run by hand at fast (``signoff sim
-signoff/ondavo.toml ripple --corner fast --at trim_sign=0`` and ``=1``), and
-they read 0.27812% and 0.27811%, so the deck runs sign 0. The figures of each
+signoff/ondavo.toml ripple --corner fast --at trim_sign=0`` and ``=1``, on
+revision 4dc51be, before the trim source was resized), and they read
+0.27812% and 0.27811%, so the deck runs sign 0. The figures of each
 case are given below (``signoff sim signoff/ondavo.toml ripple`` at 1 MHz,
 extracted pa, other blocks schematic). ic_shift_pct is the worse case.
 
