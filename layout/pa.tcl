@@ -28,7 +28,7 @@ set devices {
     Rplate  2  rsil     {w=5u l=5.9u}
     Rbridge 2  rsil     {w=2.5u l=0.5u}
     Cneut   1  cmim     {w=2.78u l=2.78u}
-    Cmiller 1  cmim     {w=8.1u l=8.1u}
+    Cmiller 1  cmim     {w=3.6u l=3.6u}
 }
 
 # ------------------------------------------------------------------------------

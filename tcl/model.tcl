@@ -36,7 +36,8 @@ set driver_elements {xmatch_in xdriver xmatch_mid xw_drv_in_p xw_drv_in_n
     xw_drv_out_p xw_drv_out_n lstrap_drv lvia_drv lemit_drv_p lemit_drv_n
     lvia_emit_drv}
 set pa_elements {xpa xmatch_out xw_pa_in_p xw_pa_in_n xw_pa_out_p xw_pa_out_n
-    lstrap_pa lvia_pa lemit_pa_p lemit_pa_n lvia_emit_pa}
+    lstrap_pa lriser_pa_p lriser_pa_n lvia_pa lvia_lower_pa lemit_pa_p lemit_pa_n
+    lvia_emit_pa}
 set bias_elements {xls_bias xls_cas xbias xclamp xtrim xw_vb_drv_p xw_vb_drv_n
     xw_vb_pa_p xw_vb_pa_n xw_vcas_drv xw_vcas_pa xw_pd xw_pdcas xw_en_bias
     xw_en_cas xw_iref xw_follow_pa_p xw_follow_pa_n}

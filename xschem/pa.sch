@@ -379,14 +379,15 @@ C {lab_pin.sym} 2120 490 0 0 {name=l86 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 2120 550 0 0 {name=l87 sig_type=std_logic lab=mid_p}
 T {12 fF cross-coupled: cancels the 4.4 fF out to mid
 coupling of each arm's CB devices and wiring} 2160 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 50 -60 0 0 {name=Cmiller_pa_p w=8.1u l=8.1u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 50 -60 0 0 {name=Cmiller_pa_p w=3.6u l=3.6u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 50 -90 0 0 {name=l88 sig_type=std_logic lab=follow_p}
 C {lab_pin.sym} 50 -30 0 0 {name=l89 sig_type=std_logic lab=base_ref_p}
-C {sg13g2_pr/cap_cmim.sym} 50 740 0 0 {name=Cmiller_pa_n w=8.1u l=8.1u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 50 740 0 0 {name=Cmiller_pa_n w=3.6u l=3.6u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 50 710 0 0 {name=l90 sig_type=std_logic lab=follow_n}
 C {lab_pin.sym} 50 770 0 0 {name=l91 sig_type=std_logic lab=base_ref_n}
-T {100 fF Miller capacitor: the beta helper loop
-had 30 degrees of phase margin (23 at fast)} 90 -80 0 0 0.2 0.2 {}
+T {20 fF Miller capacitor: 30 degrees of phase margin
+without it, 56 at fast with it, and the arm line
+recovers within a power-bench level (notes 7.16)} 90 -80 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=out_p}
