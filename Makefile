@@ -42,17 +42,17 @@ build/sequencer.vvp: rtl/sequencer.sv
 # Characterisation at the typical corner
 # ------------------------------------------------------------------------------
 
-# One bench a job, so make -j4 runs four at once
+# One bench a job on one core each, so make -jN runs N benches at once on about
+# N cores. characterise/ondavo.toml leaves out the rows of the crossing of
+# slow process and 125 C, so only rows that hold at tt are run and printed.
 characterise: $(BENCHES:%=build/characterise.%.log)
 	@echo
-	@echo "Rows at the typical corner, $(VIEWS) (rows of other corners and crossings are left out)"
-	@head -2 build/signoff/ondavo.sim.sparam/spec/table.md
-	@for bench in $(BENCHES); do \
-	  awk -F'|' 'NR > 2 && $$6 ~ /^ *tt *$$/' build/signoff/ondavo.sim.$$bench/spec/table.md; \
-	done
+	@echo "Rows at the typical corner, $(VIEWS)"
+	@tclsh tcl/results_table.tcl characterised characterise/ondavo.toml \
+	  $(BENCHES:%=build/signoff/ondavo.sim.%/spec)
 
 build/characterise.%.log: netlist logic layout
-	@signoff sim signoff/ondavo.toml $* --corner tt > $@.tmp 2>&1 \
+	@signoff sim characterise/ondavo.toml $* --corner tt -j 1 > $@.tmp 2>&1 \
 	  && { mv $@.tmp $@; echo "$*: run at tt"; } || { mv $@.tmp $@.failed; echo "$*: failed, see $@.failed"; exit 1; }
 
 # ------------------------------------------------------------------------------

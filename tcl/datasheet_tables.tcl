@@ -143,7 +143,8 @@ if {[catch {
     set core_figures [results::figures $core_folder]
     set pending [results::pending]
     set spec_rows [results::rows {signoff/ondavo.limits.toml}]
-    set project_rows [results::rows {signoff/ondavo.toml}]
+    set project_rows [results::rows [lsearch -all -inline -not -exact \
+        [results::config_files signoff/ondavo.toml] signoff/ondavo.limits.toml]]
     set core_rows [results::rows {signoff/pa.limits.toml}]
 } message]} {
     fail $message
@@ -398,7 +399,7 @@ proc iref_line_block {} {
     foreach row $spec_rows {
         if {[dict get $row name] eq "wakeup"} { set wake_limit [lindex [dict get $row limit] end] }
     }
-    foreach row [results::rows {signoff/ondavo.toml}] {
+    foreach row $project_rows {
         if {[dict get $row name] eq "ready_settled"} { set error_limit [lindex [dict get $row limit] end] }
     }
 

@@ -2,6 +2,7 @@
 # results_table.tcl    README results table from a sign-off report
 # ------------------------------------------------------------------------------
 # Usage: tclsh tcl/results_table.tcl [SPEC_FOLDER]
+#        tclsh tcl/results_table.tcl characterised CONFIG SPEC_FOLDER...
 # SPEC_FOLDER holds values.csv of a signoff run (build/signoff/ondavo/spec).
 # tcl/datasheet_tables.tcl sources this file for its procedures.
 
@@ -22,6 +23,32 @@ proc results::slurp {path} {
 # ------------------------------------------------------------------------------
 # Rows and limits
 # ------------------------------------------------------------------------------
+
+# A configuration and every file it includes, each once, included files
+# first and in their order
+proc results::config_files {config {seen {}}} {
+    variable root
+    set text [slurp [file join $root $config]]
+    regexp {^.*?(?=\n\[)} $text text
+    set files {}
+    if {[regexp {(?w)^include\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        set included [regexp -all -inline {"[^"]+"} $list]
+    } elseif {[regexp {(?n)^include\s*=\s*("[^"]+")} $text -> one]} {
+        set included [list $one]
+    } else {
+        set included {}
+    }
+    foreach quoted $included {
+        set name [string trim $quoted \"]
+        if {$name in $seen || $name in $files} { continue }
+        foreach file [config_files $name [concat $seen $files $config]] {
+            if {$file ni $files} { lappend files $file }
+        }
+    }
+    lappend files $config
+    return $files
+}
+
 # Each [[spec]] block of the given files, in order, as a dict.
 
 proc results::rows {files} {
@@ -138,7 +165,7 @@ proc results::markdown {folder} {
     set lines {}
     lappend lines "| Row | Limit | Unit | tt | Worst | Where | Netlist | Status |"
     lappend lines "|---|---|---|---|---|---|---|---|"
-    foreach row [rows {signoff/ondavo.limits.toml signoff/ondavo.toml}] {
+    foreach row [rows [config_files signoff/ondavo.toml]] {
         dict with row {}
         if {![dict exists $figures $name]} {
             lappend lines "| $name | $limit | $unit | | | | | not built (pending) |"
@@ -154,9 +181,57 @@ proc results::markdown {folder} {
     return [join $lines \n]
 }
 
+# ------------------------------------------------------------------------------
+# Characterisation at tt
+# ------------------------------------------------------------------------------
+# The rows of CONFIG read at tt alone (with their own conditions, such as
+# 125 C), from the values.csv of each folder. Rows of other corners and
+# crossings are left out, and a row that no folder measured is listed as not
+# run.
+
+proc results::characterised {config folders} {
+    set figures [dict create]
+    foreach folder $folders {
+        dict for {name entries} [figures $folder] {
+            foreach entry $entries {
+                dict lappend figures $name $entry
+            }
+        }
+    }
+    set lines [list [format "%-36s %-14s %12s  %-5s  %s" Row Limit Value Unit Status]]
+    foreach row [rows [config_files $config]] {
+        dict with row {}
+        if {$corners ne "" && "tt" ni $corners} { continue }
+        set place [string trim "tt [string map {" " ""} $at]"]
+        set values {}
+        if {[dict exists $figures $name]} {
+            foreach entry [dict get $figures $name] {
+                lassign $entry where value
+                if {$where eq $place || [string match "tt sample *" $where]} {
+                    lappend values $value
+                }
+            }
+        }
+        if {[llength $values] == 0} {
+            lappend lines [format "%-36s %-14s %12s  %-5s  %s" $name $limit "" $unit "not run at tt"]
+            continue
+        }
+        set result [summary $limit [lmap value $values {list tt $value ""}]]
+        set status [expr {[dict get $result met] ? "met" : "missed"}]
+        if {$stretch} { append status " (stretch)" }
+        lappend lines [format "%-36s %-14s %12s  %-5s  %s" $name $limit [dict get $result worst] $unit $status]
+    }
+    return [join $lines \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join $results::root build signoff ondavo spec]}]
-    if {[catch {puts [results::markdown $folder]} message]} {
+    if {[lindex $argv 0] eq "characterised"} {
+        set command {results::characterised [lindex $argv 1] [lrange $argv 2 end]}
+    } else {
+        set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join $results::root build signoff ondavo spec]}]
+        set command {results::markdown $folder}
+    }
+    if {[catch {puts [eval $command]} message]} {
         puts stderr "error: $message"
         exit 1
     }

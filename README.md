@@ -124,7 +124,7 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 
 | Command | Action | Run time |
 |---|---|---|
-| `make -j4` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt, four at a time; prints the rows that hold at tt | bounded by the power bench at tt, which took 16 minutes in the clean-clone run of commit fb1e6a4 |
+| `make -jN` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt through characterise/ondavo.toml, one bench a job on one core each, so N benches run at once on about N cores; then prints by name the rows that hold at tt (the rows of the crossing of slow process and 125 C are left out) | bounded by the power bench at tt, about 15 minutes on one core |
 | `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 26 minutes (all of `.ci/run` in the clean-clone run of commit fb1e6a4) |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
