@@ -118,7 +118,13 @@ decap: netlist layout
 	echo "# matching inductors' resistance at its DC estimate (ind_rdc=1), $(VIEWS)"; \
 	for corner in tt slow fast; do for scale in 0 1 2; do for rdc in 0 1; do \
 	  signoff sim signoff/ondavo.toml sparam --corner $$corner --at est_scale=$$scale --at ind_rdc=$$rdc 2>&1 | head -1; \
-	done; done; done; } | tee runs/decap.txt
+	done; done; done; \
+	echo "# gain and OP1dB at slow process, 125 C and 2.375 V, every estimate as drawn and doubled"; \
+	for scale in 1 2; do \
+	  signoff sim signoff/ondavo.toml sparam --corner slow --at temp=125 --at est_scale=$$scale 2>&1 | head -1; \
+	  signoff sim signoff/ondavo.toml power --corner slow --at temp=125 --at est_scale=$$scale 2>&1 \
+	    | grep -o "^power [^:]*:\|op1db_dbm=[^,]*\|psat_dbm=[^,]*\|pae_peak_pct=[^,]*" | tr '\n' ' '; echo; \
+	done; } | tee runs/decap.txt
 
 # Largest host line capacitance on iref that still meets wake-up
 IREF_LINES := 1p 2p 3p 4p 5p
