@@ -27,11 +27,11 @@ xls_bias  vddl  en_bias_hv  en_bias_hvb  vcc vddl 0  level_shifter
 xls_cas   vddl  en_cas_hv   en_cas_hvb   vcc vddl 0  level_shifter
 
 xbias   iref pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n vcas_drv vcas_pa
-+       follow_drv_p follow_drv_n follow_pa_p follow_pa_n mirror_gate ref_ground
-+       vcc 0                                                            bias
++       vhelp_pa follow_drv_p follow_drv_n follow_pa_p follow_pa_n mirror_gate
++       ref_ground vcc 0                                                 bias
 xclamp  en_bias_hv en_cas_hv pd pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n
-+       vcas_drv vcas_pa follow_drv_p follow_drv_n follow_pa_p follow_pa_n
-+       mirror_gate ref_ground vcc 0                                     clamp
++       vcas_drv vcas_pa vhelp_pa follow_drv_p follow_drv_n follow_pa_p
++       follow_pa_n mirror_gate ref_ground vcc 0                         clamp
 
 * Arm trim, codes at zero
 xtrim   0 0 0 0 0 0 0 0 0 0

@@ -32,9 +32,9 @@ ebuffer  vb    0  cref  0  1
 vcas     vcas  0  1.7
 voff     off   0  0
 
-* All four CB bases on one node, reference collectors on vb, emitter bus as
-* in the macro
-xpa  in_p in_n out_p out_n cb cb cb cb 0 0 emitter_p emitter_n vb vb vb vb vcas off off vcc 0  pa
+* All four CB bases on one node, reference collectors on vb, helper
+* collectors on vcas, emitter bus as in the macro
+xpa  in_p in_n out_p out_n cb cb cb cb 0 0 emitter_p emitter_n vb vb vb vb vcas vcas off off vcc 0  pa
 lemit_p  emitter_p  emitter  3.35p
 lemit_n  emitter_n  emitter  3.35p
 lvia     emitter    0        0.95p

@@ -36,11 +36,11 @@ xls_bias  vddl  en_bias_hv  en_bias_hvb  vcc vddl 0  level_shifter
 xls_cas   vddl  en_cas_hv   en_cas_hvb   vcc vddl 0  level_shifter
 
 xbias   iref pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n vcas_drv vcas_pa
-+       follow_drv_p follow_drv_n follow_pa_p follow_pa_n mirror_gate ref_ground
-+       vcc 0                                                            bias
++       vhelp_pa follow_drv_p follow_drv_n follow_pa_p follow_pa_n mirror_gate
++       ref_ground vcc 0                                                 bias
 xclamp  en_bias_hv en_cas_hv pd pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n
-+       vcas_drv vcas_pa follow_drv_p follow_drv_n follow_pa_p follow_pa_n
-+       mirror_gate ref_ground vcc 0                                     clamp
++       vcas_drv vcas_pa vhelp_pa follow_drv_p follow_drv_n follow_pa_p
++       follow_pa_n mirror_gate ref_ground vcc 0                         clamp
 
 * Arm trim, codes at zero
 xtrim   0 0 0 0 0 0 0 0 0 0
@@ -54,8 +54,8 @@ xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 +           vcc 0                                                        match_mid
 xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n cb_lower_pa_p
 +           cb_lower_pa_n plate_gnd_pa plate_gnd_lower_pa emitter_pa_p
-+           emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd
-+           pdcas vcc 0                                                  pa
++           emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa
++           vhelp_pa pd pdcas vcc 0                                      pa
 xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 +           vcc 0                                                        match_out
 
@@ -79,6 +79,7 @@ xw_pa_out_n   pa_out_n     0  cparasitic c=6f
 xw_vb_pa_p    vb_pa_p      0  cparasitic c=15f
 xw_vb_pa_n    vb_pa_n      0  cparasitic c=15f
 xw_vcas_pa    vcas_pa      0  cparasitic c=20f
+xw_vhelp_pa   vhelp_pa     0  cparasitic c=20f
 xw_pd         pd           0  cparasitic c=20f
 xw_pdcas      pdcas        0  cparasitic c=20f
 xw_follow_p   follow_pa_p  0  cparasitic c=15f

@@ -79,8 +79,10 @@ foreach state 00 10 01 11
   save v(xdut.pa_out_n) @q.xdut.xbias.xqref_drv_p.qnpn13g2[ib] @q.xdut.xbias.xqhelp_drv_p.qnpn13g2[ib]
   save @q.xdut.xbias.xqref_drv_n.qnpn13g2[ib] @q.xdut.xbias.xqhelp_drv_n.qnpn13g2[ib] @q.xdut.xpa.xqref_pa_p.qnpn13g2[ib]
   save @q.xdut.xpa.xqhelp_pa_p.qnpn13g2[ib] @q.xdut.xpa.xqref_pa_n.qnpn13g2[ib] @q.xdut.xpa.xqhelp_pa_n.qnpn13g2[ib]
-  save @q.xdut.xbias.xqfeedc.qnpn13g2[ib] @q.xdut.xbias.xqvfeedc.qnpn13g2[ib] @q.xdut.xbias.xqshunt_drv.qnpn13g2[ib]
-  save @q.xdut.xbias.xqshunt_pa.qnpn13g2[ib] @q.xdut.xdriver.xqcep1.qnpn13g2[ib] @q.xdut.xdriver.xqcbp1.qnpn13g2[ib]
+  save @q.xdut.xbias.xqfeedc.qnpn13g2[ib] @q.xdut.xbias.xqvfeedc.qnpn13g2[ib] @q.xdut.xbias.xqsense_drv.qnpn13g2[ib]
+  save @q.xdut.xbias.xqsense_pa.qnpn13g2[ib] @q.xdut.xbias.xqsense_help.qnpn13g2[ib] v(xdut.vhelp_pa)
+  save v(xdut.xbias.cgate_drv) v(xdut.xbias.cgate_pa) v(xdut.xbias.cgate_help)
+  save @q.xdut.xdriver.xqcep1.qnpn13g2[ib] @q.xdut.xdriver.xqcbp1.qnpn13g2[ib]
   save @q.xdut.xdriver.xqcen1.qnpn13g2[ib] @q.xdut.xdriver.xqcbn1.qnpn13g2[ib] @q.xdut.xpa.xqcep1.qnpn13g2[ib]
   save @q.xdut.xpa.xqcbp1.qnpn13g2[ib] @q.xdut.xpa.xqcep2.qnpn13g2[ib] @q.xdut.xpa.xqcbp2.qnpn13g2[ib]
   save @q.xdut.xpa.xqcen1.qnpn13g2[ib] @q.xdut.xpa.xqcbn1.qnpn13g2[ib] @q.xdut.xpa.xqcen2.qnpn13g2[ib]
@@ -112,7 +114,7 @@ foreach state 00 10 01 11
   meas tran vce_qref_pa_p_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qref_pa_p_ua_s$state avg ib from=1.3u to=1.5u
 
-  let vce = v(dut_vcc) - v(xdut.xpa.sense_p)
+  let vce = v(xdut.vhelp_pa) - v(xdut.xpa.sense_p)
   let ib = 1e6*@q.xdut.xpa.xqhelp_pa_p.qnpn13g2[ib]
   meas tran vce_qhelp_pa_p_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qhelp_pa_p_ua_s$state avg ib from=1.3u to=1.5u
@@ -122,7 +124,7 @@ foreach state 00 10 01 11
   meas tran vce_qref_pa_n_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qref_pa_n_ua_s$state avg ib from=1.3u to=1.5u
 
-  let vce = v(dut_vcc) - v(xdut.xpa.sense_n)
+  let vce = v(xdut.vhelp_pa) - v(xdut.xpa.sense_n)
   let ib = 1e6*@q.xdut.xpa.xqhelp_pa_n.qnpn13g2[ib]
   meas tran vce_qhelp_pa_n_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qhelp_pa_n_ua_s$state avg ib from=1.3u to=1.5u
@@ -137,15 +139,20 @@ foreach state 00 10 01 11
   meas tran vce_qvfeedc_s$state avg vce from=1.3u to=1.5u
   meas tran ib_qvfeedc_ua_s$state avg ib from=1.3u to=1.5u
 
-  let vce = v(xdut.vcas_drv)
-  let ib = 1e6*@q.xdut.xbias.xqshunt_drv.qnpn13g2[ib]
-  meas tran vce_qshunt_drv_s$state avg vce from=1.3u to=1.5u
-  meas tran ib_qshunt_drv_ua_s$state avg ib from=1.3u to=1.5u
+  let vce = v(xdut.xbias.cgate_drv)
+  let ib = 1e6*@q.xdut.xbias.xqsense_drv.qnpn13g2[ib]
+  meas tran vce_qsense_drv_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qsense_drv_ua_s$state avg ib from=1.3u to=1.5u
 
-  let vce = v(xdut.vcas_pa)
-  let ib = 1e6*@q.xdut.xbias.xqshunt_pa.qnpn13g2[ib]
-  meas tran vce_qshunt_pa_s$state avg vce from=1.3u to=1.5u
-  meas tran ib_qshunt_pa_ua_s$state avg ib from=1.3u to=1.5u
+  let vce = v(xdut.xbias.cgate_pa)
+  let ib = 1e6*@q.xdut.xbias.xqsense_pa.qnpn13g2[ib]
+  meas tran vce_qsense_pa_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qsense_pa_ua_s$state avg ib from=1.3u to=1.5u
+
+  let vce = v(xdut.xbias.cgate_help)
+  let ib = 1e6*@q.xdut.xbias.xqsense_help.qnpn13g2[ib]
+  meas tran vce_qsense_help_s$state avg vce from=1.3u to=1.5u
+  meas tran ib_qsense_help_ua_s$state avg ib from=1.3u to=1.5u
 
   let vce = v(xdut.xdriver.mid_p)
   let ib = 1e6*@q.xdut.xdriver.xqcep1.qnpn13g2[ib]

@@ -51,6 +51,7 @@ save v(xdut.vcas_pa) v(xdut.cb_pa_p) v(xdut.cb_pa_n) v(xdut.vcas_drv) v(xdut.cb_
 save v(xdut.drv_out_p) v(xdut.drv_out_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.drv_in_p) v(xdut.drv_in_n)
 save v(xdut.pa_out_p) v(xdut.pa_out_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.pa_in_p) v(xdut.pa_in_n)
 save @q.xdut.xdriver.xqcbp1.qnpn13g2[ib] @q.xdut.xdriver.xqcbn1.qnpn13g2[ib]
+save v(xdut.vhelp_pa) v(xdut.xpa.sense_p) v(xdut.xpa.sense_n)
 tran 0.1n 1u
 
 * macro power, the host reference mirror excluded
@@ -92,6 +93,13 @@ meas tran ce_pa_p_v  avg vcb_ce_pa_p  from=900n to=1u
 meas tran ce_pa_n_v  avg vcb_ce_pa_n  from=900n to=1u
 meas tran vcas_drv_v avg v(xdut.vcas_drv) from=900n to=1u
 meas tran vcas_pa_v  avg v(xdut.vcas_pa)  from=900n to=1u
+meas tran vhelp_pa_v avg v(xdut.vhelp_pa) from=900n to=1u
+
+* collector-emitter voltage of the PA beta helpers, on the helper line
+let vce_help_p = v(xdut.vhelp_pa) - v(xdut.xpa.sense_p)
+let vce_help_n = v(xdut.vhelp_pa) - v(xdut.xpa.sense_n)
+meas tran help_p_vce_v avg vce_help_p from=900n to=1u
+meas tran help_n_vce_v avg vce_help_n from=900n to=1u
 
 let cb_least = cb_drv_p_v
 if cb_drv_n_v < cb_least

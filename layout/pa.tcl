@@ -491,11 +491,13 @@ proc draw_reference {} {
     stack 1 4 49.5 -1.5 50.24 -0.76
     rect metal1 49.5 -1.26 [expr {$ref_x - 0.9}] -1.02
 
-    # Ccanc, vcc to base_ref, top plate on vcc
+    # Ccanc, vcc to base_ref, top plate on vcc. Its TopMetal1 tab carries the
+    # cell's only vcc pin.
     place Ccanc 50.0 -7.0
     stack 4 5 49.5 -8.4 50.24 -7.66
     rect metal5 49.4 -8.5 50.34 -7.0
-    rect metal6 50.07 -6.93 [expr {$help_x + 0.82}] -5.29
+    rect metal6 50.07 -6.93 57.5 -5.29
+    pin vcc metal6 56.5 -6.1
 
     # Cmiller, follow (top plate) to base_ref beyond the helper. base_ref
     # runs on Metal4 under both HBTs, follow on TopMetal1 above the vcc bar.
@@ -510,11 +512,11 @@ proc draw_reference {} {
     rect metal6 55.8 5.0 [expr {$miller_x + $miller}] 7.0
     rect metal6 $miller_x [expr {$miller_y + $miller - 1.0}] [expr {$miller_x + $miller}] 7.0
 
-    # vcc, helper collector up to TopMetal1 and over to Ccanc
+    # vhelp, helper collector up to a TopMetal1 pad of its own, clear of
+    # the vcc tab
     rect metal1 [expr {$help_x - 0.9}] 1.01 [expr {$help_x + 0.9}] 3.1
     stack 1 6 [expr {$help_x - 0.9}] 1.3 [expr {$help_x + 0.9}] 3.1
-    rect metal6 [expr {$help_x - 0.82}] -6.93 [expr {$help_x + 0.82}] 3.1
-    pin vcc metal6 $help_x 2.2
+    pin vhelp metal6 $help_x 2.2
 
     # Remit, emit to gnd, rows of both arms centred on the centre line under
     # the lower plate return

@@ -24,11 +24,11 @@ xls_cas   en_cas   en_cas_hv   en_cas_hvb   vcc vddl gnd  level_shifter
 * Bias and clamps
 * ------------------------------------------------------------------------------
 xbias   iref pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n vcas_drv vcas_pa
-+       follow_drv_p follow_drv_n follow_pa_p follow_pa_n mirror_gate ref_ground
-+       vcc gnd                                                          bias
++       vhelp_pa follow_drv_p follow_drv_n follow_pa_p follow_pa_n mirror_gate
++       ref_ground vcc gnd                                               bias
 xclamp  en_bias_hv en_cas_hv pd pdcas cas_on vb_drv_p vb_drv_n vb_pa_p vb_pa_n
-+       vcas_drv vcas_pa follow_drv_p follow_drv_n follow_pa_p follow_pa_n
-+       mirror_gate ref_ground vcc gnd                                   clamp
++       vcas_drv vcas_pa vhelp_pa follow_drv_p follow_drv_n follow_pa_p
++       follow_pa_n mirror_gate ref_ground vcc gnd                       clamp
 
 * ------------------------------------------------------------------------------
 * Arm trim
@@ -52,8 +52,8 @@ xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 +           vcc gnd                                                        match_mid
 xpa         pa_in_p pa_in_n pa_out_p pa_out_n cb_pa_p cb_pa_n cb_lower_pa_p
 +           cb_lower_pa_n plate_gnd_pa plate_gnd_lower_pa emitter_pa_p
-+           emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd
-+           pdcas vcc gnd                                                  pa
++           emitter_pa_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa
++           vhelp_pa pd pdcas vcc gnd                                      pa
 xmatch_out  pa_out_p pa_out_n rfout_p rfout_n sense_pa_p sense_pa_n
 +           vcc gnd                                                        match_out
 
@@ -77,6 +77,7 @@ xw_vb_pa_p    vb_pa_p    gnd  cparasitic c=15f
 xw_vb_pa_n    vb_pa_n    gnd  cparasitic c=15f
 xw_vcas_drv   vcas_drv   gnd  cparasitic c=20f
 xw_vcas_pa    vcas_pa    gnd  cparasitic c=20f
+xw_vhelp_pa   vhelp_pa   gnd  cparasitic c=20f
 xw_pd         pd         gnd  cparasitic c=20f
 xw_pdcas      pdcas      gnd  cparasitic c=20f
 xw_en_bias    en_bias_hv gnd  cparasitic c=10f

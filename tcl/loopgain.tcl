@@ -11,8 +11,8 @@ source [file join [file dirname [info script]] measure.tcl]
 # Loops
 # ------------------------------------------------------------------------------
 # name, cell, and the net on which the loop's npn13G2 has its base. Each
-# beta-helper line closes through its helper, and each cascode generator
-# through its shunt device.
+# beta-helper line closes through its helper, and each line regulator
+# through its sense device.
 
 set loops {
     line_drv_p  bias  follow_drv_p
@@ -21,6 +21,7 @@ set loops {
     line_pa_n   pa    follow_n
     vcas_drv    bias  cbase_drv
     vcas_pa     bias  cbase_pa
+    vhelp_pa    bias  cbase_help
 }
 
 # ------------------------------------------------------------------------------
@@ -126,7 +127,7 @@ proc write_deck {path root loops} {
     lappend deck ".control"
     lappend deck "set num_threads=1"
     lappend deck "op"
-    lappend deck "print v(xdut.vcas_drv) v(xdut.vcas_pa)"
+    lappend deck "print v(xdut.vcas_drv) v(xdut.vcas_pa) v(xdut.vhelp_pa)"
     set run 0
     foreach {name cell net} $loops {
         set voltage_plot ac[incr run]
@@ -193,8 +194,8 @@ measure::guard {
     }
 
     # The bias must have started, or every loop gain is of a dead circuit.
-    # The cascode lines sit between 1.7 and 1.9 V at every corner.
-    foreach line {vcas_drv vcas_pa} {
+    # The regulated lines sit between 1.7 and 1.9 V at every corner.
+    foreach line {vcas_drv vcas_pa vhelp_pa} {
         if {![regexp "v\\(xdut.$line\\) = (\\S+)" $log -> voltage]
             || ![string is double -strict $voltage] || $voltage < 1.5 || $voltage > 2.1} {
             error "$line is not between 1.5 and 2.1 V at the operating point, so the bias did not start"

@@ -39,12 +39,12 @@ set pa_elements {xpa xmatch_out xw_pa_in_p xw_pa_in_n xw_pa_out_p xw_pa_out_n
     lstrap_pa lriser_pa_p lriser_pa_n lvia_pa lvia_lower_pa lemit_pa_p lemit_pa_n
     lvia_emit_pa}
 set bias_elements {xls_bias xls_cas xbias xclamp xtrim xw_vb_drv_p xw_vb_drv_n
-    xw_vb_pa_p xw_vb_pa_n xw_vcas_drv xw_vcas_pa xw_pd xw_pdcas xw_en_bias
-    xw_en_cas xw_iref xw_follow_pa_p xw_follow_pa_n}
+    xw_vb_pa_p xw_vb_pa_n xw_vcas_drv xw_vcas_pa xw_vhelp_pa xw_pd xw_pdcas
+    xw_en_bias xw_en_cas xw_iref xw_follow_pa_p xw_follow_pa_n}
 
 set driver_ports {rfin_p rfin_n pa_in_p pa_in_n vb_drv_p vb_drv_n vcas_drv pd pdcas vcc gnd}
-set pa_ports     {pa_in_p pa_in_n rfout_p rfout_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa pd pdcas vcc gnd}
-set bias_lines   {vb_drv_p vb_drv_n vb_pa_p vb_pa_n vcas_drv vcas_pa follow_pa_p follow_pa_n pd pdcas}
+set pa_ports     {pa_in_p pa_in_n rfout_p rfout_n vb_pa_p vb_pa_n follow_pa_p follow_pa_n vcas_pa vhelp_pa pd pdcas vcc gnd}
+set bias_lines   {vb_drv_p vb_drv_n vb_pa_p vb_pa_n vcas_drv vcas_pa vhelp_pa follow_pa_p follow_pa_n pd pdcas}
 
 proc write_file {path text} {
     set handle [open $path w]
@@ -229,7 +229,7 @@ proc driver_instance {name in mid prefix vcc} {
 }
 
 proc pa_instance {name mid out prefix vcc} {
-    return "$name $mid $out ${prefix}_vb_pa_p ${prefix}_vb_pa_n ${prefix}_follow_pa_p ${prefix}_follow_pa_n ${prefix}_vcas_pa ${prefix}_pd ${prefix}_pdcas $vcc 0 model_pa"
+    return "$name $mid $out ${prefix}_vb_pa_p ${prefix}_vb_pa_n ${prefix}_follow_pa_p ${prefix}_follow_pa_n ${prefix}_vcas_pa ${prefix}_vhelp_pa ${prefix}_pd ${prefix}_pdcas $vcc 0 model_pa"
 }
 
 proc supply {name node voltage} {

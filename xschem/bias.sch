@@ -371,6 +371,61 @@ C {lab_pin.sym} 5620 2070 0 1 {name=l396 sig_type=std_logic lab=cgate_pa}
 C {lab_pin.sym} 5580 2100 0 0 {name=l397 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 5620 2130 0 1 {name=l398 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 5620 2100 0 1 {name=l399 sig_type=std_logic lab=gnd}
+T {------------------------------------------------------------
+Helper line vhelp_pa
+------------------------------------------------------------} -400 2250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=Mcsrc_help w=200u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l400 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 2400 0 0 {name=l401 sig_type=std_logic lab=vsrc_gate}
+C {lab_pin.sym} 20 2430 0 1 {name=l402 sig_type=std_logic lab=vhelp_pa}
+C {lab_pin.sym} 20 2400 0 1 {name=l403 sig_type=std_logic lab=vcc}
+T {10 x Mvdio, 1 mA: R2, both PA helpers
+under full drive and full-scale trim,
+and the shunt's least current} 40 2286 0 0 0.2 0.2 {}
+T {no switch: vsrc_gate is at vcc in
+power-down and the line is clamped} 40 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 2400 0 0 {name=Qsense_help Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l404 sig_type=std_logic lab=cgate_help}
+C {lab_pin.sym} 380 2400 0 0 {name=l405 sig_type=std_logic lab=cbase_help}
+C {lab_pin.sym} 420 2430 0 1 {name=l406 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 2400 0 1 {name=l407 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 800 2400 0 0 {name=Rcsil_help w=1.5u l=757u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2370 0 0 {name=l408 sig_type=std_logic lab=vhelp_pa}
+C {lab_pin.sym} 800 2430 0 0 {name=l409 sig_type=std_logic lab=cbase_help}
+T {R2 and R1 as in the cascode lines,
+so the helpers' collectors sit at
+vcas and never below their bases} 840 2286 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=Cbyp_help w=10u l=10u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1200 2370 0 0 {name=l410 sig_type=std_logic lab=vhelp_pa}
+C {lab_pin.sym} 1200 2430 0 0 {name=l411 sig_type=std_logic lab=cbase_help}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=Msink_help w=5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l412 sig_type=std_logic lab=cbase_help}
+C {lab_pin.sym} 1580 2400 0 0 {name=l413 sig_type=std_logic lab=ref_gate}
+C {lab_pin.sym} 1620 2430 0 1 {name=l414 sig_type=std_logic lab=ref_ground}
+C {lab_pin.sym} 1620 2400 0 1 {name=l415 sig_type=std_logic lab=gnd}
+T {on with the reference, so no switch} 1640 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2000 2400 0 0 {name=Rcbe_help w=1.5u l=100u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2370 0 0 {name=l416 sig_type=std_logic lab=cbase_help}
+C {lab_pin.sym} 2000 2430 0 0 {name=l417 sig_type=std_logic lab=cfoot_help}
+C {sg13g2_pr/rppd.sym} 2400 2400 0 0 {name=Rcbep_help w=1u l=9.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 2370 0 0 {name=l418 sig_type=std_logic lab=cfoot_help}
+C {lab_pin.sym} 2400 2430 0 0 {name=l419 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2400 0 0 {name=Mpull_help w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 2370 0 1 {name=l420 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2780 2400 0 0 {name=l421 sig_type=std_logic lab=vsrc_gate}
+C {lab_pin.sym} 2820 2430 0 1 {name=l422 sig_type=std_logic lab=cgate_help}
+C {lab_pin.sym} 2820 2400 0 1 {name=l423 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 2400 0 0 {name=Mshunt_help w=200u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 2370 0 1 {name=l424 sig_type=std_logic lab=vhelp_pa}
+C {lab_pin.sym} 3180 2400 0 0 {name=l425 sig_type=std_logic lab=cgate_help}
+C {lab_pin.sym} 3220 2430 0 1 {name=l426 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3220 2400 0 1 {name=l427 sig_type=std_logic lab=vhelp_pa}
+C {sg13g2_pr/rhigh.sym} 3600 2400 0 0 {name=Rgate_help w=0.5u l=36.8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 2370 0 0 {name=l428 sig_type=std_logic lab=cgate_help}
+C {lab_pin.sym} 3600 2430 0 0 {name=l429 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 4000 2400 0 0 {name=Ccomp_help w=37u l=37u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 4000 2370 0 0 {name=l430 sig_type=std_logic lab=cgate_help}
+C {lab_pin.sym} 4000 2430 0 0 {name=l431 sig_type=std_logic lab=cbase_help}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=pdcas}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=cas_on}
@@ -380,6 +435,7 @@ C {iopin.sym} -400 -250 0 0 {name=p6 lab=vb_pa_p}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=vb_pa_n}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=vcas_drv}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vcas_pa}
+C {iopin.sym} -400 -145 0 0 {name=p18 lab=vhelp_pa}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=follow_drv_p}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=follow_drv_n}
 C {iopin.sym} -400 -70 0 0 {name=p12 lab=follow_pa_p}

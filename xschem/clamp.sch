@@ -122,6 +122,12 @@ C {lab_pin.sym} 380 1170 0 1 {name=l85 sig_type=std_logic lab=vcas_pa}
 C {lab_pin.sym} 340 1200 0 0 {name=l86 sig_type=std_logic lab=pdcas}
 C {lab_pin.sym} 380 1230 0 1 {name=l87 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 1200 0 1 {name=l88 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=Mclamp_vhelp_pa w=2u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 740 1170 0 1 {name=l89 sig_type=std_logic lab=vhelp_pa}
+C {lab_pin.sym} 700 1200 0 0 {name=l90 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 740 1230 0 1 {name=l91 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 740 1200 0 1 {name=l92 sig_type=std_logic lab=gnd}
+T {helper line, held with the bias lines} 760 1130 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=en_bias}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=en_cas}
 C {opin.sym} -400 -340 0 0 {name=p3 lab=pd}
@@ -133,6 +139,7 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=vb_pa_p}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vb_pa_n}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=vcas_drv}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=vcas_pa}
+C {iopin.sym} -400 -85 0 0 {name=p20 lab=vhelp_pa}
 C {iopin.sym} -400 -70 0 0 {name=p12 lab=follow_drv_p}
 C {iopin.sym} -400 -40 0 0 {name=p13 lab=follow_drv_n}
 C {iopin.sym} -400 -10 0 0 {name=p14 lab=follow_pa_p}

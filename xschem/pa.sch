@@ -97,12 +97,13 @@ C {lab_pin.sym} 940 340 0 0 {name=l15 sig_type=std_logic lab=vb_p}
 C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=Rfilt_pa_p w=2u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1000 280 1000 340 {}
 C {sg13g2_pr/npn13G2.sym} 980 100 0 0 {name=Qhelp_pa_p Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 1 {name=l16 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1000 70 0 1 {name=l16 sig_type=std_logic lab=vhelp}
 C {lab_pin.sym} 1000 100 0 1 {name=l17 sig_type=std_logic lab=gnd}
 N 1000 130 1000 180 {}
 N 1000 180 1000 220 {}
 T {100 ohm, the trim drop} 1020 220 0 0 0.2 0.2 {}
-T {beta helper inside the loop} 1020 40 0 0 0.2 0.2 {}
+T {beta helper inside the loop, collector
+on its own quiet line} 1020 30 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1000 180 0 0 {name=l18 sig_type=std_logic lab=sense_p}
 C {sg13g2_pr/rppd.sym} 900 180 1 0 {name=Rbase_pa_p1 w=0.5u l=12.29u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1000 180 930 180 {}
@@ -276,7 +277,7 @@ C {lab_pin.sym} 940 1140 0 0 {name=l51 sig_type=std_logic lab=vb_n}
 C {sg13g2_pr/rppd.sym} 1000 1050 0 0 {name=Rfilt_pa_n w=2u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1000 1080 1000 1140 {}
 C {sg13g2_pr/npn13G2.sym} 980 900 0 0 {name=Qhelp_pa_n Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 1 {name=l52 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1000 870 0 1 {name=l52 sig_type=std_logic lab=vhelp}
 C {lab_pin.sym} 1000 900 0 1 {name=l53 sig_type=std_logic lab=gnd}
 N 1000 930 1000 980 {}
 N 1000 980 1000 1020 {}
@@ -405,6 +406,7 @@ C {ipin.sym} -400 0 0 0 {name=p11 lab=vb_n}
 C {iopin.sym} -400 30 0 0 {name=p12 lab=follow_p}
 C {iopin.sym} -400 60 0 0 {name=p13 lab=follow_n}
 C {ipin.sym} -400 90 0 0 {name=p14 lab=vcas}
+C {iopin.sym} -400 100 0 0 {name=p22 lab=vhelp}
 C {ipin.sym} -400 120 0 0 {name=p15 lab=pd}
 C {ipin.sym} -400 150 0 0 {name=p16 lab=pdcas}
 C {iopin.sym} -400 180 0 0 {name=p17 lab=vcc}
