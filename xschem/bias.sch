@@ -401,9 +401,11 @@ C {lab_pin.sym} 1200 2430 0 0 {name=l411 sig_type=std_logic lab=cbase_help}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=Msink_help w=5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2370 0 1 {name=l412 sig_type=std_logic lab=cbase_help}
 C {lab_pin.sym} 1580 2400 0 0 {name=l413 sig_type=std_logic lab=ref_gate}
-C {lab_pin.sym} 1620 2430 0 1 {name=l414 sig_type=std_logic lab=ref_ground}
+C {lab_pin.sym} 1620 2430 0 1 {name=l414 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1620 2400 0 1 {name=l415 sig_type=std_logic lab=gnd}
-T {on with the reference, so no switch} 1640 2330 0 0 0.2 0.2 {}
+T {source on gnd and no switch: on ref_ground
+it would join R1 to the mirror drains in
+power-down, when ref_gate sits at iref} 1640 2286 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2000 2400 0 0 {name=Rcbe_help w=1.5u l=100u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2370 0 0 {name=l416 sig_type=std_logic lab=cbase_help}
 C {lab_pin.sym} 2000 2430 0 0 {name=l417 sig_type=std_logic lab=cfoot_help}
