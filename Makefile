@@ -151,11 +151,17 @@ clean:
 # ------------------------------------------------------------------------------
 
 RIPPLE_FREQS := 1e4 3e4 1e5 3e5 1e6 3e6 1e7
+# Runs side by side, one thread each
+SWEEP_JOBS ?= 6
 
 ripple-sweep: netlist layout
+	@mkdir -p build/ripple_sweep
+	@for corner in tt slow fast; do for freq in $(RIPPLE_FREQS); do echo "$$corner $$freq"; done; done \
+	  | xargs -P $(SWEEP_JOBS) -L 1 sh -c 'signoff sim signoff/ondavo.toml ripple --corner $$0 --at ripple_freq=$$1 \
+	      --out build/ripple_sweep/$$0_$$1 2>&1 | head -1 > build/ripple_sweep/$$0_$$1.txt'
 	@{ echo "# make ripple-sweep: signoff sim ripple at each rail ripple frequency, $(VIEWS)"; \
-	for corner in tt fast; do for freq in $(RIPPLE_FREQS); do \
-	  signoff sim signoff/ondavo.toml ripple --corner $$corner --at ripple_freq=$$freq 2>&1 | head -1; \
+	for corner in tt slow fast; do for freq in $(RIPPLE_FREQS); do \
+	  cat build/ripple_sweep/$${corner}_$$freq.txt; \
 	done; done; } | tee runs/ripple_sweep.txt
 
 # Reading change of every trim code at tt on a nominal part, in the folder of a
@@ -175,10 +181,12 @@ trim-curve: netlist layout
 
 # OP1dB across the band at slow process, 125 C and 2.375 V
 op1db-band: netlist layout
+	@mkdir -p build/op1db_band
+	@for freq in 76e9 79e9 81e9; do echo $$freq; done \
+	  | xargs -P 3 -L 1 sh -c 'signoff sim signoff/ondavo.toml power --corner slow --at temp=125 --at rf_freq=$$0 \
+	      --out build/op1db_band/$$0 2>&1 | head -1 > build/op1db_band/$$0.txt'
 	@{ echo "# make op1db-band: signoff sim power --corner slow --at temp=125 at each carrier, $(VIEWS)"; \
-	for freq in 76e9 79e9 81e9; do \
-	  signoff sim signoff/ondavo.toml power --corner slow --at temp=125 --at rf_freq=$$freq 2>&1 | head -1; \
-	done; } | tee runs/op1db_band.txt
+	for freq in 76e9 79e9 81e9; do cat build/op1db_band/$$freq.txt; done; } | tee runs/op1db_band.txt
 
 # The power bench's OP1dB against 1 dB levels held 15 ns across compression,
 # at tt and at slow process, 125 C and 2.375 V. Each run takes one to two

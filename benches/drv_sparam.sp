@@ -15,8 +15,8 @@ rsupply  supply  vcc  0.1
 vlogic   vddl  0  {vddl}
 xiref    iref  vcc  0  host_iref
 
-* Tighter absolute tolerances, because gmin stepping of the operating point
-* fails at fast and 125 C without them
+* Absolute tolerances ten times the defaults (1 pA, 1 uV), because gmin
+* stepping of the operating point fails at fast and 125 C without them
 .option abstol=1e-11 vntol=1e-5
 
 * ------------------------------------------------------------------------------
@@ -54,9 +54,9 @@ xmatch_mid  drv_out_p drv_out_n pa_in_p pa_in_n sense_drv_p sense_drv_n
 
 lstrap_drv     cb_drv_p       cb_drv_n     {est_scale*22p}
 lvia_drv       plate_gnd_drv  0            {est_scale*0.5p}
-lemit_drv_p    emitter_drv_p  emitter_drv  {est_scale*1.76p}
-lemit_drv_n    emitter_drv_n  emitter_drv  {est_scale*1.76p}
-lvia_emit_drv  emitter_drv    0            {est_scale*1.68p}
+lemit_drv_p    emitter_drv_p  emitter_drv  {est_scale*1.16p}
+lemit_drv_n    emitter_drv_n  emitter_drv  {est_scale*1.16p}
+lvia_emit_drv  emitter_drv    0            {est_scale*0.95p}
 
 xw_drv_in_p   drv_in_p     0  cparasitic c=4f
 xw_drv_in_n   drv_in_n     0  cparasitic c=4f

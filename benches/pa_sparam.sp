@@ -24,8 +24,8 @@ rsupply  supply  vcc  0.1
 vlogic   vddl  0  {vddl}
 xiref    iref  vcc  0  host_iref
 
-* Tighter absolute tolerances, because gmin stepping of the operating point
-* fails at fast and 125 C without them
+* Absolute tolerances ten times the defaults (1 pA, 1 uV), because gmin
+* stepping of the operating point fails at fast and 125 C without them
 .option abstol=1e-11 vntol=1e-5
 
 * ------------------------------------------------------------------------------

@@ -33,3 +33,8 @@ xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
 * long. The 0.3 ps step limit still holds 42 points a period (design notes
 * 7.14 and 7.15).
 .options method=gear trtol=100
+
+* Absolute tolerances ten times the defaults (1 pA, 1 uV), because the
+* operating point fails at slow process and 125 C without them with the
+* two-pair driver (design notes 7.17)
+.option abstol=1e-11 vntol=1e-5

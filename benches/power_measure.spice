@@ -27,6 +27,9 @@ let carrier = 2*pi*rf_freq
 let vout    = v(rfout_p) - v(rfout_n)
 let vcos    = vout*cos(carrier*time)
 let vsin    = vout*sin(carrier*time)
+let vpa     = v(xdut.pa_in_p) - v(xdut.pa_in_n)
+let vpa_cos = vpa*cos(carrier*time)
+let vpa_sin = vpa*sin(carrier*time)
 let vcb1    = v(xdut.drv_out_p) - v(xdut.cb_drv_p)
 let vcb2    = v(xdut.drv_out_n) - v(xdut.cb_drv_n)
 let vcb3    = v(xdut.xdriver.mid_p) - v(xdut.drv_in_p)
@@ -62,6 +65,7 @@ let nlevel  = length(level_end)
 let window  = 80/rf_freq
 let pin_v   = vector(nlevel)
 let pout_v  = vector(nlevel)
+let pa_in_v = vector(nlevel)
 let pdc_v   = vector(nlevel)
 let vcb_v   = vector(nlevel)
 let ibcb_v  = vector(nlevel)
@@ -73,6 +77,8 @@ while level < nlevel
   let tprior = tstart - window
   meas tran acos integ vcos from=$&tstart to=$&tstop
   meas tran asin integ vsin from=$&tstart to=$&tstop
+  meas tran pa_cos integ vpa_cos from=$&tstart to=$&tstop
+  meas tran pa_sin integ vpa_sin from=$&tstart to=$&tstop
   meas tran envelope avg v(env) from=$&tstart to=$&tstop
   meas tran idc avg supply from=$&tstart to=$&tstop
   meas tran idc_prior avg supply from=$&tprior to=$&tstart
@@ -90,6 +96,7 @@ while level < nlevel
   let amplitude = 2*sqrt(acos^2 + asin^2)/window
   let pin_v[$&level]  = 10*log10(1e3*envelope^2/800)
   let pout_v[$&level] = 10*log10(1e3*amplitude^2/200)
+  let pa_in_v[$&level] = 2*sqrt(pa_cos^2 + pa_sin^2)/window
   let pdc_v[$&level]  = 1e3*idc*@vsupply[dc]
   let vcb_v[$&level]  = vcb_level
   let ibcb_v[$&level] = min(ib_drv, ib_pa)
@@ -128,7 +135,8 @@ let pout_dbm    = {$sweep}.pout_v
 let pdc_mw      = {$sweep}.pdc_v
 let vcb_max_v   = {$sweep}.vcb_v
 let ibcb_min_ua = {$sweep}.ibcb_v
+let pa_in_v     = {$sweep}.pa_in_v
 setscale pin_dbm
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat pout_dbm pdc_mw vcb_max_v ibcb_min_ua
+wrdata power.dat pout_dbm pdc_mw vcb_max_v ibcb_min_ua pa_in_v

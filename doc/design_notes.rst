@@ -1228,8 +1228,16 @@ fast (runs/pa_stability.txt).
 7.12 OP1dB at slow process and 125 C
 ------------------------------------
 
-At this crossing the chain compresses in the PA stage, at a level that its
-bias current, its headroom and the stiffness of its base bias do not move.
+This section first read the miss as the PA stage compressing at a fixed
+input level. The measured cause is the driver. At this crossing the stages
+bench put the driver's output 1 dB point only 0.29 dB above the PA's input
+1 dB point (8.5), and the model's block fits there gave the driver 3.98 dB of
+gain against 10.49 dB at tt, while the PA kept 17.2 of its 20.0 dB (model
+bench, ``signoff sim signoff/ondavo.toml model --corner slow --at
+temp=125``). Both stages compressed together, and the driver, at 3.1 mA an
+arm, set the point. None of the changes below touched the driver, so none
+moved it. The driver of 7.17 closes the row.
+
 Each change below was made on the 50 pH feed with 67 fF in the hand deck of
 7.11, with the output power at the same four levels.
 
@@ -1246,12 +1254,10 @@ Rail at 2.625 V                                 -20.26    4.28      8.82      11
 ==============================================  ========  ========  ========  ========
 
 The gain falls 0.45 to 0.51 dB from -40 to -15 dBm in every case. With 19%
-more PA current or 0.25 V more rail it gains 0.3 to 0.4 dB, so the stage
-is not limited by its class A current or its collector swing: its input
-compresses at a fixed drive, and only more PA gain before that point (the
-load of 7.11) raises the output at compression. A larger PA (more emitters
-at the same current density, with match_mid and match_out sized again) is
-the remaining step and was not made.
+more PA current or 0.25 V more rail it gains 0.3 to 0.4 dB, so the PA stage
+is not limited by its class A current or its collector swing. The table was
+first read as the PA's input compressing at a fixed drive; the stages bench
+shows that the driver compresses at the same level (first paragraph).
 
 The cascode lines rise with temperature (1.97 V at this crossing), which
 leaves the CB device 0.24 V of collector-base voltage at rest while the CE
@@ -1267,7 +1273,7 @@ now says so.
 
 Three attempts on this row are recorded with the drawn pa: the 50 pH feed
 (5.83 dBm), the 40 pH feed with 84 fF (6.94 dBm) and the hand runs of this
-section. The row stays in signoff/pending with 6.94 dBm.
+section. The fourth, the driver of 7.17, meets it.
 
 7.13 First circuit fault
 ------------------------
@@ -1499,6 +1505,62 @@ macro, benches/power_measure.spice the control lines, and benches/power.sp
 and benches/power_fine.sp their own levels. ``make op1db-fine`` runs the
 second deck, 1 dB levels held 15 ns across compression, at tt and at slow
 process and 125 C, and records it in runs/op1db_fine.txt.
+
+7.17 Driver of two pairs
+------------------------
+
+The driver now has two Nx=3 cascode pairs an arm, stacked on the centre
+line, at 6 mA an arm (1 mA an emitter, the density of the one-pair driver).
+R_B is halved (rppd 1 um wide, 2.7 kohm), the reference emitter resistor
+of each driver line is 84 um (ratio 24), and match_in and match_mid were
+tuned again on the extracted pa with every estimate: match_in 65 pH to the
+centre tap and 12 pH in series, match_mid 48 pH feeds, 74 fF series
+capacitors and 13.9 ohm sense resistors. The driver's emitter estimate
+follows the two-pair plan (1.16 pH an arm and 0.95 pH of via field,
+spice/ondavo.spice).
+
+The figures below are from ``signoff sim signoff/ondavo.toml`` at one corner
+each (extracted pa, other blocks schematic), with the mirror of section 10
+before note 10.8.
+
+====================================  ==========  ==========  ==========  ==========
+Figure                                tt          slow        fast        slow, 125 C
+====================================  ==========  ==========  ==========  ==========
+sparam gain_min_db                    27.77                   26.58       23.06
+sparam gain_min_db, est_scale=2       25.86                   24.89       21.47
+sparam s11_max_db                     -14.79                  -13.71      -17.77
+drv_sparam k_min                      2.26                    1.81
+stages driver_margin_db               5.52        6.02        4.99
+power op1db_dbm                                                           8.69
+power staged_margin_db                                                    6.70
+power pae_peak_pct                                                        12.74
+quiescent power_mw                    132.35                              127.67
+model op1db_error_db                  0.015
+====================================  ==========  ==========  ==========  ==========
+
+The driver's 1 dB point now lies 5.0 to 6.7 dB above the PA's, so the PA
+sets OP1dB at every corner and at the crossing, where op1db_slow_hot reads
+8.69 dBm against 7 and the aim of 8.
+
+With the larger driver the power deck's operating point at slow process,
+125 C and 2.375 V failed ("timestep too small" after gmin and source
+stepping). The deck now takes the absolute tolerances of the S-parameter
+decks (abstol 10 pA, vntol 10 uV, ten times the defaults), and the point is
+found in 12 s on a hand run.
+
+tests/faults/driver_emitters.patch, the earlier cut's two emitters on the
+first CE device of each arm, no longer applied to the two-pair driver. The
+same slip on every CE device (tests/faults/driver_ce_nx2.patch) gives
+staged_compression of 2.95, 3.47 and 2.44 dB at tt, slow and fast
+(``signoff sim stages`` on a copy), so no row catches it, and it is kept in
+signoff/pending. The planted fault is now the second CE device of each arm
+left out of the schematic (Qcep2, Qcen2), which gives 1.32 dB at tt against
+2.
+
+tests/faults/driver_cb_damping.patch still moves no row with this driver:
+the driver stage keeps k of 1.84 at tt and 1.35 at fast (against 2.26 and
+1.81 without it), and the chain keeps k of 66.2 and 58.9 (``signoff sim
+drv_sparam`` and ``sparam`` on a copy).
 
 8 Real-number model
 ===================

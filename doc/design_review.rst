@@ -273,6 +273,57 @@ its benches. Each finding and what the project did about it follows.
 5 Found while building
 ======================
 
+Numbered by this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 5.1
+     - The beta-helper loops of the arm lines had 34 degrees (driver) and 25
+       degrees (PA) of phase margin at fast, against 45.
+     - high
+     - A Miller capacitor from each reference HBT's collector to its base.
+     - Row ``bias_loop_stability`` (``loopgain`` command bench) at every
+       corner.
+   * - 5.2
+     - Fast HBTs and passives with slow MOS at -40 C gave differential k of
+       -1.48 on the first cut.
+     - high
+     - Rerun on the redesigned CB network in ``make crossings``.
+     - ``runs/crossings.txt``.
+   * - 5.3
+     - With the drawn pa, OP1dB is 5.71 dBm at slow and 3.39 dBm at slow
+       process and 125 C, against 7, and peak PAE at that crossing 5.09%
+       against 8 (power bench in the clean-clone CI run, extracted pa, other
+       blocks schematic).
+     - high
+     - match_out retuned on the extracted pa: a 40 pH feed and 84 fF series
+       capacitor (design notes 7.11). OP1dB is 10.15, 8.83 and 10.71 dBm at
+       tt, slow and fast and peak PAE 11.07% at the crossing (``signoff sim
+       signoff/ondavo.toml power``, extracted pa, other blocks schematic). OP1dB at the
+       crossing stayed at 6.94 dBm after three recorded attempts (design
+       notes 7.12) and was met by the driver of two pairs (design notes
+       7.17, finding 6.2).
+     - Rows ``op1db``, ``psat``, ``pae_slow_hot`` and ``op1db_slow_hot``.
+   * - 5.4
+     - The loopgain bench took cascode lines of 1.97 to 1.99 V at 125 C for a
+       bias that had not started, and stopped at two crossings (``make
+       crossings``, extracted pa, other blocks schematic).
+     - low
+     - Start window of 1.5 to 2.1 V (design notes 7.10).
+     - ``make crossings``.
+
+6 Review of the drawn macro
+===========================
+
+Numbered as in the project's plan review of the drawn macro.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -283,36 +334,103 @@ its benches. Each finding and what the project did about it follows.
      - Fix
      - Covered by
    * - 10.1
-     - The beta-helper loops of the arm lines had 34 degrees (driver) and 25
-       degrees (PA) of phase margin at fast, against 45.
+     - The CE emitter return had no inductance. 18 pH an arm took the gain
+       at 79 GHz and tt from 29.4 to 17.3 dB.
      - high
-     - A Miller capacitor from each reference HBT's collector to its base.
-     - Row ``bias_loop_stability`` (``loopgain`` command bench) at every
-       corner.
+     - pa brings each arm's CE emitters out as a pin and draws no bus; the
+       bus and via field are estimates in spice/ondavo.spice under
+       est_scale, 3.35 pH an arm and 0.95 pH for pa, 1.16 and 0.95 pH for
+       the driver (design notes 9.1, 7.17). Gain at tt falls from 27.77 to
+       25.86 dB with every estimate doubled.
+     - Every macro row with the estimates as drawn, the doubled-k rows, and
+       ``make decap`` (runs/decap.txt) with gain and OP1dB at slow process
+       and 125 C doubled.
    * - 10.2
-     - Fast HBTs and passives with slow MOS at -40 C gave differential k of
-       -1.48 on the first cut.
+     - The cascode lines rose with temperature and starved the driver when
+       hot; the driver (3.1 mA an arm) compressed with the PA at slow
+       process and 125 C, 0.29 dB of staged margin.
      - high
-     - Rerun on the redesigned CB network in ``make crossings``.
-     - ``runs/crossings.txt``.
+     - Lines on a VBE multiplier with a PMOS shunt (design notes 10); the
+       driver of two Nx=3 pairs an arm at 6 mA, match_in and match_mid
+       tuned again (design notes 7.17). Design note 7.12 corrected.
+     - Rows ``cb_headroom_slow_hot``, ``ce_headroom_slow_hot``,
+       ``staged_compression``, ``staged_compression_slow_hot``,
+       ``op1db_slow_hot``, ``vcb``; ``make op1db-band``
+       (runs/op1db_band.txt).
    * - 10.3
-     - With the drawn pa, OP1dB is 5.71 dBm at slow and 3.39 dBm at slow
-       process and 125 C, against 7, and peak PAE at that crossing 5.09%
-       against 8 (power bench in the clean-clone CI run, extracted pa, other
-       blocks schematic).
+     - The ripple row held only at trim code zero: 0.268% and 0.278% at
+       fast with PA codes +13 and +15.
      - high
-     - match_out retuned on the extracted pa: a 40 pH feed and 84 fF series
-       capacitor (design notes 7.11). OP1dB is 10.15, 8.83 and 10.71 dBm at
-       tt, slow and fast and peak PAE 11.07% at the crossing (``signoff sim
-       signoff/ondavo.toml power``, extracted pa, other blocks schematic). OP1dB at the
-       crossing is 6.94 dBm after three recorded attempts (design notes
-       7.12) and stays open.
-     - Rows ``op1db``, ``psat``, ``pae_slow_hot`` (met) and
-       ``op1db_slow_hot`` (in signoff/pending).
+     - Trim unit current through a cascode (design notes 10.5); PA beta
+       helpers' collectors on their own regulated line vhelp_pa (10.7); the
+       mirror sources widened for headroom at ss, -40 C (10.8). The bench
+       reports the worse of code zero and both stages at code 15.
+     - Row ``ripple`` at every corner, ``make ripple-sweep``
+       (runs/ripple_sweep.txt).
    * - 10.4
-     - The loopgain bench took cascode lines of 1.97 to 1.99 V at 125 C for a
-       bias that had not started, and stopped at two crossings (``make
-       crossings``, extracted pa, other blocks schematic).
-     - low
-     - Start window of 1.5 to 2.1 V (design notes 7.10).
-     - ``make crossings``.
+     - The load pull and the collector-base check no longer describe the
+       shipped match.
+     - medium
+     - Not built: the load pull was not run again on the extracted pa, and
+       no load-mismatch run exists.
+     - Listed in signoff/pending (``review_load_pull``).
+   * - 10.5
+     - A planted case that no row catches was dropped.
+     - medium
+     - tests/faults/driver_cb_damping.patch and
+       tests/faults/driver_ce_nx2.patch are kept, each listed as a miss
+       with its figures (design notes 7.13, 7.17).
+     - The pending list that CI prints.
+
+7 Review of the changed plan, second reading
+============================================
+
+Numbered as in the project's second plan review of the drawn macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11.1
+     - A rest headroom of 0.5 V on the CB and 0.3 V on the CE does not fit
+       the rail at slow process, 125 C and 2.375 V.
+     - high
+     - Aim of 0.3 V on every CB and 0.2 V on every CE there.
+     - Rows ``cb_headroom_slow_hot`` and ``ce_headroom_slow_hot``
+       (quiescent bench).
+   * - 11.2
+     - 3 pH an arm is out of reach with the arms side by side.
+     - high
+     - pa redrawn with each arm's CE devices stacked on the centre line
+       (design notes 9.1). The centroids lie 20.35 um apart, not 17, and the
+       sheets give 3.35 pH an arm, not near 2 (design notes 9.4).
+     - ``gain`` with the estimates as drawn and doubled; the aim is listed
+       in signoff/pending (``margin_emitter_return``).
+   * - 11.3
+     - A reference-fed line has a narrow window between headroom and
+       avalanche.
+     - high
+     - Line drop on a VBE multiplier with rsil over rsil and rppd (design
+       notes 10); spread 155 mV over process against the aim of about
+       0.1 V (10.6). Rail rejection budgeted again (10).
+     - Rows ``cb_headroom_slow_hot``, ``vcb`` and ``ripple``; the spread
+       aim is listed in signoff/pending (``margin_cascode_line``).
+   * - 11.4
+     - CI time.
+     - medium
+     - Two ripple cases as alter runs in one deck; staged compression at
+       the crossing read from the power run already made there; the kept
+       misses are listed and not run.
+     - CI run time, printed by .ci/run.
+   * - 11.5
+     - Split emitter pins short through the substrate ties.
+     - medium
+     - Ties, clamps and reference resistors on pa's own gnd rail, off both
+       emitter sheets (design notes 9.5).
+     - pa LVS (``signoff run signoff/pa.toml``) and ``gain`` falling with
+       est_scale=2.

@@ -112,17 +112,17 @@ lvia_drv       plate_gnd_drv       gnd  {est_scale*0.5p}
 * CE emitter bus of each stage, split at the centre line. In pa the two arms'
 * emitter sheets (Metal3 to Metal5, 3.53 um thick, 9.4 um wide) face each
 * other with 20.35 um between emitter centroids, which gives 6.70 pH. The
-* driver is planned the same way with one Nx=3 device an arm, sheets 4 um
-* wide and 11.1 um between centroids, which gives 3.51 pH.
+* driver is planned the same way with two Nx=3 devices stacked in each arm
+* under a 9.4 um sheet and 11.1 um between centroids, which gives 2.31 pH.
 lemit_pa_p   emitter_pa_p   emitter_pa   {est_scale*3.35p}
 lemit_pa_n   emitter_pa_n   emitter_pa   {est_scale*3.35p}
-lemit_drv_p  emitter_drv_p  emitter_drv  {est_scale*1.76p}
-lemit_drv_n  emitter_drv_n  emitter_drv  {est_scale*1.76p}
+lemit_drv_p  emitter_drv_p  emitter_drv  {est_scale*1.16p}
+lemit_drv_n  emitter_drv_n  emitter_drv  {est_scale*1.16p}
 
 * Via field from each bus centre up to the TopMetal2 ground plane, 8.14 um
-* above Metal5, filling the 5.55 um gap between the sheets (by 9.4 um in pa,
-* 4 um in the driver). Only the common mode flows in it.
+* above Metal5, filling the 5.55 um gap between the sheets (by 9.4 um in
+* both stages). Only the common mode flows in it.
 lvia_emit_pa   emitter_pa   gnd  {est_scale*0.95p}
-lvia_emit_drv  emitter_drv  gnd  {est_scale*1.68p}
+lvia_emit_drv  emitter_drv  gnd  {est_scale*0.95p}
 
 .ends ondavo

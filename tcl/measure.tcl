@@ -266,6 +266,55 @@ proc measure::pae_peak {pin pout pdc} {
     return $best
 }
 
+# Staged compression in the chain, in dB of PA input amplitude: the driver's
+# 1 dB point (PA input over available drive) less the PA's input 1 dB point
+# (output over PA input). Both are read through measure::op1db. A driver that
+# stays within 1 dB of its small-signal gain over the levels has no point to
+# report, so it fails.
+proc measure::staged_margin {drive pa_input output} {
+    set count [llength $drive]
+    if {[llength $pa_input] != $count || [llength $output] != $count} {
+        error "staged margin needs as many PA input and output levels as drive levels"
+    }
+    if {$count < 3} {
+        error "staged margin needs three or more levels"
+    }
+    foreach value [concat $drive $pa_input $output] {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "staged margin: '$value' is not a finite number"
+        }
+    }
+
+    if {[catch {op1db $drive $pa_input} driver_point]} {
+        error "driver: $driver_point"
+    }
+    if {[catch {op1db $pa_input $output} pa_output]} {
+        error "PA: $pa_output"
+    }
+    set pa_gain [expr {[lindex $output 0] - [lindex $pa_input 0]}]
+    set pa_point [expr {$pa_output - $pa_gain + 1.0}]
+    return [expr {$driver_point - $pa_point}]
+}
+
+# The same, or its lower bound where the driver stays within 1 dB of its
+# small-signal gain over every level: its 1 dB point then lies above the PA
+# input of the top level, which stands in for it. Returns the figure and 1
+# for a bound or 0 for a reading.
+proc measure::staged_margin_or_bound {drive pa_input output} {
+    if {![catch {staged_margin $drive $pa_input $output} margin]} {
+        return [list $margin 0]
+    }
+    if {![string match "driver: gain never fell*" $margin]} {
+        error $margin
+    }
+    if {[catch {op1db $pa_input $output} pa_output]} {
+        error "PA: $pa_output"
+    }
+    set pa_gain [expr {[lindex $output 0] - [lindex $pa_input 0]}]
+    set pa_point [expr {$pa_output - $pa_gain + 1.0}]
+    return [list [expr {[lindex $pa_input end] - $pa_point}] 1]
+}
+
 # ------------------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------------------

@@ -218,6 +218,117 @@ test power-6 {post script fails on garbled data} -body {
 } -result {1 1 1}
 
 # ------------------------------------------------------------------------------
+# Staged compression
+# ------------------------------------------------------------------------------
+
+# Two soft limiters in a chain. The driver takes drive x (dBm) to PA input
+# u = x - 10 - 10 log10(1 + 10^((x - knee_drv)/10)) (dBV), and the PA takes u
+# to u + 16 - 10 log10(1 + 10^((u - knee_pa)/10)). Each falls 1 dB where its
+# input is 5.87 dB under its knee, so the margin is knee_drv - 11 - knee_pa.
+proc chain_curves {drive knee_drv knee_pa} {
+    set pa_input {}
+    set output {}
+    foreach x $drive {
+        set u [expr {$x - 10 - 10*log10(1 + pow(10, ($x - $knee_drv) / 10.0))}]
+        lappend pa_input $u
+        lappend output [expr {$u + 16 - 10*log10(1 + pow(10, ($u - $knee_pa) / 10.0))}]
+    }
+    return [list $drive $pa_input $output]
+}
+
+proc fine_drive {} {
+    set drive {}
+    for {set dbm -40} {$dbm <= 5} {incr dbm} {
+        lappend drive $dbm
+    }
+    return $drive
+}
+
+test staged-1 {known margin of a limiter pair} -body {
+    near [measure::staged_margin {*}[chain_curves [fine_drive] -2 -16]] 3.0 0.02
+} -result 1
+
+test staged-2 {driver saturation twice the amplitude adds 6.02 dB} -body {
+    set base [measure::staged_margin {*}[chain_curves [fine_drive] -2 -16]]
+    set doubled [measure::staged_margin {*}[chain_curves [fine_drive] [expr {-2 + 20*log10(2)}] -16]]
+    near [expr {$doubled - $base}] [expr {20*log10(2)}] 0.03
+} -result 1
+
+test staged-3 {driver compressing first gives a negative margin} -body {
+    near [measure::staged_margin {*}[chain_curves [fine_drive] -8 -16]] -3.0 0.02
+} -result 1
+
+test staged-4 {unequal points in both orders} -body {
+    set above [measure::staged_margin {*}[chain_curves [fine_drive] -4 -20]]
+    set below [measure::staged_margin {*}[chain_curves [fine_drive] -4 -12]]
+    list [near $above 5.0 0.02] [near $below -3.0 0.02]
+} -result {1 1}
+
+# The 6 dB step above -9 dBm reads this pair 0.18 dB low
+test staged-5 {power bench levels read through three points} -body {
+    near [measure::staged_margin {*}[chain_curves {-40 -25 -21 -17 -13 -9 -3} -2 -16]] 3.0 0.25
+} -result 1
+
+test staged-6 {driver never 1 dB down within the levels fails} -body {
+    measure::staged_margin {*}[chain_curves [fine_drive] 20 -16]
+} -returnCodes error -match glob -result {driver: gain never fell*}
+
+test staged-7 {missing or garbled levels fail} -body {
+    lassign [chain_curves {-40 -20 -10 0} -2 -16] drive pa_input output
+    list [catch {measure::staged_margin $drive [lrange $pa_input 0 end-1] $output}] \
+         [catch {measure::staged_margin $drive [lreplace $pa_input 2 2 nan] $output}] \
+         [catch {measure::staged_margin $drive [lreplace $pa_input 2 2 x] $output}] \
+         [catch {measure::staged_margin [lrange $drive 0 1] [lrange $pa_input 0 1] [lrange $output 0 1]}] \
+         [catch {measure::staged_margin [lreverse $drive] [lreverse $pa_input] [lreverse $output]}]
+} -result {1 1 1 1 1}
+
+proc chain_table {name knee_drv} {
+    lassign [chain_curves [fine_drive] $knee_drv -16] drive pa_input output
+    set rows {}
+    foreach x $drive u $pa_input y $output {
+        lappend rows "$x $y 100 2.9 -12 [expr {pow(10, $u / 20.0)}]"
+    }
+    return [write_table $name "pin_dbm pout_dbm pdc_mw vcb_max_v ibcb_min_ua pa_in_v" $rows]
+}
+
+test staged-8 {post script prints the margin under its own name} -body {
+    set figures [run_post post_power.tcl [chain_table staged.dat -2]]
+    near [dict get $figures staged_margin_db] 3.0 0.02
+} -result 1
+
+test staged-9 {post script gives the bound for an uncompressed driver and leaves a sweep without PA input out} -body {
+    set uncompressed [run_post post_power.tcl [chain_table staged_late.dat 20]]
+    lassign [limiter_sweep] pin pout
+    set rows {}
+    foreach in $pin out $pout {
+        lappend rows "$in $out 100 2.9 -12"
+    }
+    set without [run_post post_power.tcl [write_table staged_none.dat "pin_dbm pout_dbm pdc_mw vcb_max_v ibcb_min_ua" $rows]]
+    list [dict get $uncompressed staged_margin_bound] [dict exists $uncompressed op1db_dbm] \
+         [dict exists $without staged_margin_db] [dict exists $without staged_margin_bound] \
+         [dict exists $without op1db_dbm]
+} -result {1 1 0 0 1}
+
+# knee_drv 20 leaves the driver 0.01 dB down at 5 dBm, where the PA input
+# is -5.0 dBV; the PA's input 1 dB point is -16 - 5.87 = -21.87 dBV
+test staged-10 {bound of an uncompressed driver is the top PA input less the PA point} -body {
+    lassign [measure::staged_margin_or_bound {*}[chain_curves [fine_drive] 20 -16]] bound kind
+    list [near $bound [expr {-5.0 - 10*log10(1 + pow(10, -1.5)) + 21.87}] 0.03] $kind
+} -result {1 1}
+
+test staged-11 {compressed driver reads as staged_margin} -body {
+    set curves [chain_curves [fine_drive] -2 -16]
+    lassign [measure::staged_margin_or_bound {*}$curves] margin kind
+    list [expr {$margin == [measure::staged_margin {*}$curves]}] $kind
+} -result {1 0}
+
+test staged-12 {bound still fails on garbled levels and an uncompressed PA} -body {
+    lassign [chain_curves {-40 -20 -10 0} -2 -16] drive pa_input output
+    list [catch {measure::staged_margin_or_bound $drive [lreplace $pa_input 2 2 nan] $output}] \
+         [catch {measure::staged_margin_or_bound {*}[chain_curves [fine_drive] 20 20]}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------------------
 

@@ -62,14 +62,14 @@ C {lab_pin.sym} 2420 0 0 1 {name=l26 sig_type=std_logic lab=gnd}
 T {------------------------------------------------------------
 PMOS diodes
 ------------------------------------------------------------} -400 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Mpdio w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Mpdio w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 300 0 0 {name=l28 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 330 0 1 {name=l29 sig_type=std_logic lab=mirror_top}
 C {lab_pin.sym} 20 300 0 1 {name=l30 sig_type=std_logic lab=vcc}
 T {unit diode at 250 uA, fast wake-up
 of both gate lines} 40 208 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=Mpdioc w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=Mpdioc w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l31 sig_type=std_logic lab=mirror_top}
 C {lab_pin.sym} 380 300 0 0 {name=l32 sig_type=std_logic lab=mirror_cascode}
 C {lab_pin.sym} 420 330 0 1 {name=l33 sig_type=std_logic lab=mirror_gate}
@@ -89,13 +89,14 @@ sources off the precision lines} 1240 208 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Arm line drv_p
 ------------------------------------------------------------} -400 450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Msrc_drv_p w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Msrc_drv_p w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l41 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 600 0 0 {name=l42 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 630 0 1 {name=l43 sig_type=std_logic lab=src_drv_p}
 C {lab_pin.sym} 20 600 0 1 {name=l44 sig_type=std_logic lab=vcc}
-T {250 uA unit, 0.9 V Vsg, 0.3 V Vsd} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=Msrcc_drv_p w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {250 uA unit. 120 um lowers the pair's
+Vdsat for the 0.55 V it has at ss, -40 C} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=Msrcc_drv_p w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l45 sig_type=std_logic lab=src_drv_p}
 C {lab_pin.sym} 380 600 0 0 {name=l46 sig_type=std_logic lab=mirror_cascode}
 C {lab_pin.sym} 420 630 0 1 {name=l47 sig_type=std_logic lab=follow_drv_p}
@@ -114,11 +115,11 @@ C {lab_pin.sym} 820 630 0 1 {name=l51 sig_type=std_logic lab=emit_drv_p}
 C {lab_pin.sym} 820 600 0 1 {name=l52 sig_type=std_logic lab=gnd}
 T {Nx=1 at 250 uA, a quarter of the
 arm density} 840 508 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 600 0 0 {name=Remit_drv_p w=2u l=86u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 600 0 0 {name=Remit_drv_p w=2u l=84u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l53 sig_type=std_logic lab=emit_drv_p}
 C {lab_pin.sym} 1200 630 0 0 {name=l54 sig_type=std_logic lab=gnd}
-T {300 ohm: sets the arm to reference
-ratios, rsil tracks Vt} 1240 508 0 0 0.2 0.2 {}
+T {293 ohm: sets the arm to reference
+ratio of 24, rsil tracks Vt} 1240 508 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=Rbase_drv_p w=0.5u l=131u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l55 sig_type=std_logic lab=sense_drv_p}
 C {lab_pin.sym} 1600 630 0 0 {name=l56 sig_type=std_logic lab=base_drv_p}
@@ -141,12 +142,12 @@ T {2 pF, 0.2 ns with Rfilt} 2840 530 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Arm line drv_n
 ------------------------------------------------------------} -400 750 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=Msrc_drv_n w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=Msrc_drv_n w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l65 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 900 0 0 {name=l66 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 930 0 1 {name=l67 sig_type=std_logic lab=src_drv_n}
 C {lab_pin.sym} 20 900 0 1 {name=l68 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=Msrcc_drv_n w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=Msrcc_drv_n w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l69 sig_type=std_logic lab=src_drv_n}
 C {lab_pin.sym} 380 900 0 0 {name=l70 sig_type=std_logic lab=mirror_cascode}
 C {lab_pin.sym} 420 930 0 1 {name=l71 sig_type=std_logic lab=follow_drv_n}
@@ -159,7 +160,7 @@ C {lab_pin.sym} 820 870 0 1 {name=l73 sig_type=std_logic lab=follow_drv_n}
 C {lab_pin.sym} 780 900 0 0 {name=l74 sig_type=std_logic lab=base_drv_n}
 C {lab_pin.sym} 820 930 0 1 {name=l75 sig_type=std_logic lab=emit_drv_n}
 C {lab_pin.sym} 820 900 0 1 {name=l76 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rsil.sym} 1200 900 0 0 {name=Remit_drv_n w=2u l=86u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1200 900 0 0 {name=Remit_drv_n w=2u l=84u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 870 0 0 {name=l77 sig_type=std_logic lab=emit_drv_n}
 C {lab_pin.sym} 1200 930 0 0 {name=l78 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=Rbase_drv_n w=0.5u l=131u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -179,12 +180,12 @@ C {lab_pin.sym} 2800 930 0 0 {name=l88 sig_type=std_logic lab=gnd}
 T {------------------------------------------------------------
 Arm source pa_p, reference devices in pa
 ------------------------------------------------------------} -400 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=Msrc_pa_p w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=Msrc_pa_p w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l89 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 1200 0 0 {name=l90 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 1230 0 1 {name=l91 sig_type=std_logic lab=src_pa_p}
 C {lab_pin.sym} 20 1200 0 1 {name=l92 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=Msrcc_pa_p w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=Msrcc_pa_p w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l93 sig_type=std_logic lab=src_pa_p}
 C {lab_pin.sym} 380 1200 0 0 {name=l94 sig_type=std_logic lab=mirror_cascode}
 C {lab_pin.sym} 420 1230 0 1 {name=l95 sig_type=std_logic lab=follow_pa_p}
@@ -195,12 +196,12 @@ C {lab_pin.sym} 2800 1230 0 0 {name=l112 sig_type=std_logic lab=gnd}
 T {------------------------------------------------------------
 Arm source pa_n
 ------------------------------------------------------------} -400 1350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=Msrc_pa_n w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=Msrc_pa_n w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l115 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 1500 0 0 {name=l116 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 1530 0 1 {name=l117 sig_type=std_logic lab=src_pa_n}
 C {lab_pin.sym} 20 1500 0 1 {name=l118 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1500 0 0 {name=Msrcc_pa_n w=100u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1500 0 0 {name=Msrcc_pa_n w=120u l=0.5u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l119 sig_type=std_logic lab=src_pa_n}
 C {lab_pin.sym} 380 1500 0 0 {name=l120 sig_type=std_logic lab=mirror_cascode}
 C {lab_pin.sym} 420 1530 0 1 {name=l121 sig_type=std_logic lab=follow_pa_n}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-driver.sch    Driver cascode, one Nx=3 device per arm
+driver.sch    Driver cascode, two Nx=3 devices per arm
 ------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Qcbp1 model=npn13G2 spiceprefix=X Nx=3}
 C {sg13g2_pr/npn13G2.sym} 400 160 0 0 {name=Qcep1 model=npn13G2 spiceprefix=X Nx=3}
@@ -24,10 +24,23 @@ N 380 160 320 160 {}
 N 320 160 320 260 {}
 N 320 160 200 160 {}
 C {lab_pin.sym} 200 160 0 0 {name=l7 sig_type=std_logic lab=in_p}
-T {Nx=3 per arm at 3.1 mA: keeps OP1dB above the
-PA IP1dB at slow process and 125 C} 460 -130 0 0 0.2 0.2 {}
+T {two Nx=3 per arm at 6 mA, 1 mA an emitter: the
+driver's 1 dB point stays 2 dB or more above the
+PA's input 1 dB point at every corner} 460 -150 0 0 0.2 0.2 {}
 T {CB as CE} 460 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 320 0 0 {name=Rbp w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {second pair, stacked with the first
+on the centre line} -100 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qcbp2 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 20 -30 0 1 {name=l41 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} -20 0 0 0 {name=l42 sig_type=std_logic lab=cb_p}
+C {lab_pin.sym} 20 30 0 1 {name=l43 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} 20 0 0 1 {name=l44 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=Qcep2 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 20 130 0 1 {name=l45 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -20 160 0 0 {name=l46 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 20 190 0 1 {name=l47 sig_type=std_logic lab=emitter_p}
+C {lab_pin.sym} 20 160 0 1 {name=l48 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 320 320 0 0 {name=Rbp w=1u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 320 260 320 290 {}
 N 320 350 320 380 {}
 N 320 380 200 380 {}
@@ -37,8 +50,8 @@ N 320 260 400 260 {}
 C {lab_pin.sym} 360 290 0 0 {name=l9 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 400 320 0 1 {name=l10 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 400 290 0 1 {name=l11 sig_type=std_logic lab=gnd}
-T {5.35 kohm: R_B I_arm held at 16.7 kohm mA, same
-Ib R_B drop as the bias reference} 40 420 0 0 0.2 0.2 {}
+T {2.7 kohm: R_B I_arm held at 16 kohm mA, same
+Ib R_B drop as the bias reference, gm R_B / beta 1.1} 40 420 0 0 0.2 0.2 {}
 T {base clamp} 440 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 660 10 0 0 {name=Rcasp w=2u l=4u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -20 0 0 {name=l12 sig_type=std_logic lab=vcas}
@@ -84,7 +97,17 @@ N 380 760 320 760 {}
 N 320 760 320 860 {}
 N 320 760 200 760 {}
 C {lab_pin.sym} 200 760 0 0 {name=l27 sig_type=std_logic lab=in_n}
-C {sg13g2_pr/rppd.sym} 320 920 0 0 {name=Rbn w=0.5u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Qcbn2 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=cb_n}
+C {lab_pin.sym} 20 630 0 1 {name=l51 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 20 600 0 1 {name=l52 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 760 0 0 {name=Qcen2 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 20 730 0 1 {name=l53 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} -20 760 0 0 {name=l54 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 20 790 0 1 {name=l55 sig_type=std_logic lab=emitter_n}
+C {lab_pin.sym} 20 760 0 1 {name=l56 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 320 920 0 0 {name=Rbn w=1u l=10.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 320 860 320 890 {}
 N 320 950 320 980 {}
 N 320 980 200 980 {}

@@ -10,7 +10,7 @@ trim.sch    Signed 5-bit arm trim of both stages
 T {------------------------------------------------------------
 Unit current
 ------------------------------------------------------------} -400 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Msrc w=44u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Msrc w=52.8u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=src_top}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=mirror_gate}
@@ -34,7 +34,7 @@ The leg current follows rsil / rhigh,
 0.68 at -40 C and 1.64 at 125 C, which
 is how the line sensitivity of an arm
 moves against its area mismatch} 840 -158 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Msrcc w=44u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Msrcc w=52.8u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l300 sig_type=std_logic lab=src_top}
 C {lab_pin.sym} 1180 0 0 0 {name=l301 sig_type=std_logic lab=cas_gate}
 C {lab_pin.sym} 1220 30 0 1 {name=l302 sig_type=std_logic lab=ref_gate}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1620 30 0 1 {name=l306 sig_type=std_logic lab=cas_gate}
 C {lab_pin.sym} 1620 0 0 1 {name=l307 sig_type=std_logic lab=vcc}
 T {weak diode, 1.6 V under vcc at 11 uA,
 leaves Msrc 0.5 to 0.9 V of Vsd} 1640 -92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=Mcasfeed w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=Mcasfeed w=4.8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l308 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1980 0 0 0 {name=l309 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 2020 30 0 1 {name=l310 sig_type=std_logic lab=cas_feed}
