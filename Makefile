@@ -189,17 +189,20 @@ op1db-band: netlist layout
 	for freq in 76e9 79e9 81e9; do cat build/op1db_band/$$freq.txt; done; } | tee runs/op1db_band.txt
 
 # The power bench's OP1dB against 1 dB levels held 15 ns across compression,
-# at tt and at slow process, 125 C and 2.375 V. Each run takes one to two
-# hours on one thread.
+# at tt and at slow process, 125 C and 2.375 V, side by side. Each run takes
+# one to two hours on one thread.
 FINE_RUNS := "tt --corner tt --at fine_start=-24" \
              "slow_hot --corner slow --at temp=125 --at fine_start=-18"
+FINE_NAMES := tt slow_hot
 
 op1db-fine: netlist layout
+	@mkdir -p build/signoff
+	@printf '%s\n' $(FINE_RUNS) | xargs -P 2 -L 1 sh -c 'name=$$0; \
+	  signoff sim signoff/ondavo.toml power_fine "$$@" --out build/signoff/op1db_fine_$$name 2>&1 \
+	    | head -1 > build/signoff/op1db_fine_$$name.txt'
 	@{ echo "# make op1db-fine: signoff sim power_fine, 1 dB levels held 15 ns, $(VIEWS)"; \
-	for run in $(FINE_RUNS); do \
-	  set -- $$run; name=$$1; shift; \
-	  signoff sim signoff/ondavo.toml power_fine "$$@" --out build/signoff/op1db_fine_$$name 2>&1 | head -1; \
-	  cat build/signoff/op1db_fine_$$name/spec/power_fine/*/power.dat; \
+	for name in $(FINE_NAMES); do \
+	  cat build/signoff/op1db_fine_$$name.txt build/signoff/op1db_fine_$$name/spec/power_fine/*/power.dat; \
 	done; } | tee runs/op1db_fine.txt
 
 # ------------------------------------------------------------------------------

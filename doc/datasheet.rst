@@ -49,7 +49,7 @@ from the cells below.
 =============  =============  ==============================================
 Cell           View           Contents
 =============  =============  ==============================================
-driver         xschem         CE and CB npn13G2 pairs, one Nx=3 each per
+driver         xschem         CE and CB npn13G2 pairs, two Nx=3 each per
                               arm, CB base plates and damping branch
 pa             xschem, Magic  CE and CB pairs, two Nx=8 each per arm, with
                               the PA's reference HBTs and beta helpers
@@ -232,8 +232,14 @@ below from 1 to 200 GHz, with the band shaded.
 
 The power bench steps a 79 GHz tone through 7 levels of available power
 (-40 and -25 dBm, 4 dB apart from -21 to -9 dBm, then -3 dBm) and measures
-each over its last 80 periods. OP1dB is read through three-point interpolation of the gain. PAE counts the driver and bias power. The curves
-of slow process at 125 C belong to the ``_slow_hot`` rows.
+each over its last 80 periods. OP1dB is read through three-point
+interpolation of the gain. Psat is the output at the top drive level,
+-3 dBm available. PAE counts the driver and bias power. The curves of slow
+process at 125 C belong to the ``_slow_hot`` rows. The same run probes the
+PA input, and staged_compression_slow_hot reads the driver's 1 dB point
+above the PA's there; where the driver stays within 1 dB over every level,
+the figure is its lower bound, with the top level standing in for the
+driver's point (staged_margin_bound 1).
 
 .. include:: datasheet_tables.rst
    :start-after: .. <figure_power>
@@ -245,8 +251,7 @@ of slow process at 125 C belong to the ``_slow_hot`` rows.
 The ripple row applies a 50 mV peak ripple at 1 MHz to vcc, with the trim at
 code zero and with both stages at code 15, and reads the worse case. The
 sweep below (runs/ripple_sweep.txt) shows both cases from 10 kHz to 10 MHz.
-With full-scale codes the row misses its limit at slow and fast (design
-notes 10.4). Note that the ripple figures rest on the kit's
+Note that the ripple figures rest on the kit's
 one-pole thermal model of the npn13G2, with no coupling between devices, so
 the arms' self-heating follows the ripple in full (design notes 2.5).
 
@@ -386,55 +391,21 @@ trim that sinks a binary-weighted current from one arm's bias line. A
 positive code lowers the p arm and a negative code the n arm. The magnitude
 goes on bits 0 to 3 and the sign on bit 4 (1 for the n arm).
 
-Each arm is fed from vcc through its own rsil feed resistor (27.8 ohm in
+Each arm is fed from vcc through its own rsil feed resistor (13.9 ohm in
 match_mid for the driver, 4.8 ohm in match_out for the PA), and each feed
 node reaches its sense pin through 1 kohm. The drop of an arm is vcc less its
 sense pin, and the reading of a stage is the difference of its two drops
 over their mean, in percent, positive when the p arm carries more. A 10 Mohm
 meter reads both pins of a stage 0.25 mV low, which cancels in the reading.
 
-The reading change of every code on a nominal part is listed below in
-percent. It comes from runs/trim_curve.txt, written by ``make trim-curve``
-(``tclsh tcl/mismatch.tcl curve`` in the folder of ``signoff sim
-signoff/ondavo.toml mismatch --corner tt --samples 0``, extracted pa, other
-blocks schematic). A negative code gives the same change with its sign
-turned. The steps shrink as the code grows, so the 27 C column is used as a
-curve and interpolated.
+The steps shrink as the code grows, so the 27 C column is used as a curve
+and interpolated. The curve comes from ``tclsh tcl/mismatch.tcl curve`` in
+the folder of ``signoff sim signoff/ondavo.toml mismatch --corner tt
+--samples 0``.
 
-=======  ====  =========  =========  ==========
-Stage    Code  -40 C (%)  27 C (%)   125 C (%)
-=======  ====  =========  =========  ==========
-Driver   1     4.15       3.06       2.29
-Driver   2     6.89       5.43       4.28
-Driver   3     9.09       7.39       6.02
-Driver   4     11.39      9.47       7.88
-Driver   5     13.33      11.25      9.51
-Driver   6     15.35      13.10      11.21
-Driver   7     17.20      14.82      12.81
-Driver   8     19.41      16.86      14.69
-Driver   9     21.23      18.55      16.29
-Driver   10    23.17      20.36      17.99
-Driver   11    24.99      22.06      19.61
-Driver   12    27.05      23.99      21.43
-Driver   13    28.87      25.70      23.06
-Driver   14    30.82      27.53      24.81
-Driver   15    32.65      29.26      26.47
-PA       1     1.85       1.50       1.32
-PA       2     3.64       3.04       2.70
-PA       3     5.22       4.45       3.99
-PA       4     6.96       6.02       5.44
-PA       5     8.45       7.38       6.72
-PA       6     10.03      8.83       8.08
-PA       7     11.48      10.19      9.37
-PA       8     13.23      11.82      10.91
-PA       9     14.68      13.17      12.21
-PA       10    16.22      14.62      13.61
-PA       11    17.66      15.99      14.93
-PA       12    19.31      17.54      16.43
-PA       13    20.76      18.92      17.77
-PA       14    22.31      20.40      19.21
-PA       15    23.77      21.79      20.57
-=======  ====  =========  =========  ==========
+.. include:: datasheet_tables.rst
+   :start-after: .. <trim_curve>
+   :end-before: .. </trim_curve>
 
 The code of each stage is found once, at 27 C, in the steps below.
 

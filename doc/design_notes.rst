@@ -1514,33 +1514,64 @@ line, at 6 mA an arm (1 mA an emitter, the density of the one-pair driver).
 R_B is halved (rppd 1 um wide, 2.7 kohm), the reference emitter resistor
 of each driver line is 84 um (ratio 24), and match_in and match_mid were
 tuned again on the extracted pa with every estimate: match_in 65 pH to the
-centre tap and 12 pH in series, match_mid 48 pH feeds, 74 fF series
-capacitors and 13.9 ohm sense resistors. The driver's emitter estimate
+centre tap and 12 pH in series, match_mid 48 pH feeds, 0.12 pF series
+capacitors and 13.9 ohm feed resistors. The driver's emitter estimate
 follows the two-pair plan (1.16 pH an arm and 0.95 pH of via field,
 spice/ondavo.spice).
 
 The figures below are from ``signoff sim signoff/ondavo.toml`` at one corner
-each (extracted pa, other blocks schematic), with the mirror of section 10
-before note 10.8.
+each (extracted pa, other blocks schematic), with the mirror of note 10.8
+and before Rsoft and Cmcas (below).
 
 ====================================  ==========  ==========  ==========  ==========
 Figure                                tt          slow        fast        slow, 125 C
 ====================================  ==========  ==========  ==========  ==========
-sparam gain_min_db                    27.77                   26.58       23.06
-sparam gain_min_db, est_scale=2       25.86                   24.89       21.47
-sparam s11_max_db                     -14.79                  -13.71      -17.77
+sparam gain_min_db                    30.10                   31.92       21.26
+sparam gain_min_db, est_scale=2       28.11                   28.88       20.31
+sparam s11_max_db                     -16.47                  -14.06      -18.97
 drv_sparam k_min                      2.26                    1.81
-stages driver_margin_db               5.52        6.02        4.99
-power op1db_dbm                                                           8.69
-power staged_margin_db                                                    6.70
-power pae_peak_pct                                                        12.74
-quiescent power_mw                    132.35                              127.67
-model op1db_error_db                  0.015
+stages driver_margin_db               7.19        5.82        7.98
+power op1db_dbm                                                           8.85
+power staged_margin_db (bound)                                            8.32
+power pae_peak_pct                                                        12.23
+quiescent power_mw                    132.37                              127.73
 ====================================  ==========  ==========  ==========  ==========
 
-The driver's 1 dB point now lies 5.0 to 6.7 dB above the PA's, so the PA
-sets OP1dB at every corner and at the crossing, where op1db_slow_hot reads
-8.69 dBm against 7 and the aim of 8.
+The driver's 1 dB point now lies 5.8 to 8.0 dB above the PA's in the stages
+bench, so the PA sets OP1dB at every corner and at the crossing, where
+op1db_slow_hot reads 8.85 dBm against 7 and the aim of 8. In the power run
+there the driver stays within 1 dB over every level, so
+staged_compression_slow_hot reads the lower bound of 8.32 dB (the top level's
+PA input less the PA's input 1 dB point, datasheet section 4.6).
+
+The first tuning had 74 fF series capacitors in match_mid. With them the
+gain at tt was 27.77 dB (2.3 dB less), the power run at the crossing read
+OP1dB of 8.69 dBm with a measured staged margin of 6.70 dB, and the wake-up
+run at slow and the ripple run at slow stopped with "timestep too small" in
+Qfeedc about 5 ns after en_bias. The 0.12 pF capacitors ran at slow, but the
+wake-up run at tt then stopped at the same point.
+
+The cause is the start of the reference. In power-down iref rises to vcc
+(the pin may draw no current), and ref_gate follows it through Rref, so at
+en_bias every NMOS mirror starts with its gate at vcc as Mgate_ref closes
+ref_ground. A probe of the ripple deck at slow showed ref_gate at 1.17 V and
+iref at 2.24 V 2 ns after the edge, Qfeedc drawing about 0.5 mA through
+Rmcas, the cascode gate line mirror_cascode at 0.87 V under a base at
+1.75 V, so Qfeedc saturated, and the driver's p follow node at -0.66 V for
+about 1 ns (the one-pair design showed -0.64 V and passed). Looser
+tolerances, gmin, maxord 2, itl4 of 100 and trtol 1 did not help. Three
+changes each moved the stop to another corner or bench: 150 fF or 1.35 pF
+across Rmcas, 20 kohm in Qfeedc's base (which also raised ripple at fast
+from 0.168% to 0.217%), and 1.35 pF from mirror_cascode to vcc.
+
+The fix takes the edge off the start: Mgate_ref's gate is driven through
+50 kohm of rhigh (Rsoft), so ref_ground closes over a few ns and the
+mirrors do not slam on, and Cmcas (1.35 pF from vcc) holds the cascode gate
+near vcc meanwhile. With both, the wake-up runs give 47.1, 48.4 and
+45.8 ns at tt, slow and fast, the ripple runs 0.060%, 0.155% and 0.169%,
+the bias step at slow 17.1 ns and power-down at fast 1.95 uA (``signoff
+sim signoff/ondavo.toml`` of each bench, extracted pa, other blocks
+schematic).
 
 With the larger driver the power deck's operating point at slow process,
 125 C and 2.375 V failed ("timestep too small" after gmin and source
@@ -1551,16 +1582,16 @@ found in 12 s on a hand run.
 tests/faults/driver_emitters.patch, the earlier cut's two emitters on the
 first CE device of each arm, no longer applied to the two-pair driver. The
 same slip on every CE device (tests/faults/driver_ce_nx2.patch) gives
-staged_compression of 2.95, 3.47 and 2.44 dB at tt, slow and fast
+staged_compression of 4.58, 3.20 and 5.42 dB at tt, slow and fast
 (``signoff sim stages`` on a copy), so no row catches it, and it is kept in
 signoff/pending. The planted fault is now the second CE device of each arm
-left out of the schematic (Qcep2, Qcen2), which gives 1.32 dB at tt against
-2.
+left out of the schematic (Qcep2, Qcen2), which gives 2.95, 1.47 and
+3.91 dB, failing the row at slow.
 
 tests/faults/driver_cb_damping.patch still moves no row with this driver:
 the driver stage keeps k of 1.84 at tt and 1.35 at fast (against 2.26 and
-1.81 without it), and the chain keeps k of 66.2 and 58.9 (``signoff sim
-drv_sparam`` and ``sparam`` on a copy).
+1.81 without it), and the chain keeps k of 68.9 and 56.4 (against 62.3 and
+52.2) (``signoff sim drv_sparam`` and ``sparam`` on a copy).
 
 8 Real-number model
 ===================
@@ -2339,3 +2370,55 @@ about 0.1 V is therefore missed over process. At fast the lower line gives
 the CB 0.77 V at rest (internal junction 0.66 V for the PA and 0.68 V for
 the driver), as the rsil line did.
 
+
+
+10.7 Helper line
+----------------
+
+The PA beta helpers' collectors now sit on a line of their own, vhelp_pa,
+built as the cascode lines are (section 10): a PMOS source of 1 mA from
+vsrc_gate, a sense HBT on R2 and R1, and a PMOS shunt, with its own clamp on
+pd. pa brings the helpers' collectors out as the pin vhelp. At fast the
+full-scale ripple fell from 0.287% to 0.158% and code zero to 0.150%
+(``signoff sim signoff/ondavo.toml ripple --corner fast``, extracted pa,
+other blocks schematic, one-pair driver). At slow it stayed: 0.164% at code
+zero and 0.215% at full scale, against 0.2%.
+
+10.8 Mirror headroom at ss, -40 C
+---------------------------------
+
+At slow (ss, -40 C, 2.375 V) the full-scale case lifts the p arm's follow
+node by 34 mV, to 1.83 V, because its helper carries the 104 uA of the trim
+legs, and the arm source pair (Msrc, Msrcc) then has 0.54 V between vcc and
+the follow node for two devices of 0.25 V Vdsat each. On a hand-run .ac
+deck of the macro at slow (1 MHz, ripple on the rail) the p arm's ripple rose
+from 0.114% to 0.198% at full scale, the whole rise through the arm line:
+with the line held quiet the PA alone gave 0.01%, and with the trim legs'
+gate held quiet nothing changed. Raising vhelp_pa by 0.15 V, so the helper
+never nears saturation, changed nothing either.
+
+Widening the mirror lowers Vdsat. On the same deck, with the PMOS diode,
+every arm source and cascode and the trim's unit source scaled alike, the
+full-scale figure at slow and fast was:
+
+=============  ===========  ===========
+Mirror width   slow (%)     fast (%)
+=============  ===========  ===========
+1 (100 um)     0.162        0.102
+1.2 (120 um)   0.118        0.108
+1.5 (150 um)   0.086        0.118
+2 (200 um)     0.062        0.134
+=============  ===========  ===========
+
+At fast the stiffer mirror raises the figure, so the sizes balance the two
+corners: the mirror devices are 120 um, the trim's unit source and cascode
+52.8 um and Mcasfeed 4.8 um, which keep every ratio. The ripple bench then
+reads 0.155% at slow (0.117% at code zero), 0.169% at fast (0.161%) and
+0.060% at tt (0.053%) at full scale (``signoff sim signoff/ondavo.toml
+ripple`` at each corner, extracted pa, other blocks schematic, with the
+driver and soft start of 7.17). The 0.1% aim is met at tt only.
+
+Rail rejection at fast, budgeted again from the same .ac deck: the PA
+devices alone, with their arm lines held quiet, give 0.04% of the 0.10%
+(.ac) at code zero, and the arm lines the rest, so nearly all of the figure
+now comes through the bias, and none through the helpers' collectors.

@@ -610,6 +610,42 @@ if {[catch {block figure_ripple [ripple_caption]} message]} {
     fail $message
 }
 
+# The trim curve is a record of make trim-curve, not of the run. Positive
+# codes only: a negative code gives the same change with its sign turned.
+proc trim_curve_block {} {
+    global root
+    set path [file join $root runs trim_curve.txt]
+    set text [results::slurp $path]
+    if {![regexp -line {^#.*?,\s*(extracted .*|schematic)$} $text -> label]} {
+        error "$path names no netlist in its first line"
+    }
+    set lines {}
+    set header_seen 0
+    foreach line [split $text \n] {
+        if {[string match "#*" $line] || [string trim $line] eq ""} { continue }
+        if {[string match "Stage *" $line]} { set header_seen 1; continue }
+        if {[llength $line] != 7} { error "$path: cannot read '$line'" }
+        lassign $line stage code cold room hot
+        foreach value [list $code $cold $room $hot] {
+            if {![string is double -strict $value]} { error "$path: cannot read '$line'" }
+        }
+        if {$code > 0} {
+            lappend lines [list $stage $code [format %.2f $cold] [format %.2f $room] [format %.2f $hot]]
+        }
+    }
+    if {!$header_seen || [llength $lines] != 30} {
+        error "$path does not hold codes 1 to 15 of both stages"
+    }
+    set intro "The reading change of every code on a nominal part is listed below in percent\
+               (make trim-curve, runs/trim_curve.txt, $label). A negative code gives the same\
+               change with its sign turned."
+    return [list $intro [table {Stage Code "-40 C (%)" "27 C (%)" "125 C (%)"} $lines]]
+}
+
+if {[catch {block trim_curve {*}[trim_curve_block]} message]} {
+    fail $message
+}
+
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------

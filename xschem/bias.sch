@@ -79,6 +79,13 @@ C {lab_pin.sym} 800 270 0 0 {name=l35 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 800 330 0 0 {name=l36 sig_type=std_logic lab=mirror_cascode}
 T {1.2 kohm: cascode gate 0.3 V under
 mirror_gate} 840 208 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=Cmcas w=30u l=30u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1000 270 0 0 {name=l500 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1000 330 0 0 {name=l501 sig_type=std_logic lab=mirror_cascode}
+T {1.35 pF from vcc: holds the cascode gate
+near vcc at wake-up, where the NMOS
+mirrors start from ref_gate at vcc and
+Qfeedc otherwise saturated} 1040 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=Mvdio w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l37 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=vsrc_gate}

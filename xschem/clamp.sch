@@ -59,10 +59,17 @@ C {lab_pin.sym} 1820 330 0 1 {name=l39 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1820 300 0 1 {name=l40 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=Mgate_ref w=100u l=0.45u ng=10 model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 20 570 0 1 {name=l41 sig_type=std_logic lab=ref_ground}
-C {lab_pin.sym} -20 600 0 0 {name=l42 sig_type=std_logic lab=bias_on}
+C {lab_pin.sym} -20 600 0 0 {name=l42 sig_type=std_logic lab=soft_on}
 C {lab_pin.sym} 20 630 0 1 {name=l43 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 600 0 1 {name=l44 sig_type=std_logic lab=gnd}
 T {reference gate, 450 uA at 7 mV} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 760 0 0 {name=Rsoft w=0.5u l=19.2u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 730 0 0 {name=l93 sig_type=std_logic lab=bias_on}
+C {lab_pin.sym} -200 790 0 0 {name=l94 sig_type=std_logic lab=soft_on}
+T {50 kohm into the gate: ref_ground closes
+over a few ns, so the NMOS mirrors, whose
+gates start at vcc with iref, do not slam
+on and saturate Qfeedc} -160 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=Moff_mirror w=4u l=0.4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 380 570 0 1 {name=l45 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 340 600 0 0 {name=l46 sig_type=std_logic lab=bias_on}
