@@ -10,13 +10,12 @@ source [file join [file dirname [info script]] trim.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Known reading change against code at tt and 27 C on a nominal part, from
-# runs/trim_curve.txt (make trim-curve, extracted pa, other blocks schematic)
-set curve [dict create \
-    drv {0 0.0 1 3.06 2 5.43 3 7.39 4 9.47 5 11.25 6 13.10 7 14.82 8 16.86
-         9 18.55 10 20.36 11 22.06 12 23.99 13 25.70 14 27.53 15 29.26} \
-    pa  {0 0.0 1 1.50 2 3.04 3 4.45 4 6.02 5 7.38 6 8.83 7 10.19 8 11.82
-         9 13.17 10 14.62 11 15.99 12 17.54 13 18.92 14 20.40 15 21.79}]
+# Known reading change against code at tt and 27 C on a nominal part, read
+# from runs/trim_curve.txt (make trim-curve, extracted pa, other blocks
+# schematic)
+set curve_file [open [file join $root runs trim_curve.txt]]
+set curve [trim::curves_from_table [read $curve_file]]
+close $curve_file
 
 set stages {drv pa}
 set temperatures {-40 27 125}
@@ -44,6 +43,11 @@ proc write_deck {path} {
 
 .param [join $params { }]
 .option method=gear
+* Absolute tolerances of 100 pA and 100 uV, a hundred times the defaults,
+* because the operating point at 125 C failed with ten times the defaults
+* (gmin, source stepping and the transient op all stopped in Qfeedc). With
+* reltol at 1e-4 a node near vcc converges within 240 uV anyway.
+.option abstol=1e-10 vntol=1e-4
 
 vsupply   host_vcc   0     {vdd}
 rsupply   host_vcc   vcc   0.1

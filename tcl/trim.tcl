@@ -96,6 +96,42 @@ proc trim::check_curve {curve} {
     }
 }
 
+# Known curves of both stages from the table of runs/trim_curve.txt: the
+# 27 C reading change of codes 1 to 15 of each stage, with code 0 at 0. Rows
+# start with the stage and a code; other lines are passed over. A garbled
+# row, or a table without every code of both stages, fails.
+proc trim::curves_from_table {text} {
+    variable largest
+    set curves [dict create drv {0 0.0} pa {0 0.0}]
+    set stage_of [dict create Driver drv PA pa]
+    foreach line [split $text \n] {
+        if {![regexp {^(Driver|PA)\s+-?\d+(\s|$)} $line]} {
+            continue
+        }
+        if {[llength $line] != 7} {
+            error "trim table: cannot read '$line'"
+        }
+        set code [lindex $line 1]
+        set change [lindex $line 3]
+        if {![string is integer -strict $code]} {
+            error "trim table code '$code' is not an integer"
+        }
+        foreach value [lrange $line 2 end] {
+            number $value "trim table figure"
+        }
+        if {$code > 0} {
+            dict lappend curves [dict get $stage_of [lindex $line 0]] $code $change
+        }
+    }
+    dict for {stage curve} $curves {
+        check_curve $curve
+        if {[llength $curve] != 2 * ($largest + 1)} {
+            error "trim table: $stage lacks a code of 1 to $largest"
+        }
+    }
+    return $curves
+}
+
 # Reading change of a signed code, positive codes lowering the reading
 proc trim::effect {curve code} {
     set magnitude [expr {abs($code)}]

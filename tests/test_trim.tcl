@@ -84,6 +84,37 @@ test worst-2 {empty or garbled list fails} -body {
 
 set curve {0 0.0 1 2.0 4 7.0 15 21.0}
 
+# A table of the form of runs/trim_curve.txt. skip leaves out one line
+# ("Stage code"), and extra maps one line to other text.
+proc trim_table {{skip {}} {extra {}}} {
+    set lines {"# make trim-curve: nokit run" "" "Stage    Code      -40 C       27 C      125 C   Arm 27 C  Step 27 C"}
+    foreach stage {Driver PA} scale {2.0 1.0} {
+        for {set code -15} {$code <= 15} {incr code} {
+            if {$code == 0 || "$stage $code" eq $skip} { continue }
+            set change [expr {$scale * $code}]
+            if {[dict exists $extra "$stage $code"]} {
+                lappend lines [dict get $extra "$stage $code"]
+            } else {
+                lappend lines "$stage $code $change $change $change $change $scale"
+            }
+        }
+    }
+    lappend lines "PA      range at 27 C 15.0% (code 15)" "" "Sense drop   -40 C (mV)" "sense_pa_p  60.0  85.6  122.8"
+    return [join $lines \n]
+}
+
+test table-1 {curves of both stages from the trim table, codes 0 to 15} -body {
+    set curves [trim::curves_from_table [trim_table]]
+    list [llength [dict get $curves drv]] [lrange [dict get $curves drv] 0 3] [lrange [dict get $curves pa] end-1 end]
+} -result {32 {0 0.0 1 2.0} {15 15.0}}
+
+test table-2 {a missing code, a garbled line or a falling curve fails} -body {
+    list [catch {trim::curves_from_table [trim_table "PA 7"]}] \
+         [catch {trim::curves_from_table [trim_table {} {{Driver 3} {Driver 3 x 6 6 6 2}}]}] \
+         [catch {trim::curves_from_table [trim_table {} {{Driver 5} {Driver 5 10 10 10 10 2 junk}}]}] \
+         [catch {trim::curves_from_table [trim_table {} {{PA 10} {PA 10 1 1 1 1 1}}]}]
+} -result {1 1 1 1}
+
 test effect-1 {curve read at its points and between them, both signs} -body {
     list [trim::effect $curve 4] [trim::effect $curve -1] [near [trim::effect $curve 2] 3.6667 1e-4] [near [trim::effect $curve 8] 12.0909 1e-4]
 } -result {7.0 -2.0 1 1}

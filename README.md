@@ -44,7 +44,7 @@ The sequencer is the module `sequencer` in [rtl/sequencer.sv](rtl/sequencer.sv).
  clk, rst_n, en ─ sequencer ─ en_bias, en_cas, ready, trim codes
 ```
 
-The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature. In the driver each arm's CB base has its own cap_rfcmim plate and a series-RC damping branch, and in pa each CB device has its own. The strap between the arms' CB bases, the riser between each pa arm's upper and lower CB bases, the plates' ground vias, and each stage's CE emitter bus between its arms with its via field to ground are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
+The PA's reference HBTs, beta helpers and their resistors sit inside pa beside the arms, so they share the arms' temperature, and the helpers' collectors take their own regulated line, vhelp_pa, from the bias, so the trim current they carry does not follow the rail. The driver has two Nx=3 cascode pairs an arm at 6 mA. In the driver each arm's CB base has its own cap_rfcmim plate and a series-RC damping branch, and in pa each CB device has its own. The strap between the arms' CB bases, the riser between each pa arm's upper and lower CB bases, the plates' ground vias, and each stage's CE emitter bus between its arms with its via field to ground are inductance estimates placed in spice/ondavo.spice, because Magic extracts no inductance. One parameter, `est_scale`, scales every estimate, and the project's rows hold k with every estimate doubled.
 
 | Cell | View | File |
 |---|---|---|
@@ -67,7 +67,7 @@ pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/p
 
 ## Trim
 
-Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. At 27 C the PA's step is 1.50% of arm current at code 1 and its range 21.8% at code 15; the driver's are 3.06% and 29.3% (runs/trim_curve.txt from `make trim-curve` at tt, extracted pa, other blocks schematic). The trim's unit current is cascoded, so it does not follow the rail. The step changes with temperature, and a code found at 27 C is held at -40 and 125 C. A tester reads the four sense pins against vcc with no RF at code zero, derives each code from the known curve of reading against code, confirms it once, and loads it into the sequencer's trim inputs before reset is released. The `mismatch` bench does this for each of 20 mismatch samples and reports the worst trimmed imbalance over -40, 27 and 125 C as `arm_balance`.
+Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. At 27 C the PA's step is 1.51% of arm current at code 1 and its range 21.8% at code 15; the driver's are 2.55% and 28.6% (runs/trim_curve.txt from `make trim-curve` at tt, extracted pa, other blocks schematic). The trim's unit current is cascoded, so it does not follow the rail, and the `mismatch` bench reads the tester's known curve from runs/trim_curve.txt. The step changes with temperature, and a code found at 27 C is held at -40 and 125 C. A tester reads the four sense pins against vcc with no RF at code zero, derives each code from the known curve of reading against code, confirms it once, and loads it into the sequencer's trim inputs before reset is released. The `mismatch` bench does this for each of 20 mismatch samples and reports the worst trimmed imbalance over -40, 27 and 125 C as `arm_balance`.
 
 ## Results
 
@@ -130,6 +130,6 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
 | `make plots RUN=FOLDER` | Draws the datasheet plots into doc/plots from the data files of a sign-off run (default build/signoff/ondavo/spec) | seconds |
 
-Runs outside CI are make targets whose output is recorded in runs/: `make pa-stability`, `make crossings`, `make decap`, `make iref-line`, `make ripple-sweep`, `make trim-curve`, `make powerdown-states`, `make loadpull` `make op1db-band`, and on the model `make model-params` (the parameter files of model/params), `make model-band` and `make model-chirp`.
+Runs outside CI are make targets whose output is recorded in runs/: `make pa-stability`, `make crossings`, `make decap`, `make iref-line`, `make ripple-sweep`, `make trim-curve`, `make powerdown-states`, `make loadpull`, `make op1db-band`, `make op1db-fine`, and on the model `make model-params` (the parameter files of model/params), `make model-band` and `make model-chirp`.
 
 The project needs the sign-off tool `signoff`, which judges the benches against the specification's limits in signoff/ondavo.limits.toml and signoff/pa.limits.toml. Only a last line of SIGNOFF PASS is signed off. Every row not yet met, and every part not yet built, is listed with its reason in signoff/pending.
