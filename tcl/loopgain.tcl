@@ -109,6 +109,11 @@ proc write_deck {path root loops} {
     lappend deck ".include $root/spice/ondavo.spice"
     lappend deck ".include $root/benches/host.spice"
     lappend deck ""
+    # A junction gmin of 10 pS, ten times the default, because the operating
+    # point at tt failed without it (gmin, source stepping and the transient
+    # op all stopped in Qfeedc)
+    lappend deck ".option gmin=1e-11"
+    lappend deck ""
     foreach {name cell net} $loops {
         lappend deck ".param lg_v_$name=0 lg_i_$name=0"
     }

@@ -44,10 +44,11 @@ proc write_deck {path} {
 .param [join $params { }]
 .option method=gear
 * Absolute tolerances of 100 pA and 100 uV, a hundred times the defaults,
-* because the operating point at 125 C failed with ten times the defaults
-* (gmin, source stepping and the transient op all stopped in Qfeedc). With
-* reltol at 1e-4 a node near vcc converges within 240 uV anyway.
-.option abstol=1e-10 vntol=1e-4
+* and a junction gmin of 10 pS, ten times the default, because operating
+* points at 27 and 125 C failed without them (gmin, source stepping and the
+* transient op all stopped in Qfeedc). With reltol at 1e-4 a node near vcc
+* converges within 240 uV anyway.
+.option abstol=1e-10 vntol=1e-4 gmin=1e-11
 
 vsupply   host_vcc   0     {vdd}
 rsupply   host_vcc   vcc   0.1
