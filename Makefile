@@ -105,11 +105,14 @@ CROSSINGS := "signoff/ondavo.toml --corner slow" \
 CROSSING_BENCHES := sparam quiescent powerdown wakeup ripple biasstep loopgain
 
 crossings: netlist logic layout
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@n=0; for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  n=$$((n + 1)); echo "$$n $$bench $$crossing"; \
+	done; done | xargs -P $(SWEEP_JOBS) -L 1 sh -c 'n=$$0; bench=$$1; config=$$2; shift 2; \
+	  signoff sim $$config $$bench "$$@" --out build/crossings/run_$$n 2>&1 | grep "^$$bench " > build/crossings/$$n.txt'
 	@{ echo "# make crossings: signoff sim of each bench at each crossing, $(VIEWS)"; \
-	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  set -- $$crossing; config=$$1; shift; \
-	  signoff sim $$config $$bench "$$@" 2>&1 | grep "^$$bench "; \
-	done; done; } | tee runs/crossings.txt
+	for n in $$(ls build/crossings/*.txt | sed 's|.*/||;s|\.txt||' | sort -n); do cat build/crossings/$$n.txt; done; } \
+	  | tee runs/crossings.txt
 
 # Inductance estimates at zero, as drawn and doubled, each with the matching
 # inductors' loss at 79 GHz and at its DC estimate
@@ -130,10 +133,13 @@ decap: netlist layout
 IREF_LINES := 1p 2p 3p 4p 5p
 
 iref-line: netlist logic layout
+	@rm -rf build/iref_line && mkdir -p build/iref_line
+	@for corner in tt slow fast; do for cline in $(IREF_LINES); do echo "$$corner $$cline"; done; done \
+	  | xargs -P $(SWEEP_JOBS) -L 1 sh -c 'signoff sim signoff/ondavo.toml wakeup --corner $$0 --at iref_cline=$$1 \
+	      --out build/iref_line/$$0_$$1 2>&1 | head -1 > build/iref_line/$$0_$$1.txt'
 	@{ echo "# make iref-line: signoff sim wakeup with the host's iref line capacitance swept, $(VIEWS)"; \
-	for corner in tt slow fast; do for cline in $(IREF_LINES); do \
-	  signoff sim signoff/ondavo.toml wakeup --corner $$corner --at iref_cline=$$cline 2>&1 | head -1; \
-	done; done; } | tee runs/iref_line.txt
+	for corner in tt slow fast; do for cline in $(IREF_LINES); do cat build/iref_line/$${corner}_$$cline.txt; done; done; } \
+	  | tee runs/iref_line.txt
 
 powerdown-states: netlist logic layout
 	@for corner in fast slow; do \

@@ -1542,7 +1542,11 @@ bench, so the PA sets OP1dB at every corner and at the crossing, where
 op1db_slow_hot reads 8.85 dBm against 7 and the aim of 8. In the power run
 there the driver stays within 1 dB over every level, so
 staged_compression_slow_hot reads the lower bound of 8.32 dB (the top level's
-PA input less the PA's input 1 dB point, datasheet section 4.6).
+PA input less the PA's input 1 dB point, datasheet section 4.6). Across
+the band there ``make op1db-band`` reads OP1dB of 9.07, 8.85 and 8.61 dBm
+and peak PAE of 13.1, 12.2 and 11.4% at 76, 79 and 81 GHz
+(runs/op1db_band.txt); at 76 GHz the driver compresses within the levels,
+and the measured margin is 8.99 dB.
 
 The first tuning had 74 fF series capacitors in match_mid. With them the
 gain at tt was 27.77 dB (2.3 dB less), the power run at the crossing read
@@ -1593,6 +1597,33 @@ the driver stage keeps k of 1.84 at tt and 1.35 at fast (against 2.26 and
 1.81 without it), and the chain keeps k of 68.9 and 56.4 (against 62.3 and
 52.2) (``signoff sim drv_sparam`` and ``sparam`` on a copy).
 
+7.18 The power bench against a fine sweep
+-----------------------------------------
+
+``make op1db-fine`` (runs/op1db_fine.txt, on 6699b5d, before the soft start
+of 7.17, which moves no RF figure) steps 1 dB levels held 15 ns across
+compression. It reads OP1dB of 12.26 dBm at tt and 8.87 dBm at slow
+process, 125 C and 2.375 V. The power bench's 7 levels read 8.85 dBm at the
+crossing on the same netlist (``signoff sim signoff/ondavo.toml power
+--corner slow --at temp=125`` on a copy), 0.02 dB under the fine sweep, and
+12.23 dBm at tt in the clean-clone CI run of 677f678, 0.03 dB under. The
+bench's error is therefore within 0.1 dB at both. The model bench's chain
+sweep reads 12.28, 10.97, 13.27 and 8.91 dBm at tt, slow, fast and the
+crossing (``make model-params``, runs/model_params.txt), against 12.23,
+10.92, 13.20 and 8.85 dBm from the power bench in that CI run, so the two
+transistor runs agree within 0.07 dB at every corner.
+
+7.19 Crossings of the final design
+----------------------------------
+
+``make crossings`` on 677f678 (runs/crossings.txt, extracted pa, other blocks
+schematic) ran every bench at every crossing to its end, with the soft start
+of 7.17. One figure falls under a sign-off limit that the crossing does not
+carry: at slow MOS with fast passives the PA arm lines' loop keeps 43.7 deg
+of phase margin, against 45 deg at the sign-off corners and 48.5 deg in the
+earlier record, taken with the 100 fF Miller capacitors that 7.16 reduced
+to 20 fF. It stands in signoff/pending; it was not redesigned here.
+
 8 Real-number model
 ===================
 
@@ -1632,28 +1663,28 @@ w = b (c (1 - heat_pa_pct / 100 (1 - h)) + kick_pa_pct / 100 (c - k)).
 With both enables low, the output is zero and i_vcc is the leakage.
 
 The runs that give each parameter are listed below, with the typical
-values.
+values (``make model-params`` on 510ea20, runs/model_params.txt).
 
 ==================================  =====================================================  =====================
 Parameter                           Run                                                    tt
 ==================================  =====================================================  =====================
 gain and phase of each stage at     .ac of the chain, pa_in over the incident wave and     10.49 and 20.03 dB
-76, 79 and 81 GHz                   rfout over pa_in                                       at 79 GHz
-vsat_drv_v, smooth_drv              driver stage sweep into the PA's input impedance       0.765 V, 0.918
-vsat_pa_v, smooth_pa                chain sweep, rfout against pa_in                       3.20 V, 1.09
-vmax_pa_v                           PA stage sweep from the driver's output impedance      2.80 V
-pull_pa_pct_per_v2                  chain sweep, pa_in against the driver's law            185 %/V^2
-pull_limit_v                        PA stage sweep, half again its input 1 dB point        0.265 V
-i_drv_ma, i_pa_ma, i_bias_ma        wake-up run, 50 ns average with no RF                  6.26, 35.14, 2.92 mA
-i_leak_ua                           wake-up run, vcc pin with both enables low             0.56 uA
-rise_drv_pct, rise_pa_pct           supply current of each stage sweep                     114%, 106%
-di_drv_dvcc_pct_per_v,              wake-up run, 50 mV rail step                           1.03, 1.26 %/V
+76, 79 and 81 GHz                   rfout over pa_in                                       11.79 and 19.18 dB
+vsat_drv_v, smooth_drv              driver stage sweep into the PA's input impedance       1.007 V, 1.087
+vsat_pa_v, smooth_pa                chain sweep, rfout against pa_in                       2.95 V, 1.16
+vmax_pa_v                           PA stage sweep from the driver's output impedance      2.69 V
+pull_pa_pct_per_v2                  chain sweep, pa_in against the driver's law            143 %/V^2
+pull_limit_v                        PA stage sweep, half again its input 1 dB point        0.329 V
+i_drv_ma, i_pa_ma, i_bias_ma        wake-up run, 50 ns average with no RF                  12.13, 35.39, 5.50 mA
+i_leak_ua                           wake-up run, vcc pin with both enables low             0.88 uA
+rise_drv_pct, rise_pa_pct           supply current of each stage sweep                     50%, 94%
+di_drv_dvcc_pct_per_v,              wake-up run, 50 mV rail step                           0.81, 0.80 %/V
 di_pa_dvcc_pct_per_v
-dgain_dvcc_db_per_v                 .ac of the chain at both rails, each with its bias     -0.02 dB/V
-tau_bias_ns                         wake-up run, 63% time of vb_pa_p after en_bias         4.83 ns
-delay_cas_ns, tau_cas_ns            wake-up run, PA current from en_bias to 80 ns after    10.4, 1.11 ns
-tau_heat_ns, heat_pa_pct            en_cas, fitted through the model's own steps           11.7 ns, 5.9%
-tau_kick_ns, kick_pa_pct                                                                   3.87 ns, 37%
+dgain_dvcc_db_per_v                 .ac of the chain at both rails, each with its bias     0.11 dB/V
+tau_bias_ns                         wake-up run, 63% time of vb_pa_p after en_bias         9.26 ns
+delay_cas_ns, tau_cas_ns            wake-up run, PA current from en_bias to 80 ns after    5.14, 0.60 ns
+tau_heat_ns, heat_pa_pct            en_cas, fitted through the model's own steps           40.4 ns, -1.1%
+tau_kick_ns, kick_pa_pct                                                                   1.77 ns, 79%
 ==================================  =====================================================  =====================
 
 8.2 Bench
@@ -1689,7 +1720,7 @@ PA stage and chain sweeps.
 ----------------------------
 
 The table below gives the bench's figures at each corner from ``make
-model-params`` (runs/model_params.txt). The chain is the transistor sweep of
+model-params`` on 510ea20 (runs/model_params.txt). The chain is the transistor sweep of
 the bench, and the model's figures come from the model with the parameters
 written in the same run. The row model_agreement holds op1db_error_db to
 1 dB.
@@ -1698,27 +1729,27 @@ written in the same run. The row model_agreement holds op1db_error_db to
 Corner      Chain gain  Chain        Model        Error       Driver       Model Psat
             (dB)        OP1dB (dBm)  OP1dB (dBm)  (dB)        margin (dB)  (dBm)
 ==========  ==========  ===========  ===========  ==========  ===========  ===========
-tt          30.19       10.72        10.93        0.22        4.65         15.91
-slow        27.49       9.29         9.50         0.21        2.99         14.99
-fast        31.92       11.53        11.65        0.11        5.60         16.54
-slow_hot    20.77       7.12         7.02         0.11        0.29         12.28
+tt          30.63       12.28        12.18        0.10        7.19         15.58
+slow        28.09       10.97        11.04        0.07        5.82         14.77
+fast        32.18       13.27        13.03        0.24        7.98         16.47
+slow_hot    21.94       8.91         8.95         0.04        3.47         12.99
 ==========  ==========  ===========  ===========  ==========  ===========  ===========
 
 slow_hot is slow process at 125 C and 2.375 V (``--corner slow --at
-temp=125``). The chain's OP1dB lies 0.2 to 0.9 dB above the power bench's
-(10.08, 8.84, 10.62 and 6.89 dBm in the CI run of 3013493), because its bias
-lines are held by ideal sources and its levels last 2.5 ns instead of 5 ns. The driver margin is the
-driver stage's output 1 dB point less the PA stage's input 1 dB point, both as
-the amplitude at pa_in, with the driver loaded by the PA's small-signal input
-impedance. It is 4.6 dB at tt, above the 2 to 3 dB of the plan, and 0.3 dB at
-slow_hot. The model's Psat is the largest output of the PA stage sweep.
+temp=125``). The chain's OP1dB lies 0.05 to 0.07 dB above the power bench's
+(12.23, 10.92, 13.20 and 8.85 dBm in the clean-clone CI run of 677f678),
+since both read the same levels with the PA reference loop running (7.16).
+The driver margin is the driver stage's output 1 dB point less the PA
+stage's input 1 dB point, both as the amplitude at pa_in, with the driver
+loaded by the PA's small-signal input impedance. With the driver of two
+pairs (7.17) it is 7.2 dB at tt and 3.5 dB at slow_hot. The model's Psat is the largest output of the PA stage sweep.
 
 ``make model-band`` and ``make model-chirp`` run the model alone on these
 parameter sets. From 76 to 81 GHz its OP1dB moves by less than 0.1 dB at
-every corner, while its small-signal gain falls by 1.0 dB at tt and 2.1 dB at
+every corner, while its small-signal gain falls by 1.5 dB at tt and 2.4 dB at
 slow_hot towards 81 GHz (runs/model_band.txt). Over a 20 us chirp with the
 50 mV, 1 MHz ripple of the ripple bench, the rail moves the output by at most
-0.075 dB peak to peak, at slow_hot and -30 dBm (runs/model_chirp.txt).
+0.081 dB peak to peak, at slow_hot and -30 dBm (runs/model_chirp.txt).
 
 8.4 Failures met
 ----------------

@@ -389,7 +389,7 @@ if {[catch {
 
 # Wake-up against the host's line capacitance, from the record of make iref-line
 proc iref_line_block {} {
-    global root spec_rows
+    global root spec_rows project_rows
     set path [file join $root runs iref_line.txt]
     set text [results::slurp $path]
     set label ""
@@ -622,8 +622,10 @@ proc trim_curve_block {} {
     set lines {}
     set header_seen 0
     foreach line [split $text \n] {
-        if {[string match "#*" $line] || [string trim $line] eq ""} { continue }
         if {[string match "Stage *" $line]} { set header_seen 1; continue }
+        # table rows start with the stage and a code; the summary lines after
+        # them are passed over
+        if {![regexp {^(Driver|PA)\s+-?\d+(\s|$)} $line]} { continue }
         if {[llength $line] != 7} { error "$path: cannot read '$line'" }
         lassign $line stage code cold room hot
         foreach value [list $code $cold $room $hot] {

@@ -71,50 +71,53 @@ Each stage has a signed 5-bit trim that sinks a binary-weighted current from one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit fb1e6a4, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 677f678, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain | at least 14 | dB | 29.76 | 26.92 | slow | schematic | met |
-| stability | at least 1 |  | 146.7 | 120.1 | fast | schematic | met |
-| s11 | at most -10 | dB | -20.26 | -17.29 | fast | schematic | met (stretch) |
-| op1db | at least 7 | dBm | 10.08 | 8.833 | slow | schematic | met |
-| pae | at least 8 | % | 20.39 | 18.52 | slow | schematic | met |
-| vcb | at most 4.0 | V | 2.201 | 2.588 | fast | schematic | met |
-| psat | at least 12 | dBm | 15.78 | 14.55 | slow | schematic | met (stretch) |
-| quiescent_power | at most 200 | mW | 110.7 | 110.7 | tt | schematic | met |
-| powerdown_current | at most 20 | uA | 0.342 | 0.4967 | fast temp=125 | schematic | met |
-| wakeup | at most 100 | ns | 51.83 | 54.61 | slow | schematic | met |
-| ripple | at most 0.2 | % | 0.05894 | 0.1899 | fast | schematic | met |
-| bias_time_constant | at most 25 | ns | 17.15 | 19.15 | slow | schematic | met |
-| arm_balance | at most 3 | % | 2.597 | 2.597 | tt sample 17 | schematic | met |
-| bias_loop_stability | at least 45 | deg | 64.82 | 59.49 | fast | schematic | met |
-| function_tt | at least 14 | dB | 30.23 | 30.23 | tt | schematic | met |
-| function | at least 14 | dB | 30.23 | 27.46 | slow | schematic | met |
-| model_agreement | at most 1.0 | dB | 0.2153 | 0.2153 | tt | schematic | met |
+| gain | at least 14 | dB | 30.1 | 27.43 | slow | schematic | met |
+| stability | at least 1 |  | 62.26 | 52.2 | fast | schematic | met |
+| s11 | at most -10 | dB | -16.47 | -14.06 | fast | schematic | met (stretch) |
+| op1db | at least 7 | dBm | 12.23 | 10.92 | slow | schematic | met |
+| pae | at least 8 | % | 17.78 | 16.83 | slow | schematic | met |
+| vcb | at most 4.0 | V | 2.177 | 2.66 | fast | schematic | met |
+| psat | at least 12 | dBm | 15.78 | 14.77 | slow | schematic | met (stretch) |
+| quiescent_power | at most 200 | mW | 132.4 | 132.4 | tt | schematic | met |
+| powerdown_current | at most 20 | uA | 1.657 | 1.948 | fast temp=125 | schematic | met |
+| wakeup | at most 100 | ns | 47.07 | 48.43 | slow | schematic | met |
+| ripple | at most 0.2 | % | 0.05964 | 0.1687 | fast | schematic | met |
+| bias_time_constant | at most 25 | ns | 15.55 | 17.15 | slow | schematic | met |
+| arm_balance | at most 3 | % | 1.568 | 1.568 | tt sample 20 | schematic | met |
+| bias_loop_stability | at least 45 | deg | 60.69 | 55.8 | fast | schematic | met |
+| function_tt | at least 14 | dB | 30.67 | 30.67 | tt | schematic | met |
+| function | at least 14 | dB | 30.67 | 28.07 | slow | schematic | met |
+| model_agreement | at most 1.0 | dB | 0.1014 | 0.2415 | fast | schematic | met |
 | sequencer_bench | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_reset | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_route | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_setup | at least 0 | ns | 4.064 | 4.064 | tt | configured | met |
 | sequencer_hold | at least 0 | ns | 0.1199 | 0.1199 | tt | configured | met |
-| op1db_slow_hot | at least 7 | dBm |  | 6.881 | slow temp=125 | schematic | missed (pending) |
-| pae_slow_hot | at least 8 | % |  | 10.94 | slow temp=125 | schematic | met |
-| function_slow_hot | at least 14 | dB |  | 20.68 | slow temp=125 | schematic | met |
-| gain_slow_hot | at least 14 | dB |  | 20.16 | slow temp=125 | schematic | met |
-| stability_common_mode | at least 1 |  | 828.6 | 705.7 | slow | schematic | met |
-| driver_stage_stability | at least 1 |  | 4.995 | 4.394 | fast | schematic | met |
-| driver_stage_stability_common_mode | at least 1 |  | 39.7 | 35.27 | slow | schematic | met |
-| staged_compression | at least 2 | dB | 4.648 | 2.991 | slow | schematic | met |
-| iref_pin | at most 1.3 | V | 1.117 | 1.22 | slow | schematic | met |
-| powerdown_iref_current | at most 1 | uA | 0.003218 | 0.004926 | fast temp=125 | schematic | met |
+| op1db_slow_hot | at least 7 | dBm |  | 8.849 | slow temp=125 | schematic | met |
+| pae_slow_hot | at least 8 | % |  | 12.23 | slow temp=125 | schematic | met |
+| staged_compression_slow_hot | at least 2 | dB |  | 8.321 | slow temp=125 | schematic | met |
+| function_slow_hot | at least 14 | dB |  | 21.81 | slow temp=125 | schematic | met |
+| gain_slow_hot | at least 14 | dB |  | 21.26 | slow temp=125 | schematic | met |
+| cb_headroom_slow_hot | at least 0.3 | V |  | 0.3548 | slow temp=125 | schematic | met |
+| ce_headroom_slow_hot | at least 0.2 | V |  | 0.2222 | slow temp=125 | schematic | met |
+| stability_common_mode | at least 1 |  | 140.3 | 140.3 | tt | schematic | met |
+| driver_stage_stability | at least 1 |  | 2.262 | 1.814 | fast | schematic | met |
+| driver_stage_stability_common_mode | at least 1 |  | 4.735 | 4.735 | tt | schematic | met |
+| staged_compression | at least 2 | dB | 7.185 | 5.825 | slow | schematic | met |
+| iref_pin | at most 1.3 | V | 1.113 | 1.217 | slow | schematic | met |
+| powerdown_iref_current | at most 1 | uA | 0.003745 | 0.005326 | fast temp=125 | schematic | met |
 | ready_time | at most 100 | ns | 89.93 | 89.95 | slow | schematic | met |
-| ready_settled | at most 2 | % | 0.01551 | 0.05345 | fast | schematic | met |
-| stability_doubled | at least 1 |  |  | 135.1 | fast est_scale=2 | schematic | met |
-| stability_common_mode_doubled | at least 1 |  |  | 669.4 | slow est_scale=2 | schematic | met |
+| ready_settled | at most 2 | % | 0.04537 | 0.095 | slow | schematic | met |
+| stability_doubled | at least 1 |  |  | 99.57 | fast est_scale=2 | schematic | met |
+| stability_common_mode_doubled | at least 1 |  |  | 69.02 | fast est_scale=2 | schematic | met |
 
-match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11). The one row that misses its limit is op1db_slow_hot, at slow process, 125 C and 2.375 V: 6.88 dBm from this run's power bench of 7 levels (design notes 7.15), and 6.94 dBm from the 14-level bench of the run of 3fd1e4b, after three recorded attempts (design notes 7.12). The stages bench shows why: there the driver's 1 dB point sits only 0.29 dB above the PA's input 1 dB point, so both stages compress together (`signoff sim signoff/ondavo.toml stages --corner slow --at temp=125`, block runs of the extracted pa and schematic driver; design notes 8.5). The row stands in signoff/pending with its figure, so `signoff run` ends SIGNOFF OPEN, not PASS. The four planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa.
+match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11), and match_in and match_mid on the extracted pa with every estimate for the driver of two pairs (design notes 7.17). Every row is met, and both configurations end SIGNOFF PASS. At slow process, 125 C and 2.375 V, op1db_slow_hot reads 8.85 dBm against 7 and the aim of 8, and `make op1db-band` reads 9.07, 8.85 and 8.61 dBm at 76, 79 and 81 GHz there (runs/op1db_band.txt). staged_compression_slow_hot reads 8.32 dB, the lower bound that the power run gives where the driver stays within 1 dB over every level (datasheet section 4.6). psat is the output at the top drive level, -3 dBm available. The power bench's OP1dB lies 0.03 dB under a sweep of 1 dB levels held 15 ns at tt and 0.02 dB at the crossing (`make op1db-fine`, runs/op1db_fine.txt, design notes 7.18). The planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters (the second CE device of each driver arm left out) on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa. Two slips that move no row, driver_cb_damping and driver_ce_nx2, are kept and listed in signoff/pending with their figures, beside the aims not yet met.
 
-The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 5.07 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
+The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). Every run finished; the PA arm lines' loop keeps 43.7 deg of phase margin at slow MOS with fast passives, under the 45 deg of the sign-off corners, and stands in signoff/pending. The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 5.15 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the host's requirements, the power-down and wake-up sequence, the trim procedure and the model. Its tables and plots are generated from a sign-off run's folder (tcl/datasheet_tables.tcl, `make plots`), as is the table of mismatch samples in the design notes (tcl/mismatch_table.tcl).
 
@@ -125,7 +128,7 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 | Command | Action | Run time |
 |---|---|---|
 | `make -jN` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt through characterise/ondavo.toml, one bench a job on one core each, so N benches run at once on about N cores; then prints by name the rows that hold at tt (the rows of the crossing of slow process and 125 C are left out) | bounded by the power bench at tt, about 15 minutes on one core |
-| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 26 minutes (all of `.ci/run` in the clean-clone run of commit fb1e6a4) |
+| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 20 minutes on 8 cores, 108 CPU minutes (all of `.ci/run` in the clean-clone run of commit 677f678) |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
 | `make plots RUN=FOLDER` | Draws the datasheet plots into doc/plots from the data files of a sign-off run (default build/signoff/ondavo/spec) | seconds |
