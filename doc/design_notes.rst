@@ -1624,6 +1624,13 @@ of phase margin, against 45 deg at the sign-off corners and 48.5 deg in the
 earlier record, taken with the 100 fF Miller capacitors that 7.16 reduced
 to 20 fF. It stands in signoff/pending; it was not redesigned here.
 
+``make iref-line`` on the same design (runs/iref_line.txt) gives wake-up
+within the limits up to 2 pF of host line on iref at every corner (64.8,
+67.2 and 63.3 ns at tt, slow and fast), as before, though 13 to 18 ns slower
+with the soft start. The run at slow with 3 pF still stops in Qfeedc
+("timestep too small" at 620 ns); those with 4 and 5 pF, which stopped
+before, now finish and miss the wakeup limit.
+
 8 Real-number model
 ===================
 
