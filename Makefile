@@ -170,20 +170,24 @@ ripple-sweep: netlist layout
 	  cat build/ripple_sweep/$${corner}_$$freq.txt; \
 	done; done; } | tee runs/ripple_sweep.txt
 
-# Reading change of every trim code at tt on a nominal part, in the folder of a
-# --samples 0 mismatch run
-TRIM_RUN := build/signoff/ondavo.sim.mismatch/spec/mismatch/tt
+# Reading change of every trim code on a nominal part at 2.5 V, in the folder
+# of a --samples 0 mismatch run of each corner's process
+TRIM_CORNERS := tt slow fast
 
 trim-curve: netlist layout
-	@signoff sim signoff/ondavo.toml mismatch --corner tt --samples 0 > build/trim_curve_run.log 2>&1 \
-	  || { cat build/trim_curve_run.log; exit 1; }
-	@SIGNOFF_HEADER=$(TRIM_RUN)/header.spice SIGNOFF_NETLIST=$(TRIM_RUN)/cells.spice \
-	  SIGNOFF_DIR=$(CURDIR)/$(TRIM_RUN) SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/ondavo.sim.mismatch/spice \
-	  tclsh tcl/mismatch.tcl curve > build/trim_curve.log
-	@tclsh tcl/trim_curve.tcl build/trim_curve.log \
-	  "make trim-curve: tclsh tcl/mismatch.tcl curve in the folder of signoff sim mismatch --corner tt --samples 0, $(VIEWS)" \
-	  > runs/trim_curve.txt.tmp && mv runs/trim_curve.txt.tmp runs/trim_curve.txt
-	@cat runs/trim_curve.txt
+	@mkdir -p build/trim_curve
+	@for corner in $(TRIM_CORNERS); do echo $$corner; done | xargs -P 3 -L 1 sh -c 'corner=$$0; \
+	  run=build/trim_curve/$$corner/spec/mismatch/$$corner; \
+	  signoff sim signoff/ondavo.toml mismatch --corner $$corner --samples 0 --out build/trim_curve/$$corner \
+	    > build/trim_curve/$$corner.run.log 2>&1 || { cat build/trim_curve/$$corner.run.log; exit 1; }; \
+	  SIGNOFF_HEADER=$$run/header.spice SIGNOFF_NETLIST=$$run/cells.spice SIGNOFF_DIR=$(CURDIR)/$$run \
+	    SPICE_USERINIT_DIR=$(CURDIR)/build/trim_curve/$$corner/spice \
+	    tclsh tcl/mismatch.tcl curve > build/trim_curve/$$corner.log || exit 1; \
+	  file=runs/trim_curve.txt; [ $$corner = tt ] || file=runs/trim_curve_$$corner.txt; \
+	  tclsh tcl/trim_curve.tcl build/trim_curve/$$corner.log \
+	    "make trim-curve: tclsh tcl/mismatch.tcl curve in the folder of signoff sim mismatch --corner $$corner --samples 0 at 2.5 V, $(VIEWS)" \
+	    > $$file.tmp && mv $$file.tmp $$file'
+	@cat runs/trim_curve.txt runs/trim_curve_slow.txt runs/trim_curve_fast.txt
 
 # OP1dB across the band at slow process, 125 C and 2.375 V
 op1db-band: netlist layout

@@ -398,35 +398,58 @@ sense pin, and the reading of a stage is the difference of its two drops
 over their mean, in percent, positive when the p arm carries more. A 10 Mohm
 meter reads both pins of a stage 0.25 mV low, which cancels in the reading.
 
-The steps shrink as the code grows, so the 27 C column is used as a curve
-and interpolated. The curve comes from ``tclsh tcl/mismatch.tcl curve`` in
-the folder of ``signoff sim signoff/ondavo.toml mismatch --corner tt
---samples 0``.
+The reading falls as the code rises, and the steps shrink as the code grows.
+The curve below comes from ``make trim-curve``, which runs ``tclsh
+tcl/mismatch.tcl curve`` in the folder of ``signoff sim signoff/ondavo.toml
+mismatch --samples 0`` at each corner's process with the rail at 2.5 V.
 
 .. include:: datasheet_tables.rst
    :start-after: .. <trim_curve>
    :end-before: .. </trim_curve>
 
-The code of each stage is found once, at 27 C, in the steps below.
+The step follows process. An ss part with wcs passives and HBT has about 0.69
+of the tt step and range, and an ff part with bcs passives and HBT about 1.47
+of it, while the untrimmed imbalance moves far less, so the code that
+balances a part depends on its process.
 
-1. With no RF, code zero on both stages and the macro enabled, read vcc and
-   the four sense pins.
-2. Take the code whose change in the 27 C curve brings each stage's reading
-   nearest zero.
-3. Load the codes, read the pins again, scale the curve by the change that
-   the code really made, and move the code one step either way if that lands
-   nearer zero.
+.. include:: datasheet_tables.rst
+   :start-after: .. <trim_process>
+   :end-before: .. </trim_process>
+
+The code of each stage is therefore found by halving on the sign of the
+reading, which needs no knowledge of the step. It is found once, at 27 C
+with vcc at 2.5 V and vddl at 1.2 V, in the steps below.
+
+1. With no RF and the macro enabled, hold for each stage a bracket of codes
+   from -16 to 16. The low end of a bracket stands for a reading above zero,
+   and the high end for a reading at or below zero.
+2. Load the middle code of each bracket, rounded down, and read vcc and the
+   four sense pins. The first middle is code zero. Move the end of each
+   bracket whose reading has the same sign to the loaded code.
+3. After five readings each bracket holds two neighbouring codes. Keep the
+   one read nearer zero. Neither -16 nor 16 is ever kept, so a part outside
+   the range stops at full code.
 4. Store the codes, and load them into trim_drv_in and trim_pa_in before
    every release of rst_n.
 
-The leg current follows the ratio of an rsil resistor to an rhigh resistor,
-whose temperature drift makes up most of the fall of the trim's effect with
-temperature, so a code found at 27 C still holds at -40 and 125 C. The
-``mismatch`` bench applies exactly these steps to 20 fixed-seed mismatch
-samples through the pins alone, holds each code at -40, 27 and 125 C, and
-reports the worst trimmed imbalance as the arm_balance row. The procedures
-are ``trim::code_for`` and ``trim::confirm`` in tcl/trim.tcl. In power-down
-the legs draw nothing, whatever the trim pins hold.
+The stored code leaves at most half of the part's own step at the test
+condition. It is held at every temperature and supply. The leg current follows
+the ratio of an rsil resistor to an rhigh resistor, whose temperature drift
+makes up most of the fall of the trim's effect with temperature, so the
+imbalance that a held code leaves grows by about 1% at most over the range.
+The range is shortest on an ss part, where the PA's full-scale code moves its
+reading 15.05%. The widest of the 20 sign-off samples there reads 14.26% at
+code zero and needs code 15, so the PA's range covers the ss spread with
+little margin.
+
+The ``mismatch`` bench applies exactly these steps through the pins alone to
+20 fixed-seed mismatch samples at each of tt, slow and fast, on the corner's
+process, passives and HBT. It holds each code at -40, 27 and 125 C at tt, and
+at the corner's own temperature and supplies at slow and fast. The worst held
+imbalance is the arm_balance row, and the worst at the test condition is the
+arm_balance_at_trim row (section 4). The procedures are ``trim::start``,
+``trim::probe``, ``trim::narrow`` and ``trim::choose`` in tcl/trim.tcl. In
+power-down the legs draw nothing, whatever the trim pins hold.
 
 8 Real-number model
 ===================

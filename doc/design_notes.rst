@@ -498,7 +498,9 @@ The reading change of each code on a nominal part is written to
 runs/trim_curve.txt by ``make trim-curve``, which runs ``tclsh tcl/mismatch.tcl
 curve`` in the folder of ``signoff sim signoff/ondavo.toml mismatch --corner tt
 --samples 0`` for every code of both stages at -40, 27 and 125 C and writes
-the table with tcl/trim_curve.tcl (extracted pa, other blocks schematic). A
+the table with tcl/trim_curve.tcl (extracted pa, other blocks schematic). The
+same target writes runs/trim_curve_slow.txt and runs/trim_curve_fast.txt on
+the ss and ff processes at 2.5 V (section 5.9). A
 few codes of that run are given below, in percent of the stage's mean arm
 current, as the change of the sense pin imbalance. Negative codes give the
 same figures with the sign turned.
@@ -548,8 +550,8 @@ PA's steps lie between 1.36 and 1.63%, and its range is 21.8% (1.45% a code). Th
 grows. Part of each line's source resistance is the beta helper's emitter
 resistance, which falls as the legs draw more from it, and the driver's
 helper emitter moves about three times as much as the PA's for the same
-current. The trim bench therefore holds every code of the 27 C column as its
-known curve and interpolates between them.
+current. The steps also follow process (section 5.9), so the search halves on
+the sign of the reading and uses no curve.
 
 5.3 Sense pins
 --------------
@@ -655,31 +657,42 @@ at full code, against its budget of 1 uA.
 5.4 Trim search
 ---------------
 
-``tcl/mismatch.tcl`` is the command bench of the arm_balance row. It writes
-one deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST and drives ngspice in pipe
-mode, so the whole search runs in one session and keeps the sample's mismatch
-draw through every alterparam and reset. Each run is the operating point of
-the woken macro without RF (rail, en_bias and en_cas held high). A sample
-takes five such runs, and about 6 s of CPU, in the steps below.
+``tcl/mismatch.tcl`` is the command bench of the arm_balance and
+arm_balance_at_trim rows. It writes one deck around $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and drives ngspice in pipe mode, so the whole search runs in
+one session and keeps the sample's mismatch draw through every alterparam and
+reset. Each run is the operating point of the woken macro without RF (rail,
+en_bias and en_cas held high). A sample takes seven such runs at tt and slow
+and fast alike, about 10 to 25 s, in the steps below.
 
-1. Code 0 at 27 C. Only the vcc pin and the four sense pins are read.
-2. Each stage's code is the one whose known change brings that reading
-   nearest zero (``trim::code_for``).
-3. The codes are applied and the pins read again. The known curve is scaled
-   by the change the code really made, and the code moves one step either way
-   if that lands nearer zero (``trim::confirm``).
-4. The codes are held at -40, 27 and 125 C, and the true imbalance of each
+1. Each stage starts with the bracket -16 to 16. Its middle code, rounded
+   down, is loaded, and the pins are read at 27 C with vcc at 2.5 V and vddl
+   at 1.2 V on the corner's process. Only the vcc pin and the four sense pins
+   are read. The end of the bracket with the reading's sign moves to the
+   code (``trim::probe``, ``trim::narrow``). Both stages are halved in the
+   same runs, and the first run is code zero.
+2. After five runs each bracket holds two neighbouring codes, and the one read
+   nearer zero is kept (``trim::choose``).
+3. The codes are loaded once more at the test condition, where
+   trim_imbalance_pct is the worst true imbalance of the two stages.
+4. The codes are held at -40, 27 and 125 C at tt, and at the corner's own
+   temperature and supplies at slow and fast, and the true imbalance of each
    stage is taken from the feed inductor currents.
-5. arm_imbalance_pct is the worst stage and temperature. untrimmed_pct is the
-   worst stage at code 0 and 27 C, and code_drv and code_pa are the signed
-   codes.
+5. arm_imbalance_pct is the worst stage and hold. untrimmed_pct is the worst
+   stage at code 0 at the test condition, and code_drv and code_pa are the
+   signed codes.
+
+An operating point that stops is tried again with the next gmin of 10 pS,
+1 nS and 1 pS (op_retries counts them), because some ff samples stop at 27 C
+and 2.5 V with one gmin and converge with another (section 5.9).
 
 The procedures are in ``tcl/trim.tcl`` and their known answers in
 ``tests/test_trim.tcl``. With ``curve`` as its argument the bench measures the
-known curve and the sense drops of section 5.2 and 5.3 instead. It is run by
-hand from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set to the files and folder of a ``--samples 0`` run, and
-SPICE_USERINIT_DIR set to ``build/signoff/ondavo.sim.mismatch/spice``.
+curve and the sense drops of section 5.2 and 5.3 instead, at 2.5 V on the
+process of its corner. ``make trim-curve`` runs it from the project root with
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set to the files and folder
+of a ``--samples 0`` run of each of tt, slow and fast, and SPICE_USERINIT_DIR
+set to that run's spice folder.
 
 The 20 samples of the clean-clone CI run of fb1e6a4 are given below (at tt,
 schematic blocks with the drawn pa). Every sample holds the 3% limit, and the
@@ -716,7 +729,7 @@ now sit at the foot of every leg, where their gates see the full 1.2 V, and
 each side of a stage has its own legs. The driver's steps still shrink as
 before (code 15 gives 0.63 of fifteen times code 1, against 0.62 with the
 summed legs), so that comes from the line itself (section 5.2), and the search
-uses a known curve instead of one step.
+then took a known curve instead of one step (replaced in section 5.9).
 
 5.7 Unit leg off its weight
 ---------------------------
@@ -725,8 +738,8 @@ In the first run of 20 samples, with the summed legs of section 5.6, sample
 18 derived code 1 for the driver from a reading of 2.41%, and the confirming
 reading was -1.01%, so that code had moved the reading by 3.42% against the
 known 2%. The confirm step moved back to code 0 and left 3.01% at -40 C. The
-confirm step now scales the known curve by the change the code really made
-before it decides.
+confirm step then scaled the known curve by the change the code really made
+before it decided, until the search by halving of section 5.9.
 
 5.8 Bench start
 ---------------
@@ -739,6 +752,40 @@ error and stopped on "Dynamic gmin stepping failed", which ngspice only notes.
 It now matches errors, aborted runs, a too small time step and failed
 measures. Closing the pipe before ngspice had written its last line killed it
 by SIGPIPE, so the bench reads the session to its end first.
+
+5.9 Known curve missed the balance at slow and fast
+---------------------------------------------------
+
+The arm_balance row first ran at tt alone, so the trim was only ever found on
+a tt part. With the row at slow and fast, and each sample trimmed at 27 C and
+2.5 V on the corner's own process, passives and HBT before the code was held
+at the corner, the search of the tt curve and one confirming step left 6 of
+20 samples above 3% at slow (worst 5.05%, sample 20, PA) and 7 of 18 at fast
+(worst 8.47%, sample 5, PA). Two fast samples did not converge at all
+(``signoff sim signoff/ondavo.toml mismatch --corner slow`` and ``--corner
+fast`` with 20 samples, before the change).
+
+The cause is the step, which follows process while the untrimmed imbalance
+hardly does. At 27 C and 2.5 V code 1 moves the PA reading 0.98% on an ss
+part, 1.51% on tt and 2.50% on ff, and code 15 moves it 15.05%, 21.84% and
+32.38% (``make trim-curve``). A code read from the tt curve is a third too
+small on ss and half too large on ff, and one step of correction cannot
+reach the right code. Fast sample 5 read 19.81% at code zero and took code 13
+from the curve where code 9 balances it. Part of the spread is the leg
+current, which follows rsil over rhigh, a sheet ratio of 1.15 of its tt value
+at bcs and 0.91 at wcs. A leg that tracks process was not tried, because the
+same ratio sets the trim's temperature balance (section 5.5).
+
+The search now halves on the sign of the reading (section 5.4), which needs
+no curve and reaches the balancing code on every part. The 27 C residual is
+at most half of the part's own step. The range is still shortest on ss,
+where the widest of the 20 samples needs the PA's code 15.
+
+The first ff operating point at 27 C and 2.5 V stopped with "timestep too
+small" on samples 12 and 20 with a gmin of 10 pS, and on samples 7 and 19
+with 100 pS, while each converged with any other gmin (1 pS to 1 nS) and the
+sense pins agreed within 10 uV. The bench now tries the next gmin of a fixed
+list when a point stops.
 
 6 Drawn PA core
 ===============

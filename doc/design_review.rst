@@ -266,8 +266,8 @@ its benches. Each finding and what the project did about it follows.
      - A trim search by successive approximation would cost 40 to 80 CPU
        minutes.
      - medium
-     - The code is derived from the zero-code reading and a known curve, and
-       confirmed once, in one ngspice session a sample (about 6 s of CPU).
+     - Each run is an operating point in one ngspice session a sample, so
+       halving takes seven runs, about 10 to 25 s of CPU a sample.
      - ``mismatch`` command bench.
 
 5 Found while building
@@ -434,3 +434,22 @@ Numbered as in the project's second plan review of the drawn macro.
        emitter sheets (design notes 9.5).
      - pa LVS (``signoff run signoff/pa.toml``) and ``gain`` falling with
        est_scale=2.
+
+8 Review of the trim over process
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12.1
+     - A code read from the tt curve misses on ss and ff parts, whose step
+       differs from tt.
+     - high
+     - Search by halving on the reading's sign.
+     - Rows ``arm_balance`` and ``arm_balance_at_trim`` at tt, slow and fast.

@@ -325,7 +325,9 @@ proc corner_figure_table {rows figures corners} {
             }
             dict set found $corner $value
         }
-        if {$samples > 0} { set condition "worst of $samples samples" }
+        if {$samples > 0} {
+            set condition "worst of [expr {$samples / [dict size $found]}] samples a corner"
+        }
         set cells [list $name [dict get $row unit]]
         foreach corner $corners {
             set corner_name [dict get $corner name]
@@ -648,6 +650,57 @@ if {[catch {block trim_curve {*}[trim_curve_block]} message]} {
     fail $message
 }
 
+# 27 C steps of each corner's process at 2.5 V, from the curve records of
+# make trim-curve
+proc trim_room_column {path} {
+    set text [results::slurp $path]
+    if {![regexp -line {^#.*?,\s*(extracted .*|schematic)$} $text -> label]} {
+        error "$path names no netlist in its first line"
+    }
+    set column [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(Driver|PA)\s+-?\d+(\s|$)} $line]} { continue }
+        if {[llength $line] != 7} { error "$path: cannot read '$line'" }
+        lassign $line stage code - room
+        if {![string is integer -strict $code] || ![string is double -strict $room]} {
+            error "$path: cannot read '$line'"
+        }
+        dict set column $stage $code $room
+    }
+    return [list $label $column]
+}
+
+proc trim_process_block {} {
+    global root
+    set columns {}
+    foreach corner {tt slow fast} {
+        set name [expr {$corner eq "tt" ? "trim_curve.txt" : "trim_curve_$corner.txt"}]
+        lassign [trim_room_column [file join $root runs $name]] label column
+        lappend columns $column
+    }
+    set lines {}
+    foreach stage {Driver PA} {
+        foreach code {1 2 8 15} {
+            set cells [list $stage $code]
+            foreach column $columns {
+                if {![dict exists $column $stage $code]} {
+                    error "a trim curve record lacks code $code of $stage"
+                }
+                lappend cells [format %.2f [dict get $column $stage $code]]
+            }
+            lappend lines $cells
+        }
+    }
+    set intro "The reading change of a few codes at 27 C and 2.5 V on a nominal part of each\
+               corner's process, passives and HBT is listed below in percent (make trim-curve,\
+               runs/trim_curve.txt, runs/trim_curve_slow.txt and runs/trim_curve_fast.txt, $label)."
+    return [list $intro [table {Stage Code "tt (%)" "slow (%)" "fast (%)"} $lines]]
+}
+
+if {[catch {block trim_process {*}[trim_process_block]} message]} {
+    fail $message
+}
+
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
@@ -664,3 +717,4 @@ set handle [open $output w]
 puts -nonewline $handle [join [concat $header $blocks] \n]
 close $handle
 puts "wrote [file join doc datasheet_tables.rst] from the run of $run"
+

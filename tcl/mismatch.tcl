@@ -10,15 +10,25 @@ source [file join [file dirname [info script]] trim.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Known reading change against code at tt and 27 C on a nominal part, read
-# from runs/trim_curve.txt (make trim-curve, extracted pa, other blocks
-# schematic)
-set curve_file [open [file join $root runs trim_curve.txt]]
-set curve [trim::curves_from_table [read $curve_file]]
-close $curve_file
-
 set stages {drv pa}
-set temperatures {-40 27 125}
+set retries 0
+
+# Test condition of the trim: temperature, rail and logic supply
+set trim_point {27 2.5 1.2}
+
+# The code is held over the temperature range at the typical corner, and at
+# the corner's own temperature and supplies elsewhere
+proc hold_conditions {} {
+    global env
+    if {$env(SIGNOFF_CORNER) eq "tt"} {
+        set holds {}
+        foreach temperature {-40 27 125} {
+            lappend holds [list $temperature $env(SIGNOFF_VDD) $env(SIGNOFF_VDDL)]
+        }
+        return $holds
+    }
+    return [list [list $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $env(SIGNOFF_VDDL)]]
+}
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -44,11 +54,13 @@ proc write_deck {path} {
 .param [join $params { }]
 .option method=gear
 * Absolute tolerances of 100 pA and 100 uV, a hundred times the defaults,
-* and a junction gmin of 10 pS, ten times the default, because operating
-* points at 27 and 125 C failed without them (gmin, source stepping and the
-* transient op all stopped in Qfeedc). With reltol at 1e-4 a node near vcc
-* converges within 240 uV anyway.
-.option abstol=1e-10 vntol=1e-4 gmin=1e-11
+* and a junction gmin of 100 pS, a hundred times the default, because
+* operating points failed without them (gmin, source stepping and the
+* transient op all stopped, in Qfeedc at 27 and 125 C, and at 27 C and 2.5 V
+* on some ff samples). With reltol at 1e-4 a node near vcc converges within
+* 240 uV anyway, and 100 pS draws 0.1 nA at 1 V against microamps of base
+* current.
+.option abstol=1e-10 vntol=1e-4 gmin=1e-10
 
 vsupply   host_vcc   0     {vdd}
 rsupply   host_vcc   vcc   0.1
@@ -109,17 +121,39 @@ proc ask {command} {
     return $text
 }
 
-# Operating point, woken and without RF, at a temperature with the given
-# signed codes
-proc run_at {temperature codes} {
+# Operating point, woken and without RF, at a temperature, rail and logic
+# supply with the given signed codes
+proc run_at {condition codes} {
+    lassign $condition temperature supply logic
     foreach stage {drv pa} {
         foreach bit [trim::bits [dict get $codes $stage]] index {0 1 2 3 4} {
             ask "alterparam trim_${stage}$index=$bit"
         }
     }
+    ask "alterparam vdd=$supply"
+    ask "alterparam vddl=$logic"
     ask reset
     ask "option temp=$temperature"
-    ask op
+    operating_point
+}
+
+# Some ff samples stop in the operating point at 27 C and 2.5 V with one gmin
+# and converge with another, so a failed point is tried again at the next
+# gmin of the list. Where several converge they agree within 10 uV at the
+# sense pins.
+proc operating_point {} {
+    global retries
+    foreach gmin {1e-10 1e-11 1e-9 1e-12} {
+        ask "option gmin=$gmin"
+        if {![catch {ask op} message]} {
+            return
+        }
+        if {![string match "*could not be simulated*" $message] && ![string match "*timestep too small*" $message]} {
+            error $message
+        }
+        incr retries
+    }
+    error $message
 }
 
 proc value_of {vector} {
@@ -156,52 +190,74 @@ proc arm_imbalance {} {
 # ------------------------------------------------------------------------------
 
 proc search {} {
-    global stages temperatures curve
+    global stages trim_point retries
 
-    # zero code at 27 C, read at the pins
-    run_at 27 {drv 0 pa 0}
-    set zero [sense_readings]
-    set untrimmed [trim::worst [dict values [arm_imbalance]]]
-
-    # codes from the known curve, confirmed once
+    # both stages halved in step, one reading each a run; code zero comes first
+    set brackets {}
+    set readings {}
+    foreach stage $stages {
+        dict set brackets $stage [trim::start]
+        dict set readings $stage {}
+    }
+    set runs 0
+    while {![trim::closed [dict get $brackets [lindex $stages 0]]]} {
+        set codes {}
+        foreach stage $stages {
+            dict set codes $stage [trim::probe [dict get $brackets $stage]]
+        }
+        run_at $trim_point $codes
+        set reading [sense_readings]
+        if {[incr runs] == 1} {
+            set zero $reading
+            set untrimmed [trim::worst [dict values [arm_imbalance]]]
+        }
+        foreach stage $stages {
+            set code [dict get $codes $stage]
+            dict set readings $stage $code [dict get $reading $stage]
+            dict set brackets $stage [trim::narrow [dict get $brackets $stage] $code [dict get $reading $stage]]
+        }
+    }
     set codes {}
     foreach stage $stages {
-        dict set codes $stage [trim::code_for [dict get $zero $stage] [dict get $curve $stage]]
-    }
-    run_at 27 $codes
-    set check [sense_readings]
-    foreach stage $stages {
-        dict set codes $stage [trim::confirm [dict get $codes $stage] [dict get $zero $stage] \
-            [dict get $check $stage] [dict get $curve $stage]]
+        dict set codes $stage [trim::choose [dict get $brackets $stage] [dict get $readings $stage]]
     }
 
-    # held codes over temperature
+    # stored codes at the test condition
+    run_at $trim_point $codes
+    set final [sense_readings]
+    set at_trim [dict values [arm_imbalance]]
+
+    # held codes
     set trimmed {}
-    foreach temperature $temperatures {
-        run_at $temperature $codes
+    foreach hold [hold_conditions] {
+        run_at $hold $codes
         set balance [arm_imbalance]
+        set temperature [string map {- m} [lindex $hold 0]]
         foreach stage $stages {
-            puts [format "imbalance_%s_%s_pct = %.4f" $stage [string map {- m} $temperature] [dict get $balance $stage]]
+            puts [format "imbalance_%s_%s_pct = %.4f" $stage $temperature [dict get $balance $stage]]
             lappend trimmed [dict get $balance $stage]
         }
     }
 
     foreach stage $stages {
         puts [format "sense_%s_zero_pct = %.4f" $stage [dict get $zero $stage]]
-        puts [format "sense_%s_confirm_pct = %.4f" $stage [dict get $check $stage]]
+        puts [format "sense_%s_final_pct = %.4f" $stage [dict get $final $stage]]
         puts [format "code_%s = %d" $stage [dict get $codes $stage]]
     }
     puts [format "untrimmed_pct = %.4f" $untrimmed]
+    puts [format "op_retries = %d" $retries]
+    puts [format "trim_imbalance_pct = %.4f" [trim::worst $at_trim]]
     puts [format "arm_imbalance_pct = %.4f" [trim::worst $trimmed]]
 }
 
-# Reading change against every code on a nominal part, for the known curve
-# and the trim curve of runs/. Run by hand in the folder of a --samples 0 run,
-# with "curve" as the argument (make trim-curve).
+# Reading change against every code on a nominal part at 2.5 V, for the trim
+# curves of runs/. Run in the folder of a --samples 0 run, with "curve" as the
+# argument (make trim-curve).
 proc measure_curve {} {
-    global stages temperatures
-    foreach temperature $temperatures {
-        run_at $temperature {drv 0 pa 0}
+    global stages trim_point
+    foreach temperature {-40 27 125} {
+        set condition [lreplace $trim_point 0 0 $temperature]
+        run_at $condition {drv 0 pa 0}
         set zero [sense_readings]
         set supply [value_of v(vcc)]
         foreach pin {drv_p drv_n pa_p pa_n} {
@@ -212,7 +268,7 @@ proc measure_curve {} {
             if {$code == 0} {
                 continue
             }
-            run_at $temperature [dict create drv $code pa $code]
+            run_at $condition [dict create drv $code pa $code]
             set reading [sense_readings]
             set arms [arm_imbalance]
             foreach stage $stages {

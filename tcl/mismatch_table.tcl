@@ -30,12 +30,13 @@ if {![regexp {^\d{4}-\d\d-\d\d$} $date]} {
 # Samples
 # ------------------------------------------------------------------------------
 
-set names {untrimmed_pct sense_drv_zero_pct code_drv sense_pa_zero_pct code_pa
-    imbalance_drv_m40_pct imbalance_drv_27_pct imbalance_drv_125_pct
-    imbalance_pa_m40_pct imbalance_pa_27_pct imbalance_pa_125_pct arm_imbalance_pct}
+set common {untrimmed_pct sense_drv_zero_pct code_drv sense_pa_zero_pct code_pa
+    trim_imbalance_pct arm_imbalance_pct}
 
-proc figures_of {path} {
-    global names
+# Hold temperatures of each corner's samples, as the bench names them
+set holds [dict create tt {m40 27 125} slow {m40} fast {125}]
+
+proc figures_of {path names} {
     set text [measure::read_text $path]
     set figures {}
     foreach name $names {
@@ -52,11 +53,6 @@ proc figures_of {path} {
     return $figures
 }
 
-set samples [lsort -dictionary [glob -nocomplain -directory [file join $folder mismatch] tt_sample_*]]
-if {[llength $samples] == 0} {
-    fail "$folder/mismatch holds no samples"
-}
-
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
@@ -71,30 +67,56 @@ set lines [list \
     ".. list-table::" \
     "   :header-rows: 1" \
     "" \
-    "   * - Sample" \
+    "   * - Corner" \
+    "     - Sample" \
     "     - Untrimmed (%)" \
     "     - Driver reading (%)" \
     "     - Driver code" \
     "     - PA reading (%)" \
     "     - PA code" \
-    "     - Driver trimmed, -40/27/125 C (%)" \
-    "     - PA trimmed, -40/27/125 C (%)" \
-    "     - Worst trimmed (%)"]
-foreach sample $samples {
-    regexp {tt_sample_(\d+)$} $sample -> number
-    set f [figures_of [file join $sample command.log]]
-    lappend lines "   * - $number" \
-        "     - [pct [dict get $f untrimmed_pct]]" \
-        "     - [pct [dict get $f sense_drv_zero_pct]]" \
-        "     - [dict get $f code_drv]" \
-        "     - [pct [dict get $f sense_pa_zero_pct]]" \
-        "     - [dict get $f code_pa]" \
-        "     - [pct [dict get $f imbalance_drv_m40_pct]] / [pct [dict get $f imbalance_drv_27_pct]] / [pct [dict get $f imbalance_drv_125_pct]]" \
-        "     - [pct [dict get $f imbalance_pa_m40_pct]] / [pct [dict get $f imbalance_pa_27_pct]] / [pct [dict get $f imbalance_pa_125_pct]]" \
-        "     - [pct [dict get $f arm_imbalance_pct]]"
+    "     - At 27 C, 2.5 V (%)" \
+    "     - Driver held (%)" \
+    "     - PA held (%)" \
+    "     - Worst held (%)"]
+set total 0
+dict for {corner temperatures} $holds {
+    set samples [lsort -dictionary [glob -nocomplain -directory [file join $folder mismatch] ${corner}_sample_*]]
+    if {[llength $samples] == 0} {
+        fail "$folder/mismatch holds no samples of $corner"
+    }
+    set names $common
+    foreach stage {drv pa} {
+        foreach temperature $temperatures {
+            lappend names imbalance_${stage}_${temperature}_pct
+        }
+    }
+    foreach sample $samples {
+        regexp {_sample_(\d+)$} $sample -> number
+        set f [figures_of [file join $sample command.log] $names]
+        set held {}
+        foreach stage {drv pa} {
+            set values {}
+            foreach temperature $temperatures {
+                lappend values [pct [dict get $f imbalance_${stage}_${temperature}_pct]]
+            }
+            lappend held [join $values " / "]
+        }
+        lappend lines "   * - $corner" \
+            "     - $number" \
+            "     - [pct [dict get $f untrimmed_pct]]" \
+            "     - [pct [dict get $f sense_drv_zero_pct]]" \
+            "     - [dict get $f code_drv]" \
+            "     - [pct [dict get $f sense_pa_zero_pct]]" \
+            "     - [dict get $f code_pa]" \
+            "     - [pct [dict get $f trim_imbalance_pct]]" \
+            "     - [lindex $held 0]" \
+            "     - [lindex $held 1]" \
+            "     - [pct [dict get $f arm_imbalance_pct]]"
+        incr total
+    }
 }
 
 set handle [open $output w]
 puts $handle [join $lines \n]
 close $handle
-puts "wrote $output from [llength $samples] samples"
+puts "wrote $output from $total samples"

@@ -63,128 +63,81 @@ proc trim::sense_imbalance_pct {supply sense_p sense_n} {
 # Codes
 # ------------------------------------------------------------------------------
 # A signed code counts steps taken off the p arm when positive and off the n
-# arm when negative. The pins carry the magnitude in bits 0 to 3 and the sign
-# in bit 4. The known curve lists code and reading change pairs from code 0 to
-# 15 and is interpolated between them, because the arm line's source
-# resistance falls as the legs draw more, so later steps are smaller.
+# arm when negative, so a stage's reading falls as its code rises. The pins
+# carry the magnitude in bits 0 to 3 and the sign in bit 4.
+#
+# The search halves a bracket of codes on the sign of each reading. The
+# bracket's low end has a positive reading and its high end a reading at or
+# below zero, and it starts one code beyond either end of the range, where the
+# readings stand for plus and minus infinity. Five readings close it to two
+# neighbouring codes, whatever the step of the part, and the one read nearer
+# zero is kept.
 
-proc trim::clamp {code} {
+proc trim::start {} {
     variable largest
-    return [expr {max(-$largest, min($largest, $code))}]
+    return [list [expr {-$largest - 1}] [expr {$largest + 1}]]
 }
 
-proc trim::check_curve {curve} {
+proc trim::check_bracket {bracket} {
     variable largest
-    if {[llength $curve] < 4 || [llength $curve] % 2} {
-        error "trim curve '$curve' is not code and change pairs"
+    if {[llength $bracket] != 2} {
+        error "bracket '$bracket' is not two codes"
     }
-    set last_code -1
-    set last_change -1.0
-    foreach {code change} $curve {
-        if {![string is integer -strict $code]} {
-            error "trim curve code '$code' is not an integer"
-        }
-        number $change "trim curve change"
-        if {$code <= $last_code || $change <= $last_change} {
-            error "trim curve '$curve' does not rise"
-        }
-        set last_code $code
-        set last_change $change
-    }
-    if {[lindex $curve 0] != 0 || [lindex $curve 1] != 0 || $last_code != $largest} {
-        error "trim curve '$curve' does not run from code 0 to $largest"
+    lassign $bracket low high
+    if {![string is integer -strict $low] || ![string is integer -strict $high]
+            || $low < -$largest - 1 || $high > $largest + 1 || $high <= $low} {
+        error "bracket '$bracket' is not a rising pair of codes"
     }
 }
 
-# Known curves of both stages from the table of runs/trim_curve.txt: the
-# 27 C reading change of codes 1 to 15 of each stage, with code 0 at 0. Rows
-# start with the stage and a code; other lines are passed over. A garbled
-# row, or a table without every code of both stages, fails.
-proc trim::curves_from_table {text} {
+proc trim::closed {bracket} {
+    check_bracket $bracket
+    lassign $bracket low high
+    return [expr {$high - $low == 1}]
+}
+
+# Code to read next, the middle of the bracket rounded down
+proc trim::probe {bracket} {
+    check_bracket $bracket
+    if {[closed $bracket]} {
+        error "bracket '$bracket' is closed"
+    }
+    lassign $bracket low high
+    return [expr {($low + $high) >> 1}]
+}
+
+proc trim::narrow {bracket code reading} {
+    check_bracket $bracket
+    number $reading reading
+    lassign $bracket low high
+    if {![string is integer -strict $code] || $code <= $low || $code >= $high} {
+        error "code '$code' is not inside bracket '$bracket'"
+    }
+    if {$reading > 0} {
+        return [list $code $high]
+    }
+    return [list $low $code]
+}
+
+# The end of a closed bracket read nearer zero. readings holds code and
+# reading pairs, and an end beyond the range is never chosen.
+proc trim::choose {bracket readings} {
     variable largest
-    set curves [dict create drv {0 0.0} pa {0 0.0}]
-    set stage_of [dict create Driver drv PA pa]
-    foreach line [split $text \n] {
-        if {![regexp {^(Driver|PA)\s+-?\d+(\s|$)} $line]} {
+    if {![closed $bracket]} {
+        error "bracket '$bracket' is not closed"
+    }
+    set best ""
+    foreach code $bracket {
+        if {abs($code) > $largest} {
             continue
         }
-        if {[llength $line] != 7} {
-            error "trim table: cannot read '$line'"
+        if {![dict exists $readings $code]} {
+            error "code $code of bracket '$bracket' was never read"
         }
-        set code [lindex $line 1]
-        set change [lindex $line 3]
-        if {![string is integer -strict $code]} {
-            error "trim table code '$code' is not an integer"
-        }
-        foreach value [lrange $line 2 end] {
-            number $value "trim table figure"
-        }
-        if {$code > 0} {
-            dict lappend curves [dict get $stage_of [lindex $line 0]] $code $change
-        }
-    }
-    dict for {stage curve} $curves {
-        check_curve $curve
-        if {[llength $curve] != 2 * ($largest + 1)} {
-            error "trim table: $stage lacks a code of 1 to $largest"
-        }
-    }
-    return $curves
-}
-
-# Reading change of a signed code, positive codes lowering the reading
-proc trim::effect {curve code} {
-    set magnitude [expr {abs($code)}]
-    set sign [expr {$code < 0 ? -1.0 : 1.0}]
-    foreach {low low_change} [lrange $curve 0 end-2] {high high_change} [lrange $curve 2 end] {
-        if {$high eq ""} {
-            break
-        }
-        if {$magnitude >= $low && $magnitude <= $high} {
-            return [expr {$sign * ($low_change + ($high_change - $low_change) * ($magnitude - $low) / double($high - $low))}]
-        }
-    }
-    error "code $code is outside the trim curve"
-}
-
-# The code whose known change brings the reading nearest zero
-proc trim::code_for {imbalance curve} {
-    variable largest
-    number $imbalance imbalance
-    check_curve $curve
-    set best 0
-    for {set code -$largest} {$code <= $largest} {incr code} {
-        if {abs($imbalance - [effect $curve $code]) < abs($imbalance - [effect $curve $best])} {
+        set reading [dict get $readings $code]
+        number $reading reading
+        if {$best eq "" || abs($reading) < abs([dict get $readings $best])} {
             set best $code
-        }
-    }
-    return $best
-}
-
-# One step either way when the confirming reading says it lands nearer zero.
-# The curve is scaled by the change that the code really made, because unit
-# legs carry their own mismatch.
-proc trim::confirm {code zero residual curve} {
-    if {![string is integer -strict $code]} {
-        error "code '$code' is not an integer"
-    }
-    number $zero "zero reading"
-    number $residual residual
-    check_curve $curve
-    set scale 1.0
-    if {$code != 0} {
-        set seen [expr {($zero - $residual) / [effect $curve $code]}]
-        if {$seen >= 0.5 && $seen <= 2.0} {
-            set scale $seen
-        }
-    }
-    set best $code
-    set best_residual [expr {abs($residual)}]
-    foreach next [list [clamp [expr {$code - 1}]] [clamp [expr {$code + 1}]]] {
-        set predicted [expr {abs($zero - $scale * [effect $curve $next])}]
-        if {$predicted < $best_residual} {
-            set best $next
-            set best_residual $predicted
         }
     }
     return $best

@@ -82,75 +82,51 @@ test worst-2 {empty or garbled list fails} -body {
 # Codes
 # ------------------------------------------------------------------------------
 
-set curve {0 0.0 1 2.0 4 7.0 15 21.0}
-
-# A table of the form of runs/trim_curve.txt. skip leaves out one line
-# ("Stage code"), and extra maps one line to other text.
-proc trim_table {{skip {}} {extra {}}} {
-    set lines {"# make trim-curve: nokit run" "" "Stage    Code      -40 C       27 C      125 C   Arm 27 C  Step 27 C"}
-    foreach stage {Driver PA} scale {2.0 1.0} {
-        for {set code -15} {$code <= 15} {incr code} {
-            if {$code == 0 || "$stage $code" eq $skip} { continue }
-            set change [expr {$scale * $code}]
-            if {[dict exists $extra "$stage $code"]} {
-                lappend lines [dict get $extra "$stage $code"]
-            } else {
-                lappend lines "$stage $code $change $change $change $change $scale"
-            }
-        }
+# A part whose reading falls by step for every code from zero, searched as
+# the bench does. Returns the chosen code and the number of readings.
+proc search_linear {zero step} {
+    set bracket [trim::start]
+    set readings {}
+    while {![trim::closed $bracket]} {
+        set code [trim::probe $bracket]
+        set reading [expr {$zero - $step * $code}]
+        dict set readings $code $reading
+        set bracket [trim::narrow $bracket $code $reading]
     }
-    lappend lines "PA      range at 27 C 15.0% (code 15)" "" "Sense drop   -40 C (mV)" "sense_pa_p  60.0  85.6  122.8"
-    return [join $lines \n]
+    return [list [trim::choose $bracket $readings] [dict size $readings]]
 }
 
-test table-1 {curves of both stages from the trim table, codes 0 to 15} -body {
-    set curves [trim::curves_from_table [trim_table]]
-    list [llength [dict get $curves drv]] [lrange [dict get $curves drv] 0 3] [lrange [dict get $curves pa] end-1 end]
-} -result {32 {0 0.0 1 2.0} {15 15.0}}
+test search-1 {code nearest zero in five readings, both signs} -body {
+    list [search_linear 10.0 1.5] [search_linear -10.0 1.5] [search_linear 9.2 1.5] [search_linear 0.3 1.5]
+} -result {{7 5} {-7 5} {6 5} {0 5}}
 
-test table-2 {a missing code, a garbled line or a falling curve fails} -body {
-    list [catch {trim::curves_from_table [trim_table "PA 7"]}] \
-         [catch {trim::curves_from_table [trim_table {} {{Driver 3} {Driver 3 x 6 6 6 2}}]}] \
-         [catch {trim::curves_from_table [trim_table {} {{Driver 5} {Driver 5 10 10 10 10 2 junk}}]}] \
-         [catch {trim::curves_from_table [trim_table {} {{PA 10} {PA 10 1 1 1 1 1}}]}]
-} -result {1 1 1 1}
+test search-2 {steps twice and half as large reach their own codes} -body {
+    list [search_linear 10.0 3.0] [search_linear 10.0 0.75] [search_linear 19.8 2.2]
+} -result {{3 5} {13 5} {9 5}}
 
-test effect-1 {curve read at its points and between them, both signs} -body {
-    list [trim::effect $curve 4] [trim::effect $curve -1] [near [trim::effect $curve 2] 3.6667 1e-4] [near [trim::effect $curve 8] 12.0909 1e-4]
-} -result {7.0 -2.0 1 1}
+test search-3 {reading beyond the range stops at full code} -body {
+    list [search_linear 30.0 1.5] [search_linear -30.0 1.5]
+} -result {{15 5} {-15 5}}
 
-test code-1 {code from the zero reading, both signs} -body {
-    list [trim::code_for 7.2 $curve] [trim::code_for -7.2 $curve] [trim::code_for 0.9 $curve] [trim::code_for 1.1 $curve]
-} -result {4 -4 0 1}
+test search-4 {first reading is code zero, then the half of its sign} -body {
+    set bracket [trim::start]
+    set first [trim::probe $bracket]
+    list $first [trim::probe [trim::narrow $bracket 0 2.0]] [trim::probe [trim::narrow $bracket 0 -2.0]] \
+         [trim::narrow $bracket 0 0.0]
+} -result {0 8 -8 {-16 0}}
 
-test code-2 {code clamps at full range} -body {
-    list [trim::code_for 40.0 $curve] [trim::code_for -40.0 $curve]
-} -result {15 -15}
+test search-5 {garbled reading, code outside the bracket or bad bracket fails} -body {
+    list [catch {trim::narrow {-16 16} 0 nan}] [catch {trim::narrow {-16 16} 0 {}}] \
+         [catch {trim::narrow {0 8} 9 1.0}] [catch {trim::narrow {0 8} 0 1.0}] \
+         [catch {trim::probe {4 4}}] [catch {trim::probe {-20 16}}] [catch {trim::probe {3 4}}] \
+         [catch {trim::closed {1 x}}]
+} -result {1 1 1 1 1 1 1 1}
 
-test code-3 {garbled reading or curve fails} -body {
-    list [catch {trim::code_for {} $curve}] [catch {trim::code_for nan $curve}] \
-         [catch {trim::code_for 5.0 {0 0.0 1 2.0 4 1.0 15 21.0}}] \
-         [catch {trim::code_for 5.0 {0 0.0 1 2.0 4 7.0}}] \
-         [catch {trim::code_for 5.0 {0 0.0 1 2.0 4 x 15 21.0}}] \
-         [catch {trim::code_for 5.0 {0 0.0 1 2.0 4}}]
-} -result {1 1 1 1 1 1}
-
-test confirm-1 {confirming reading moves one step when that lands nearer zero} -body {
-    # zero reading 7.2 at code 4: a residual of 1.4 means the legs fell short,
-    # so code 5 lands nearer; 0.2 stays; -1.4 means they overshot
-    list [trim::confirm 4 7.2 1.4 $curve] [trim::confirm 4 7.2 0.2 $curve] [trim::confirm 4 7.2 -1.4 $curve] \
-         [trim::confirm -4 -7.2 -1.4 $curve]
-} -result {5 4 3 -5}
-
-test confirm-2 {unit leg stronger than the curve keeps its code} -body {
-    # code 1 moved the reading by 3.4, not 2.0, so -1.0 is nearer than 2.4
-    list [trim::confirm 1 2.4 -1.0 $curve] [trim::confirm 0 0.9 0.9 $curve] [trim::confirm 15 40.0 19.0 $curve]
-} -result {1 0 15}
-
-test confirm-3 {garbled confirm input fails} -body {
-    list [catch {trim::confirm 5.5 7.0 1.0 $curve}] [catch {trim::confirm 5 7.0 nan $curve}] \
-         [catch {trim::confirm 5 {} 1.0 $curve}] [catch {trim::confirm 5 7.0 1.0 {0 0.0 15}}]
-} -result {1 1 1 1}
+test search-6 {choosing needs a closed bracket and both readings} -body {
+    list [catch {trim::choose {2 4} {2 1.0 4 -1.0}}] [catch {trim::choose {3 4} {3 1.0}}] \
+         [catch {trim::choose {3 4} {3 1.0 4 x}}] [trim::choose {3 4} {3 1.0 4 -0.5}] \
+         [trim::choose {3 4} {3 0.5 4 -1.0}]
+} -result {1 1 1 4 3}
 
 test bits-1 {pins of signed codes, bit 0 first, sign last} -body {
     list [trim::bits 5] [trim::bits -12] [trim::bits 0] [trim::bits 15]

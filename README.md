@@ -67,7 +67,7 @@ pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/p
 
 ## Trim
 
-Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. At 27 C the PA's step is 1.51% of arm current at code 1 and its range 21.8% at code 15; the driver's are 2.55% and 28.6% (runs/trim_curve.txt from `make trim-curve` at tt, extracted pa, other blocks schematic). The trim's unit current is cascoded, so it does not follow the rail, and the `mismatch` bench reads the tester's known curve from runs/trim_curve.txt. The step changes with temperature, and a code found at 27 C is held at -40 and 125 C. A tester reads the four sense pins against vcc with no RF at code zero, derives each code from the known curve of reading against code, confirms it once, and loads it into the sequencer's trim inputs before reset is released. The `mismatch` bench does this for each of 20 mismatch samples and reports the worst trimmed imbalance over -40, 27 and 125 C as `arm_balance`.
+Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. At 27 C and 2.5 V on a tt part the PA's step is 1.51% of arm current at code 1 and its range 21.8% at code 15, and the driver's are 2.55% and 28.6%. The step follows process: an ss part (wcs passives and HBT) has 0.98% and 15.05% for the PA and 1.61% and 19.85% for the driver, an ff part (bcs) 2.50% and 32.4% and 4.24% and 41.4% (runs/trim_curve.txt, runs/trim_curve_slow.txt and runs/trim_curve_fast.txt from `make trim-curve`, extracted pa, other blocks schematic). The trim's unit current is cascoded, so it does not follow the rail. A tester finds each code at 27 C and 2.5 V with no RF by halving on the sign of the reading of the four sense pins against vcc: five readings, the first at code zero, close each stage on two neighbouring codes, and the one read nearer zero is loaded into the sequencer's trim inputs before reset is released. The search needs no curve, so it reaches the balancing code whatever the part's step, and the code is then held at every temperature and supply. The `mismatch` bench does this for 20 mismatch samples at each of tt, slow and fast on the corner's own process, holds the code at -40, 27 and 125 C at tt and at the corner's temperature and supplies at slow and fast, and reports the worst as `arm_balance` and the worst at the test condition as `arm_balance_at_trim`. On an ss part the PA's full-scale code only just covers the widest of the 20 samples (datasheet section 7).
 
 ## Results
 
