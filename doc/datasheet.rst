@@ -399,18 +399,19 @@ over their mean, in percent, positive when the p arm carries more. A 10 Mohm
 meter reads both pins of a stage 0.25 mV low, which cancels in the reading.
 
 The reading falls as the code rises, and the steps shrink as the code grows.
-The curve below comes from ``make trim-curve``, which runs ``tclsh
-tcl/mismatch.tcl curve`` in the folder of ``signoff sim signoff/ondavo.toml
-mismatch --samples 0`` at each corner's process with the rail at 2.5 V.
+``make trim-curve`` runs ``tclsh tcl/mismatch.tcl curve`` in the folder of
+``signoff sim signoff/ondavo.toml mismatch --samples 0`` on the process of tt,
+slow and fast with the rail at 2.5 V, and the tt curve is given below.
 
 .. include:: datasheet_tables.rst
    :start-after: .. <trim_curve>
    :end-before: .. </trim_curve>
 
 The step follows process. An ss part with wcs passives and HBT has about 0.69
-of the tt step and range, and an ff part with bcs passives and HBT about 1.47
-of it, while the untrimmed imbalance moves far less, so the code that
-balances a part depends on its process.
+of the tt range, and an ff part with bcs passives and HBT about 1.46 of it.
+The untrimmed spread moves less (the PA reading at code zero has a sigma of
+8.2% on slow, 9.7% on tt and 11.4% on fast in the 20 sign-off samples), so
+the code that balances a part depends on its process.
 
 .. include:: datasheet_tables.rst
    :start-after: .. <trim_process>
@@ -436,7 +437,9 @@ The stored code leaves at most half of the part's own step at the test
 condition. It is held at every temperature and supply. The leg current follows
 the ratio of an rsil resistor to an rhigh resistor, whose temperature drift
 makes up most of the fall of the trim's effect with temperature, so the
-imbalance that a held code leaves grows by about 1% at most over the range.
+imbalance that a held code leaves exceeds its 27 C residual by at most 1.14%
+in the 60 sign-off samples.
+
 The range is shortest on an ss part, where the PA's full-scale code moves its
 reading 15.05%. The widest of the 20 sign-off samples there reads 14.26% at
 code zero and needs code 15, so the PA's range covers the ss spread with
@@ -447,9 +450,10 @@ The ``mismatch`` bench applies exactly these steps through the pins alone to
 process, passives and HBT. It holds each code at -40, 27 and 125 C at tt, and
 at the corner's own temperature and supplies at slow and fast. The worst held
 imbalance is the arm_balance row, and the worst at the test condition is the
-arm_balance_at_trim row (section 4). The procedures are ``trim::start``,
-``trim::probe``, ``trim::narrow`` and ``trim::choose`` in tcl/trim.tcl. In
-power-down the legs draw nothing, whatever the trim pins hold.
+arm_balance_at_trim row, each given at every corner in section 4.4. The
+procedures are ``trim::start``, ``trim::probe``, ``trim::narrow`` and
+``trim::choose`` in tcl/trim.tcl. In power-down the legs draw nothing,
+whatever the trim pins hold.
 
 8 Real-number model
 ===================

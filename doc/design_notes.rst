@@ -694,9 +694,11 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set to the files and folder
 of a ``--samples 0`` run of each of tt, slow and fast, and SPICE_USERINIT_DIR
 set to that run's spice folder.
 
-The 20 samples of the clean-clone CI run of fb1e6a4 are given below (at tt,
-schematic blocks with the drawn pa). Every sample holds the 3% limit, and the
-worst is 2.60% (sample 17). Until commit 3013493 each run was a no-RF
+The 20 samples of each corner in the clean-clone CI run of 9a65d2b are given
+below (schematic blocks with the extracted pa). Every sample holds the 3%
+limit, and the worst is 1.57% at tt (sample 20), 1.57% at slow (sample 5) and
+2.38% at fast (sample 13, the driver at code -2, 1.37% at the test condition).
+Until commit 3013493 each run was a no-RF
 wake-up of 250 ns averaged from 200 to 250 ns, and at -40 C that reading had
 not settled. In sample 2 it gave 1.29% for the driver against 1.04% at the
 operating point, while the readings at 27 and 125 C agreed within 0.01%
@@ -778,8 +780,11 @@ same ratio sets the trim's temperature balance (section 5.5).
 
 The search now halves on the sign of the reading (section 5.4), which needs
 no curve and reaches the balancing code on every part. The 27 C residual is
-at most half of the part's own step. The range is still shortest on ss,
-where the widest of the 20 samples needs the PA's code 15.
+at most half of the part's own step. In the clean-clone CI run of 9a65d2b the
+worst held imbalance is 1.57% at tt and at slow and 2.38% at fast, and 2.05%
+at the test condition (fast sample 18, the driver at code 0 with its 4.25%
+first step). The range is still shortest on ss, where the widest of the 20
+samples needs the PA's code 15.
 
 The first ff operating point at 27 C and 2.5 V stopped with "timestep too
 small" on samples 12 and 20 with a gmin of 10 pS, and on samples 7 and 19
