@@ -410,8 +410,9 @@ slow and fast with the rail at 2.5 V, and the tt curve is given below.
 The step follows process. An ss part with wcs passives and HBT has about 0.69
 of the tt range, and an ff part with bcs passives and HBT about 1.46 of it.
 The untrimmed spread moves less (the PA reading at code zero has a sigma of
-8.2% on slow, 9.7% on tt and 11.4% on fast in the 20 sign-off samples), so
-the code that balances a part depends on its process.
+8.2% on slow, 9.7% on tt and 11.4% on fast over the 20 samples of each corner
+in the sign-off run of commit 9a65d2b, extracted pa, other blocks schematic),
+so the code that balances a part depends on its process.
 
 .. include:: datasheet_tables.rst
    :start-after: .. <trim_process>
@@ -438,12 +439,12 @@ condition. It is held at every temperature and supply. The leg current follows
 the ratio of an rsil resistor to an rhigh resistor, whose temperature drift
 makes up most of the fall of the trim's effect with temperature, so the
 imbalance that a held code leaves exceeds its 27 C residual by at most 1.14%
-in the 60 sign-off samples.
+in the 60 samples of that run.
 
 The range is shortest on an ss part, where the PA's full-scale code moves its
-reading 15.05%. The widest of the 20 sign-off samples there reads 14.26% at
-code zero and needs code 15, so the PA's range covers the ss spread with
-little margin.
+reading 15.05% (make trim-curve). The widest of the 20 slow samples of that
+run reads 14.26% at code zero and needs code 15, so the PA's range covers the
+ss spread with little margin.
 
 The ``mismatch`` bench applies exactly these steps through the pins alone to
 20 fixed-seed mismatch samples at each of tt, slow and fast, on the corner's

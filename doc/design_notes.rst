@@ -761,30 +761,32 @@ by SIGPIPE, so the bench reads the session to its end first.
 The arm_balance row first ran at tt alone, so the trim was only ever found on
 a tt part. With the row at slow and fast, and each sample trimmed at 27 C and
 2.5 V on the corner's own process, passives and HBT before the code was held
-at the corner, the search of the tt curve and one confirming step left 6 of
-20 samples above 3% at slow (worst 5.05%, sample 20, PA) and 7 of 18 at fast
+at the corner, the search of the tt curve and one confirming step left 6 of 20
+samples above 3% at slow (worst 5.05%, sample 20, PA) and 7 of 18 at fast
 (worst 8.47%, sample 5, PA). Two fast samples did not converge at all
 (``signoff sim signoff/ondavo.toml mismatch --corner slow`` and ``--corner
-fast`` with 20 samples, before the change).
+fast`` with 20 samples, before the change, extracted pa, other blocks
+schematic).
 
-The cause is the step, which follows process while the untrimmed imbalance
-hardly does. At 27 C and 2.5 V code 1 moves the PA reading 0.98% on an ss
-part, 1.51% on tt and 2.50% on ff, and code 15 moves it 15.05%, 21.84% and
-32.38% (``make trim-curve``). A code read from the tt curve is a third too
-small on ss and half too large on ff, and one step of correction cannot
-reach the right code. Fast sample 5 read 19.81% at code zero and took code 13
-from the curve where code 9 balances it. Part of the spread is the leg
-current, which follows rsil over rhigh, a sheet ratio of 1.15 of its tt value
-at bcs and 0.91 at wcs. A leg that tracks process was not tried, because the
-same ratio sets the trim's temperature balance (section 5.5).
+The cause is the step, which follows process more than the untrimmed imbalance
+does. At 27 C and 2.5 V code 1 moves the PA reading 0.98% on an ss part, 1.51%
+on tt and 2.50% on ff, and code 15 moves it 15.05%, 21.84% and 32.38% (``make
+trim-curve``, extracted pa, other blocks schematic). A code read from the tt
+curve is a third too small on ss and half too large on ff, and one step of
+correction cannot reach the right code. Fast sample 5 read 19.81% at code zero
+and took code 13 from the curve where code 9 balances it. Part of the spread
+is the leg current, which follows rsil over rhigh, a ratio of the kit's corner
+sheet resistances of 1.15 of its tt value at bcs and 0.91 at wcs. A leg that
+tracks process was not tried, because the same ratio sets the trim's
+temperature balance (section 5.5).
 
-The search now halves on the sign of the reading (section 5.4), which needs
-no curve and reaches the balancing code on every part. The 27 C residual is
-at most half of the part's own step. In the clean-clone CI run of 9a65d2b the
-worst held imbalance is 1.57% at tt and at slow and 2.38% at fast, and 2.05%
-at the test condition (fast sample 18, the driver at code 0 with its 4.25%
-first step). The range is still shortest on ss, where the widest of the 20
-samples needs the PA's code 15.
+The search now halves on the sign of the reading (section 5.4), which needs no
+curve and reaches the balancing code on every part. The 27 C residual is at
+most half of the part's own step. In the clean-clone CI run of 9a65d2b
+(extracted pa, other blocks schematic) the worst held imbalance is 1.57% at tt
+and at slow and 2.38% at fast, and 2.05% at the test condition (fast sample
+18, the driver at code 0 with its 4.25% first step). The range is still
+shortest on ss, where the widest of the 20 samples needs the PA's code 15.
 
 The first ff operating point at 27 C and 2.5 V stopped with "timestep too
 small" on samples 12 and 20 with a gmin of 10 pS, and on samples 7 and 19

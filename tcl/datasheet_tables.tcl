@@ -612,33 +612,43 @@ if {[catch {block figure_ripple [ripple_caption]} message]} {
     fail $message
 }
 
-# The trim curve is a record of make trim-curve, not of the run. Positive
-# codes only: a negative code gives the same change with its sign turned.
-proc trim_curve_block {} {
-    global root
-    set path [file join $root runs trim_curve.txt]
+# The trim curves are records of make trim-curve, not of the run. Each table
+# row holds the stage, the code and its change at -40, 27 and 125 C; the
+# summary lines after the rows are passed over.
+proc trim_curve_rows {path} {
     set text [results::slurp $path]
     if {![regexp -line {^#.*?,\s*(extracted .*|schematic)$} $text -> label]} {
         error "$path names no netlist in its first line"
     }
-    set lines {}
+    set rows {}
     set header_seen 0
     foreach line [split $text \n] {
         if {[string match "Stage *" $line]} { set header_seen 1; continue }
-        # table rows start with the stage and a code; the summary lines after
-        # them are passed over
         if {![regexp {^(Driver|PA)\s+-?\d+(\s|$)} $line]} { continue }
         if {[llength $line] != 7} { error "$path: cannot read '$line'" }
         lassign $line stage code cold room hot
         foreach value [list $code $cold $room $hot] {
             if {![string is double -strict $value]} { error "$path: cannot read '$line'" }
         }
+        lappend rows [list $stage $code $cold $room $hot]
+    }
+    if {!$header_seen || [llength $rows] != 60} {
+        error "$path does not hold codes -15 to 15 of both stages"
+    }
+    return [list $label $rows]
+}
+
+# Positive codes only: a negative code gives the same change with its sign
+# turned.
+proc trim_curve_block {} {
+    global root
+    lassign [trim_curve_rows [file join $root runs trim_curve.txt]] label rows
+    set lines {}
+    foreach row $rows {
+        lassign $row stage code cold room hot
         if {$code > 0} {
             lappend lines [list $stage $code [format %.2f $cold] [format %.2f $room] [format %.2f $hot]]
         }
-    }
-    if {!$header_seen || [llength $lines] != 30} {
-        error "$path does not hold codes 1 to 15 of both stages"
     }
     set intro "The reading change of every code on a nominal part is listed below in percent\
                (make trim-curve, runs/trim_curve.txt, $label). A negative code gives the same\
@@ -650,32 +660,18 @@ if {[catch {block trim_curve {*}[trim_curve_block]} message]} {
     fail $message
 }
 
-# 27 C steps of each corner's process at 2.5 V, from the curve records of
-# make trim-curve
-proc trim_room_column {path} {
-    set text [results::slurp $path]
-    if {![regexp -line {^#.*?,\s*(extracted .*|schematic)$} $text -> label]} {
-        error "$path names no netlist in its first line"
-    }
-    set column [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(Driver|PA)\s+-?\d+(\s|$)} $line]} { continue }
-        if {[llength $line] != 7} { error "$path: cannot read '$line'" }
-        lassign $line stage code - room
-        if {![string is integer -strict $code] || ![string is double -strict $room]} {
-            error "$path: cannot read '$line'"
-        }
-        dict set column $stage $code $room
-    }
-    return [list $label $column]
-}
-
+# 27 C change of a few codes on each corner's process at 2.5 V
 proc trim_process_block {} {
     global root
     set columns {}
     foreach corner {tt slow fast} {
         set name [expr {$corner eq "tt" ? "trim_curve.txt" : "trim_curve_$corner.txt"}]
-        lassign [trim_room_column [file join $root runs $name]] label column
+        lassign [trim_curve_rows [file join $root runs $name]] label rows
+        set column [dict create]
+        foreach row $rows {
+            lassign $row stage code - room
+            dict set column $stage $code $room
+        }
         lappend columns $column
     }
     set lines {}
@@ -683,9 +679,6 @@ proc trim_process_block {} {
         foreach code {1 2 8 15} {
             set cells [list $stage $code]
             foreach column $columns {
-                if {![dict exists $column $stage $code]} {
-                    error "a trim curve record lacks code $code of $stage"
-                }
                 lappend cells [format %.2f [dict get $column $stage $code]]
             }
             lappend lines $cells
@@ -717,4 +710,3 @@ set handle [open $output w]
 puts -nonewline $handle [join [concat $header $blocks] \n]
 close $handle
 puts "wrote [file join doc datasheet_tables.rst] from the run of $run"
-
