@@ -241,7 +241,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l131 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 20 1230 0 0 {name=l132 sig_type=std_logic lab=source_pa_p0}
 C {lab_pin.sym} -20 1200 0 0 {name=l133 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 1200 0 0 {name=l134 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=Rpa_p0 w=1u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=Rpa_p0 w=1u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l135 sig_type=std_logic lab=source_pa_p0}
 C {lab_pin.sym} 400 1230 0 0 {name=l136 sig_type=std_logic lab=bit_pa_p0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=Mbit_pa_p0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -254,7 +254,8 @@ C {lab_pin.sym} 1220 1170 0 0 {name=l141 sig_type=std_logic lab=sign_pa_p0}
 C {lab_pin.sym} 1220 1230 0 0 {name=l142 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l143 sig_type=std_logic lab=pa_sign_b}
 C {lab_pin.sym} 1220 1200 0 0 {name=l144 sig_type=std_logic lab=gnd}
-T {unit 26 kohm, 1.5% of a PA arm} 440 1130 0 0 0.2 0.2 {}
+T {unit 18.5 kohm: 1.9% of a PA arm, 1.3% on ss,
+where code 15 spans 2.7 sigma of the spread} 440 1130 0 0 0.2 0.2 {}
 T {switches at the foot, where 1.2 V
 gates drive them hard. Width
 follows the weight, so each leg
@@ -264,7 +265,7 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l145 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 1620 1230 0 0 {name=l146 sig_type=std_logic lab=source_pa_p1}
 C {lab_pin.sym} 1580 1200 0 0 {name=l147 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 1620 1200 0 0 {name=l148 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 2000 1200 0 0 {name=Rpa_p1 w=2u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 1200 0 0 {name=Rpa_p1 w=2u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l149 sig_type=std_logic lab=source_pa_p1}
 C {lab_pin.sym} 2000 1230 0 0 {name=l150 sig_type=std_logic lab=bit_pa_p1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=Mbit_pa_p1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -282,7 +283,7 @@ C {lab_pin.sym} 3220 1170 0 0 {name=l159 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 3220 1230 0 0 {name=l160 sig_type=std_logic lab=source_pa_p2}
 C {lab_pin.sym} 3180 1200 0 0 {name=l161 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 3220 1200 0 0 {name=l162 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 3600 1200 0 0 {name=Rpa_p2 w=4u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 1200 0 0 {name=Rpa_p2 w=4u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 1170 0 0 {name=l163 sig_type=std_logic lab=source_pa_p2}
 C {lab_pin.sym} 3600 1230 0 0 {name=l164 sig_type=std_logic lab=bit_pa_p2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1200 0 0 {name=Mbit_pa_p2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -300,7 +301,7 @@ C {lab_pin.sym} 4820 1170 0 0 {name=l173 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 4820 1230 0 0 {name=l174 sig_type=std_logic lab=source_pa_p3}
 C {lab_pin.sym} 4780 1200 0 0 {name=l175 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 4820 1200 0 0 {name=l176 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 5200 1200 0 0 {name=Rpa_p3 w=8u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 5200 1200 0 0 {name=Rpa_p3 w=8u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 1170 0 0 {name=l177 sig_type=std_logic lab=source_pa_p3}
 C {lab_pin.sym} 5200 1230 0 0 {name=l178 sig_type=std_logic lab=bit_pa_p3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1200 0 0 {name=Mbit_pa_p3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -321,7 +322,7 @@ C {lab_pin.sym} 20 1470 0 0 {name=l187 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 20 1530 0 0 {name=l188 sig_type=std_logic lab=source_pa_n0}
 C {lab_pin.sym} -20 1500 0 0 {name=l189 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 1500 0 0 {name=l190 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 1500 0 0 {name=Rpa_n0 w=1u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1500 0 0 {name=Rpa_n0 w=1u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l191 sig_type=std_logic lab=source_pa_n0}
 C {lab_pin.sym} 400 1530 0 0 {name=l192 sig_type=std_logic lab=bit_pa_n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=Mbit_pa_n0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -339,7 +340,7 @@ C {lab_pin.sym} 1620 1470 0 0 {name=l201 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 1620 1530 0 0 {name=l202 sig_type=std_logic lab=source_pa_n1}
 C {lab_pin.sym} 1580 1500 0 0 {name=l203 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 1620 1500 0 0 {name=l204 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 2000 1500 0 0 {name=Rpa_n1 w=2u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 1500 0 0 {name=Rpa_n1 w=2u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1470 0 0 {name=l205 sig_type=std_logic lab=source_pa_n1}
 C {lab_pin.sym} 2000 1530 0 0 {name=l206 sig_type=std_logic lab=bit_pa_n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=Mbit_pa_n1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -357,7 +358,7 @@ C {lab_pin.sym} 3220 1470 0 0 {name=l215 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 3220 1530 0 0 {name=l216 sig_type=std_logic lab=source_pa_n2}
 C {lab_pin.sym} 3180 1500 0 0 {name=l217 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 3220 1500 0 0 {name=l218 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 3600 1500 0 0 {name=Rpa_n2 w=4u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 1500 0 0 {name=Rpa_n2 w=4u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 1470 0 0 {name=l219 sig_type=std_logic lab=source_pa_n2}
 C {lab_pin.sym} 3600 1530 0 0 {name=l220 sig_type=std_logic lab=bit_pa_n2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1500 0 0 {name=Mbit_pa_n2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -375,7 +376,7 @@ C {lab_pin.sym} 4820 1470 0 0 {name=l229 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 4820 1530 0 0 {name=l230 sig_type=std_logic lab=source_pa_n3}
 C {lab_pin.sym} 4780 1500 0 0 {name=l231 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 4820 1500 0 0 {name=l232 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 5200 1500 0 0 {name=Rpa_n3 w=8u l=19u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 5200 1500 0 0 {name=Rpa_n3 w=8u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 1470 0 0 {name=l233 sig_type=std_logic lab=source_pa_n3}
 C {lab_pin.sym} 5200 1530 0 0 {name=l234 sig_type=std_logic lab=bit_pa_n3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1500 0 0 {name=Mbit_pa_n3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
