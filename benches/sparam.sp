@@ -20,9 +20,11 @@ vlogic   vddl  0  {vddl}
 .param ind_rdc_used   = {ind_rdc}
 xiref    iref  vcc  0  host_iref
 
-* Absolute tolerances ten times the defaults (1 pA, 1 uV), because gmin
-* stepping of the operating point fails at fast and 125 C without them
-.option abstol=1e-11 vntol=1e-5
+* Absolute tolerances a hundred times the defaults (100 pA, 100 uV), because
+* gmin stepping of the operating point fails at fast and 125 C with the
+* defaults, and at slow process and 125 C with ten times them on some trim leg
+* lengths (design notes 5.11)
+.option abstol=1e-10 vntol=1e-4
 
 * ------------------------------------------------------------------------------
 * Macro, woken, trim codes at zero

@@ -479,7 +479,7 @@ Every leg is an sg13_lv NMOS on that gate (3 um wide a unit, 1 um long) over
 an rhigh resistor, with the bit switch and the sign switch below it (4 um a
 unit, 0.13 um long). Each stage has its own legs for either arm, four a side,
 weighted 1, 2, 4 and 8 in width. The unit rhigh is 1 um wide, 15.5 um long for
-the driver (21 kohm) and 19 um long for the PA (26 kohm). One inverter on vddl
+the driver (21 kohm) and 13.6 um long for the PA (18.5 kohm, section 5.10). One inverter on vddl
 gives the sign's complement to the p legs.
 
 The leg current follows the ratio of the diode's rsil to the leg's rhigh,
@@ -515,39 +515,39 @@ same figures with the sign turned.
      - 125 C (%)
    * - Driver
      - 1
-     - 4.15
-     - 3.06
-     - 2.29
+     - 3.42
+     - 2.55
+     - 1.99
    * - Driver
      - 4
-     - 11.39
-     - 9.47
-     - 7.88
+     - 10.50
+     - 8.75
+     - 7.41
    * - Driver
      - 15
-     - 32.65
-     - 29.26
-     - 26.47
+     - 31.92
+     - 28.61
+     - 26.01
    * - PA
      - 1
-     - 1.85
-     - 1.50
-     - 1.32
+     - 2.37
+     - 1.93
+     - 1.69
    * - PA
      - 4
-     - 6.96
-     - 6.02
-     - 5.44
+     - 8.84
+     - 7.68
+     - 6.93
    * - PA
      - 15
-     - 23.77
-     - 21.79
-     - 20.57
+     - 30.77
+     - 28.26
+     - 26.62
 
-At 27 C the driver's first two steps are 3.06% and 2.36%, its later steps lie
-between 1.70 and 2.08%, and its range is 29.3% (1.95% a code on average). The
-PA's steps lie between 1.36 and 1.63%, and its range is 21.8% (1.45% a code). The steps shrink as the code
-grows. Part of each line's source resistance is the beta helper's emitter
+At 27 C the driver's first two steps are 2.55% and 2.23%, its later steps lie
+between 1.71 and 2.06%, and its range is 28.6% (1.91% a code on average). The
+PA's steps lie between 1.75 and 2.10%, and its range is 28.3% (1.88% a code).
+The steps shrink as the code grows. Part of each line's source resistance is the beta helper's emitter
 resistance, which falls as the legs draw more from it, and the driver's
 helper emitter moves about three times as much as the PA's for the same
 current. The steps also follow process (section 5.9), so the search halves on
@@ -769,30 +769,130 @@ fast`` with 20 samples, before the change, extracted pa, other blocks
 schematic).
 
 The cause is the step, which follows process more than the untrimmed imbalance
-does. At 27 C and 2.5 V code 1 moves the PA reading 0.98% on an ss part, 1.51%
-on tt and 2.50% on ff, and code 15 moves it 15.05%, 21.84% and 32.38% (``make
+does. At 27 C and 2.5 V, with the PA's unit of 26 kohm of that time, code 1
+moved the PA reading 0.98% on an ss part, 1.51% on tt and 2.50% on ff, and
+code 15 moved it 15.05%, 21.84% and 32.38% (``make
 trim-curve``, extracted pa, other blocks schematic). A code read from the tt
 curve is a third too small on ss and half too large on ff, and one step of
 correction cannot reach the right code. Fast sample 5 read 19.81% at code zero
 and took code 13 from the curve where code 9 balances it. Part of the spread
 is the leg current, which follows rsil over rhigh, a ratio of the kit's corner
 sheet resistances of 1.15 of its tt value at bcs and 0.91 at wcs. A leg that
-tracks process was not tried, because the same ratio sets the trim's
-temperature balance (section 5.5).
+tracks process was not built, because the same ratio sets the trim's
+temperature balance (section 5.5, weighed again in section 5.10).
 
 The search now halves on the sign of the reading (section 5.4), which needs no
-curve and reaches the balancing code on every part. The 27 C residual is at
-most half of the part's own step. In the clean-clone CI run of 9a65d2b
+curve and reaches the balancing code of every part within the range. The 27 C
+residual of such a part is at most half of its own step. In the clean-clone CI run of 9a65d2b
 (extracted pa, other blocks schematic) the worst held imbalance is 1.57% at tt
 and at slow and 2.38% at fast, and 2.05% at the test condition (fast sample
-18, the driver at code 0 with its 4.25% first step). The range is still
-shortest on ss, where the widest of the 20 samples needs the PA's code 15.
+18, the driver at code 0 with its 4.25% first step). The range was
+still shortest on ss, where the widest of the 20 samples needed the PA's code
+15 (section 5.10).
 
 The first ff operating point at 27 C and 2.5 V stopped with "timestep too
 small" on samples 12 and 20 with a gmin of 10 pS, and on samples 7 and 19
 with 100 pS, while each converged with any other gmin (1 pS to 1 nS) and the
 sense pins agreed within 10 uV. The bench now tries the next gmin of a fixed
 list when a point stops.
+
+5.10 PA range short on ss parts
+-------------------------------
+
+With the PA's unit of 26 kohm, code 15 moved an ss part's PA reading 15.05%
+at 27 C and 2.5 V. Samples 64, 74 and 78 at slow read 16.92%, -16.88% and
+-18.57% at code zero, took code 15 and kept 5.84%, 3.60% and 6.45% at the slow
+corner and 4.28%, 1.96% and 4.47% at the test condition (tclsh
+tcl/mismatch.tcl by hand on each sample's draw, extracted pa, other blocks
+schematic). Samples 1 to 60 held, worst 1.57% (``signoff sim
+signoff/ondavo.toml mismatch --corner slow --samples 60``), so the 20 samples
+of arm_balance never reached such a part. The rows arm_balance_slow_wide and
+arm_balance_at_trim_slow_wide now run samples 1 to 80 at slow.
+
+The zero-code PA reading at 27 C and 2.5 V has a sigma of 7.2% on ss
+(samples 61 to 600), 8.3% on tt and 10.1% on ff (samples 1 to 240), from one
+operating point a sample by hand. The old range covered 2.1 sigma on ss, 2.6
+on tt and 3.2 on ff.
+
+The line drop of a code does not follow process: code 15 drops the PA line
+17.4 mV on ss, 17.8 mV on tt and 18.4 mV on ff. The arm's current per
+millivolt of line does. It is set by VT, the arm's Ib R_B drop and its
+emitter drop, and the Ib R_B term follows beta, which is 611 on tt, 344 on wcs
+and 1142 on bcs HBT (an Nx=1 npn13G2 at 1 mA and 1.2 V, 27 C, by hand).
+Swapping one kit library at a time into the nominal tt curve run gives the
+PA's code 15 below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library swapped
+     - wcs or ss (%)
+     - bcs or ff (%)
+   * - none (tt)
+     - 21.84
+     - 21.84
+   * - HBT
+     - 17.57
+     - 26.80
+   * - Passives
+     - 18.78
+     - 26.14
+   * - MOS
+     - 21.61
+     - 22.13
+   * - All (slow, fast)
+     - 15.05
+     - 32.38
+
+The passives act mostly through rsil, which moves the arm current. Section
+5.5 needs a leg current near 0.67 of its 27 C value at -40 C and 1.6 at
+125 C, which rsil over rhigh gives (0.68 and 1.64). Keeping the codes per
+sigma of tt on every process needs about 1.3 of the leg current on ss and
+0.73 on ff.
+
+Three designs were weighed.
+
+1. A leg current that follows beta, from the base current of a replica
+   npn13G2 at 250 uA (0.32 uA on tt), taken by an NMOS follower from its
+   collector and mirrored into the unit current. Not built: the follower
+   runs on the base current alone, about 10 uS, so the replica's base pole
+   lies near 40 MHz and the collector loop needs about 60 pF for its phase
+   margin, and a bias current on the follower swamps the base current. Its
+   own law, 0.53 at -40 C and 1.71 at 125 C, would also need a flatter
+   resistor pair.
+2. A resistor pair that follows process. rhigh over rppd gives 1.25 on ss
+   and 0.75 on ff, but 1.18 at -40 C and 0.78 at 125 C from the kit's
+   coefficients, which turns the law of section 5.5 over. rsil over rppd
+   gives 1.14 and 0.86 with 0.80 and 1.28. Not built.
+3. A wider PA range, built. The PA's leg resistors are 13.6 um of rhigh in
+   place of 19 um, a unit of 18.5 kohm. ``make trim-curve`` gives the PA's
+   code 1 and code 15 as 1.28% and 19.72% on ss, 1.93% and 28.26% on tt and
+   3.13% and 40.99% on ff. The range is 2.7 sigma on ss, 3.4 on tt and 4.1
+   on ff.
+
+With the wider range, hand runs of tcl/mismatch.tcl (extracted pa, other
+blocks schematic) hold samples 1 to 80 at slow, worst 1.58% (sample 78, PA
+code -15), 0.84% at the test condition, samples 1 to 20 at fast, worst 2.38%
+(sample 13, the driver as before, the PA's worst 1.17%), and samples 1 to 20
+at tt, worst 1.56%. Ripple at full-scale codes reads 0.061% at tt, 0.164% at
+slow (0.155% before) and 0.169% at fast (0.169%) in ``signoff sim
+signoff/ondavo.toml ripple``. The cost is the ff step: a stored code can
+leave half of 3.13% on the PA there, against 2.50% before. @CIRUN510@
+
+5.11 Operating point at slow process and 125 C
+----------------------------------------------
+
+The CI run of the 18.5 kohm PA unit (commit 9d2bb05, clean clone) lost
+gain_slow_hot: the sparam bench's operating point at slow process and 125 C
+stopped in gmin stepping, source stepping and the transient op alike, after
+the HBT self-heating limit received NaN. The same deck converged with the
+PA's leg resistors 13.5, 13.7, 15 and 19 um long and stopped at 13.0, 13.6,
+14.0 and 14.5 um (ngspice on copies of the run's deck), so the failure is the
+solver's path, not the circuit, whose legs are off at code zero. With
+abstol at 100 pA and vntol at 100 uV, as in the mismatch bench, every one of
+those lengths converges after dynamic gmin stepping. sparam now uses them,
+and its figures at tt, slow, fast and slow process at 125 C agree with the
+earlier run to the printed digit (``signoff sim signoff/ondavo.toml sparam``).
 
 6 Drawn PA core
 ===============
@@ -2447,7 +2547,8 @@ with full-scale codes.
 With the cascode the trim source lost the extra current that its 1.8 V of Vds
 gave, and the range fell from 22.0% to 19.9% for the PA and from 28.1% to
 26.9% for the driver (``make trim-curve``). The source and its cascode are
-now 44/0.5 um, and the ranges are 21.8% and 29.3%.
+now 44/0.5 um, and the ranges were 21.8% and 29.3% with the PA's unit of
+26 kohm (section 5.10).
 
 10.6 Line spread over process
 -----------------------------
