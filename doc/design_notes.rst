@@ -694,10 +694,12 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set to the files and folder
 of a ``--samples 0`` run of each of tt, slow and fast, and SPICE_USERINIT_DIR
 set to that run's spice folder.
 
-The 20 samples of each corner in the clean-clone CI run of 9a65d2b are given
-below (schematic blocks with the extracted pa). Every sample holds the 3%
-limit, and the worst is 1.57% at tt (sample 20), 1.57% at slow (sample 5) and
-2.38% at fast (sample 13, the driver at code -2, 1.37% at the test condition).
+The 20 samples of each corner and the 80 at slow in the clean-clone CI run of
+167fdc3 are given below (schematic blocks with the extracted pa). Every sample
+holds the 3% limit, and the worst is 1.56% at tt (sample 14, the PA at code
+-7), 1.41% in the first 20 at slow (sample 20), 1.58% in the 80 at slow
+(sample 78, the PA at code -15) and 2.38% at fast (sample 13, the driver at
+code -2, 1.37% at the test condition).
 Until commit 3013493 each run was a no-RF
 wake-up of 250 ns averaged from 200 to 250 ns, and at -40 C that reading had
 not settled. In sample 2 it gave 1.29% for the driver against 1.04% at the
@@ -877,7 +879,9 @@ code -15), 0.84% at the test condition, samples 1 to 20 at fast, worst 2.38%
 at tt, worst 1.56%. Ripple at full-scale codes reads 0.061% at tt, 0.164% at
 slow (0.155% before) and 0.169% at fast (0.169%) in ``signoff sim
 signoff/ondavo.toml ripple``. The cost is the ff step: a stored code can
-leave half of 3.13% on the PA there, against 2.50% before. @CIRUN510@
+leave half of 3.13% on the PA there, against 2.50% before. The clean-clone CI
+run of 167fdc3 gives the same worst figures as the hand runs: 1.56% at tt,
+1.58% over the 80 samples at slow, 2.38% at fast, and ripple 0.169% at fast.
 
 5.11 Operating point at slow process and 125 C
 ----------------------------------------------
@@ -893,6 +897,14 @@ abstol at 100 pA and vntol at 100 uV, as in the mismatch bench, every one of
 those lengths converges after dynamic gmin stepping. sparam now uses them,
 and its figures at tt, slow, fast and slow process at 125 C agree with the
 earlier run to the printed digit (``signoff sim signoff/ondavo.toml sparam``).
+
+``make crossings`` then lost two loopgain runs. At slow process and 125 C the
+operating point stopped the same way, and loopgain now takes the same
+tolerances beside its gmin of 10 pS. At fast MOS with slow passives the
+bias had started (vcas_drv 1.863 V), but ngspice's note on gmin stepping,
+written to stderr, split the printed line in the shared log, so the bench
+read no voltage. It now keeps stderr in its own file. Both crossings give
+the phase margins of the earlier record again (``signoff sim ... loopgain``).
 
 6 Drawn PA core
 ===============

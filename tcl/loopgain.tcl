@@ -111,8 +111,10 @@ proc write_deck {path root loops} {
     lappend deck ""
     # A junction gmin of 10 pS, ten times the default, because the operating
     # point at tt failed without it (gmin, source stepping and the transient
-    # op all stopped in Qfeedc)
-    lappend deck ".option gmin=1e-11"
+    # op all stopped in Qfeedc), and absolute tolerances of 100 pA and 100 uV
+    # because it stopped at two crossings with the 18.5 kohm PA trim unit
+    # (design notes 5.11)
+    lappend deck ".option gmin=1e-11 abstol=1e-10 vntol=1e-4"
     lappend deck ""
     foreach {name cell net} $loops {
         lappend deck ".param lg_v_$name=0 lg_i_$name=0"
@@ -190,11 +192,13 @@ measure::guard {
     close $handle
 
     write_deck loopgain.sp $root $loops
-    if {[catch {exec ngspice -b loopgain.sp > loopgain.log 2>@1} message]} {
+    # ngspice's notes go to stderr, which would split the printed lines of
+    # stdout if both went to one file
+    if {[catch {exec ngspice -b loopgain.sp > loopgain.log 2> loopgain.err} message]} {
         error "ngspice failed: $message"
     }
     set log [measure::read_text loopgain.log]
-    if {[regexp -nocase -line {^.*error.*$} $log line]} {
+    if {[regexp -nocase -line {^.*error.*$} "$log\n[measure::read_text loopgain.err]" line]} {
         error "ngspice: $line"
     }
 
