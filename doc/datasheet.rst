@@ -407,12 +407,15 @@ slow and fast with the rail at 2.5 V, and the tt curve is given below.
    :start-after: .. <trim_curve>
    :end-before: .. </trim_curve>
 
-The step follows process. An ss part with wcs passives and HBT has about 0.69
-of the tt range, and an ff part with bcs passives and HBT about 1.46 of it.
-The untrimmed spread moves less (the PA reading at code zero has a sigma of
-8.2% on slow, 9.7% on tt and 11.4% on fast over the 20 samples of each corner
-in the sign-off run of commit 9a65d2b, extracted pa, other blocks schematic),
-so the code that balances a part depends on its process.
+The step follows the arms' beta. A code drops the line by the same few
+millivolts on every process, but the arm's current per millivolt falls with
+its base current drop, which grows as beta falls. An ss part with wcs passives
+and HBT has about 0.70 of the tt range, and an ff part with bcs passives and
+HBT about 1.45 of it. The untrimmed spread moves less: the PA reading at code
+zero has a sigma of 7.2% on ss, 8.3% on tt and 10.1% on ff (zero-code readings
+at 27 C and 2.5 V of samples 61 to 600 on ss and 1 to 240 on tt and ff, by
+hand, extracted pa, other blocks schematic), so the code that balances a part
+depends on its process.
 
 .. include:: datasheet_tables.rst
    :start-after: .. <trim_process>
@@ -434,24 +437,31 @@ with vcc at 2.5 V and vddl at 1.2 V, in the steps below.
 4. Store the codes, and load them into trim_drv_in and trim_pa_in before
    every release of rst_n.
 
-The stored code leaves at most half of the part's own step at the test
-condition. It is held at every temperature and supply. The leg current follows
-the ratio of an rsil resistor to an rhigh resistor, whose temperature drift
-makes up most of the fall of the trim's effect with temperature, so the
-imbalance that a held code leaves exceeds its 27 C residual by at most 1.14%
-in the 60 samples of that run.
+A part whose reading lies within the range of its stage gets its balancing
+code, which leaves at most half of that part's own step at the test
+condition. A part beyond the range stops at full code and keeps the rest. The
+code is held at every temperature and supply. The leg current follows the
+ratio of an rsil resistor to an rhigh resistor, whose temperature drift makes
+up most of the fall of the trim's effect with temperature, so the imbalance
+that a held code leaves exceeds its 27 C residual by at most 1.01% in the
+120 samples of the sign-off run of commit 1b99b7d.
 
 The range is shortest on an ss part, where the PA's full-scale code moves its
-reading 15.05% (make trim-curve). The widest of the 20 slow samples of that
-run reads 14.26% at code zero and needs code 15, so the PA's range covers the
-ss spread with little margin.
+reading 19.72% (make trim-curve), 2.7 sigma of the ss spread. Samples 64, 74
+and 78 of the fixed-seed run at slow read 16.92%, -16.88% and -18.57% at code
+zero and take the PA's full-scale code, and the 80 samples at slow are the
+arm_balance_slow_wide and arm_balance_at_trim_slow_wide rows. An ss part
+further out than about 2.7 sigma keeps what the range leaves. The first step is largest on an ff
+part, 3.13% for the PA and 4.24% for the driver, so a stored code there can
+leave half of it.
 
 The ``mismatch`` bench applies exactly these steps through the pins alone to
-20 fixed-seed mismatch samples at each of tt, slow and fast, on the corner's
-process, passives and HBT. It holds each code at -40, 27 and 125 C at tt, and
-at the corner's own temperature and supplies at slow and fast. The worst held
+20 fixed-seed mismatch samples at each of tt, slow and fast, and to 80 at slow,
+on the corner's process, passives and HBT. It holds each code at -40, 27 and
+125 C at tt, and at the corner's own temperature and supplies at slow and fast. The worst held
 imbalance is the arm_balance row, and the worst at the test condition is the
-arm_balance_at_trim row, each given at every corner in section 4.4. The
+arm_balance_at_trim row, each given at every corner in section 4.4 with the
+rows of the 80 samples at slow. The
 procedures are ``trim::start``, ``trim::probe``, ``trim::narrow`` and
 ``trim::choose`` in tcl/trim.tcl. In power-down the legs draw nothing,
 whatever the trim pins hold.

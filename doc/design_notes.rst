@@ -695,7 +695,7 @@ of a ``--samples 0`` run of each of tt, slow and fast, and SPICE_USERINIT_DIR
 set to that run's spice folder.
 
 The 20 samples of each corner and the 80 at slow in the clean-clone CI run of
-167fdc3 are given below (schematic blocks with the extracted pa). Every sample
+1b99b7d are given below (schematic blocks with the extracted pa). Every sample
 holds the 3% limit, and the worst is 1.56% at tt (sample 14, the PA at code
 -7), 1.41% in the first 20 at slow (sample 20), 1.58% in the 80 at slow
 (sample 78, the PA at code -15) and 2.38% at fast (sample 13, the driver at
@@ -880,7 +880,7 @@ at tt, worst 1.56%. Ripple at full-scale codes reads 0.061% at tt, 0.164% at
 slow (0.155% before) and 0.169% at fast (0.169%) in ``signoff sim
 signoff/ondavo.toml ripple``. The cost is the ff step: a stored code can
 leave half of 3.13% on the PA there, against 2.50% before. The clean-clone CI
-run of 167fdc3 gives the same worst figures as the hand runs: 1.56% at tt,
+run of 1b99b7d gives the same worst figures as the hand runs: 1.56% at tt,
 1.58% over the 80 samples at slow, 2.38% at fast, and ripple 0.169% at fast.
 
 5.11 Operating point at slow process and 125 C

@@ -131,8 +131,8 @@ table with what the project did about it.
    * - 2.5
      - The driver's trim range covers 1.5 sigma, so 20 samples rarely all pass.
      - medium
-     - Driver step about 3% at code 1, range 28%, PA step about 1.5%, range
-       22%, five bits kept.
+     - Driver step about 2.5% at code 1, range 28%, PA step about 1.9%,
+       range 28% (row 12.2), five bits kept.
      - ``mismatch`` command bench, 20 samples, row ``arm_balance``.
    * - 2.6
      - A trim code found at 27 C is never tested at -40 or 125 C.
@@ -453,3 +453,10 @@ Numbered as in the project's second plan review of the drawn macro.
      - high
      - Search by halving on the reading's sign.
      - Rows ``arm_balance`` and ``arm_balance_at_trim`` at tt, slow and fast.
+   * - 12.2
+     - The PA's code 15 moves an ss part 15.05%, so ss parts beyond it keep
+       up to 6.45%.
+     - high
+     - PA trim unit of 18.5 kohm, 19.72% on ss.
+     - Rows ``arm_balance_slow_wide`` and ``arm_balance_at_trim_slow_wide``,
+       80 samples at slow.

@@ -67,11 +67,11 @@ pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/p
 
 ## Trim
 
-Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. At 27 C and 2.5 V on a tt part the PA's step is 1.51% of arm current at code 1 and its range 21.8% at code 15, and the driver's are 2.55% and 28.6%. The step follows process: an ss part (wcs passives and HBT) has 0.98% and 15.05% for the PA and 1.61% and 19.85% for the driver, an ff part (bcs) 2.50% and 32.4% and 4.25% and 41.4% (runs/trim_curve.txt, runs/trim_curve_slow.txt and runs/trim_curve_fast.txt from `make trim-curve`, extracted pa, other blocks schematic). The trim's unit current is cascoded, so it does not follow the rail. A tester finds each code at 27 C and 2.5 V with no RF by halving on the sign of the reading of the four sense pins against vcc: five readings, the first at code zero, close each stage on two neighbouring codes, and the one read nearer zero is loaded into the sequencer's trim inputs before reset is released. The search needs no curve, so it reaches the balancing code whatever the part's step, and the code is then held at every temperature and supply. The `mismatch` bench does this for 20 mismatch samples at each of tt, slow and fast on the corner's own process, holds the code at -40, 27 and 125 C at tt and at the corner's temperature and supplies at slow and fast, and reports the worst as `arm_balance` and the worst at the test condition as `arm_balance_at_trim`. On an ss part the PA's full-scale code only just covers the widest of the 20 samples (datasheet section 7).
+Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line. At 27 C and 2.5 V on a tt part the PA's step is 1.93% of arm current at code 1 and its range 28.3% at code 15, and the driver's are 2.55% and 28.6%. The step follows the arms' beta, so it moves with process: an ss part (wcs passives and HBT) has 1.28% and 19.7% for the PA and 1.61% and 19.85% for the driver, an ff part (bcs) 3.13% and 41.0% and 4.24% and 41.4% (runs/trim_curve.txt, runs/trim_curve_slow.txt and runs/trim_curve_fast.txt from `make trim-curve`, extracted pa, other blocks schematic). On ss the PA's range covers 2.7 sigma of its untrimmed reading, whose sigma is 7.2% there (zero-code readings of samples 61 to 600, by hand). The trim's unit current is cascoded, so it does not follow the rail. A tester finds each code at 27 C and 2.5 V with no RF by halving on the sign of the reading of the four sense pins against vcc: five readings, the first at code zero, close each stage on two neighbouring codes, and the one read nearer zero is loaded into the sequencer's trim inputs before reset is released. The search needs no curve. A part within the range gets its balancing code, which leaves at most half of that part's step at the test condition, and a part beyond it stops at full code. The code is then held at every temperature and supply. The `mismatch` bench does this for 20 mismatch samples at each of tt, slow and fast on the corner's own process, and for 80 at slow, which hold three ss parts near the edge of the PA's range. It holds the code at -40, 27 and 125 C at tt and at the corner's temperature and supplies at slow and fast, and reports the worst as `arm_balance` and `arm_balance_slow_wide` and the worst at the test condition as `arm_balance_at_trim` and `arm_balance_at_trim_slow_wide` (datasheet section 7).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 9a65d2b, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 1b99b7d, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,14 +84,14 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 | psat | at least 12 | dBm | 15.78 | 14.77 | slow | schematic | met (stretch) |
 | quiescent_power | at most 200 | mW | 132.4 | 132.4 | tt | schematic | met |
 | powerdown_current | at most 20 | uA | 1.657 | 1.948 | fast temp=125 | schematic | met |
-| wakeup | at most 100 | ns | 47.07 | 48.43 | slow | schematic | met |
-| ripple | at most 0.2 | % | 0.05964 | 0.1687 | fast | schematic | met |
+| wakeup | at most 100 | ns | 46.91 | 49.04 | slow | schematic | met |
+| ripple | at most 0.2 | % | 0.0611 | 0.169 | fast | schematic | met |
 | bias_time_constant | at most 25 | ns | 15.55 | 17.15 | slow | schematic | met |
-| arm_balance | at most 3 | % | 1.567 | 2.383 | fast sample 13 | schematic | met |
+| arm_balance | at most 3 | % | 1.561 | 2.383 | fast sample 13 | schematic | met |
 | bias_loop_stability | at least 45 | deg | 60.69 | 55.8 | fast | schematic | met |
 | function_tt | at least 14 | dB | 30.67 | 30.67 | tt | schematic | met |
 | function | at least 14 | dB | 30.67 | 28.07 | slow | schematic | met |
-| model_agreement | at most 1.0 | dB | 0.1014 | 0.2415 | fast | schematic | met |
+| model_agreement | at most 1.0 | dB | 0.1011 | 0.2415 | fast | schematic | met |
 | sequencer_bench | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_reset | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_route | at most 0 |  | 0 | 0 | tt | configured | met |
@@ -111,10 +111,12 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 | iref_pin | at most 1.3 | V | 1.113 | 1.217 | slow | schematic | met |
 | powerdown_iref_current | at most 1 | uA | 0.003745 | 0.005326 | fast temp=125 | schematic | met |
 | ready_time | at most 100 | ns | 89.93 | 89.95 | slow | schematic | met |
-| ready_settled | at most 2 | % | 0.04537 | 0.095 | slow | schematic | met |
+| ready_settled | at most 2 | % | 0.04545 | 0.095 | slow | schematic | met |
 | stability_doubled | at least 1 |  |  | 99.57 | fast est_scale=2 | schematic | met |
 | stability_common_mode_doubled | at least 1 |  |  | 69.02 | fast est_scale=2 | schematic | met |
-| arm_balance_at_trim | at most 3 | % | 0.8877 | 2.051 | fast sample 18 | schematic | met |
+| arm_balance_at_trim | at most 3 | % | 1.02 | 2.051 | fast sample 18 | schematic | met |
+| arm_balance_slow_wide | at most 3 | % |  | 1.575 | slow sample 78 | schematic | met |
+| arm_balance_at_trim_slow_wide | at most 3 | % |  | 0.8369 | slow sample 25 | schematic | met |
 
 match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11), and match_in and match_mid on the extracted pa with every estimate for the driver of two pairs (design notes 7.17). Every row is met, and both configurations end SIGNOFF PASS. At slow process, 125 C and 2.375 V, op1db_slow_hot reads 8.85 dBm against 7 and the aim of 8, and `make op1db-band` reads 9.07, 8.85 and 8.61 dBm at 76, 79 and 81 GHz there (runs/op1db_band.txt). staged_compression_slow_hot reads 8.32 dB, the lower bound that the power run gives where the driver stays within 1 dB over every level (datasheet section 4.6). psat is the output at the top drive level, -3 dBm available. The power bench's OP1dB lies 0.03 dB under a sweep of 1 dB levels held 15 ns at tt and 0.02 dB at the crossing (`make op1db-fine`, runs/op1db_fine.txt, design notes 7.18). The planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters (the second CE device of each driver arm left out) on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa. Two slips that move no row, driver_cb_damping and driver_ce_nx2, are kept and listed in signoff/pending with their figures, beside the aims not yet met.
 
