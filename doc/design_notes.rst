@@ -378,10 +378,10 @@ The sweep from 10 kHz to 10 MHz (``make ripple-sweep``,
 runs/ripple_sweep.txt) is made with the extracted pa, the cascode lines, the
 helper line and the widened mirror of section 10 and the driver and soft
 start of 7.17, at tt, slow and fast, and each point runs both trim cases;
-the figure is the worse. Up to 1 MHz it is flat: 0.045 to 0.060% at tt,
-0.155% at slow and 0.166 to 0.169% at fast. At 3 MHz it is 0.129%, 0.187%
-and 0.187%, and at 10 MHz 0.43%, 0.46% and 0.35%, above the 0.2% that the
-1 MHz row holds. The earlier sweeps (on the schematic pa, then on the
+the figure is the worse. With the 18.5 kohm PA trim unit (section 5.10) it
+is flat up to 1 MHz: 0.045 to 0.061% at tt, 0.163 to 0.164% at slow and 0.166
+to 0.169% at fast. At 3 MHz it is 0.134%, 0.194% and 0.189%, and at 10 MHz
+0.44%, 0.47% and 0.36%, above the 0.2% that the 1 MHz row holds. The earlier sweeps (on the schematic pa, then on the
 extracted pa with the rsil lines) rose the same way at 10 MHz; on a hand-run
 .ac deck at tt the former bias gave 0.45% there as well, and holding vcas_pa
 quiet still left 0.43%. Only 1 MHz is a limit, the cause at 10 MHz is not
@@ -2621,7 +2621,9 @@ corners: the mirror devices are 120 um, the trim's unit source and cascode
 reads 0.155% at slow (0.117% at code zero), 0.169% at fast (0.161%) and
 0.060% at tt (0.053%) at full scale (``signoff sim signoff/ondavo.toml
 ripple`` at each corner, extracted pa, other blocks schematic, with the
-driver and soft start of 7.17). The 0.1% aim is met at tt only.
+driver and soft start of 7.17). The 0.1% aim is met at tt only. With the
+18.5 kohm PA trim unit of section 5.10 the full-scale figures are 0.164% at
+slow, 0.169% at fast and 0.061% at tt.
 
 Rail rejection at fast, budgeted again from the same .ac deck: the PA
 devices alone, with their arm lines held quiet, give 0.04% of the 0.10%
