@@ -813,7 +813,7 @@ arm_balance_at_trim_slow_wide now run samples 1 to 80 at slow.
 
 The zero-code PA reading at 27 C and 2.5 V has a sigma of 7.2% on ss
 (samples 61 to 600), 8.3% on tt and 10.1% on ff (samples 1 to 240), from one
-operating point a sample by hand. The old range covered 2.1 sigma on ss, 2.6
+operating point a sample by hand (extracted pa, other blocks schematic). The old range covered 2.1 sigma on ss, 2.6
 on tt and 3.2 on ff.
 
 The line drop of a code does not follow process: code 15 drops the PA line
@@ -821,8 +821,9 @@ The line drop of a code does not follow process: code 15 drops the PA line
 millivolt of line does. It is set by VT, the arm's Ib R_B drop and its
 emitter drop, and the Ib R_B term follows beta, which is 611 on tt, 344 on wcs
 and 1142 on bcs HBT (an Nx=1 npn13G2 at 1 mA and 1.2 V, 27 C, by hand).
-Swapping one kit library at a time into the nominal tt curve run gives the
-PA's code 15 below.
+Swapping one kit library at a time into the nominal tt curve run (by hand,
+extracted pa, other blocks schematic, 26 kohm unit) gives the PA's code 15
+below.
 
 .. list-table::
    :header-rows: 1
