@@ -112,8 +112,8 @@ proc write_deck {path root loops} {
     # A junction gmin of 10 pS, ten times the default, because the operating
     # point at tt failed without it (gmin, source stepping and the transient
     # op all stopped in Qfeedc), and absolute tolerances of 100 pA and 100 uV
-    # because it stopped at two crossings with the 18.5 kohm PA trim unit
-    # (design notes 5.11)
+    # because it stopped at slow process and 125 C with the 18.5 kohm PA trim
+    # unit (design notes 5.11)
     lappend deck ".option gmin=1e-11 abstol=1e-10 vntol=1e-4"
     lappend deck ""
     foreach {name cell net} $loops {
