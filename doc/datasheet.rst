@@ -410,12 +410,13 @@ slow and fast with the rail at 2.5 V, and the tt curve is given below.
 The step follows the arms' beta. A code drops the line by the same few
 millivolts on every process, but the arm's current per millivolt falls with
 its base current drop, which grows as beta falls. An ss part with wcs passives
-and HBT has about 0.70 of the tt range, and an ff part with bcs passives and
-HBT about 1.45 of it. The untrimmed spread moves less: the PA reading at code
-zero has a sigma of 7.2% on ss, 8.3% on tt and 10.1% on ff (zero-code readings
-at 27 C and 2.5 V of samples 61 to 600 on ss and 1 to 240 on tt and ff, by
-hand, extracted pa, other blocks schematic), so the code that balances a part
-depends on its process.
+and HBT has about 0.74 of the tt range, and an ff part with bcs passives and
+HBT 1.30 (driver) to 1.36 (PA) of it. The untrimmed spread moves less: on ss
+the reading at code zero has a sigma of 7.23% for the driver and 7.24% for
+the PA (samples 1 to 800), and the PA's has 8.3% on tt and 10.1% on ff
+(samples 1 to 240, on the circuit of commit 1b99b7d), each from zero-code
+readings at 27 C and 2.5 V by hand, extracted pa, other blocks schematic. So
+the code that balances a part depends on its process.
 
 .. include:: datasheet_tables.rst
    :start-after: .. <trim_process>
@@ -441,27 +442,33 @@ A part whose reading lies within the range of its stage gets its balancing
 code, which leaves at most half of that part's own step at the test
 condition. A part beyond the range stops at full code and keeps the rest. The
 code is held at every temperature and supply. The leg current follows the
-ratio of an rsil resistor to an rhigh resistor, whose temperature drift makes
-up most of the fall of the trim's effect with temperature, so the imbalance
-that a held code leaves exceeds its 27 C residual by at most 1.01% in the
-120 samples of the sign-off run of commit 1b99b7d.
+ratio of an rsil resistor to a pair of rhigh and rppd resistors, whose
+temperature drift makes up the fall of the trim's effect with temperature.
+In the 540 samples of ``signoff sim signoff/ondavo.toml mismatch`` on this
+circuit (500 at slow, 20 at tt and 20 at fast) the imbalance that a held
+code leaves rises from the one at the test condition by 1.10% at the most
+(fast sample 8). Held at full code on ss from -40 to 125 C, the driver of sample 458
+(code -15) moves from its 27 C residual by up to 0.61% and the PA of sample
+231 (code 13) by up to 0.67% (hand runs of tcl/mismatch.tcl at 2.5 V,
+extracted pa, other blocks schematic).
 
-The range is shortest on an ss part, where the PA's full-scale code moves its
-reading 19.72% (make trim-curve), 2.7 sigma of the ss spread. Samples 64, 74
-and 78 of the fixed-seed run at slow read 16.92%, -16.88% and -18.57% at code
-zero and take the PA's full-scale code, and the 80 samples at slow are the
-arm_balance_slow_wide and arm_balance_at_trim_slow_wide rows. An ss part
-further out than about 2.7 sigma keeps what the range leaves. The first step is largest on an ff
-part, 3.13% for the PA and 4.24% for the driver, so a stored code there can
-leave half of it.
+The range is shortest on an ss part, where the full-scale code moves the
+driver's reading 31.82% and the PA's 26.55% (make trim-curve), 4.4 and 3.7
+sigma of the ss spread, so the PA is the stage whose range limits. Sample 458
+of the fixed-seed run at slow reads -30.27% on the driver at code zero,
+takes code -15 and keeps 0.35% at the slow corner, and the 500 samples at
+slow are the arm_balance_slow_wide and arm_balance_at_trim_slow_wide rows. An
+ss part further out than its stage's range keeps what the range leaves. The
+first step is largest on an ff part, 3.80% for the PA and 3.79% for the
+driver, so a stored code there can leave half of it.
 
 The ``mismatch`` bench applies exactly these steps through the pins alone to
-20 fixed-seed mismatch samples at each of tt, slow and fast, and to 80 at slow,
+20 fixed-seed mismatch samples at each of tt, slow and fast, and to 500 at slow,
 on the corner's process, passives and HBT. It holds each code at -40, 27 and
 125 C at tt, and at the corner's own temperature and supplies at slow and fast. The worst held
 imbalance is the arm_balance row, and the worst at the test condition is the
 arm_balance_at_trim row, each given at every corner in section 4.4 with the
-rows of the 80 samples at slow. The
+rows of the 500 samples at slow. The
 procedures are ``trim::start``, ``trim::probe``, ``trim::narrow`` and
 ``trim::choose`` in tcl/trim.tcl. In power-down the legs draw nothing,
 whatever the trim pins hold.

@@ -476,17 +476,21 @@ a 2.5 kohm rsil resistor. The cascode gate sits on a weak PMOS diode (1.5/1.3
 um) that a 10 uA copy of the reference pulls 1.6 V under vcc, so Msrc keeps
 0.5 to 0.9 V of Vds at every corner (section 10).
 Every leg is an sg13_lv NMOS on that gate (3 um wide a unit, 1 um long) over
-an rhigh resistor, with the bit switch and the sign switch below it (4 um a
-unit, 0.13 um long). Each stage has its own legs for either arm, four a side,
-weighted 1, 2, 4 and 8 in width. The unit rhigh is 1 um wide, 15.5 um long for
-the driver (21 kohm) and 13.6 um long for the PA (18.5 kohm, section 5.10). One inverter on vddl
+an rhigh resistor in series with an rppd resistor, with the bit switch and the
+sign switch below them (4 um a unit, 0.13 um long). Each stage has its own
+legs for either arm, four a side, weighted 1, 2, 4 and 8 in width. The unit
+resistors are 1 um wide: 4 um of rhigh and 19 um of rppd for the driver
+(10.4 kohm, about half of it rhigh) and 7 um of rhigh and 14 um of rppd for
+the PA (13.1 kohm, 0.73 of it rhigh), section 5.12. One inverter on vddl
 gives the sign's complement to the p legs.
 
-The leg current follows the ratio of the diode's rsil to the leg's rhigh,
-which is 0.68 of its 27 C value at -40 C and 1.64 at 125 C. The trim of an arm
-per unit of line drop falls with temperature much faster than its area
-mismatch does (section 5.5), and this ratio makes up most of the difference,
-so a code found at 27 C still holds when hot or cold. In power-down mirror_gate
+The leg current follows the ratio of the diode's rsil to the leg's resistors.
+From the kit's coefficients that ratio is 0.73 of its 27 C value at -40 C and
+1.45 at 125 C for the driver, and 0.71 and 1.52 for the PA. The trim of an
+arm per unit of line drop falls with temperature much faster than its area
+mismatch does (section 5.5), and this ratio makes up the difference, so a
+code found at 27 C still holds when hot or cold. rhigh alone (0.68 and 1.64)
+made up too much of it (section 5.12). In power-down mirror_gate
 sits at vcc, no current reaches the diode, and the legs draw nothing whatever
 the pins hold. No leg sees more than the arm line voltage, about 1.0 V when
 cold.
@@ -515,51 +519,53 @@ same figures with the sign turned.
      - 125 C (%)
    * - Driver
      - 1
-     - 3.42
-     - 2.55
-     - 1.99
+     - 3.31
+     - 2.86
+     - 2.30
    * - Driver
      - 4
-     - 10.50
-     - 8.75
-     - 7.41
+     - 12.98
+     - 11.17
+     - 9.04
    * - Driver
      - 15
-     - 31.92
-     - 28.61
-     - 26.01
+     - 49.60
+     - 42.82
+     - 35.12
    * - PA
      - 1
-     - 2.37
-     - 1.93
-     - 1.69
+     - 3.13
+     - 2.49
+     - 2.05
    * - PA
      - 4
-     - 8.84
-     - 7.68
-     - 6.93
+     - 11.49
+     - 9.73
+     - 8.27
    * - PA
      - 15
-     - 30.77
-     - 28.26
-     - 26.62
+     - 41.06
+     - 36.54
+     - 32.27
 
-At 27 C the driver's first two steps are 2.55% and 2.23%, its later steps lie
-between 1.71 and 2.06%, and its range is 28.6% (1.91% a code on average). The
-PA's steps lie between 1.75 and 2.10%, and its range is 28.3% (1.88% a code).
-The steps shrink as the code grows. Part of each line's source resistance is the beta helper's emitter
-resistance, which falls as the legs draw more from it, and the driver's
-helper emitter moves about three times as much as the PA's for the same
-current. The steps also follow process (section 5.9), so the search halves on
-the sign of the reading and uses no curve.
+At 27 C the driver's steps lie between 2.68 and 3.04%, and its range is 42.8%
+(2.85% a code on average). The PA's steps lie between 2.28 and 2.61%, and its
+range is 36.5% (2.44% a code). Part of each line's source resistance is the
+beta helper's emitter resistance, which falls as the legs draw more from it.
+The driver's helper carried only its arm's base current before, and its steps
+shrank as the code grew (the first step on ff was 1.54 times the average); it
+now carries 25 uA of its own (section 5.12), and its steps are even. The
+steps follow process (section 5.9), so the search halves on the sign of the
+reading and uses no curve.
 
 5.3 Sense pins
 --------------
 
-Each arm is fed from vcc through its own rsil feed resistor, 27.8 ohm in
-match_mid and 4.8 ohm in match_out. The pair replaces the former centre-tap
-resistor (13.9 and 2.4 ohm), so the DC drop at the collector and the common-mode
-damping are unchanged. A 1 pF cap_cmim across the two feed nodes closes the
+Each arm is fed from vcc through its own rsil feed resistor, 13.9 ohm in
+match_mid and 4.8 ohm in match_out (27.8 ohm in match_mid with the one-pair
+driver of the time of this change). The pair replaced the former centre-tap
+resistor, so the DC drop at the collector and the common-mode damping were
+unchanged. A 1 pF cap_cmim across the two feed nodes closes the
 shunt inductors' RF current, so it stays out of the feed resistors. Each feed
 node reaches its pin through a 1 kohm rppd resistor. The drop of an arm is the
 vcc pin less its sense pin, and a 10 Mohm meter reads both pins of a stage
@@ -575,25 +581,25 @@ are given below (curve run of section 5.2).
      - Drop at 27 C (mV)
      - Drop at 125 C (mV)
    * - sense_drv_p
-     - 3.13
-     - 59.8
-     - 86.8
-     - 126.0
+     - 6.07
+     - 58.0
+     - 84.4
+     - 122.3
    * - sense_drv_n
-     - 3.13
-     - 59.8
-     - 86.8
-     - 126.0
+     - 6.07
+     - 58.0
+     - 84.4
+     - 122.3
    * - sense_pa_p
-     - 16.45
-     - 54.7
-     - 79.4
-     - 116.3
+     - 17.81
+     - 60.0
+     - 85.5
+     - 122.6
    * - sense_pa_n
-     - 16.45
-     - 54.7
-     - 79.4
-     - 116.4
+     - 17.81
+     - 60.0
+     - 85.5
+     - 122.6
 
 The cost of the feed resistors and the sense taps at tt is given below. Each
 figure comes from ``signoff sim signoff/ondavo.toml BENCH --corner tt``, before
@@ -809,7 +815,8 @@ tcl/mismatch.tcl by hand on each sample's draw, extracted pa, other blocks
 schematic). Samples 1 to 60 held, worst 1.57% (``signoff sim
 signoff/ondavo.toml mismatch --corner slow --samples 60``), so the 20 samples
 of arm_balance never reached such a part. The rows arm_balance_slow_wide and
-arm_balance_at_trim_slow_wide now run samples 1 to 80 at slow.
+arm_balance_at_trim_slow_wide then ran samples 1 to 80 at slow (500 since
+section 5.12).
 
 The zero-code PA reading at 27 C and 2.5 V has a sigma of 7.2% on ss
 (samples 61 to 600), 8.3% on tt and 10.1% on ff (samples 1 to 240), from one
@@ -863,10 +870,12 @@ Three designs were weighed.
    margin, and a bias current on the follower swamps the base current. Its
    own law, 0.53 at -40 C and 1.71 at 125 C, would also need a flatter
    resistor pair.
-2. A resistor pair that follows process. rhigh over rppd gives 1.25 on ss
-   and 0.75 on ff, but 1.18 at -40 C and 0.78 at 125 C from the kit's
+2. A resistor pair that follows process. rhigh over rppd gives 1.14 on ss
+   and 0.83 on ff, but 1.18 at -40 C and 0.78 at 125 C from the kit's
    coefficients, which turns the law of section 5.5 over. rsil over rppd
-   gives 1.14 and 0.86 with 0.80 and 1.28. Not built.
+   gives 1.04 and 0.96 with 0.80 and 1.28. Not built. (Corrected figures:
+   this list first gave the sheet corners of the upper resistor alone, 1.25
+   and 0.75, and 1.14 and 0.86.)
 3. A wider PA range, built. The PA's leg resistors are 13.6 um of rhigh in
    place of 19 um, a unit of 18.5 kohm. ``make trim-curve`` gives the PA's
    code 1 and code 15 as 1.28% and 19.72% on ss, 1.93% and 28.26% on tt and
@@ -883,6 +892,9 @@ signoff/ondavo.toml ripple``. The cost is the ff step: a stored code can
 leave half of 3.13% on the PA there, against 2.50% before. The clean-clone CI
 run of 1b99b7d gives the same worst figures as the hand runs: 1.56% at tt,
 1.58% over the 80 samples at slow, 2.38% at fast, and ripple 0.169% at fast.
+
+The 500 samples at slow of section 5.12 then found ss parts beyond this
+range, and the PA's unit is now 13.1 kohm of rhigh and rppd (section 5.12).
 
 5.11 Operating point at slow process and 125 C
 ----------------------------------------------
@@ -906,6 +918,94 @@ bias had started (vcas_drv 1.863 V), but ngspice's note on gmin stepping,
 written to stderr, split the printed line in the shared log, so the bench
 read no voltage. It now keeps stderr in its own file. Both crossings give
 the phase margins of the earlier record again (``signoff sim ... loopgain``).
+
+5.12 Driver range short on ss parts
+-----------------------------------
+
+With the driver's unit of 21 kohm of rhigh, code 15 moved an ss part's driver
+reading 19.85% at 27 C and 2.5 V, and the zero-code driver reading has a
+sigma of 7.05% on ss (samples 1 to 800, one operating point a sample by
+hand), so the range covered 2.8 sigma. The rows arm_balance_slow_wide and
+arm_balance_at_trim_slow_wide now run samples 1 to 500 at slow. In ``signoff
+sim signoff/ondavo.toml mismatch --corner slow --samples 500`` on commit
+f36651b, samples 393, 461 and 498 read 22.14%, 22.57% and -20.60% on the
+driver at code zero, stopped at full code and kept 4.79%, 6.96% and 3.55% at
+the slow corner. Sample 125 read 25.38% on the PA, beyond its 19.72%, and
+kept 8.96%.
+
+Three causes stack up on an ss part near full code:
+
+1. The step follows beta (section 5.10), so the range is shortest on ss.
+2. The driver's helper ran on its arm's base current alone, about 10 uA on
+   tt and 5 uA on bcs HBT, so the line's source resistance was high at small codes and the
+   first step on ff was 4.24% against 2.76% a code on average. Shorter legs
+   alone raise it in proportion: a range of 26% on ss would put it near 5.5%.
+3. The held code drifts near full code. On one ss part balanced at 27 C with
+   the driver at code -15, the imbalance read -0.23% at 27 C, -2.93% at
+   -40 C and 2.33% at 125 C. The trim's effect at -40 C was 1.10 of its 27 C
+   value and the part's mismatch 1.22, and at 125 C 0.95 against 0.84; on
+   tt 1.08 and 0.93 against 1.17 and 0.85 (hand runs of an intermediate
+   netlist with 10 um rhigh legs and the 50 uA of step 1 below). rsil over rhigh turns the leg current down
+   faster than the trim needs.
+
+The fix, in the order it was tried:
+
+1. A standing current in each driver helper: an rppd resistor from the
+   helper's emitter to ground. With 50 uA the first step on ff fell from
+   4.02% to 2.24% on the same part while code 15 moved 35.9% against 39.1%
+   (hand runs, seed 1). On the Nx=1 helper it lowered the driver's arm
+   current 3.3% at tt: the reference HBT's collector rose 45 mV with the
+   helper's VBE, its base current fell from 0.197 to 0.154 uA, and its
+   68 kohm base resistor no longer matched the arm's Ib R_B drop. The helper
+   is now Nx=4 with 25 uA (36 kohm), which leaves the arm current 0.2% above
+   its former value (operating point at tt, by hand).
+2. rppd in series with rhigh in every leg. rppd has almost no temperature
+   coefficient and a narrower corner spread than rhigh, so the law of
+   section 5.1 is weaker (0.73 and 1.45 for the driver, 0.71 and 1.52 for the
+   PA) and the unit moves less with process: 0.97 of its tt value on wcs and
+   1.05 on bcs for the driver, against 0.91 and 1.15 with rhigh alone, from
+   the kit's coefficients.
+3. A longer range for both stages. With 13.0 kohm for the driver, sample 458
+   of the new draw, whose driver reads -30.27% at code zero on ss (4.2 sigma),
+   kept 5.68% at the slow corner at code -15. The driver's unit is now 4 um of
+   rhigh and 19 um of rppd (10.4 kohm) and the PA's 7 um and 14 um
+   (13.1 kohm).
+
+Every device that is added changes the draw of every later device, because
+ngspice draws in netlist order, so a sample number names another part in the
+new circuit. The zero-code readings of samples 1 to 800 on ss give a sigma
+of 7.23% for the driver and 7.24% for the PA there, and the widest parts are
+samples 458 (-30.27%), 564 (26.09%) and 762 (22.41%) on the driver and 231
+(21.71%) on the PA (by hand, extracted pa, other blocks schematic).
+
+``make trim-curve`` gives code 1 and code 15 below (runs/trim_curve*.txt).
+The driver's range is 4.4 sigma of its ss spread and the PA's 3.7, so on ss
+the PA is now the stage whose range is shorter.
+
+=========  ==============  ==============  ==============
+Stage      ss (%)          tt (%)          ff (%)
+=========  ==============  ==============  ==============
+Driver     2.13 / 31.82    2.86 / 42.82    3.79 / 55.49
+PA         1.71 / 26.55    2.49 / 36.54    3.80 / 49.80
+=========  ==============  ==============  ==============
+
+The hand runs of ``signoff sim signoff/ondavo.toml mismatch`` on this
+circuit hold every sample: 500 at slow, worst 2.02% (sample 407, the driver
+at code 0) and 1.22% at the test condition; 20 at tt, worst 1.76%; 20 at
+fast, worst 2.15% and 1.95% at the test condition. Sample 458 keeps 0.35%.
+Held at full code on ss, sample 458 (driver at -15) reads 0.27% at 27 C,
+0.38% at -40 C and -0.34% at 125 C, and sample 231 (PA at 13) -0.09%, 0.28%
+and -0.76%. ``signoff sim`` gives ripple of 0.063%, 0.177% and 0.169% at tt,
+slow and fast (0.061%, 0.164% and 0.169% before), the bias loops 60.7, 62.0
+and 55.8 degrees (driver lines 84.2, 86.7 and 79.6), and wake-up 47.2 ns at
+tt. The cost is the ff step of the PA, 3.80% against 3.13%, while the
+driver's falls from 4.24% to 3.79%, and 0.13 mW in the two standing currents.
+``make crossings`` on this circuit (runs/crossings.txt) keeps the PA arm
+lines' 43.7 deg at slow MOS with fast passives, and the driver lines' margin
+there rises from 55.2 to 82.4 deg. The bias time constant there falls from
+18.7 to 10.1 ns, the largest (20.7 ns, slow process at 125 C) is unchanged,
+the full-scale ripple at slow rises from 0.164% to 0.177%, and the other
+figures move little.
 
 6 Drawn PA core
 ===============
@@ -1783,8 +1883,8 @@ transistor runs agree within 0.07 dB at every corner.
 7.19 Crossings of the final design
 ----------------------------------
 
-``make crossings`` on 677f678 (runs/crossings.txt, extracted pa, other blocks
-schematic) ran every bench at every crossing to its end, with the soft start
+``make crossings`` on 677f678 (runs/crossings.txt, recorded again with the
+trim of section 5.12, extracted pa, other blocks schematic) ran every bench at every crossing to its end, with the soft start
 of 7.17. One figure falls under a sign-off limit that the crossing does not
 carry: at slow MOS with fast passives the PA arm lines' loop keeps 43.7 deg
 of phase margin, against 45 deg at the sign-off corners and 48.5 deg in the
@@ -2624,7 +2724,9 @@ reads 0.155% at slow (0.117% at code zero), 0.169% at fast (0.161%) and
 ripple`` at each corner, extracted pa, other blocks schematic, with the
 driver and soft start of 7.17). The 0.1% aim is met at tt only. With the
 18.5 kohm PA trim unit of section 5.10 the full-scale figures are 0.164% at
-slow, 0.169% at fast and 0.061% at tt.
+slow, 0.169% at fast and 0.061% at tt. With the units and the driver helpers' standing
+current of section 5.12 they are 0.177% at slow, 0.169% at fast and 0.063%
+at tt.
 
 Rail rejection at fast, budgeted again from the same .ac deck: the PA
 devices alone, with their arm lines held quiet, give 0.04% of the 0.10%

@@ -131,8 +131,8 @@ table with what the project did about it.
    * - 2.5
      - The driver's trim range covers 1.5 sigma, so 20 samples rarely all pass.
      - medium
-     - Driver step about 2.5% at code 1, range 28%, PA step about 1.9%,
-       range 28% (row 12.2), five bits kept.
+     - Driver step about 2.9% at code 1, range 43%, PA step about 2.5%,
+       range 37% (rows 12.2 and 12.3), five bits kept.
      - ``mismatch`` command bench, 20 samples, row ``arm_balance``.
    * - 2.6
      - A trim code found at 27 C is never tested at -40 or 125 C.
@@ -457,6 +457,13 @@ Numbered as in the project's second plan review of the drawn macro.
      - The PA's code 15 moves an ss part 15.05%, so ss parts beyond it keep
        up to 6.45%.
      - high
-     - PA trim unit of 18.5 kohm, 19.72% on ss.
+     - PA trim unit of 18.5 kohm, 19.72% on ss (since replaced, row 12.3).
      - Rows ``arm_balance_slow_wide`` and ``arm_balance_at_trim_slow_wide``,
-       80 samples at slow.
+       500 samples at slow.
+   * - 12.3
+     - Three ss parts beyond the driver's 19.85% keep up to 6.96% at slow.
+     - high
+     - Driver helper standing current, rhigh and rppd legs, ss ranges 31.8%
+       and 26.6%.
+     - Rows ``arm_balance_slow_wide`` and ``arm_balance_at_trim_slow_wide``,
+       500 samples at slow.

@@ -29,11 +29,12 @@ the leg current follows the resistors} 440 -114 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=Rdiode w=0.5u l=178u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 sig_type=std_logic lab=ref_source}
 C {lab_pin.sym} 800 30 0 0 {name=l10 sig_type=std_logic lab=gnd}
-T {2.5 kohm rsil against rhigh in the legs.
-The leg current follows rsil / rhigh,
-0.68 at -40 C and 1.64 at 125 C, which
-is how the line sensitivity of an arm
-moves against its area mismatch} 840 -158 0 0 0.2 0.2 {}
+T {2.5 kohm rsil against rhigh and rppd in
+the legs. The leg current follows their
+ratio, 0.73 at -40 C and 1.45 at 125 C
+(driver) and 0.71 and 1.52 (PA), which is
+how the trim of an arm moves against its
+area mismatch} 840 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Msrcc w=52.8u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l300 sig_type=std_logic lab=src_top}
 C {lab_pin.sym} 1180 0 0 0 {name=l301 sig_type=std_logic lab=cas_gate}
@@ -75,9 +76,12 @@ C {lab_pin.sym} 20 270 0 0 {name=l11 sig_type=std_logic lab=vb_drv_p}
 C {lab_pin.sym} 20 330 0 0 {name=l12 sig_type=std_logic lab=source_drv_p0}
 C {lab_pin.sym} -20 300 0 0 {name=l13 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 300 0 0 {name=l14 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=Rdrv_p0 w=1u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=Rdrv_p0 w=1u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l15 sig_type=std_logic lab=source_drv_p0}
-C {lab_pin.sym} 400 330 0 0 {name=l16 sig_type=std_logic lab=bit_drv_p0}
+C {lab_pin.sym} 400 330 0 0 {name=l16 sig_type=std_logic lab=mid_drv_p0}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rdrvs_p0 w=1u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 270 0 0 {name=l600 sig_type=std_logic lab=mid_drv_p0}
+C {lab_pin.sym} 600 330 0 0 {name=l601 sig_type=std_logic lab=bit_drv_p0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=Mbit_drv_p0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l17 sig_type=std_logic lab=bit_drv_p0}
 C {lab_pin.sym} 820 330 0 0 {name=l18 sig_type=std_logic lab=sign_drv_p0}
@@ -88,7 +92,9 @@ C {lab_pin.sym} 1220 270 0 0 {name=l21 sig_type=std_logic lab=sign_drv_p0}
 C {lab_pin.sym} 1220 330 0 0 {name=l22 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1180 300 0 0 {name=l23 sig_type=std_logic lab=drv_sign_b}
 C {lab_pin.sym} 1220 300 0 0 {name=l24 sig_type=std_logic lab=gnd}
-T {unit 21 kohm, first step 3% of a driver arm} 440 230 0 0 0.2 0.2 {}
+T {unit 10.4 kohm, half rhigh, half rppd:
+2.9% of a driver arm, 2.1% on ss, where
+code 15 spans 4.4 sigma of the spread} 440 206 0 0 0.2 0.2 {}
 T {switches at the foot, where 1.2 V
 gates drive them hard. Width
 follows the weight, so each leg
@@ -98,9 +104,12 @@ C {lab_pin.sym} 1620 270 0 0 {name=l25 sig_type=std_logic lab=vb_drv_p}
 C {lab_pin.sym} 1620 330 0 0 {name=l26 sig_type=std_logic lab=source_drv_p1}
 C {lab_pin.sym} 1580 300 0 0 {name=l27 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 1620 300 0 0 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 2000 300 0 0 {name=Rdrv_p1 w=2u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 300 0 0 {name=Rdrv_p1 w=2u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 270 0 0 {name=l29 sig_type=std_logic lab=source_drv_p1}
-C {lab_pin.sym} 2000 330 0 0 {name=l30 sig_type=std_logic lab=bit_drv_p1}
+C {lab_pin.sym} 2000 330 0 0 {name=l30 sig_type=std_logic lab=mid_drv_p1}
+C {sg13g2_pr/rppd.sym} 2200 300 0 0 {name=Rdrvs_p1 w=2u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 270 0 0 {name=l602 sig_type=std_logic lab=mid_drv_p1}
+C {lab_pin.sym} 2200 330 0 0 {name=l603 sig_type=std_logic lab=bit_drv_p1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=Mbit_drv_p1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l31 sig_type=std_logic lab=bit_drv_p1}
 C {lab_pin.sym} 2420 330 0 0 {name=l32 sig_type=std_logic lab=sign_drv_p1}
@@ -116,9 +125,12 @@ C {lab_pin.sym} 3220 270 0 0 {name=l39 sig_type=std_logic lab=vb_drv_p}
 C {lab_pin.sym} 3220 330 0 0 {name=l40 sig_type=std_logic lab=source_drv_p2}
 C {lab_pin.sym} 3180 300 0 0 {name=l41 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 3220 300 0 0 {name=l42 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 3600 300 0 0 {name=Rdrv_p2 w=4u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 300 0 0 {name=Rdrv_p2 w=4u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 270 0 0 {name=l43 sig_type=std_logic lab=source_drv_p2}
-C {lab_pin.sym} 3600 330 0 0 {name=l44 sig_type=std_logic lab=bit_drv_p2}
+C {lab_pin.sym} 3600 330 0 0 {name=l44 sig_type=std_logic lab=mid_drv_p2}
+C {sg13g2_pr/rppd.sym} 3800 300 0 0 {name=Rdrvs_p2 w=4u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 270 0 0 {name=l604 sig_type=std_logic lab=mid_drv_p2}
+C {lab_pin.sym} 3800 330 0 0 {name=l605 sig_type=std_logic lab=bit_drv_p2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 300 0 0 {name=Mbit_drv_p2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 270 0 0 {name=l45 sig_type=std_logic lab=bit_drv_p2}
 C {lab_pin.sym} 4020 330 0 0 {name=l46 sig_type=std_logic lab=sign_drv_p2}
@@ -134,9 +146,12 @@ C {lab_pin.sym} 4820 270 0 0 {name=l53 sig_type=std_logic lab=vb_drv_p}
 C {lab_pin.sym} 4820 330 0 0 {name=l54 sig_type=std_logic lab=source_drv_p3}
 C {lab_pin.sym} 4780 300 0 0 {name=l55 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 4820 300 0 0 {name=l56 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 5200 300 0 0 {name=Rdrv_p3 w=8u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 5200 300 0 0 {name=Rdrv_p3 w=8u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 270 0 0 {name=l57 sig_type=std_logic lab=source_drv_p3}
-C {lab_pin.sym} 5200 330 0 0 {name=l58 sig_type=std_logic lab=bit_drv_p3}
+C {lab_pin.sym} 5200 330 0 0 {name=l58 sig_type=std_logic lab=mid_drv_p3}
+C {sg13g2_pr/rppd.sym} 5400 300 0 0 {name=Rdrvs_p3 w=8u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5400 270 0 0 {name=l606 sig_type=std_logic lab=mid_drv_p3}
+C {lab_pin.sym} 5400 330 0 0 {name=l607 sig_type=std_logic lab=bit_drv_p3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 300 0 0 {name=Mbit_drv_p3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 270 0 0 {name=l59 sig_type=std_logic lab=bit_drv_p3}
 C {lab_pin.sym} 5620 330 0 0 {name=l60 sig_type=std_logic lab=sign_drv_p3}
@@ -155,9 +170,12 @@ C {lab_pin.sym} 20 570 0 0 {name=l67 sig_type=std_logic lab=vb_drv_n}
 C {lab_pin.sym} 20 630 0 0 {name=l68 sig_type=std_logic lab=source_drv_n0}
 C {lab_pin.sym} -20 600 0 0 {name=l69 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 600 0 0 {name=l70 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=Rdrv_n0 w=1u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=Rdrv_n0 w=1u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l71 sig_type=std_logic lab=source_drv_n0}
-C {lab_pin.sym} 400 630 0 0 {name=l72 sig_type=std_logic lab=bit_drv_n0}
+C {lab_pin.sym} 400 630 0 0 {name=l72 sig_type=std_logic lab=mid_drv_n0}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=Rdrvs_n0 w=1u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 570 0 0 {name=l608 sig_type=std_logic lab=mid_drv_n0}
+C {lab_pin.sym} 600 630 0 0 {name=l609 sig_type=std_logic lab=bit_drv_n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mbit_drv_n0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l73 sig_type=std_logic lab=bit_drv_n0}
 C {lab_pin.sym} 820 630 0 0 {name=l74 sig_type=std_logic lab=sign_drv_n0}
@@ -173,9 +191,12 @@ C {lab_pin.sym} 1620 570 0 0 {name=l81 sig_type=std_logic lab=vb_drv_n}
 C {lab_pin.sym} 1620 630 0 0 {name=l82 sig_type=std_logic lab=source_drv_n1}
 C {lab_pin.sym} 1580 600 0 0 {name=l83 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 1620 600 0 0 {name=l84 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 2000 600 0 0 {name=Rdrv_n1 w=2u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 600 0 0 {name=Rdrv_n1 w=2u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 570 0 0 {name=l85 sig_type=std_logic lab=source_drv_n1}
-C {lab_pin.sym} 2000 630 0 0 {name=l86 sig_type=std_logic lab=bit_drv_n1}
+C {lab_pin.sym} 2000 630 0 0 {name=l86 sig_type=std_logic lab=mid_drv_n1}
+C {sg13g2_pr/rppd.sym} 2200 600 0 0 {name=Rdrvs_n1 w=2u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 570 0 0 {name=l610 sig_type=std_logic lab=mid_drv_n1}
+C {lab_pin.sym} 2200 630 0 0 {name=l611 sig_type=std_logic lab=bit_drv_n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=Mbit_drv_n1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l87 sig_type=std_logic lab=bit_drv_n1}
 C {lab_pin.sym} 2420 630 0 0 {name=l88 sig_type=std_logic lab=sign_drv_n1}
@@ -191,9 +212,12 @@ C {lab_pin.sym} 3220 570 0 0 {name=l95 sig_type=std_logic lab=vb_drv_n}
 C {lab_pin.sym} 3220 630 0 0 {name=l96 sig_type=std_logic lab=source_drv_n2}
 C {lab_pin.sym} 3180 600 0 0 {name=l97 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 3220 600 0 0 {name=l98 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 3600 600 0 0 {name=Rdrv_n2 w=4u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 600 0 0 {name=Rdrv_n2 w=4u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 570 0 0 {name=l99 sig_type=std_logic lab=source_drv_n2}
-C {lab_pin.sym} 3600 630 0 0 {name=l100 sig_type=std_logic lab=bit_drv_n2}
+C {lab_pin.sym} 3600 630 0 0 {name=l100 sig_type=std_logic lab=mid_drv_n2}
+C {sg13g2_pr/rppd.sym} 3800 600 0 0 {name=Rdrvs_n2 w=4u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 570 0 0 {name=l612 sig_type=std_logic lab=mid_drv_n2}
+C {lab_pin.sym} 3800 630 0 0 {name=l613 sig_type=std_logic lab=bit_drv_n2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 600 0 0 {name=Mbit_drv_n2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 570 0 0 {name=l101 sig_type=std_logic lab=bit_drv_n2}
 C {lab_pin.sym} 4020 630 0 0 {name=l102 sig_type=std_logic lab=sign_drv_n2}
@@ -209,9 +233,12 @@ C {lab_pin.sym} 4820 570 0 0 {name=l109 sig_type=std_logic lab=vb_drv_n}
 C {lab_pin.sym} 4820 630 0 0 {name=l110 sig_type=std_logic lab=source_drv_n3}
 C {lab_pin.sym} 4780 600 0 0 {name=l111 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 4820 600 0 0 {name=l112 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 5200 600 0 0 {name=Rdrv_n3 w=8u l=15.5u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 5200 600 0 0 {name=Rdrv_n3 w=8u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 570 0 0 {name=l113 sig_type=std_logic lab=source_drv_n3}
-C {lab_pin.sym} 5200 630 0 0 {name=l114 sig_type=std_logic lab=bit_drv_n3}
+C {lab_pin.sym} 5200 630 0 0 {name=l114 sig_type=std_logic lab=mid_drv_n3}
+C {sg13g2_pr/rppd.sym} 5400 600 0 0 {name=Rdrvs_n3 w=8u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5400 570 0 0 {name=l614 sig_type=std_logic lab=mid_drv_n3}
+C {lab_pin.sym} 5400 630 0 0 {name=l615 sig_type=std_logic lab=bit_drv_n3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 600 0 0 {name=Mbit_drv_n3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 570 0 0 {name=l115 sig_type=std_logic lab=bit_drv_n3}
 C {lab_pin.sym} 5620 630 0 0 {name=l116 sig_type=std_logic lab=sign_drv_n3}
@@ -241,9 +268,12 @@ C {lab_pin.sym} 20 1170 0 0 {name=l131 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 20 1230 0 0 {name=l132 sig_type=std_logic lab=source_pa_p0}
 C {lab_pin.sym} -20 1200 0 0 {name=l133 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 1200 0 0 {name=l134 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=Rpa_p0 w=1u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=Rpa_p0 w=1u l=7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l135 sig_type=std_logic lab=source_pa_p0}
-C {lab_pin.sym} 400 1230 0 0 {name=l136 sig_type=std_logic lab=bit_pa_p0}
+C {lab_pin.sym} 400 1230 0 0 {name=l136 sig_type=std_logic lab=mid_pa_p0}
+C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=Rpas_p0 w=1u l=14u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l616 sig_type=std_logic lab=mid_pa_p0}
+C {lab_pin.sym} 600 1230 0 0 {name=l617 sig_type=std_logic lab=bit_pa_p0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=Mbit_pa_p0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l137 sig_type=std_logic lab=bit_pa_p0}
 C {lab_pin.sym} 820 1230 0 0 {name=l138 sig_type=std_logic lab=sign_pa_p0}
@@ -254,8 +284,9 @@ C {lab_pin.sym} 1220 1170 0 0 {name=l141 sig_type=std_logic lab=sign_pa_p0}
 C {lab_pin.sym} 1220 1230 0 0 {name=l142 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l143 sig_type=std_logic lab=pa_sign_b}
 C {lab_pin.sym} 1220 1200 0 0 {name=l144 sig_type=std_logic lab=gnd}
-T {unit 18.5 kohm: 1.9% of a PA arm, 1.3% on ss,
-where code 15 spans 2.7 sigma of the spread} 440 1130 0 0 0.2 0.2 {}
+T {unit 13.1 kohm, 0.73 of it rhigh: 2.5% of a
+PA arm, 1.7% on ss, where code 15 spans
+3.7 sigma of the spread} 440 1106 0 0 0.2 0.2 {}
 T {switches at the foot, where 1.2 V
 gates drive them hard. Width
 follows the weight, so each leg
@@ -265,9 +296,12 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l145 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 1620 1230 0 0 {name=l146 sig_type=std_logic lab=source_pa_p1}
 C {lab_pin.sym} 1580 1200 0 0 {name=l147 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 1620 1200 0 0 {name=l148 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 2000 1200 0 0 {name=Rpa_p1 w=2u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 1200 0 0 {name=Rpa_p1 w=2u l=7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l149 sig_type=std_logic lab=source_pa_p1}
-C {lab_pin.sym} 2000 1230 0 0 {name=l150 sig_type=std_logic lab=bit_pa_p1}
+C {lab_pin.sym} 2000 1230 0 0 {name=l150 sig_type=std_logic lab=mid_pa_p1}
+C {sg13g2_pr/rppd.sym} 2200 1200 0 0 {name=Rpas_p1 w=2u l=14u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1170 0 0 {name=l618 sig_type=std_logic lab=mid_pa_p1}
+C {lab_pin.sym} 2200 1230 0 0 {name=l619 sig_type=std_logic lab=bit_pa_p1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=Mbit_pa_p1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l151 sig_type=std_logic lab=bit_pa_p1}
 C {lab_pin.sym} 2420 1230 0 0 {name=l152 sig_type=std_logic lab=sign_pa_p1}
@@ -283,9 +317,12 @@ C {lab_pin.sym} 3220 1170 0 0 {name=l159 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 3220 1230 0 0 {name=l160 sig_type=std_logic lab=source_pa_p2}
 C {lab_pin.sym} 3180 1200 0 0 {name=l161 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 3220 1200 0 0 {name=l162 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 3600 1200 0 0 {name=Rpa_p2 w=4u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 1200 0 0 {name=Rpa_p2 w=4u l=7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 1170 0 0 {name=l163 sig_type=std_logic lab=source_pa_p2}
-C {lab_pin.sym} 3600 1230 0 0 {name=l164 sig_type=std_logic lab=bit_pa_p2}
+C {lab_pin.sym} 3600 1230 0 0 {name=l164 sig_type=std_logic lab=mid_pa_p2}
+C {sg13g2_pr/rppd.sym} 3800 1200 0 0 {name=Rpas_p2 w=4u l=14u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 1170 0 0 {name=l620 sig_type=std_logic lab=mid_pa_p2}
+C {lab_pin.sym} 3800 1230 0 0 {name=l621 sig_type=std_logic lab=bit_pa_p2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1200 0 0 {name=Mbit_pa_p2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 1170 0 0 {name=l165 sig_type=std_logic lab=bit_pa_p2}
 C {lab_pin.sym} 4020 1230 0 0 {name=l166 sig_type=std_logic lab=sign_pa_p2}
@@ -301,9 +338,12 @@ C {lab_pin.sym} 4820 1170 0 0 {name=l173 sig_type=std_logic lab=vb_pa_p}
 C {lab_pin.sym} 4820 1230 0 0 {name=l174 sig_type=std_logic lab=source_pa_p3}
 C {lab_pin.sym} 4780 1200 0 0 {name=l175 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 4820 1200 0 0 {name=l176 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 5200 1200 0 0 {name=Rpa_p3 w=8u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 5200 1200 0 0 {name=Rpa_p3 w=8u l=7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 1170 0 0 {name=l177 sig_type=std_logic lab=source_pa_p3}
-C {lab_pin.sym} 5200 1230 0 0 {name=l178 sig_type=std_logic lab=bit_pa_p3}
+C {lab_pin.sym} 5200 1230 0 0 {name=l178 sig_type=std_logic lab=mid_pa_p3}
+C {sg13g2_pr/rppd.sym} 5400 1200 0 0 {name=Rpas_p3 w=8u l=14u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5400 1170 0 0 {name=l622 sig_type=std_logic lab=mid_pa_p3}
+C {lab_pin.sym} 5400 1230 0 0 {name=l623 sig_type=std_logic lab=bit_pa_p3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1200 0 0 {name=Mbit_pa_p3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 1170 0 0 {name=l179 sig_type=std_logic lab=bit_pa_p3}
 C {lab_pin.sym} 5620 1230 0 0 {name=l180 sig_type=std_logic lab=sign_pa_p3}
@@ -322,9 +362,12 @@ C {lab_pin.sym} 20 1470 0 0 {name=l187 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 20 1530 0 0 {name=l188 sig_type=std_logic lab=source_pa_n0}
 C {lab_pin.sym} -20 1500 0 0 {name=l189 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 20 1500 0 0 {name=l190 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 400 1500 0 0 {name=Rpa_n0 w=1u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1500 0 0 {name=Rpa_n0 w=1u l=7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l191 sig_type=std_logic lab=source_pa_n0}
-C {lab_pin.sym} 400 1530 0 0 {name=l192 sig_type=std_logic lab=bit_pa_n0}
+C {lab_pin.sym} 400 1530 0 0 {name=l192 sig_type=std_logic lab=mid_pa_n0}
+C {sg13g2_pr/rppd.sym} 600 1500 0 0 {name=Rpas_n0 w=1u l=14u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1470 0 0 {name=l624 sig_type=std_logic lab=mid_pa_n0}
+C {lab_pin.sym} 600 1530 0 0 {name=l625 sig_type=std_logic lab=bit_pa_n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=Mbit_pa_n0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 0 {name=l193 sig_type=std_logic lab=bit_pa_n0}
 C {lab_pin.sym} 820 1530 0 0 {name=l194 sig_type=std_logic lab=sign_pa_n0}
@@ -340,9 +383,12 @@ C {lab_pin.sym} 1620 1470 0 0 {name=l201 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 1620 1530 0 0 {name=l202 sig_type=std_logic lab=source_pa_n1}
 C {lab_pin.sym} 1580 1500 0 0 {name=l203 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 1620 1500 0 0 {name=l204 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 2000 1500 0 0 {name=Rpa_n1 w=2u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 1500 0 0 {name=Rpa_n1 w=2u l=7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1470 0 0 {name=l205 sig_type=std_logic lab=source_pa_n1}
-C {lab_pin.sym} 2000 1530 0 0 {name=l206 sig_type=std_logic lab=bit_pa_n1}
+C {lab_pin.sym} 2000 1530 0 0 {name=l206 sig_type=std_logic lab=mid_pa_n1}
+C {sg13g2_pr/rppd.sym} 2200 1500 0 0 {name=Rpas_n1 w=2u l=14u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1470 0 0 {name=l626 sig_type=std_logic lab=mid_pa_n1}
+C {lab_pin.sym} 2200 1530 0 0 {name=l627 sig_type=std_logic lab=bit_pa_n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=Mbit_pa_n1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 0 {name=l207 sig_type=std_logic lab=bit_pa_n1}
 C {lab_pin.sym} 2420 1530 0 0 {name=l208 sig_type=std_logic lab=sign_pa_n1}
@@ -358,9 +404,12 @@ C {lab_pin.sym} 3220 1470 0 0 {name=l215 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 3220 1530 0 0 {name=l216 sig_type=std_logic lab=source_pa_n2}
 C {lab_pin.sym} 3180 1500 0 0 {name=l217 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 3220 1500 0 0 {name=l218 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 3600 1500 0 0 {name=Rpa_n2 w=4u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 1500 0 0 {name=Rpa_n2 w=4u l=7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 1470 0 0 {name=l219 sig_type=std_logic lab=source_pa_n2}
-C {lab_pin.sym} 3600 1530 0 0 {name=l220 sig_type=std_logic lab=bit_pa_n2}
+C {lab_pin.sym} 3600 1530 0 0 {name=l220 sig_type=std_logic lab=mid_pa_n2}
+C {sg13g2_pr/rppd.sym} 3800 1500 0 0 {name=Rpas_n2 w=4u l=14u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 1470 0 0 {name=l628 sig_type=std_logic lab=mid_pa_n2}
+C {lab_pin.sym} 3800 1530 0 0 {name=l629 sig_type=std_logic lab=bit_pa_n2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1500 0 0 {name=Mbit_pa_n2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 1470 0 0 {name=l221 sig_type=std_logic lab=bit_pa_n2}
 C {lab_pin.sym} 4020 1530 0 0 {name=l222 sig_type=std_logic lab=sign_pa_n2}
@@ -376,9 +425,12 @@ C {lab_pin.sym} 4820 1470 0 0 {name=l229 sig_type=std_logic lab=vb_pa_n}
 C {lab_pin.sym} 4820 1530 0 0 {name=l230 sig_type=std_logic lab=source_pa_n3}
 C {lab_pin.sym} 4780 1500 0 0 {name=l231 sig_type=std_logic lab=ref_gate}
 C {lab_pin.sym} 4820 1500 0 0 {name=l232 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 5200 1500 0 0 {name=Rpa_n3 w=8u l=13.6u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 5200 1500 0 0 {name=Rpa_n3 w=8u l=7u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 1470 0 0 {name=l233 sig_type=std_logic lab=source_pa_n3}
-C {lab_pin.sym} 5200 1530 0 0 {name=l234 sig_type=std_logic lab=bit_pa_n3}
+C {lab_pin.sym} 5200 1530 0 0 {name=l234 sig_type=std_logic lab=mid_pa_n3}
+C {sg13g2_pr/rppd.sym} 5400 1500 0 0 {name=Rpas_n3 w=8u l=14u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5400 1470 0 0 {name=l630 sig_type=std_logic lab=mid_pa_n3}
+C {lab_pin.sym} 5400 1530 0 0 {name=l631 sig_type=std_logic lab=bit_pa_n3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1500 0 0 {name=Mbit_pa_n3 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 1470 0 0 {name=l235 sig_type=std_logic lab=bit_pa_n3}
 C {lab_pin.sym} 5620 1530 0 0 {name=l236 sig_type=std_logic lab=sign_pa_n3}
