@@ -378,10 +378,10 @@ The sweep from 10 kHz to 10 MHz (``make ripple-sweep``,
 runs/ripple_sweep.txt) is made with the extracted pa, the cascode lines, the
 helper line and the widened mirror of section 10 and the driver and soft
 start of 7.17, at tt, slow and fast, and each point runs both trim cases;
-the figure is the worse. With the 18.5 kohm PA trim unit (section 5.10) it
-is flat up to 1 MHz: 0.045 to 0.061% at tt, 0.163 to 0.164% at slow and 0.166
-to 0.169% at fast. At 3 MHz it is 0.134%, 0.194% and 0.189%, and at 10 MHz
-0.44%, 0.47% and 0.36%, above the 0.2% that the 1 MHz row holds. The earlier sweeps (on the schematic pa, then on the
+the figure is the worse. With the trim units of section 5.12 it is flat up
+to 1 MHz: 0.046 to 0.063% at tt, 0.176 to 0.177% at slow and 0.166 to
+0.169% at fast. At 3 MHz it is 0.140%, 0.207% and 0.190%, and at 10 MHz
+0.46%, 0.50% and 0.37%, above the 0.2% that the 1 MHz row holds. The earlier sweeps (on the schematic pa, then on the
 extracted pa with the rsil lines) rose the same way at 10 MHz; on a hand-run
 .ac deck at tt the former bias gave 0.45% there as well, and holding vcas_pa
 quiet still left 0.43%. Only 1 MHz is a limit, the cause at 10 MHz is not
