@@ -34,7 +34,8 @@ xdut rfin_p rfin_n rfout_p rfout_n iref vddl vddl
 * 7.14 and 7.15).
 .options method=gear trtol=100
 
-* Absolute tolerances ten times the defaults (1 pA, 1 uV), because the
-* operating point fails at slow process and 125 C without them with the
-* two-pair driver (design notes 7.17)
-.option abstol=1e-11 vntol=1e-5
+* Absolute tolerances of 100 pA and 100 uV, as in sparam and the mismatch
+* bench, because the operating point at slow process and 125 C stops with
+* tighter ones: first with the two-pair driver (design notes 7.17), then
+* with the rhigh and rppd trim legs at 1e-11 and 1e-5 (design notes 5.12)
+.option abstol=1e-10 vntol=1e-4

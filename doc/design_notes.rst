@@ -1007,6 +1007,14 @@ there rises from 55.2 to 82.4 deg. The bias time constant there falls from
 the full-scale ripple at slow rises from 0.164% to 0.177%, and the other
 figures move little.
 
+The first clean-clone CI run of this circuit (commit f0a059a) lost
+op1db_slow_hot, pae_slow_hot and staged_compression_slow_hot: the power
+bench's operating point at slow process and 125 C stopped after gmin and
+source stepping, as sparam's had in section 5.11. An operating point of the
+run's own deck by hand stops with the power chain's abstol of 10 pA and
+vntol of 10 uV and converges with 100 pA and 100 uV, which the power chain
+now takes, as sparam and the mismatch bench do.
+
 6 Drawn PA core
 ===============
 
