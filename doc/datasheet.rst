@@ -398,7 +398,8 @@ sense pin, and the reading of a stage is the difference of its two drops
 over their mean, in percent, positive when the p arm carries more. A 10 Mohm
 meter reads both pins of a stage 0.25 mV low, which cancels in the reading.
 
-The reading falls as the code rises, and the steps shrink as the code grows.
+The reading falls as the code rises, in steps within 15% of their mean at
+27 C on every process.
 ``make trim-curve`` runs ``tclsh tcl/mismatch.tcl curve`` in the folder of
 ``signoff sim signoff/ondavo.toml mismatch --samples 0`` on the process of tt,
 slow and fast with the rail at 2.5 V, and the tt curve is given below.
@@ -444,10 +445,9 @@ condition. A part beyond the range stops at full code and keeps the rest. The
 code is held at every temperature and supply. The leg current follows the
 ratio of an rsil resistor to a pair of rhigh and rppd resistors, whose
 temperature drift makes up the fall of the trim's effect with temperature.
-In the 540 samples of ``signoff sim signoff/ondavo.toml mismatch`` on this
-circuit (500 at slow, 20 at tt and 20 at fast) the imbalance that a held
-code leaves rises from the one at the test condition by 1.10% at the most
-(fast sample 8). Held at full code on ss from -40 to 125 C, the driver of sample 458
+In the 540 samples of the sign-off run of commit 17b5a9e (500 at slow, 20
+at tt and 20 at fast) the imbalance that a held code leaves rises from the
+one at the test condition by 1.10% at the most (fast sample 8). Held at full code on ss from -40 to 125 C, the driver of sample 458
 (code -15) moves from its 27 C residual by up to 0.61% and the PA of sample
 231 (code 13) by up to 0.67% (hand runs of tcl/mismatch.tcl at 2.5 V,
 extracted pa, other blocks schematic).

@@ -700,12 +700,16 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set to the files and folder
 of a ``--samples 0`` run of each of tt, slow and fast, and SPICE_USERINIT_DIR
 set to that run's spice folder.
 
-The 20 samples of each corner and the 80 at slow in the clean-clone CI run of
-1b99b7d are given below (schematic blocks with the extracted pa). Every sample
-holds the 3% limit, and the worst is 1.56% at tt (sample 14, the PA at code
--7), 1.41% in the first 20 at slow (sample 20), 1.58% in the 80 at slow
-(sample 78, the PA at code -15) and 2.38% at fast (sample 13, the driver at
-code -2, 1.37% at the test condition).
+The 20 samples of tt and fast and the 500 at slow in the clean-clone CI run
+of 17b5a9e are given below (schematic blocks with the extracted pa; samples
+1 to 20 of each corner, and beyond them the samples with a code of 13 or
+more and the worst). Every sample holds the 3% limit, and the worst is 1.76%
+at tt (sample 6, the driver at code 2, at -40 C), 1.55% in the first 20 at
+slow (sample 5), 2.02% in the 500 at slow (sample 407, the driver at code 0,
+1.12% at the test condition) and 2.15% at fast (sample 8, the driver at code
+-4, 1.05% at the test condition). The worst at the test condition is 1.95%
+(fast sample 12).
+
 Until commit 3013493 each run was a no-RF
 wake-up of 250 ns averaged from 200 to 250 ns, and at -40 C that reading had
 not settled. In sample 2 it gave 1.29% for the driver against 1.04% at the
@@ -1014,6 +1018,14 @@ source stepping, as sparam's had in section 5.11. An operating point of the
 run's own deck by hand stops with the power chain's abstol of 10 pA and
 vntol of 10 uV and converges with 100 pA and 100 uV, which the power chain
 now takes, as sparam and the mismatch bench do.
+
+The clean-clone CI run of 17b5a9e ends SIGNOFF PASS on both configurations
+with the figures of the hand runs above for mismatch, ripple and loopgain.
+With the looser tolerances op1db_slow_hot reads 8.88 dBm (8.85 before),
+pae_slow_hot 12.24% (12.23%) and staged_compression_slow_hot 8.41 dB (8.32
+dB), and ``make op1db-band`` reads 9.10, 8.88 and 8.65 dBm at 76, 79 and
+81 GHz (9.07, 8.85 and 8.61 dBm before, runs/op1db_band.txt). runs/op1db_fine.txt
+was not recorded again.
 
 6 Drawn PA core
 ===============
