@@ -926,6 +926,9 @@ the phase margins of the earlier record again (``signoff sim ... loopgain``).
 5.12 Driver range short on ss parts
 -----------------------------------
 
+Every figure of this section comes from the extracted pa with the other
+blocks as schematics.
+
 With the driver's unit of 21 kohm of rhigh, code 15 moved an ss part's driver
 reading 19.85% at 27 C and 2.5 V, and the zero-code driver reading has a
 sigma of 7.05% on ss (samples 1 to 800, one operating point a sample by

@@ -461,7 +461,8 @@ Numbered as in the project's second plan review of the drawn macro.
      - Rows ``arm_balance_slow_wide`` and ``arm_balance_at_trim_slow_wide``,
        500 samples at slow.
    * - 12.3
-     - Three ss parts beyond the driver's 19.85% keep up to 6.96% at slow.
+     - Three ss parts beyond the driver's 19.85% keep up to 6.96% at slow
+       (design notes 5.12).
      - high
      - Driver helper standing current, rhigh and rppd legs, ss ranges 31.8%
        and 26.6%.
