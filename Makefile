@@ -59,7 +59,7 @@ build/characterise.%.log: netlist logic layout
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: netlist logic unit signoff pending
+test: netlist logic unit layout-spacing signoff pending
 
 unit:
 	tclsh tests/test_measure.tcl
@@ -221,13 +221,19 @@ op1db-fine: netlist layout
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-plot pa-stability
+.PHONY: layout layout-spacing layout-plot pa-stability
 
 # Magic ends a batch script without an exit code, so the log is checked
 layout:
 	@mkdir -p build/layout
 	$(MAGIC) layout/pa.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@grep -q '^pa written' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+# Wide-line metal spacings, which the kit's KLayout deck does not report
+layout-spacing: layout
+	$(MAGIC) layout/spacing.tcl > build/layout/spacing.log 2>&1 < /dev/null
+	@grep '^M[1-5]\.[ef]: \|^pa spacing' build/layout/spacing.log || true
+	@grep -q '^pa spacing clean' build/layout/spacing.log
 
 signoff: layout
 

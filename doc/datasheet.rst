@@ -573,7 +573,9 @@ its via field are inductance estimates at the ondavo level that survive
 extraction (design notes 9). signoff/pa.toml holds the core's
 DRC, its LVS and the stability of the extracted stage between its own
 networks (section 4.3), and signoff/ondavo.toml names its layout, so every
-macro row simulates the extracted pa.
+macro row simulates the extracted pa. The wide-line metal spacings (M1.e,
+M1.f, Mn.e and Mn.f), which the kit's KLayout deck does not report between
+two wide lines, are checked by Magic's full DRC in ``make layout-spacing``.
 
 .. figure:: plots/pa_layout.png
 

@@ -1084,10 +1084,22 @@ with the emitter estimates of section 9 in the bench. The DRC, LVS and
 wiring figures come from ``signoff run signoff/pa.toml --only
 pex,drc,lvs``.
 
+The kit's KLayout deck, which signoff's drc runs, checks the wide-line metal
+spacings (M1.e, M1.f, Mn.e and Mn.f) as the separation of a metal from its
+own wide part, which reports nothing where both lines are wide (hand runs of
+its metal1 and metaln tables on two-line test cells: every rule flagged
+beside a narrow line, none between two wide ones). ``make layout-spacing``
+(layout/spacing.tcl) reads these rules alone from Magic's full DRC of
+build/layout/pa.gds, and ``make test`` stops on any of them
+(signoff/pending, tool_drc_wide_spacing). The closest such space is the
+inner mid riser's, 0.275 um from the 1.56 um wide CE emitter rail against
+the 0.24 um of M2.e.
+
 =================================  ==========  ==========  ==========
 Figure                             tt          slow        fast
 =================================  ==========  ==========  ==========
 DRC errors (kit deck)              0
+Wide-line spacing faults (Magic)   0
 LVS                                match
 pa.wiring_fF (extracted, "c")      582.0
 k_min, extracted layout            5.131       6.703       4.001

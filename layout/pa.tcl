@@ -37,9 +37,12 @@ set devices {
 # In um. x runs from the centre line out through the n arm, y from the upper
 # CE device's origin. The lower CE and CB devices are the mirror image of the
 # upper pair about y = -pair_gap / 2, so the two CE emitter rails lie side by
-# side. Pitches follow the PCell outlines.
+# side. Pitches follow the PCell outlines. The inner mid riser (mid_x) keeps
+# 0.275 um from the CE emitter rails, which are wider than 0.39 um, over the
+# 0.24 um of rule M2.e.
 
 set ce_x        3.7
+set mid_x       {1.9 2.5}
 set cb_y        9.0
 set pair_gap    7.4
 set riser_x     {18.3 20.3}
@@ -188,18 +191,19 @@ proc size {name key} {
 # emitter and collector rails of the Nx=8 cell run along it.
 
 proc draw_pair {} {
-    global ce_x cb_y riser_x strip_x
+    global ce_x cb_y mid_x riser_x strip_x
     set x0 $ce_x
     set left [expr {$x0 - 0.925}]
     set right [expr {$x0 + 13.875}]
     lassign $riser_x riser riser_edge
+    lassign $mid_x inner inner_edge
     place Qce $x0 0
     place Qcb $x0 $cb_y
 
     # mid, CE collector up to the CB emitter on four Metal2 risers, each with
     # two rows of Via1
-    rect metal1 [expr {$x0 - 1.75}] 1.02 [expr {$x0 + 14.55}] 2.3
-    stack 1 2 [expr {$x0 - 1.75}] 1.3 [expr {$x0 - 1.15}] 2.3
+    rect metal1 $inner 1.02 [expr {$x0 + 14.55}] 2.3
+    stack 1 2 $inner 1.3 $inner_edge 2.3
     foreach dx {1.5 5.2 8.9 12.6} {
         set x [expr {$x0 + $dx}]
         stack 1 2 [expr {$x - 1.2}] 1.3 [expr {$x + 1.2}] 2.3
@@ -263,7 +267,7 @@ proc draw_clamp {name gate} {
 # both sheets.
 
 proc draw_arm {} {
-    global arm flip ce_x cb_y pair_gap riser_x strip_x clamp_x clamp_y
+    global arm flip ce_x cb_y pair_gap mid_x riser_x strip_x clamp_x clamp_y
     set x0 $ce_x
     set left [expr {$x0 - 0.925}]
     set right [expr {$x0 + 13.875}]
@@ -283,7 +287,8 @@ proc draw_arm {} {
 
     # mid of both pairs joined on the inner side. It carries only their
     # difference current.
-    rect metal2 [expr {$x0 - 1.75}] [expr {-$pair_gap - 2.3}] [expr {$x0 - 1.15}] 2.3
+    lassign $mid_x inner inner_edge
+    rect metal2 $inner [expr {-$pair_gap - 2.3}] $inner_edge 2.3
 
     # in, CE bases joined between the devices and taken to R_B and the clamp
     set clamp_drain [expr {[dict get $clamp_y pd] + 0.2}]

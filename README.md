@@ -61,7 +61,7 @@ The PA's reference HBTs, beta helpers and their resistors sit inside pa beside t
 
 ## Drawn core
 
-pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line. Each arm is one Nx=8 device wide, with its two CE devices stacked along the centre line and their emitters under one sheet that faces the other arm's sheet across it, 20.35 um between the arms' emitter centroids. The sheets leave the cell as the pins emitter_p and emitter_n, and the substrate ties lie apart from them on gnd strips of their own, so the emitter bus between the arms stays an estimate outside the cell. Each CB device has its own 14 um decoupling plate against the centre line, fed over a riser from its base rail, with its damping plate beyond it. The upper and lower CB bases of an arm leave the cell as separate pins (cb_p and cb_lower_p), so the conductor between them is an estimate too, and each group of plates returns through its own resistor to its own pin (design notes 9.9). The reference HBT and beta helper sit in the upper CE row beside the arm, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa.
+pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/pa.tcl](layout/pa.tcl), `make layout`). The two arms mirror about the centre line. Each arm is one Nx=8 device wide, with its two CE devices stacked along the centre line and their emitters under one sheet that faces the other arm's sheet across it, 20.35 um between the arms' emitter centroids. The sheets leave the cell as the pins emitter_p and emitter_n, and the substrate ties lie apart from them on gnd strips of their own, so the emitter bus between the arms stays an estimate outside the cell. Each CB device has its own 14 um decoupling plate against the centre line, fed over a riser from its base rail, with its damping plate beyond it. The upper and lower CB bases of an arm leave the cell as separate pins (cb_p and cb_lower_p), so the conductor between them is an estimate too, and each group of plates returns through its own resistor to its own pin (design notes 9.9). The reference HBT and beta helper sit in the upper CE row beside the arm, and R_B and the reference base resistor are one interleaved array of one rppd unit. signoff/pa.toml holds its DRC, LVS and the stability of the extracted stage between its own networks, and signoff/ondavo.toml names its layout, so every row of the macro simulates the extracted pa. The kit's KLayout deck that signoff runs does not report the wide-line metal spacings between two wide lines, so `make layout-spacing` checks them with Magic's full DRC in `make test` (signoff/pending).
 
 ![Drawn PA core](doc/plots/pa_layout.png)
 
@@ -131,8 +131,9 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 | Command | Action | Run time |
 |---|---|---|
 | `make -jN` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt through characterise/ondavo.toml, one bench a job on one core each, so N benches run at once on about N cores; then prints by name the rows that hold at tt (the rows of the crossing of slow process and 125 C are left out) | bounded by the power bench at tt, about 15 minutes on one core |
-| `make test` | Unit tests, then `signoff run` on each configuration in signoff/, then the pending list | about 25 minutes on 8 cores, 140 CPU minutes (all of `.ci/run` in the clean-clone run of commit 9a65d2b) |
+| `make test` | Unit tests, the wide-line spacings of pa, then `signoff run` on each configuration in signoff/, then the pending list | about 25 minutes on 8 cores, 140 CPU minutes (all of `.ci/run` in the clean-clone run of commit 9a65d2b) |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
+| `make layout-spacing` | Magic's full DRC of pa, read for the wide-line metal spacings M1.e, M1.f, Mn.e and Mn.f alone, which the kit's KLayout deck does not report between two wide lines; fails on any | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
 | `make plots RUN=FOLDER` | Draws the datasheet plots into doc/plots from the data files of a sign-off run (default build/signoff/ondavo/spec) | seconds |
 
