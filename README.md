@@ -71,7 +71,7 @@ Each stage has a signed 5-bit trim that sinks a binary-weighted current from one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 17b5a9e, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 9ab30f3, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,18 +80,18 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 | s11 | at most -10 | dB | -16.48 | -14.08 | fast | schematic | met (stretch) |
 | op1db | at least 7 | dBm | 12.24 | 10.94 | slow | schematic | met |
 | pae | at least 8 | % | 17.72 | 16.81 | slow | schematic | met |
-| vcb | at most 4.0 | V | 2.179 | 2.662 | fast | schematic | met |
+| vcb | at most 4.0 | V | 2.179 | 2.663 | fast | schematic | met |
 | psat | at least 12 | dBm | 15.77 | 14.78 | slow | schematic | met (stretch) |
 | quiescent_power | at most 200 | mW | 132.6 | 132.6 | tt | schematic | met |
 | powerdown_current | at most 20 | uA | 1.658 | 1.949 | fast temp=125 | schematic | met |
-| wakeup | at most 100 | ns | 47.22 | 48.76 | slow | schematic | met |
-| ripple | at most 0.2 | % | 0.06287 | 0.1768 | slow | schematic | met |
+| wakeup | at most 100 | ns | 47.2 | 48.75 | slow | schematic | met |
+| ripple | at most 0.2 | % | 0.06288 | 0.1768 | slow | schematic | met |
 | bias_time_constant | at most 25 | ns | 12.15 | 13.15 | slow | schematic | met |
 | arm_balance | at most 3 | % | 1.762 | 2.15 | fast sample 8 | schematic | met |
 | bias_loop_stability | at least 45 | deg | 60.7 | 55.8 | fast | schematic | met |
 | function_tt | at least 14 | dB | 30.68 | 30.68 | tt | schematic | met |
-| function | at least 14 | dB | 30.68 | 28.06 | slow | schematic | met |
-| model_agreement | at most 1.0 | dB | 0.1017 | 0.242 | fast | schematic | met |
+| function | at least 14 | dB | 30.68 | 28.07 | slow | schematic | met |
+| model_agreement | at most 1.0 | dB | 0.1012 | 0.242 | fast | schematic | met |
 | sequencer_bench | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_reset | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_route | at most 0 |  | 0 | 0 | tt | configured | met |
@@ -104,16 +104,16 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 | gain_slow_hot | at least 14 | dB |  | 21.28 | slow temp=125 | schematic | met |
 | cb_headroom_slow_hot | at least 0.3 | V |  | 0.3548 | slow temp=125 | schematic | met |
 | ce_headroom_slow_hot | at least 0.2 | V |  | 0.2222 | slow temp=125 | schematic | met |
-| stability_common_mode | at least 1 |  | 140.2 | 140.2 | tt | schematic | met |
+| stability_common_mode | at least 1 |  | 140.1 | 140.1 | tt | schematic | met |
 | driver_stage_stability | at least 1 |  | 2.26 | 1.811 | fast | schematic | met |
 | driver_stage_stability_common_mode | at least 1 |  | 4.731 | 4.731 | tt | schematic | met |
-| staged_compression | at least 2 | dB | 7.199 | 5.822 | slow | schematic | met |
+| staged_compression | at least 2 | dB | 7.2 | 5.823 | slow | schematic | met |
 | iref_pin | at most 1.3 | V | 1.113 | 1.217 | slow | schematic | met |
 | powerdown_iref_current | at most 1 | uA | 0.003745 | 0.005326 | fast temp=125 | schematic | met |
 | ready_time | at most 100 | ns | 89.93 | 89.95 | slow | schematic | met |
-| ready_settled | at most 2 | % | 0.04061 | 0.06959 | slow | schematic | met |
-| stability_doubled | at least 1 |  |  | 99.5 | fast est_scale=2 | schematic | met |
-| stability_common_mode_doubled | at least 1 |  |  | 68.94 | fast est_scale=2 | schematic | met |
+| ready_settled | at most 2 | % | 0.04062 | 0.06964 | slow | schematic | met |
+| stability_doubled | at least 1 |  |  | 99.52 | fast est_scale=2 | schematic | met |
+| stability_common_mode_doubled | at least 1 |  |  | 68.93 | fast est_scale=2 | schematic | met |
 | arm_balance_at_trim | at most 3 | % | 1.352 | 1.95 | fast sample 12 | schematic | met |
 | arm_balance_slow_wide | at most 3 | % |  | 2.023 | slow sample 407 | schematic | met |
 | arm_balance_at_trim_slow_wide | at most 3 | % |  | 1.217 | slow sample 207 | schematic | met |
