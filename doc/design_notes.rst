@@ -1322,6 +1322,18 @@ before the output resistor was removed), against 43.4 ns at tt without the
 capacitors, and ready_settled stays below 0.07%. Both rows keep their
 limits (100 ns and 2%), and ready still rises 89.9 ns after en.
 
+6.10 Mid riser beside the CE emitter rail
+-----------------------------------------
+
+The inner mid riser of each pair, 0.6 um of Metal2, stood 0.225 um from the
+1.56 um wide CE emitter rail over 1.56 um, under the 0.24 um of M2.e, at
+four places. signoff's drc passed it, because the kit deck does not check
+two wide lines against each other (section 6). The riser now stands at x =
+1.9 to 2.5 um, 0.275 um from the rail, and ``make layout-spacing`` reads
+these rules from Magic's full DRC in ``make test``. It failed on the former
+layout with six M2.e tiles and passes on this one. ``make pa-stability`` was
+recorded again: extracted k_min moved from 4.059 to 4.060 at fast.
+
 7 Integration
 =============
 
