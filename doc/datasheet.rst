@@ -411,8 +411,8 @@ slow and fast with the rail at 2.5 V, and the tt curve is given below.
 The step follows the arms' beta. A code drops the line by the same few
 millivolts on every process, but the arm's current per millivolt falls with
 its base current drop, which grows as beta falls. An ss part with wcs passives
-and HBT has about 0.74 of the tt range, and an ff part with bcs passives and
-HBT 1.30 (driver) to 1.36 (PA) of it. The untrimmed spread moves less: on ss
+and HBT has about 0.71 of the tt range, and an ff part with bcs passives and
+HBT 1.38 (driver) to 1.40 (PA) of it. The untrimmed spread moves less: on ss
 the reading at code zero has a sigma of 7.23% for the driver and 7.24% for
 the PA (samples 1 to 800), and the PA's has 8.3% on tt and 10.1% on ff
 (samples 1 to 240, on the circuit of commit 1b99b7d), each from zero-code
@@ -442,33 +442,61 @@ with vcc at 2.5 V and vddl at 1.2 V, in the steps below.
 A part whose reading lies within the range of its stage gets its balancing
 code, which leaves at most half of that part's own step at the test
 condition. A part beyond the range stops at full code and keeps the rest. The
-code is held at every temperature and supply. The leg current follows the
-ratio of an rsil resistor to a pair of rhigh and rppd resistors, whose
-temperature drift makes up the fall of the trim's effect with temperature.
-In the 540 samples of the sign-off run of commit 17b5a9e (500 at slow, 20
-at tt and 20 at fast) the imbalance that a held code leaves rises from the
-one at the test condition by 1.10% at the most (fast sample 8). Held at full code on ss from -40 to 125 C, the driver of sample 458
-(code -15) moves from its 27 C residual by up to 0.61% and the PA of sample
-231 (code 13) by up to 0.67% (hand runs of tcl/mismatch.tcl at 2.5 V,
-extracted pa, other blocks schematic).
+code is held at every temperature and supply.
+
+The leg current follows the ratio of an rsil resistor to a pair of rhigh and
+rppd resistors, so it rises with temperature. That rise makes up most of the
+fall of the trim's effect with temperature, but not all of it, and not by
+the same share on every process. The table below gives the effect of code 8
+at each hold condition as a factor of its effect at 27 C and 2.5 V on a
+nominal part, beside the same factor of the untrimmed imbalance of the
+fixed-seed parts whose stage reads 8% (tt) or 10% (ss and ff) or more at
+code zero (hand runs of the mismatch bench's deck, one operating point a
+part at each condition, extracted pa, other blocks schematic). A held code
+moves its part by the difference of the two factors times the code's effect.
+
+=======  ===============  ============  ============  ============  ============
+Process  Hold             Driver code   Driver        PA code 8     PA
+                          8             untrimmed                   untrimmed
+=======  ===============  ============  ============  ============  ============
+ss       -40 C, 2.375 V   1.17          1.20 to 1.23  1.16          1.17 to 1.19
+tt       -40 C, 2.5 V     1.13          1.15 to 1.19  1.13          1.13 to 1.16
+tt       125 C, 2.5 V     0.87          0.84 to 0.87  0.90          0.86 to 0.88
+ff       125 C, 2.625 V   0.86          0.85 to 0.89  0.89          0.89 to 0.92
+=======  ===============  ============  ============  ============  ============
+
+The PA's factor moves with its code, on ff from 0.81 at code 1 to 0.92 at
+code 15, because the beta helpers of its lines carry no standing current. In
+hand runs of the search on this circuit (samples 1 to 88 at slow, 1 to 100
+at fast and 1 to 20 at tt) the imbalance that a held code leaves rises from
+the one at the test condition by 1.37% at the most (slow sample 53, the
+driver at code -11). Held at full code on
+ss from -40 to 125 C at 2.5 V, the driver of sample 458 (code -15) moves from
+its 27 C residual by up to 1.21% and the PA of sample 231 (code 13) by up to
+1.29% (hand runs of tcl/mismatch.tcl, extracted pa, other blocks
+schematic).
 
 The range is shortest on an ss part, where the full-scale code moves the
-driver's reading 31.82% and the PA's 26.55% (make trim-curve), 4.4 and 3.7
+driver's reading 31.01% and the PA's 27.26% (make trim-curve), 4.3 and 3.8
 sigma of the ss spread, so the PA is the stage whose range limits. Sample 458
-of the fixed-seed run at slow reads -30.27% on the driver at code zero,
-takes code -15 and keeps 0.35% at the slow corner, and the 500 samples at
-slow are the arm_balance_slow_wide and arm_balance_at_trim_slow_wide rows. An
-ss part further out than its stage's range keeps what the range leaves. The
-first step is largest on an ff part, 3.80% for the PA and 3.79% for the
-driver, so a stored code there can leave half of it.
+of the fixed-seed run at slow reads -30.41% on the driver at code zero,
+takes code -15 and keeps 1.72% at the slow corner, and the 500 samples
+at slow are the arm_balance_slow_wide and arm_balance_at_trim_slow_wide rows.
+An ss part further out than its stage's range keeps what the range leaves.
+The steps are largest on an ff part, where the PA's first step is 4.07% and
+the driver's steps grow from 3.62% at code 1 to 4.39% at code 12, so a
+stored code there can leave half of them. The 100 samples at fast, which
+hold ff parts whose driver stores a code of 5 or more, are the
+arm_balance_fast_wide and arm_balance_at_trim_fast_wide rows.
 
 The ``mismatch`` bench applies exactly these steps through the pins alone to
-20 fixed-seed mismatch samples at each of tt, slow and fast, and to 500 at slow,
+20 fixed-seed mismatch samples at each of tt, slow and fast, to 500 at slow
+and to 100 at fast,
 on the corner's process, passives and HBT. It holds each code at -40, 27 and
 125 C at tt, and at the corner's own temperature and supplies at slow and fast. The worst held
 imbalance is the arm_balance row, and the worst at the test condition is the
 arm_balance_at_trim row, each given at every corner in section 4.4 with the
-rows of the 500 samples at slow. The
+rows of the 500 samples at slow and the 100 at fast. The
 procedures are ``trim::start``, ``trim::probe``, ``trim::narrow`` and
 ``trim::choose`` in tcl/trim.tcl. In power-down the legs draw nothing,
 whatever the trim pins hold.

@@ -475,22 +475,26 @@ through a cascode of the same size into an sg13_lv NMOS diode (36/1 um) over
 a 2.5 kohm rsil resistor. The cascode gate sits on a weak PMOS diode (1.5/1.3
 um) that a 10 uA copy of the reference pulls 1.6 V under vcc, so Msrc keeps
 0.5 to 0.9 V of Vds at every corner (section 10).
-Every leg is an sg13_lv NMOS on that gate (3 um wide a unit, 1 um long) over
-an rhigh resistor in series with an rppd resistor, with the bit switch and the
-sign switch below them (4 um a unit, 0.13 um long). Each stage has its own
-legs for either arm, four a side, weighted 1, 2, 4 and 8 in width. The unit
-resistors are 1 um wide: 4 um of rhigh and 19 um of rppd for the driver
-(10.4 kohm, about half of it rhigh) and 7 um of rhigh and 14 um of rppd for
-the PA (13.1 kohm, 0.73 of it rhigh), section 5.12. One inverter on vddl
-gives the sign's complement to the p legs.
+Every leg is an sg13_lv NMOS on that gate (18 um wide a unit for the
+driver and 6 um for the PA, 1 um long) over an rhigh resistor in series with
+an rppd resistor, with the bit switch and the sign switch below them (4 um a
+unit, 0.13 um long). Each stage has its own legs for either arm, four a
+side, weighted 1, 2, 4 and 8 in width. The unit resistors are 1 um wide:
+5.5 um of rhigh and 30 um of rppd for the driver (15.5 kohm, about half of it
+rhigh) and 8.2 um of rhigh and 16.4 um of rppd for the PA (15.6 kohm, 0.72 of
+it rhigh), sections 5.12 and 5.13. One inverter on vddl gives the sign's
+complement to the p legs.
 
 The leg current follows the ratio of the diode's rsil to the leg's resistors.
-From the kit's coefficients that ratio is 0.73 of its 27 C value at -40 C and
-1.45 at 125 C for the driver, and 0.71 and 1.52 for the PA. The trim of an
+From the kit's coefficients that ratio is 0.74 of its 27 C value at -40 C and
+1.43 at 125 C for the driver, and 0.71 and 1.52 for the PA. The driver's legs
+run at 0.4 of the diode's current density and the PA's near it, so a leg's
+Vgs takes little of that rise, and a driver leg on a tt part carries 0.76 of
+its 27 C current at -40 C and 1.38 at 125 C (section 5.13). The trim of an
 arm per unit of line drop falls with temperature much faster than its area
-mismatch does (section 5.5), and this ratio makes up the difference, so a
-code found at 27 C still holds when hot or cold. rhigh alone (0.68 and 1.64)
-made up too much of it (section 5.12). In power-down mirror_gate
+mismatch does (section 5.5), and this law makes up most of the difference.
+What is left is given in datasheet section 7. rhigh alone (0.68 and 1.64)
+made up too much of it on ss (section 5.12). In power-down mirror_gate
 sits at vcc, no current reaches the diode, and the legs draw nothing whatever
 the pins hold. No leg sees more than the arm line voltage, about 1.0 V when
 cold.
@@ -519,44 +523,46 @@ same figures with the sign turned.
      - 125 C (%)
    * - Driver
      - 1
-     - 3.31
-     - 2.86
-     - 2.30
+     - 2.89
+     - 2.59
+     - 2.26
    * - Driver
      - 4
-     - 12.98
-     - 11.17
-     - 9.04
+     - 12.10
+     - 10.76
+     - 9.34
    * - Driver
      - 15
-     - 49.60
-     - 42.82
-     - 35.12
+     - 49.17
+     - 43.87
+     - 38.29
    * - PA
      - 1
-     - 3.13
-     - 2.49
-     - 2.05
+     - 3.21
+     - 2.60
+     - 2.21
    * - PA
      - 4
-     - 11.49
-     - 9.73
-     - 8.27
+     - 11.79
+     - 10.18
+     - 8.96
    * - PA
      - 15
-     - 41.06
-     - 36.54
-     - 32.27
+     - 42.29
+     - 38.40
+     - 35.20
 
-At 27 C the driver's steps lie between 2.68 and 3.04%, and its range is 42.8%
-(2.85% a code on average). The PA's steps lie between 2.28 and 2.61%, and its
-range is 36.5% (2.44% a code). Part of each line's source resistance is the
-beta helper's emitter resistance, which falls as the legs draw more from it.
-The driver's helper carried only its arm's base current before, and its steps
-shrank as the code grew (the first step on ff was 1.54 times the average); it
-now carries 25 uA of its own (section 5.12), and its steps are even. The
-steps follow process (section 5.9), so the search halves on the sign of the
-reading and uses no curve.
+At 27 C the driver's steps lie between 2.59 and 3.23%, and its range is 43.9%
+(2.92% a code on average). The PA's steps lie between 2.38 and 2.76%, and its
+range is 38.4% (2.56% a code). Part of each line's source resistance is the
+beta helper's emitter resistance, which falls as the legs draw more from it,
+so the steps shrink as the code grows. The driver's helper carried only its
+arm's base current before (the first step on ff was 1.54 times the average).
+It now carries 100 uA of its own (sections 5.12 and 5.13), and the arm's
+current, which falls faster than the line drop, now outweighs it, so the
+driver's steps grow with the code, on ff from 3.62% at code 1 to 4.39% at
+code 12. The steps follow process (section 5.9), so the search halves on the
+sign of the reading and uses no curve.
 
 5.3 Sense pins
 --------------
@@ -581,15 +587,15 @@ are given below (curve run of section 5.2).
      - Drop at 27 C (mV)
      - Drop at 125 C (mV)
    * - sense_drv_p
-     - 6.07
-     - 58.0
-     - 84.4
-     - 122.3
+     - 6.05
+     - 57.6
+     - 84.1
+     - 122.4
    * - sense_drv_n
-     - 6.07
-     - 58.0
-     - 84.4
-     - 122.3
+     - 6.05
+     - 57.6
+     - 84.1
+     - 122.4
    * - sense_pa_p
      - 17.81
      - 60.0
@@ -898,7 +904,8 @@ run of 1b99b7d gives the same worst figures as the hand runs: 1.56% at tt,
 1.58% over the 80 samples at slow, 2.38% at fast, and ripple 0.169% at fast.
 
 The 500 samples at slow of section 5.12 then found ss parts beyond this
-range, and the PA's unit is now 13.1 kohm of rhigh and rppd (section 5.12).
+range, and the PA's unit became 13.1 kohm of rhigh and rppd (section 5.12),
+then 15.6 kohm (section 5.13).
 
 5.11 Operating point at slow process and 125 C
 ----------------------------------------------
@@ -964,8 +971,9 @@ The fix, in the order it was tried:
    current 3.3% at tt: the reference HBT's collector rose 45 mV with the
    helper's VBE, its base current fell from 0.197 to 0.154 uA, and its
    68 kohm base resistor no longer matched the arm's Ib R_B drop. The helper
-   is now Nx=4 with 25 uA (36 kohm), which leaves the arm current 0.2% above
-   its former value (operating point at tt, by hand).
+   became Nx=4 with 25 uA (36 kohm), which left the arm current 0.2% above
+   its former value (operating point at tt, by hand). Section 5.13 raised it
+   to 100 uA on Nx=10.
 2. rppd in series with rhigh in every leg. rppd has almost no temperature
    coefficient and a narrower corner spread than rhigh, so the law of
    section 5.1 is weaker (0.73 and 1.45 for the driver, 0.71 and 1.52 for the
@@ -974,9 +982,9 @@ The fix, in the order it was tried:
    the kit's coefficients.
 3. A longer range for both stages. With 13.0 kohm for the driver, sample 458
    of the new draw, whose driver reads -30.27% at code zero on ss (4.2 sigma),
-   kept 5.68% at the slow corner at code -15. The driver's unit is now 4 um of
-   rhigh and 19 um of rppd (10.4 kohm) and the PA's 7 um and 14 um
-   (13.1 kohm).
+   kept 5.68% at the slow corner at code -15. The driver's unit became 4 um
+   of rhigh and 19 um of rppd (10.4 kohm) and the PA's 7 um and 14 um
+   (13.1 kohm), both retuned in section 5.13.
 
 Every device that is added changes the draw of every later device, because
 ngspice draws in netlist order, so a sample number names another part in the
@@ -985,9 +993,9 @@ of 7.23% for the driver and 7.24% for the PA there, and the widest parts are
 samples 458 (-30.27%), 564 (26.09%) and 762 (22.41%) on the driver and 231
 (21.71%) on the PA (by hand, extracted pa, other blocks schematic).
 
-``make trim-curve`` gives code 1 and code 15 below (runs/trim_curve*.txt).
-The driver's range is 4.4 sigma of its ss spread and the PA's 3.7, so on ss
-the PA is now the stage whose range is shorter.
+``make trim-curve`` on that circuit (commit 17b5a9e) gave code 1 and code 15
+below. The driver's range was 4.4 sigma of its ss spread and the PA's 3.7, so
+on ss the PA was the stage whose range is shorter. Section 5.13 retuned both.
 
 =========  ==============  ==============  ==============
 Stage      ss (%)          tt (%)          ff (%)
@@ -1029,6 +1037,77 @@ pae_slow_hot 12.24% (12.23%) and staged_compression_slow_hot 8.41 dB (8.32
 dB), and ``make op1db-band`` reads 9.10, 8.88 and 8.65 dBm at 76, 79 and
 81 GHz (9.07, 8.85 and 8.61 dBm before, runs/op1db_band.txt). runs/op1db_fine.txt
 was not recorded again.
+
+5.13 Held code drifts at the fast corner
+----------------------------------------
+
+Every figure of this section comes from the extracted pa with the other
+blocks as schematics.
+
+The 20 samples of arm_balance at fast never reached a driver code beyond 4.
+Samples 1 to 100 at fast (``signoff sim signoff/ondavo.toml mismatch
+--corner fast --samples 100`` on commit 424163a) held two ff parts that
+missed at the fast corner: sample 53 (driver -32.41% at code zero, code -10)
+kept 3.28% and sample 82 (driver -22.42%, code -6) 3.02%, each within 1.53%
+at the test condition. The rows arm_balance_fast_wide and
+arm_balance_at_trim_fast_wide now run those 100 samples.
+
+On a nominal ff part the driver's code 8 moved the reading 29.34% at 27 C
+and 2.5 V and 23.65% at the fast corner, 0.81 of it, while the untrimmed
+imbalance of the ff parts whose driver reads 15% or more at code zero fell
+to 0.86 to 0.89 of its 27 C value (one operating point a part at each
+condition, by hand). A held code at 10 therefore drifted about 2% toward the
+part's untrimmed sign, on top of up to half of its 3.8% step. The line drop
+of code 8 rose only 1.22 times from 27 C to the fast corner, against the
+1.44 of the resistor ratio, for two reasons.
+
+1. The legs ran at 2.2 times the diode's current density at 27 C (6.8
+   against 3.0 uA/um on tt) and more when hot, so a leg's Vgs stood 53 mV
+   above the diode's at 27 C and 103 mV above it at 125 C on ff. That took
+   up part of the rise of the resistor ratio, and more on ff, whose legs
+   carry the most current.
+2. Code 8 raised the driver helper's current from about 30 uA to 185 uA on
+   ff. Its VBE lifted the reference HBT's collector by 44 mV at 27 C, which
+   lowered that HBT's base current, so the drop on its 68 kohm base resistor
+   fell 2.2 mV and the helper's emitter with it. That part, 14% of the line
+   drop at 27 C, fell to 0.85 of itself at the fast corner, and it moved with
+   the rail. At 125 C it was 2.34 mV at 2.5 V and 2.00 mV at 2.625 V, 1.6%
+   of the code's effect.
+
+The fix keeps the cell's structure and draws no new device.
+
+1. The driver's legs are six times wider (18 um a unit) and the PA's twice
+   (6 um), so the driver's run at 0.4 of the diode's density and the PA's
+   near it. On ff a driver leg's Vgs now stands 63 mV under the diode's at
+   27 C and 58 mV under it at 125 C, and the Rfilt part of the line drop
+   rises 1.35 times.
+2. The driver helper carries 100 uA of its own (Rstand 9.2 kohm) on Nx=10
+   in place of 25 uA on Nx=4, so the helper's emitter part is 7% of the line
+   drop, and its VBE, with the driver arm current, stays where it was (the
+   arm current falls 0.37% at tt). 200 uA on Nx=4 lowered the driver arm
+   current 3.2%, as the 50 uA of section 5.12 had.
+3. The units are retuned to 5.5 um of rhigh and 30 um of rppd for the driver
+   (15.5 kohm) and 8.2 um and 16.4 um for the PA (15.6 kohm), so the ss ranges
+   stay near their former values.
+
+On the nominal ff part code 8 now keeps 0.86 (driver) and 0.89 (PA) of its
+27 C effect at the fast corner, and on the nominal ss part 1.17 and 1.16 at
+the slow corner (1.20 and 1.18 before), against 1.20 to 1.22 and 1.16 to 1.18
+for the untrimmed imbalance of the widest ss parts. The PA's factor moves
+with its code (0.81 at code 1 to 0.92 at code 15 on ff), because its helper
+in pa carries no standing current. The ranges and steps are in section 5.2
+and datasheet section 7.
+
+Hand runs of the search on this circuit hold samples 1 to 100 at fast
+(worst 2.10%), samples 1 to 88 and the widest parts at slow (worst 2.02%)
+and samples 1 to 20 at tt (worst 1.64%), and section 5.4 gives the CI run.
+``signoff sim`` gives full-scale ripple of 0.063%, 0.177% and 0.171% at tt,
+slow and fast (0.063%, 0.177% and 0.169% before), bias loops of 60.5, 61.9
+and 55.6 degrees (driver lines 89.5, 91.3 and 86.4) and a quiescent power
+of 132.8 mW at tt (132.6 mW before). ``make crossings`` on this circuit
+(runs/crossings.txt) keeps the PA arm lines' 43.6 deg at slow MOS with fast
+passives, and the driver lines' margin there rises from 82.4 to 89.5 deg.
+
 
 6 Drawn PA core
 ===============
@@ -1931,9 +2010,9 @@ transistor runs agree within 0.07 dB at every corner.
 ----------------------------------
 
 ``make crossings`` on 677f678 (runs/crossings.txt, recorded again with the
-trim of section 5.12, extracted pa, other blocks schematic) ran every bench at every crossing to its end, with the soft start
+trim of section 5.13, extracted pa, other blocks schematic) ran every bench at every crossing to its end, with the soft start
 of 7.17. One figure falls under a sign-off limit that the crossing does not
-carry: at slow MOS with fast passives the PA arm lines' loop keeps 43.7 deg
+carry: at slow MOS with fast passives the PA arm lines' loop keeps 43.6 deg
 of phase margin, against 45 deg at the sign-off corners and 48.5 deg in the
 earlier record, taken with the 100 fF Miller capacitors that 7.16 reduced
 to 20 fF. It stands in signoff/pending; it was not redesigned here.

@@ -131,8 +131,8 @@ table with what the project did about it.
    * - 2.5
      - The driver's trim range covers 1.5 sigma, so 20 samples rarely all pass.
      - medium
-     - Driver step about 2.9% at code 1, range 43%, PA step about 2.5%,
-       range 37% (rows 12.2 and 12.3), five bits kept.
+     - Driver step about 2.6% at code 1, range 44%, PA step about 2.6%,
+       range 38% (rows 12.2 to 12.4), five bits kept.
      - ``mismatch`` command bench, 20 samples, row ``arm_balance``.
    * - 2.6
      - A trim code found at 27 C is never tested at -40 or 125 C.
@@ -465,6 +465,13 @@ Numbered as in the project's second plan review of the drawn macro.
        (design notes 5.12).
      - high
      - Driver helper standing current, rhigh and rppd legs, ss ranges 31.8%
-       and 26.6%.
+       and 26.6% (since retuned, row 12.4).
      - Rows ``arm_balance_slow_wide`` and ``arm_balance_at_trim_slow_wide``,
        500 samples at slow.
+   * - 12.4
+     - ff parts at driver codes 6 to 10 drift past 3% at the fast corner
+       (design notes 5.13).
+     - high
+     - Wider legs, 100 uA in the driver helpers.
+     - Rows ``arm_balance_fast_wide`` and ``arm_balance_at_trim_fast_wide``,
+       100 samples at fast.

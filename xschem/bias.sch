@@ -132,14 +132,14 @@ C {lab_pin.sym} 1600 570 0 0 {name=l55 sig_type=std_logic lab=sense_drv_p}
 C {lab_pin.sym} 1600 630 0 0 {name=l56 sig_type=std_logic lab=base_drv_p}
 T {68 kohm: its Ib drop equals the Ib
 R_B drop of a driver arm} 1640 508 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 600 0 0 {name=Qhelp_drv_p Nx=4 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 2000 600 0 0 {name=Qhelp_drv_p Nx=10 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l57 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1980 600 0 0 {name=l58 sig_type=std_logic lab=follow_drv_p}
 C {lab_pin.sym} 2020 630 0 1 {name=l59 sig_type=std_logic lab=sense_drv_p}
 C {lab_pin.sym} 2020 600 0 1 {name=l60 sig_type=std_logic lab=gnd}
-T {beta helper inside the loop. Nx=4,
-so with 25 uA more Qref's collector
-stays within 3 mV} 2040 508 0 0 0.2 0.2 {}
+T {beta helper inside the loop. Nx=10,
+so with 100 uA more Qref's collector
+stays within 6 mV} 2040 508 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=Rfilt_drv_p w=2u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l61 sig_type=std_logic lab=sense_drv_p}
 C {lab_pin.sym} 2400 630 0 0 {name=l62 sig_type=std_logic lab=vb_drv_p}
@@ -148,13 +148,14 @@ C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=Cfilt_drv_p w=36u l=36u model=cap_
 C {lab_pin.sym} 2800 570 0 0 {name=l63 sig_type=std_logic lab=vb_drv_p}
 C {lab_pin.sym} 2800 630 0 0 {name=l64 sig_type=std_logic lab=gnd}
 T {2 pF, 0.2 ns with Rfilt} 2840 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 600 0 0 {name=Rstand_drv_p w=0.5u l=70u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 600 0 0 {name=Rstand_drv_p w=0.5u l=17.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 570 0 0 {name=l502 sig_type=std_logic lab=sense_drv_p}
 C {lab_pin.sym} 3600 630 0 0 {name=l503 sig_type=std_logic lab=gnd}
-T {36 kohm, 25 uA standing in the
+T {9.2 kohm, 100 uA standing in the
 helper, which otherwise runs on
 base current alone: even trim steps
-on ff, where beta is high} 3640 508 0 0 0.2 0.2 {}
+on ff, and a code lifts Qref's
+collector little} 3640 508 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Arm line drv_n
 ------------------------------------------------------------} -400 750 0 0 0.3 0.3 {}
@@ -182,7 +183,7 @@ C {lab_pin.sym} 1200 930 0 0 {name=l78 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=Rbase_drv_n w=0.5u l=131u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 870 0 0 {name=l79 sig_type=std_logic lab=sense_drv_n}
 C {lab_pin.sym} 1600 930 0 0 {name=l80 sig_type=std_logic lab=base_drv_n}
-C {sg13g2_pr/npn13G2.sym} 2000 900 0 0 {name=Qhelp_drv_n Nx=4 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 2000 900 0 0 {name=Qhelp_drv_n Nx=10 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l81 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1980 900 0 0 {name=l82 sig_type=std_logic lab=follow_drv_n}
 C {lab_pin.sym} 2020 930 0 1 {name=l83 sig_type=std_logic lab=sense_drv_n}
@@ -193,7 +194,7 @@ C {lab_pin.sym} 2400 930 0 0 {name=l86 sig_type=std_logic lab=vb_drv_n}
 C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=Cfilt_drv_n w=36u l=36u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2800 870 0 0 {name=l87 sig_type=std_logic lab=vb_drv_n}
 C {lab_pin.sym} 2800 930 0 0 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=Rstand_drv_n w=0.5u l=70u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=Rstand_drv_n w=0.5u l=17.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 870 0 0 {name=l504 sig_type=std_logic lab=sense_drv_n}
 C {lab_pin.sym} 3600 930 0 0 {name=l505 sig_type=std_logic lab=gnd}
 T {------------------------------------------------------------

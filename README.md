@@ -67,7 +67,7 @@ pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/p
 
 ## Trim
 
-Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line, each leg through an rhigh and an rppd resistor in series. At 27 C and 2.5 V on a tt part the PA's step is 2.49% of arm current at code 1 and its range 36.5% at code 15, and the driver's are 2.86% and 42.8%. The step follows the arms' beta, so it moves with process: an ss part (wcs passives and HBT) has 1.71% and 26.6% for the PA and 2.13% and 31.8% for the driver, an ff part (bcs) 3.80% and 49.8% and 3.79% and 55.5% (runs/trim_curve.txt, runs/trim_curve_slow.txt and runs/trim_curve_fast.txt from `make trim-curve`, extracted pa, other blocks schematic). On ss the untrimmed reading has a sigma of 7.23% for the driver and 7.24% for the PA (zero-code readings of samples 1 to 800 at 27 C and 2.5 V, by hand, extracted pa, other blocks schematic), so the driver's range covers 4.4 sigma and the PA's 3.7, and the PA's is the range that limits. Each driver arm line's beta helper carries a standing 25 uA, so the driver's steps are even on every process. The trim's unit current is cascoded, so it does not follow the rail. A tester finds each code at 27 C and 2.5 V with no RF by halving on the sign of the reading of the four sense pins against vcc: five readings, the first at code zero, close each stage on two neighbouring codes, and the one read nearer zero is loaded into the sequencer's trim inputs before reset is released. The search needs no curve. A part within the range gets its balancing code, which leaves at most half of that part's step at the test condition, and a part beyond it stops at full code. The code is then held at every temperature and supply. The `mismatch` bench does this for 20 mismatch samples at each of tt, slow and fast on the corner's own process, and for 500 at slow, which hold ss parts near the edge of either range (the widest reads -30.3% on the driver). It holds the code at -40, 27 and 125 C at tt and at the corner's temperature and supplies at slow and fast, and reports the worst as `arm_balance` and `arm_balance_slow_wide` and the worst at the test condition as `arm_balance_at_trim` and `arm_balance_at_trim_slow_wide` (datasheet section 7).
+Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line, each leg through an rhigh and an rppd resistor in series. At 27 C and 2.5 V on a tt part the PA's step is 2.60% of arm current at code 1 and its range 38.4% at code 15, and the driver's are 2.59% and 43.9%. The step follows the arms' beta, so it moves with process: an ss part (wcs passives and HBT) has 1.75% and 27.3% for the PA and 1.86% and 31.0% for the driver, an ff part (bcs) 4.07% and 53.9% and 3.62% and 60.6% (runs/trim_curve.txt, runs/trim_curve_slow.txt and runs/trim_curve_fast.txt from `make trim-curve`, extracted pa, other blocks schematic). On ss the untrimmed reading has a sigma of 7.23% for the driver and 7.24% for the PA (zero-code readings of samples 1 to 800 at 27 C and 2.5 V, by hand, extracted pa, other blocks schematic), so the driver's range covers 4.3 sigma and the PA's 3.8, and the PA's is the range that limits. Each driver arm line's beta helper carries a standing 100 uA, so a code moves the reference HBT's collector little, and every leg runs at or below the current density of the diode it mirrors, so the leg current follows its resistors over temperature (datasheet section 7 gives how far a held code drifts). The trim's unit current is cascoded, so it does not follow the rail. A tester finds each code at 27 C and 2.5 V with no RF by halving on the sign of the reading of the four sense pins against vcc: five readings, the first at code zero, close each stage on two neighbouring codes, and the one read nearer zero is loaded into the sequencer's trim inputs before reset is released. The search needs no curve. A part within the range gets its balancing code, which leaves at most half of that part's step at the test condition, and a part beyond it stops at full code. The code is then held at every temperature and supply. The `mismatch` bench does this for 20 mismatch samples at each of tt, slow and fast on the corner's own process, for 500 at slow, which hold ss parts near the edge of either range (the widest reads -30.4% on the driver), and for 100 at fast, which hold ff parts whose driver stores a code of 5 or more. It holds the code at -40, 27 and 125 C at tt and at the corner's temperature and supplies at slow and fast, and reports the worst as `arm_balance`, `arm_balance_slow_wide` and `arm_balance_fast_wide` and the worst at the test condition as `arm_balance_at_trim`, `arm_balance_at_trim_slow_wide` and `arm_balance_at_trim_fast_wide` (datasheet section 7).
 
 ## Results
 
@@ -120,7 +120,7 @@ Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clo
 
 match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11), and match_in and match_mid on the extracted pa with every estimate for the driver of two pairs (design notes 7.17). Every row is met, and both configurations end SIGNOFF PASS. At slow process, 125 C and 2.375 V, op1db_slow_hot reads 8.88 dBm against 7 and the aim of 8, and `make op1db-band` reads 9.10, 8.88 and 8.65 dBm at 76, 79 and 81 GHz there (runs/op1db_band.txt). staged_compression_slow_hot reads 8.41 dB, the lower bound that the power run gives where the driver stays within 1 dB over every level (datasheet section 4.6). psat is the output at the top drive level, -3 dBm available. The power bench's OP1dB lies 0.03 dB under a sweep of 1 dB levels held 15 ns at tt and 0.02 dB at the crossing (`make op1db-fine`, runs/op1db_fine.txt, design notes 7.18, recorded on 6699b5d before the power chain took the tolerances of design notes 5.12). The planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters (the second CE device of each driver arm left out) on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa. Two slips that move no row, driver_cb_damping and driver_ce_nx2, are kept and listed in signoff/pending with their figures, beside the aims not yet met.
 
-The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). Every run finished; the PA arm lines' loop keeps 43.7 deg of phase margin at slow MOS with fast passives, under the 45 deg of the sign-off corners, and stands in signoff/pending. The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 5.15 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
+The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). Every run finished; the PA arm lines' loop keeps 43.6 deg of phase margin at slow MOS with fast passives, under the 45 deg of the sign-off corners, and stands in signoff/pending. The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 5.15 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the host's requirements, the power-down and wake-up sequence, the trim procedure and the model. Its tables and plots are generated from a sign-off run's folder (tcl/datasheet_tables.tcl, `make plots`), as is the table of mismatch samples in the design notes (tcl/mismatch_table.tcl).
 
