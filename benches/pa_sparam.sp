@@ -24,9 +24,11 @@ rsupply  supply  vcc  0.1
 vlogic   vddl  0  {vddl}
 xiref    iref  vcc  0  host_iref
 
-* Absolute tolerances ten times the defaults (1 pA, 1 uV), because gmin
-* stepping of the operating point fails at fast and 125 C without them
-.option abstol=1e-11 vntol=1e-5
+* Absolute tolerances a hundred times the defaults (100 pA, 100 uV), as in
+* sparam and the mismatch bench, because the operating point at fast and
+* 125 C stops with tighter ones, where the trim legs' off switches leave
+* their resistor nodes nearly floating
+.option abstol=1e-10 vntol=1e-4
 
 * ------------------------------------------------------------------------------
 * Bias and clamps, woken

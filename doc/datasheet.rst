@@ -467,10 +467,10 @@ ff       125 C, 2.625 V   0.86          0.85 to 0.89  0.89          0.89 to 0.92
 
 The PA's factor moves with its code, on ff from 0.81 at code 1 to 0.92 at
 code 15, because the beta helpers of its lines carry no standing current. In
-hand runs of the search on this circuit (samples 1 to 88 at slow, 1 to 100
-at fast and 1 to 20 at tt) the imbalance that a held code leaves rises from
-the one at the test condition by 1.37% at the most (slow sample 53, the
-driver at code -11). Held at full code on
+the 620 samples of the sign-off run of commit 4a3aea8 (500 at slow, 100 at
+fast and 20 at tt) the imbalance that a held code leaves rises from the one
+at the test condition by 1.37% at the most (slow sample 53, the driver at
+code -11). Held at full code on
 ss from -40 to 125 C at 2.5 V, the driver of sample 458 (code -15) moves from
 its 27 C residual by up to 1.21% and the PA of sample 231 (code 13) by up to
 1.29% (hand runs of tcl/mismatch.tcl, extracted pa, other blocks

@@ -706,15 +706,18 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set to the files and folder
 of a ``--samples 0`` run of each of tt, slow and fast, and SPICE_USERINIT_DIR
 set to that run's spice folder.
 
-The 20 samples of tt and fast and the 500 at slow in the clean-clone CI run
-of 17b5a9e are given below (schematic blocks with the extracted pa; samples
-1 to 20 of each corner, and beyond them the samples with a code of 13 or
-more and the worst). Every sample holds the 3% limit, and the worst is 1.76%
-at tt (sample 6, the driver at code 2, at -40 C), 1.55% in the first 20 at
-slow (sample 5), 2.02% in the 500 at slow (sample 407, the driver at code 0,
-1.12% at the test condition) and 2.15% at fast (sample 8, the driver at code
--4, 1.05% at the test condition). The worst at the test condition is 1.95%
-(fast sample 12).
+The 20 samples of tt, the 500 at slow and the 100 at fast in the
+clean-clone CI run of 4a3aea8 are given below (schematic blocks with the
+extracted pa; samples 1 to 20 of each corner, and beyond them the samples
+with a code of 13 or more and the worst). Every sample holds the 3% limit,
+and the worst is 1.64% at tt (sample 13, the driver at code 4, at -40 C),
+1.52% in the first 20 at slow (sample 9), 2.17% in the 500 at slow (sample
+284, the driver at code 7, 0.82% at the test condition), 1.96% in the first
+20 at fast (sample 7, the driver at code -1, 1.77% at the test condition)
+and 2.10% in the 100 at fast (sample 85, the PA at code -1, 1.79% at the
+test condition). The worst at the test condition is 2.09% (fast sample 12).
+Fast samples 53 and 82, which missed before section 5.13, keep 1.06% and
+1.28%.
 
 Until commit 3013493 each run was a no-RF
 wake-up of 250 ns averaged from 200 to 250 ns, and at -40 C that reading had
@@ -1107,6 +1110,15 @@ and 55.6 degrees (driver lines 89.5, 91.3 and 86.4) and a quiescent power
 of 132.8 mW at tt (132.6 mW before). ``make crossings`` on this circuit
 (runs/crossings.txt) keeps the PA arm lines' 43.6 deg at slow MOS with fast
 passives, and the driver lines' margin there rises from 82.4 to 89.5 deg.
+
+The clean-clone CI run of 4a3aea8 ended SIGNOFF PASS on ondavo but lost
+pa_stability at fast: pa_sparam's operating point, whose trim codes are all
+zero, stopped with "timestep too small" after gmin stepping, with ngspice
+warning of a singular matrix at the node between rhigh and rppd of an off PA
+leg. With abstol at 100 pA and vntol at 100 uV, as in sparam and the
+mismatch bench (section 5.11), it converges at every corner and gives k of
+5.146, 6.718 and 4.060 at tt, slow and fast, the figures of
+runs/pa_stability.txt (``signoff sim signoff/pa.toml pa_sparam``).
 
 
 6 Drawn PA core

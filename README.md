@@ -71,54 +71,56 @@ Each stage has a signed 5-bit trim that sinks a binary-weighted current from one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 9ab30f3, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 4a3aea8, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain | at least 14 | dB | 30.1 | 27.43 | slow | schematic | met |
-| stability | at least 1 |  | 62.23 | 52.16 | fast | schematic | met |
-| s11 | at most -10 | dB | -16.48 | -14.08 | fast | schematic | met (stretch) |
-| op1db | at least 7 | dBm | 12.24 | 10.94 | slow | schematic | met |
-| pae | at least 8 | % | 17.72 | 16.81 | slow | schematic | met |
+| gain | at least 14 | dB | 30.09 | 27.42 | slow | schematic | met |
+| stability | at least 1 |  | 62.29 | 52.15 | fast | schematic | met |
+| s11 | at most -10 | dB | -16.46 | -14.09 | fast | schematic | met (stretch) |
+| op1db | at least 7 | dBm | 12.25 | 10.94 | slow | schematic | met |
+| pae | at least 8 | % | 17.68 | 16.77 | slow | schematic | met |
 | vcb | at most 4.0 | V | 2.179 | 2.663 | fast | schematic | met |
 | psat | at least 12 | dBm | 15.77 | 14.78 | slow | schematic | met (stretch) |
-| quiescent_power | at most 200 | mW | 132.6 | 132.6 | tt | schematic | met |
+| quiescent_power | at most 200 | mW | 132.8 | 132.8 | tt | schematic | met |
 | powerdown_current | at most 20 | uA | 1.658 | 1.949 | fast temp=125 | schematic | met |
-| wakeup | at most 100 | ns | 47.2 | 48.75 | slow | schematic | met |
-| ripple | at most 0.2 | % | 0.06288 | 0.1768 | slow | schematic | met |
-| bias_time_constant | at most 25 | ns | 12.15 | 13.15 | slow | schematic | met |
-| arm_balance | at most 3 | % | 1.762 | 2.15 | fast sample 8 | schematic | met |
-| bias_loop_stability | at least 45 | deg | 60.7 | 55.8 | fast | schematic | met |
-| function_tt | at least 14 | dB | 30.68 | 30.68 | tt | schematic | met |
-| function | at least 14 | dB | 30.68 | 28.07 | slow | schematic | met |
-| model_agreement | at most 1.0 | dB | 0.1012 | 0.242 | fast | schematic | met |
+| wakeup | at most 100 | ns | 47.07 | 48.62 | slow | schematic | met |
+| ripple | at most 0.2 | % | 0.0631 | 0.1775 | slow | schematic | met |
+| bias_time_constant | at most 25 | ns | 11.15 | 12.35 | slow | schematic | met |
+| arm_balance | at most 3 | % | 1.635 | 1.963 | fast sample 7 | schematic | met |
+| bias_loop_stability | at least 45 | deg | 60.54 | 55.62 | fast | schematic | met |
+| function_tt | at least 14 | dB | 30.67 | 30.67 | tt | schematic | met |
+| function | at least 14 | dB | 30.67 | 28.05 | slow | schematic | met |
+| model_agreement | at most 1.0 | dB | 0.1012 | 0.2422 | fast | schematic | met |
 | sequencer_bench | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_reset | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_route | at most 0 |  | 0 | 0 | tt | configured | met |
 | sequencer_setup | at least 0 | ns | 4.064 | 4.064 | tt | configured | met |
 | sequencer_hold | at least 0 | ns | 0.1199 | 0.1199 | tt | configured | met |
-| op1db_slow_hot | at least 7 | dBm |  | 8.881 | slow temp=125 | schematic | met |
-| pae_slow_hot | at least 8 | % |  | 12.24 | slow temp=125 | schematic | met |
-| staged_compression_slow_hot | at least 2 | dB |  | 8.412 | slow temp=125 | schematic | met |
+| op1db_slow_hot | at least 7 | dBm |  | 8.893 | slow temp=125 | schematic | met |
+| pae_slow_hot | at least 8 | % |  | 12.22 | slow temp=125 | schematic | met |
+| staged_compression_slow_hot | at least 2 | dB |  | 8.456 | slow temp=125 | schematic | met |
 | function_slow_hot | at least 14 | dB |  | 21.84 | slow temp=125 | schematic | met |
-| gain_slow_hot | at least 14 | dB |  | 21.28 | slow temp=125 | schematic | met |
+| gain_slow_hot | at least 14 | dB |  | 21.29 | slow temp=125 | schematic | met |
 | cb_headroom_slow_hot | at least 0.3 | V |  | 0.3548 | slow temp=125 | schematic | met |
 | ce_headroom_slow_hot | at least 0.2 | V |  | 0.2222 | slow temp=125 | schematic | met |
-| stability_common_mode | at least 1 |  | 140.1 | 140.1 | tt | schematic | met |
-| driver_stage_stability | at least 1 |  | 2.26 | 1.811 | fast | schematic | met |
-| driver_stage_stability_common_mode | at least 1 |  | 4.731 | 4.731 | tt | schematic | met |
-| staged_compression | at least 2 | dB | 7.2 | 5.823 | slow | schematic | met |
+| stability_common_mode | at least 1 |  | 140.3 | 140.3 | tt | schematic | met |
+| driver_stage_stability | at least 1 |  | 2.263 | 1.81 | fast | schematic | met |
+| driver_stage_stability_common_mode | at least 1 |  | 4.737 | 4.737 | tt | schematic | met |
+| staged_compression | at least 2 | dB | 7.175 | 5.789 | slow | schematic | met |
 | iref_pin | at most 1.3 | V | 1.113 | 1.217 | slow | schematic | met |
 | powerdown_iref_current | at most 1 | uA | 0.003745 | 0.005326 | fast temp=125 | schematic | met |
 | ready_time | at most 100 | ns | 89.93 | 89.95 | slow | schematic | met |
-| ready_settled | at most 2 | % | 0.04062 | 0.06964 | slow | schematic | met |
-| stability_doubled | at least 1 |  |  | 99.52 | fast est_scale=2 | schematic | met |
-| stability_common_mode_doubled | at least 1 |  |  | 68.93 | fast est_scale=2 | schematic | met |
-| arm_balance_at_trim | at most 3 | % | 1.352 | 1.95 | fast sample 12 | schematic | met |
-| arm_balance_slow_wide | at most 3 | % |  | 2.023 | slow sample 407 | schematic | met |
-| arm_balance_at_trim_slow_wide | at most 3 | % |  | 1.217 | slow sample 207 | schematic | met |
+| ready_settled | at most 2 | % | 0.03735 | 0.05928 | slow | schematic | met |
+| stability_doubled | at least 1 |  |  | 99.49 | fast est_scale=2 | schematic | met |
+| stability_common_mode_doubled | at least 1 |  |  | 68.91 | fast est_scale=2 | schematic | met |
+| arm_balance_at_trim | at most 3 | % | 1.247 | 2.086 | fast sample 12 | schematic | met |
+| arm_balance_slow_wide | at most 3 | % |  | 2.173 | slow sample 284 | schematic | met |
+| arm_balance_at_trim_slow_wide | at most 3 | % |  | 1.251 | slow sample 394 | schematic | met |
+| arm_balance_fast_wide | at most 3 | % |  | 2.102 | fast sample 85 | schematic | met |
+| arm_balance_at_trim_fast_wide | at most 3 | % |  | 2.086 | fast sample 12 | schematic | met |
 
-match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11), and match_in and match_mid on the extracted pa with every estimate for the driver of two pairs (design notes 7.17). Every row is met, and both configurations end SIGNOFF PASS. At slow process, 125 C and 2.375 V, op1db_slow_hot reads 8.88 dBm against 7 and the aim of 8, and `make op1db-band` reads 9.10, 8.88 and 8.65 dBm at 76, 79 and 81 GHz there (runs/op1db_band.txt). staged_compression_slow_hot reads 8.41 dB, the lower bound that the power run gives where the driver stays within 1 dB over every level (datasheet section 4.6). psat is the output at the top drive level, -3 dBm available. The power bench's OP1dB lies 0.03 dB under a sweep of 1 dB levels held 15 ns at tt and 0.02 dB at the crossing (`make op1db-fine`, runs/op1db_fine.txt, design notes 7.18, recorded on 6699b5d before the power chain took the tolerances of design notes 5.12). The planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters (the second CE device of each driver arm left out) on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa. Two slips that move no row, driver_cb_damping and driver_ce_nx2, are kept and listed in signoff/pending with their figures, beside the aims not yet met.
+match_out's feed and series capacitor are tuned on the drawn pa (design notes 7.11), and match_in and match_mid on the extracted pa with every estimate for the driver of two pairs (design notes 7.17). Every row is met, and both configurations end SIGNOFF PASS. At slow process, 125 C and 2.375 V, op1db_slow_hot reads 8.89 dBm against 7 and the aim of 8, and `make op1db-band` reads 9.10, 8.88 and 8.65 dBm at 76, 79 and 81 GHz there (runs/op1db_band.txt). staged_compression_slow_hot reads 8.46 dB, the lower bound that the power run gives where the driver stays within 1 dB over every level (datasheet section 4.6). psat is the output at the top drive level, -3 dBm available. The power bench's OP1dB lies 0.03 dB under a sweep of 1 dB levels held 15 ns at tt and 0.02 dB at the crossing (`make op1db-fine`, runs/op1db_fine.txt, design notes 7.18, recorded on 6699b5d before the power chain took the tolerances of design notes 5.12). The planted faults (tests/faults/) each failed their check in that run: bias_miller_small on bias_loop_stability, driver_emitters (the second CE device of each driver arm left out) on staged_compression, ready_early on sequencer_bench, and layout_decap_open on the LVS of pa. Two slips that move no row, driver_cb_damping and driver_ce_nx2, are kept and listed in signoff/pending with their figures, beside the aims not yet met.
 
 The slow and cold crossing, the fast and hot crossing at 2.375 V, slow process at 125 C, and the passives at the corner opposite to the transistors (crossings/passives.toml) were run for each block's shortest bench by `make crossings` (runs/crossings.txt). Every run finished; the PA arm lines' loop keeps 43.6 deg of phase margin at slow MOS with fast passives, under the 45 deg of the sign-off corners, and stands in signoff/pending. The drawn pa's own row, pa_stability, is held by signoff/pa.toml: k of the extracted stage between its networks is 5.15 at tt (`make pa-stability`, runs/pa_stability.txt for every corner).
 
