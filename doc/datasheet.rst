@@ -467,7 +467,7 @@ ff       125 C, 2.625 V   0.86          0.85 to 0.89  0.89          0.89 to 0.92
 
 The PA's factor moves with its code, on ff from 0.81 at code 1 to 0.92 at
 code 15, because the beta helpers of its lines carry no standing current. In
-the 620 samples of the sign-off run of commit 4a3aea8 (500 at slow, 100 at
+the 620 samples of the sign-off run of commit 3c5ddc0 (500 at slow, 100 at
 fast and 20 at tt) the imbalance that a held code leaves rises from the one
 at the test condition by 1.37% at the most (slow sample 53, the driver at
 code -11). Held at full code on

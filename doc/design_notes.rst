@@ -707,7 +707,7 @@ of a ``--samples 0`` run of each of tt, slow and fast, and SPICE_USERINIT_DIR
 set to that run's spice folder.
 
 The 20 samples of tt, the 500 at slow and the 100 at fast in the
-clean-clone CI run of 4a3aea8 are given below (schematic blocks with the
+clean-clone CI run of 3c5ddc0 are given below (schematic blocks with the
 extracted pa; samples 1 to 20 of each corner, and beyond them the samples
 with a code of 13 or more and the worst). Every sample holds the 3% limit,
 and the worst is 1.64% at tt (sample 13, the driver at code 4, at -40 C),

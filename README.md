@@ -71,7 +71,7 @@ Each stage has a signed 5-bit trim that sinks a binary-weighted current from one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 4a3aea8, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
+Every figure below comes from `signoff run signoff/ondavo.toml` in the clean-clone run of `.ci/run` (`make test`) of commit 3c5ddc0, with pa extracted from its drawn layout (capacitance only) and every other block as its xschem schematic, with the estimated wire loads and inductance estimates of spice/ondavo.spice. signoff labels such mixed runs schematic in its Netlist column, and the sequencer's Icarus and flow runs configured. The corners are those of the limits file: tt (2.5 V, 27 C), slow (ss, 2.375 V, -40 C) and fast (ff, 2.625 V, 125 C). The rows ending in `_slow_hot` are the crossing of slow process with 125 C, and the rows ending in `_doubled` hold every inductance estimate at twice its value. The row model_agreement comes from the model bench, which fits the real-number model from block runs of the transistors at each corner and compares its OP1dB with a chain power sweep of the transistors, and staged_compression from the stages bench, which runs the same stage sweeps alone. The sequencer rows come from Icarus (seqbench, seqreset) and from the kit's OpenROAD flow with its slow and fast Liberty corners and a 5% derate (seqflow). The table is written by `tclsh tcl/results_table.tcl build/signoff/ondavo/spec` from that run's values.csv.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, xschem,
 | Command | Action | Run time |
 |---|---|---|
 | `make -jN` | Netlists every leaf, compiles the sequencer, draws pa, and runs every bench at tt through characterise/ondavo.toml, one bench a job on one core each, so N benches run at once on about N cores; then prints by name the rows that hold at tt (the rows of the crossing of slow process and 125 C are left out) | bounded by the power bench at tt, about 15 minutes on one core |
-| `make test` | Unit tests, the wide-line spacings of pa, then `signoff run` on each configuration in signoff/, then the pending list | about 25 minutes on 8 cores, 140 CPU minutes (all of `.ci/run` in the clean-clone run of commit 9a65d2b) |
+| `make test` | Unit tests, the wide-line spacings of pa, then `signoff run` on each configuration in signoff/, then the pending list | about 75 minutes on 8 cores (all of `.ci/run` in the clean-clone run of commit 3c5ddc0) |
 | `make layout` | Draws pa into build/layout/pa.gds | seconds |
 | `make layout-spacing` | Magic's full DRC of pa, read for the wide-line metal spacings M1.e, M1.f, Mn.e and Mn.f alone, which the kit's KLayout deck does not report between two wide lines; fails on any | seconds |
 | `make layout-plot` | Plots the drawn pa into doc/plots/pa_layout.png | seconds |
