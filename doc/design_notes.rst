@@ -490,7 +490,9 @@ From the kit's coefficients that ratio is 0.74 of its 27 C value at -40 C and
 1.43 at 125 C for the driver, and 0.71 and 1.52 for the PA. The driver's legs
 run at 0.4 of the diode's current density and the PA's near it, so a leg's
 Vgs takes little of that rise, and a driver leg on a tt part carries 0.76 of
-its 27 C current at -40 C and 1.38 at 125 C (section 5.13). The trim of an
+its 27 C current at -40 C and 1.38 at 125 C (operating points of the
+mismatch bench's deck by hand, extracted pa, other blocks schematic). The
+trim of an
 arm per unit of line drop falls with temperature much faster than its area
 mismatch does (section 5.5), and this law makes up most of the difference.
 What is left is given in datasheet section 7. rhigh alone (0.68 and 1.64)
@@ -1089,14 +1091,14 @@ The fix keeps the cell's structure and draws no new device.
    drop, and its VBE, with the driver arm current, stays where it was (the
    arm current falls 0.37% at tt). 200 uA on Nx=4 lowered the driver arm
    current 3.2%, as the 50 uA of section 5.12 had.
-3. The units are retuned to 5.5 um of rhigh and 30 um of rppd for the driver
-   (15.5 kohm) and 8.2 um and 16.4 um for the PA (15.6 kohm), so the ss ranges
-   stay near their former values.
+3. The units are retuned (section 5.1), so the ss ranges stay near their
+   former values.
 
-On the nominal ff part code 8 now keeps 0.86 (driver) and 0.89 (PA) of its
-27 C effect at the fast corner, and on the nominal ss part 1.17 and 1.16 at
-the slow corner (1.20 and 1.18 before), against 1.20 to 1.22 and 1.16 to 1.18
-for the untrimmed imbalance of the widest ss parts. The PA's factor moves
+By hand as before, code 8 on the nominal ff part now keeps 0.86 (driver) and
+0.89 (PA) of its 27 C effect at the fast corner, and on the nominal ss part
+1.17 and 1.16 at the slow corner (1.20 and 1.18 before), against 1.20 to 1.23
+and 1.17 to 1.19 for the untrimmed imbalance of the widest ss parts
+(datasheet section 7). The PA's factor moves
 with its code (0.81 at code 1 to 0.92 at code 15 on ff), because its helper
 in pa carries no standing current. The ranges and steps are in section 5.2
 and datasheet section 7.

@@ -67,7 +67,7 @@ pa is drawn by a short Magic Tcl script from the kit's KLayout PCells ([layout/p
 
 ## Trim
 
-Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line, each leg through an rhigh and an rppd resistor in series. At 27 C and 2.5 V on a tt part the PA's step is 2.60% of arm current at code 1 and its range 38.4% at code 15, and the driver's are 2.59% and 43.9%. The step follows the arms' beta, so it moves with process: an ss part (wcs passives and HBT) has 1.75% and 27.3% for the PA and 1.86% and 31.0% for the driver, an ff part (bcs) 4.07% and 53.9% and 3.62% and 60.6% (runs/trim_curve.txt, runs/trim_curve_slow.txt and runs/trim_curve_fast.txt from `make trim-curve`, extracted pa, other blocks schematic). On ss the untrimmed reading has a sigma of 7.23% for the driver and 7.24% for the PA (zero-code readings of samples 1 to 800 at 27 C and 2.5 V, by hand, extracted pa, other blocks schematic), so the driver's range covers 4.3 sigma and the PA's 3.8, and the PA's is the range that limits. Each driver arm line's beta helper carries a standing 100 uA, so a code moves the reference HBT's collector little, and every leg runs at or below the current density of the diode it mirrors, so the leg current follows its resistors over temperature (datasheet section 7 gives how far a held code drifts). The trim's unit current is cascoded, so it does not follow the rail. A tester finds each code at 27 C and 2.5 V with no RF by halving on the sign of the reading of the four sense pins against vcc: five readings, the first at code zero, close each stage on two neighbouring codes, and the one read nearer zero is loaded into the sequencer's trim inputs before reset is released. The search needs no curve. A part within the range gets its balancing code, which leaves at most half of that part's step at the test condition, and a part beyond it stops at full code. The code is then held at every temperature and supply. The `mismatch` bench does this for 20 mismatch samples at each of tt, slow and fast on the corner's own process, for 500 at slow, which hold ss parts near the edge of either range (the widest reads -30.4% on the driver), and for 100 at fast, which hold ff parts whose driver stores a code of 5 or more. It holds the code at -40, 27 and 125 C at tt and at the corner's temperature and supplies at slow and fast, and reports the worst as `arm_balance`, `arm_balance_slow_wide` and `arm_balance_fast_wide` and the worst at the test condition as `arm_balance_at_trim`, `arm_balance_at_trim_slow_wide` and `arm_balance_at_trim_fast_wide` (datasheet section 7).
+Each stage has a signed 5-bit trim that sinks a binary-weighted current from one arm's bias line, each leg through an rhigh and an rppd resistor in series. At 27 C and 2.5 V on a tt part the PA's step is 2.60% of arm current at code 1 and its range 38.4% at code 15, and the driver's are 2.59% and 43.9%. The step follows the arms' beta, so it moves with process: an ss part (wcs passives and HBT) has 1.75% and 27.3% for the PA and 1.86% and 31.0% for the driver, an ff part (bcs) 4.07% and 53.9% and 3.62% and 60.6% (runs/trim_curve.txt, runs/trim_curve_slow.txt and runs/trim_curve_fast.txt from `make trim-curve`, extracted pa, other blocks schematic). On ss the untrimmed reading has a sigma of 7.23% for the driver and 7.24% for the PA (zero-code readings of samples 1 to 800 at 27 C and 2.5 V, by hand, extracted pa, other blocks schematic), so the driver's range covers 4.3 sigma and the PA's 3.8, and the PA's is the range that limits. Each driver arm line's beta helper carries a standing 100 uA, so a code moves the reference HBT's collector little, and every leg runs at or below the current density of the diode it mirrors, so the leg current follows its resistors over temperature (datasheet section 7 gives how far a held code drifts). The trim's unit current is cascoded, so it does not follow the rail. A tester finds each code at 27 C and 2.5 V with no RF by halving on the sign of the reading of the four sense pins against vcc: five readings, the first at code zero, close each stage on two neighbouring codes, and the one read nearer zero is loaded into the sequencer's trim inputs before reset is released. The search needs no curve. A part within the range gets its balancing code, which leaves at most half of that part's step at the test condition, and a part beyond it stops at full code. The code is then held at every temperature and supply. The `mismatch` bench does this for 20 mismatch samples at each of tt, slow and fast on the corner's own process, for 500 at slow, which hold ss parts near the edge of either range (the widest reads -30.4% on the driver in the CI run of 3c5ddc0), and for 100 at fast, which hold ff parts whose driver stores a code of 5 or more. It holds the code at -40, 27 and 125 C at tt and at the corner's temperature and supplies at slow and fast, and reports the worst as `arm_balance`, `arm_balance_slow_wide` and `arm_balance_fast_wide` and the worst at the test condition as `arm_balance_at_trim`, `arm_balance_at_trim_slow_wide` and `arm_balance_at_trim_fast_wide` (datasheet section 7).
 
 ## Results
 
